@@ -1,0 +1,108 @@
+"""Figures of the whole-DAC and static testbenches, from the tables they write.
+
+Usage: python3 benches/post.py BENCH [FOLDER]. FOLDER defaults to $SIGNOFF_DIR.
+Prints `name = value` lines and exits non-zero when a record is missing,
+garbled or fails a check, so a figure is never printed from a bad run.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from tubsteer import measure, stimulus  # noqa: E402
+from tubsteer.waveform import MeasurementError, read_table  # noqa: E402
+
+NS = 1e-9
+SUPPLIES = ("avdd", "dvdd", "reference")
+
+
+def timing(name):
+    record = stimulus.load(ROOT / "benches" / "stimulus" / f"{name}.json")
+    return record, record["t0_ns"] * NS, record["period_ns"] * NS
+
+
+def function(folder):
+    table = read_table(folder / "function.txt", required=["time", "vdiff"])
+    record, t0, period = timing("function")
+    error = measure.function_error(table["time"], table["vdiff"], record["codes"], t0, period)
+    return {"max_error_lsb": error}
+
+
+def midscale(folder):
+    table = read_table(folder / "midscale.txt", required=["time", "vdiff"])
+    record, t0, period = timing("midscale")
+    settle, area = measure.midscale(table["time"], table["vdiff"], record["codes"], t0, period)
+    return {"settle_ns": settle, "glitch_pvs": area}
+
+
+def tone(folder, bench):
+    columns = ["time", "vdiff", "vbn"] + [f"current_{name}" for name in SUPPLIES] + [f"voltage_{name}" for name in SUPPLIES]
+    table = read_table(folder / f"{bench}.txt", required=columns)
+    record, t0, period = timing("tone")
+    time = table["time"]
+    start = t0 + record["first"] * period
+    stop = start + record["count"] * period
+
+    # a vbn still settling would show as a full-scale ramp, so the run is refused
+    tone_period = record["count"] * period / 7
+    drift = measure.check_vbn(time, table["vbn"], start, stop, tone_period=tone_period)
+
+    spurious = measure.sfdr(time, table["vdiff"], record["codes"], t0, period, record["first"], record["count"])
+    currents = {name: table[f"current_{name}"] for name in SUPPLIES}
+    volts = {name: supply_voltage(table[f"voltage_{name}"], name) for name in SUPPLIES}
+    power = measure.average_power(time, currents, volts, start, stop)
+    return {"sfdr_db": spurious, "power_mw": power, "vbn_drift_mv": drift * 1e3}
+
+
+def supply_voltage(values, name):
+    low, high = float(values.min()), float(values.max())
+    if high - low > 1e-6 * max(abs(high), 1.0):
+        raise MeasurementError(f"supply {name} is not constant ({low} to {high} V)")
+    return high
+
+
+def static(folder):
+    table = read_table(folder / "static.txt", required=["v-sweep", "vdiff"])
+    index = table["v-sweep"]
+    if len(index) != 1024 or any(abs(value - wanted) > 1e-6 for value, wanted in zip(index, range(1024))):
+        raise MeasurementError("the static sweep must step its index from 0 to 1023")
+
+    # the deck drives code i xor (i >> 1) at sweep step i
+    levels = [0.0] * 1024
+    for step, level in enumerate(table["vdiff"]):
+        levels[step ^ (step >> 1)] = level
+    inl, dnl = measure.inl_dnl(levels)
+    return {"dnl_lsb": measure.worst_abs(dnl), "inl_lsb": measure.worst_abs(inl)}
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        sys.exit("usage: post.py BENCH [FOLDER]")
+    bench = argv[1]
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("post.py: no folder given and SIGNOFF_DIR is not set")
+    folder = Path(folder)
+
+    benches = {
+        "function": function,
+        "midscale": midscale,
+        "static": static,
+        "tone": lambda path: tone(path, "tone"),
+        "tone_nocrr": lambda path: tone(path, "tone_nocrr"),
+    }
+    if bench not in benches:
+        sys.exit(f"post.py: unknown bench {bench}")
+    try:
+        figures = benches[bench](folder)
+    except MeasurementError as error:
+        sys.exit(f"post.py {bench}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,32 @@
+Tubsteer coherent tone with the CRR capacitors removed
+.include cells/tubsteer.spice
+* the same DAC with its CRR capacitors removed, written by python/tubsteer/netlist.py
+.include build/nocrr/tubsteer_nocrr.spice
+.include benches/harness.spice
+.include benches/stimulus/tone.sp
+xdut avdd dvdd 0 iref clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 outp outn tubsteer_nocrr
+
+* reltol 1e-3 here: dividing it by ten moves SFDR by less than 0.5 dB (run-time notes),
+* and tstep 1 ns lets the error control place the points between edges
+.option reltol=1e-3
+
+.control
+op
+* a failed operating point leaves no vector, and the error voids the run
+let vbn_op = v(xdut.vbn)
+print vbn_op
+save outp outn xdut.vbn avdd dvdd ref_top vavdd#branch vdvdd#branch vref_supply#branch
+tran 1n 1325n
+let vdiff = v(outn) - v(outp)
+let vbn = v(xdut.vbn)
+let current_avdd = i(vavdd)
+let current_dvdd = i(vdvdd)
+let current_reference = i(vref_supply)
+let voltage_avdd = v(avdd)
+let voltage_dvdd = v(dvdd)
+let voltage_reference = v(ref_top)
+set wr_singlescale
+set wr_vecnames
+wrdata tone_nocrr.txt vdiff vbn current_avdd current_dvdd current_reference voltage_avdd voltage_dvdd voltage_reference
+.endc
+.end

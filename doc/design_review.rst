@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand and in short Python models. A second review of the plan added S1 and S2. Each row gives the failing case, its severity, the fix and the test or run that covers it. No limit of the specification was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A tone record of 128 sine periods resampled at 175 MS/s folds the 2fs - f0 image to 19.53 MHz, so an ideal DAC reads 30.2 dB, and the run takes hours.
+     - serious
+     - 4 warm-up clocks and 128 analysed clocks holding 7 tone cycles, tone in bin 7, first Nyquist zone only.
+     - ``test_sfdr_of_ideal_staircase_with_output_pole`` (an ideal held record with a 0.23 ns pole reads 70.23 dB); the tone bench.
+   * - R2
+     - A single level-sensitive latch with data changing at the falling edge splits a 511 to 512 capture and holds the output 125 mV off for 5 ns.
+     - serious
+     - Each latch block holds a master latch ahead of the rise/fall-time latch, so data is taken at the rising edge. Bench data changes 1 ns after the rising edge.
+     - The function bench; the latch bench, whose second and third latches take data changing 1 ns before the rising edge and at the falling edge (``setup_ok``).
+   * - R3
+     - The glitch budget added to exactly 5 pV s at 100 ohm, and reaches 5.8 pV s with the ss load and the 1-LSB step.
+     - serious
+     - Glitch budgeted at ss with 112 ohm, 3.4 pV s in all, bit-9 skew 8 ps or less.
+     - The midscale bench at every corner.
+   * - R4
+     - A CRR lift sized to the cascode's off level leaves a subthreshold tail of about 2 LSB at 8 ns over 1023 units.
+     - serious
+     - The PMOS capacitor is sized at ff and 125 C so that all off units leak under 0.25 LSB 8 ns after turn-off, then checked at ss.
+     - The switch-cell bench (row ``switch_off_current``) at every corner; the function bench stepping 0 to 1023 and back.
+   * - R5
+     - A function error taken against the nominal LSB reads 50 to 60 LSB on a working DAC at ss and ff, where the load is 112 and 90 ohm.
+     - moderate
+     - The function error uses the endpoint line of held codes 0 and 1023 of the same run.
+     - ``test_function_error_ignores_gain_and_offset`` (12 % gain error reads 0 LSB) and ``test_function_error_finds_code_two_lsb_off``.
+   * - R6
+     - vbn settles with a 1.4 us time constant; a failed operating point becomes a transient one, and a 2.5 mV start error costs the tone about 10 dB.
+     - moderate
+     - Every transient runs op first and a failed op voids the run. The tone run fails when vbn drifts more than 0.2 mV over the analysed clocks.
+     - The tone bench's vbn check; ``test_vbn_ramp_fails_check``.
+   * - R7
+     - With com at 0.4 V, switch gates crossing mid-swing leave both switches off for about 52 ps at ss, 3.6 pV s of glitch.
+     - serious
+     - The switch gates cross at 75 % of dvdd or higher.
+     - The latch bench (row ``switch_gate_crossing``, loaded by a bit-9 switch cell) at every corner; the midscale bench.
+   * - R8
+     - The run-time estimate was low by half, and reltol = 1e-3 resolves a 1.7 V output only to 1.7 mV, seven LSBs.
+     - moderate
+     - Tone tolerances set by a convergence check, one tone run timed before the record was fixed, faults aimed at short rows.
+     - The convergence check and run times in the datasheet's run-time section; CI's own duration.
+   * - R9
+     - The SFDR budget held only output impedance. A midscale transition impulse of G gives odd harmonics of 4 G f0, so bit 9 late by 40 ps reads 61.5 dB.
+     - serious
+     - SFDR budgeted against the 70.2 dB ideal record with a net impulse of 2.5 pV s or less.
+     - ``test_sfdr_with_late_msb`` (40 ps reads 61.5 dB, 20 ps 67.5 dB); the tone and midscale benches.
+   * - S1
+     - Resampling at 32 points a clock counts a short transition impulse at 0.5 to 1.9 times its area at ss and ff, depending only on where it falls between samples, so a spur can read 6 dB low and a DAC below 60 dB can pass.
+     - serious
+     - SFDR is computed from the exact integral of the piecewise-linear waveform between the simulator's own time points, with no resampling.
+     - ``test_sfdr_of_transition_impulses_does_not_depend_on_their_phase`` (a train of 5 pV s impulses moved across a 312 ps interval reads within 0.05 dB, where 32-point resampling of the same records spreads by more than 1 dB); ``test_sfdr_is_exact_on_a_coarse_record``.
+   * - S2
+     - The static bench simulates the schematic array, so DNL and INL can pass without the layout's rail drop, which moves bit 9 by about 1 LSB per 0.3 mV of source voltage.
+     - serious
+     - The DNL and INL rows are judged only on the extracted array. Until the array layout is drawn and extracted they stay on the pending list.
+     - Not built yet: the pending rows for ``spec:dnl``, ``spec:inl`` and the array layout.

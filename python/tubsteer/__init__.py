@@ -1,0 +1,1 @@
+from .waveform import MeasurementError, read_table

@@ -1,0 +1,20 @@
+import numpy as np
+
+FULL_SCALE = 1023
+
+
+def tone_codes(count=128, cycles=7, warmup=4):
+    # nearest-integer rounding with the sine at phase zero on the first analysed clock is the
+    # record whose ideal held output reads 70.23 dB, the 70.2 dB of the tone budget; truncation
+    # reads 70.35 dB and the inverted phase 70.19 dB
+    n = np.arange(-warmup, count)
+    level = 511.5 + 511.5 * np.sin(2 * np.pi * cycles * n / count)
+    return [int(code) for code in np.rint(level)]
+
+
+def function_codes():
+    return [0, 0, 0, 1023, 1023, 0, 1023, 341, 682, 341, 682, 511, 512, 511, 1023, 0, 0, 1023, 1023]
+
+
+def midscale_codes():
+    return [0, 0, 1023, 1023, 511, 511, 512, 511, 512, 512]

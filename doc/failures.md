@@ -1,0 +1,43 @@
+# Design failures
+
+Each entry gives what failed, the cause and the fix. Runs are named by bench and corner; "block bench" means a plain ngspice deck run outside `signoff`.
+
+## Bias decoupling outside the model bins
+
+The first vbc decoupling device (nfet_01v8, W 40 um, L 40 um) stopped every fullscale run with "could not find a valid modelname". The continuous nfet_01v8 models are binned up to L = 20 um. The capacitor is now W 80 um, L 20 um, the same area.
+
+## Static sweep in code order
+
+The first static bench stepped the codes 0 to 1023 in order. At every carry several switch cells change at once, the off-side X nodes float in DC, and ngspice fell back to gmin stepping. One mismatch sample took more than 12 CPU minutes at tt. The sweep now steps through the codes in Gray order, so one bit changes per step, and the post-processing puts the levels back in code order. With rshunt = 1e10, abstol = 1e-10 and vntol = 1e-5 the operating point takes 31 iterations instead of 171 and a sweep point about 21, so a sample takes 147 s of analysis and about 45 s of parsing. DNL and INL of sample 1 at tt moved by less than 0.001 LSB between the two settings (0.0373 against 0.0371 LSB, 0.0400 against 0.0401 LSB).
+
+## Array stand-in across the width bins
+
+The switch-cell bench first fed bit 9 from one nfet of 1229 um total width with nf = 2. ngspice chose the model bin from the total width, which is past the 1 mm bin, and stopped. The stand-in is two instances of half the width.
+
+## Cascodes of the small bits
+
+With cascode width proportional to weight (0.5 um a unit), node X of bits 0 to 3 sat 25 to 45 mV below that of bit 9, because the narrow devices have a higher threshold. Every cascode now has 0.75 um on top of its share, and X stays within 0.386 to 0.407 V over all weights and corners in the switch-cell block bench.
+
+## CRR capacitor too small at ff
+
+With the PMOS capacitor at 0.05 um a unit, the off side of the array leaked 0.146 LSB 8 ns after turn-off at ff, 1.98 V, 125 C, too close to the 0.25 LSB budget. At 0.07 um a unit it leaks 0.009 LSB with vbc from a DC source, and 0.0036 LSB with vbc from the bias block (switch_cell, ff).
+
+## Latch feedback on the driver outputs
+
+The first latch fed its feedthrough-cancelling inverters from dp and dn back to q and qb. That loop has a stable state with both outputs high, and the latch never captured. The inverters now form a small cross-coupled pair on q and qb.
+
+## Clock driver skew
+
+A transmission gate in the lclkb branch of the first clock driver left 45 ps between lclk and lclkb at ss. Both branches are now inverter chains, the lclkb branch with one stage fewer and sized to match, and the skew is 9 ps at ss with the bit-9 switch cell as load.
+
+## Switch-gate drivers sized for a stand-in load
+
+The latch drivers were first sized (pull-up 3 um, pull-down 1 um) for a 20 fF stand-in load. The switch cell presents about 80 fF on dp and dn, and with the real cell as load the gates crossed at 0.757 of dvdd at tt, too close to the 0.75 floor, with 0.52 ns from clock to crossing. The drivers are now 12 um and 2.5 um.
+
+## Midscale glitch from a lopsided master latch
+
+With the larger drivers the first midscale run at tt gave 9.26 pV s of glitch against the 5 pV s limit. Both the 511 to 512 and the 512 to 511 transitions pushed v_diff up by about 15 mV for half a nanosecond, so the cause was no skew between bit 9 and the rest, which would change sign with the direction. In every bit dp rose about 50 ps before dn and fell later, so the outp side conducted longer in both directions. At the clock edge the slave's pass devices dump the charge of q into node m and that of qb into node mb. mb also carried the gates of the m inverter and of the hold inverter, while m carried almost nothing, so m bumped up further and q fell later. The two master inverters are now equal (2 um and 3 um) and m carries a dummy copy of mb's gate load. dp and dn now rise within 3 ps of each other, clock to crossing fell from 0.54 to 0.47 ns, and the midscale glitch at tt is 1.48 pV s (midscale, tt). With this latch the gates cross at 0.947 (tt), 0.979 (ss) and 0.926 (ff) of dvdd, 0.47, 0.72 and 0.38 ns after the clock (latch bench).
+
+## Block benches set their own corner
+
+The first latch and switch-cell decks carried their own `.lib`, `.param vdd` and `.temp` lines, so under `signoff` every corner ran at 27 C and `signoff` refused the runs. The decks now take the corner from `signoff`, and the switch-cell deck takes vbc from the bias block instead of a hand-set value per corner.
