@@ -1,8 +1,8 @@
-* binary-weighted current-source array, one instance per unit so each unit draws its own mismatch
+* one instance per unit, so each unit draws its own mismatch; the dummy ring is
+* drawn with the layout and, shorted, carries no current, so it is left out here
 
 .subckt tubsteer_array_cell0 vss vbn drain
-* 39.6 um2 of gate: unit sigma(I)/I near 0.4 % at 0.3 V overdrive (tt); long L keeps rout high
-xcs drain vbn vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=18 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xcs drain vbn vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=18 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 39.6 um2 for 0.4 % sigma at 0.3 v overdrive
 .ends tubsteer_array_cell0
 
 .subckt tubsteer_array_cell1 vss vbn drain

@@ -125,3 +125,12 @@ def test_post_fails_without_its_table(tmp_path, bench):
 
 def test_post_refuses_an_unknown_bench(tmp_path):
     assert run_post("noise", tmp_path).returncode != 0
+
+
+@pytest.mark.parametrize("name", ["function", "midscale", "tone"])
+def test_slave_latches_start_at_the_first_code(name):
+    first = stimulus.records()[name]["codes"][0]
+    text = (ROOT / "benches" / "stimulus" / f"{name}.sp").read_text()
+    for bit in range(stimulus.BITS):
+        high, low = ("{vdd}", "0") if (first >> bit) & 1 else ("0", "{vdd}")
+        assert f".nodeset v(xdut.xlatch{bit}.q)={high} v(xdut.xlatch{bit}.qb)={low}" in text

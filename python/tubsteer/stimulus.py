@@ -86,6 +86,13 @@ def deck_text(name, record):
     lines.append("* data bits, changing 1 ns after each rising edge")
     for bit in range(BITS):
         lines.append(pwl_line(f"vd{bit}", f"d{bit}_src", bit_points(code_list, bit)))
+    lines.append("")
+    lines.append("* slave latches start holding the first code, because an arbitrary word at the")
+    lines.append("* operating point would step the output at the first edge and kick vbn")
+    for bit in range(BITS):
+        level = (code_list[0] >> bit) & 1
+        high, low = ("{vdd}", "0") if level else ("0", "{vdd}")
+        lines.append(f".nodeset v(xdut.xlatch{bit}.q)={high} v(xdut.xlatch{bit}.qb)={low}")
     return "\n".join(lines) + "\n"
 
 

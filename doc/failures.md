@@ -41,3 +41,7 @@ With the larger drivers the first midscale run at tt gave 9.26 pV s of glitch ag
 ## Block benches set their own corner
 
 The first latch and switch-cell decks carried their own `.lib`, `.param vdd` and `.temp` lines, so under `signoff` every corner ran at 27 C and `signoff` refused the runs. The decks now take the corner from `signoff`, and the switch-cell deck takes vbc from the bias block instead of a hand-set value per corner.
+
+## vbn kicked by the first clock edge
+
+The first tone run at tt with the balanced latch read 69.46 dB, but vbn drifted 0.196 mV over the analysed clocks, just inside the 0.2 mV at which the run is refused. The same run at reltol = 1e-4 gave 0.195 mV, so the drift was not numerical. At the operating point the slave latches held an arbitrary word (v_diff was +1.16 mV, near code 516, where the first code is 10), so the first clock edge stepped the output by about 500 codes. That step left vbn 0.30 mV low, and it then recovered with the bias's 1.4 us time constant through the whole record. The generated stimulus now sets each slave latch to the first code with `.nodeset`, so the first edge changes nothing. A real DAC sees its bias settled long before data starts, which is what the run now models.
