@@ -44,7 +44,7 @@ typ: build
 # the static sweep of mismatch sample SEED; signoff runs samples 1 to SEED and this prints the last
 static: build
 	$(SIGNOFF) sim $(CONFIG) static --corner tt --samples $(SEED)
-	@grep -E '^(dnl_lsb|inl_lsb) = ' build/signoff/tubsteer.sim.static/spec/static/tt_sample_$(SEED)/run.log \
+	@grep -E '^(dnl_lsb|inl_lsb) = ' build/signoff/tubsteer.sim.static/spec/static/tt_sample_$(SEED)/post.log \
 		|| (echo "no figures for sample $(SEED)"; exit 1)
 
 clean:

@@ -65,5 +65,5 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - S2
      - The static bench simulates the schematic array, so DNL and INL can pass without the layout's rail drop, which moves bit 9 by about 1 LSB per 0.3 mV of source voltage.
      - serious
-     - The DNL and INL rows are judged only on the extracted array. Until the array layout is drawn and extracted they stay on the pending list.
-     - Not built yet: the pending rows for ``spec:dnl``, ``spec:inl`` and the array layout.
+     - The static bench must simulate the array extracted from the current layout, with the vss rail's resistance, and fail when that netlist is missing or stale. Until the layout is drawn, DNL and INL are met only on the schematic, which does not sign them off.
+     - Not built yet: the pending key ``array_layout``.

@@ -3,16 +3,17 @@
 Tubsteer is a 10-bit, 100 MS/s binary-weighted current-steering DAC in SKY130, the transmit DAC of an industrial powerline modem. It sinks 1.25 mA full scale from two outputs, each loaded by 100 ohm of res_generic_po to avdd and 2 pF, from one 1.8 V supply (1.62 V to 1.98 V) over -40 C to 125 C. Every bit is a cascoded-switch cell with charge-removal-replacement (CRR): when a switch turns off, an inverter lifts node X through a PMOS capacitor so that the cascode stops conducting without a slow subthreshold tail, and when it turns on the charge is returned. The technique is from "Design of a 1-V 10-bit 120-MS/s Current-Steering DAC with Transient-Improved Technique" (section IV), carried here to nfet_01v8 and pfet_01v8.
 
 ```
-            clk ──► clock driver ──► lclk, lclkb (matched tree to ten latches)
-                                          │
-  d0..d9 ──► input buffer ──► latch (master + rise/fall-time latch) ──► dp_k, dn_k
-                                                                          │
-                         avdd ─┬─ 100 ohm ── outn ──┐      ┌── outp ── 100 ohm ─┬─ avdd
-                               │                    CASn  CASp                  │
-                          (2 pF each)               SWn   SWp   ◄── CRR inverter + PMOS capacitor on X
-                                                     └─com─┘        (switch cell, bit k)
-                                                        │
-  iref ──► bias (replica 32 units, vbc generator) ──vbn─► array: bit k = 2^k units of 2.2/18 um
+ clk ───► clock driver ──► lclk, lclkb ──────────────┐  (matched tree to ten latches)
+                                                     ▼
+ d_k ───► input buffer ──► master latch ──► rise/fall-time latch ──► dp_k, dn_k
+                                                                        │
+                        outn ◄── CASn ── Xn ── SWn ◄── dn_k             │
+                                   vbc        │                         │
+                        outp ◄── CASp ── Xp ── SWp ◄── dp_k ◄───────────┘
+                                   vbc        │       CRR inverters lift Xp, Xn
+                                             com_k     through PMOS capacitors
+                                              │
+ iref ──► bias (32-unit replica, vbc) ─ vbn ─► array: 2^k units of 2.2 x 18 um on com_k
 ```
 
 All blocks are hand-written SPICE in `cells/`, one block a file, and the top level `cells/tubsteer.spice` adds estimated wire loads. The datasheet figures are in the results table below.

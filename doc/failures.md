@@ -45,3 +45,7 @@ The first latch and switch-cell decks carried their own `.lib`, `.param vdd` and
 ## vbn kicked by the first clock edge
 
 The first tone run at tt with the balanced latch read 69.46 dB, but vbn drifted 0.196 mV over the analysed clocks, just inside the 0.2 mV at which the run is refused. The same run at reltol = 1e-4 gave 0.195 mV, so the drift was not numerical. At the operating point the slave latches held an arbitrary word (v_diff was +1.16 mV, near code 516, where the first code is 10), so the first clock edge stepped the output by about 500 codes. That step left vbn 0.30 mV low, and it then recovered with the bias's 1.4 us time constant through the whole record. The generated stimulus now sets each slave latch to the first code with `.nodeset`, so the first edge changes nothing. A real DAC sees its bias settled long before data starts, which is what the run now models.
+
+## Static sweep at the cold corner
+
+In the first whole sign-off run the static samples at ss (-40 C) took more than 15 minutes each, against 2 to 4 at tt. When a bit turns off, Newton walks its X node up the cascode's exponential characteristic by about n Vt per iteration, and n Vt is smallest when cold, so the steps ran out of iterations and fell back to gmin stepping (64 times in the first 128 codes of sample 6). With gmin = 1e-10 in the static deck the same 128 codes took 8063 iterations instead of 21156 with no gmin stepping, and the levels moved by at most 0.0015 LSB, almost all of it a common offset.
