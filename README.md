@@ -16,24 +16,27 @@ Tubsteer is a 10-bit, 100 MS/s binary-weighted current-steering DAC in SKY130, t
  iref ──► bias (32-unit replica, vbc) ─ vbn ─► array: 2^k units of 2.2 x 18 um on com_k
 ```
 
-All blocks are hand-written SPICE in `cells/`, one block a file, and the top level `cells/tubsteer.spice` adds estimated wire loads. The datasheet figures are in the results table below.
+All blocks are hand-written SPICE in `cells/`, one block a file, and the top level `cells/tubsteer.spice` adds estimated wire loads, each with the wire length it assumes.
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists of every block with junction areas and estimated wire loads), from the run named beside it. None is from an extracted layout or from the model, neither of which is built yet.
+Every figure below is from the schematic (transistor netlists of every block with junction areas and estimated wire loads) and comes from one run: `signoff run signoff/tubsteer.toml` in `make check` on a clean clone of commit e9eca50, the commit that first carried these circuits whole. None is from an extracted layout or from the model, neither of which is built yet. Worst values are over the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 125 C, low).
 
-| Figure | Limit | tt | ss | ff | Run |
+| Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Function error, 100 MS/s | 1.0 LSB | RESULT_FUNCTION | | | `signoff sim signoff/tubsteer.toml function` |
-| SFDR, 5.47 MHz tone | 60 dB | RESULT_SFDR | | | `signoff sim signoff/tubsteer.toml tone` |
-| Midscale settling to 1 LSB | 8 ns | RESULT_SETTLE | | | `signoff sim signoff/tubsteer.toml midscale` |
-| Midscale glitch | 5 pV s | RESULT_GLITCH | | | `signoff sim signoff/tubsteer.toml midscale` |
-| Power at 100 MS/s | 7 mW | RESULT_POWER | | | `signoff sim signoff/tubsteer.toml tone` |
-| Full-scale error over -40 to 125 C, 1.62 to 1.98 V | 2 % | RESULT_FS | | | `signoff sim signoff/tubsteer.toml fullscale` |
-| DNL, worst of 8 mismatch samples (schematic array) | 0.8 LSB | RESULT_DNL | | | `signoff sim signoff/tubsteer.toml static` |
-| INL, same runs | 1.0 LSB | RESULT_INL | | | `signoff sim signoff/tubsteer.toml static` |
+| Function error, 100 MS/s, at 90 % of the period | 1.0 LSB | 0.027 | 0.113 | 0.020 | function |
+| SFDR, 5.47 MHz full-scale tone | 60 dB | 69.53 | 69.40 | 69.30 | tone |
+| Midscale settling to 1 LSB from the clock edge | 8 ns | 1.62 | 1.93 | 1.49 | midscale |
+| Midscale glitch, area of the differential error | 5 pV s | 1.47 | 1.59 | 1.60 | midscale |
+| Power at 100 MS/s, every supply and the reference | 7 mW | 2.77 | 2.45 | 3.24 | tone |
+| Full-scale error over -40 to 125 C and 1.62 to 1.98 V | 2 % | 0.09 to 0.17 | 0.06 to 0.13 | 0.13 to 0.19 | fullscale |
+| DNL, worst of 8 mismatch samples, schematic array | 0.8 LSB | STATIC_DNL_TT | STATIC_DNL_SS | STATIC_DNL_FF | static |
+| INL, same runs | 1.0 LSB | STATIC_INL_TT | STATIC_INL_SS | STATIC_INL_FF | static |
+| Off side of all units 8 ns after turn-off | 0.25 LSB | 0.0018 | 0.0007 | 0.0036 | switch_cell |
+| dp/dn crossing as a share of dvdd | 0.75 or more | 0.947 | 0.979 | 0.926 | latch |
+| Clock to dp/dn crossing | | 0.47 ns | 0.72 ns | 0.38 ns | latch |
 
-The specification binds DNL and INL to the extracted array, which is not drawn yet, so those two rows stay pending whatever the schematic gives.
+SFDR also meets the 66 dB stretch row at every corner. The specification binds DNL and INL to the extracted array, which is not drawn yet, so those rows are not signed off by the schematic figures above and the array layout stands on the pending list. Power is lowest at ss because the supply is lowest there: the outputs draw the same 1.25 mA, and the switching power of the latches, drivers and CRR inverters falls with the square of the supply.
 
 ## Use
 

@@ -49,3 +49,7 @@ The first tone run at tt with the balanced latch read 69.46 dB, but vbn drifted 
 ## Static sweep at the cold corner
 
 In the first whole sign-off run the static samples at ss (-40 C) took more than 15 minutes each, against 2 to 4 at tt. When a bit turns off, Newton walks its X node up the cascode's exponential characteristic by about n Vt per iteration, and n Vt is smallest when cold, so the steps ran out of iterations and fell back to gmin stepping (64 times in the first 128 codes of sample 6). With gmin = 1e-10 in the static deck the same 128 codes took 8063 iterations instead of 21156 with no gmin stepping, and the levels moved by at most 0.0015 LSB, almost all of it a common offset.
+
+## Static samples past the run limit
+
+The first CI run on a clean clone of commit e9eca50 took 64 min 44 s on 8 cores, 418 CPU minutes, and failed. Three static samples (sample 7 at ss, samples 1 and 5 at ff) were still running after the default 30 minutes and gave no DNL or INL. Every other check passed, and the planted fault was caught. Those samples fall back to gmin stepping hundreds of times even with gmin = 1e-10 in the deck, while eight runs share the machine. The static bench now has a 90-minute limit. The cause is not removed: the cold and hot sweeps still cost most of CI's CPU time, which puts a 2-core CI far past its 120 minutes. Making the sweep converge without gmin stepping is the open fix.
