@@ -20,7 +20,7 @@ All blocks are hand-written SPICE in `cells/`, one block a file, and the top lev
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists of every block with junction areas and estimated wire loads) and comes from one run: `signoff run signoff/tubsteer.toml` in `make check` on a clean clone of commit e9eca50, the commit that first carried these circuits whole. None is from an extracted layout or from the model, neither of which is built yet. Worst values are over the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 125 C, low).
+Every figure below is from the schematic (transistor netlists of every block with junction areas and estimated wire loads) and comes from one run: `signoff run signoff/tubsteer.toml` in `make check` on a clean clone of commit e9eca50. None is from an extracted layout or from the model, neither of which is built yet. Each value is the worst at its corner: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) or ff (1.98 V, 125 C, low).
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -30,13 +30,13 @@ Every figure below is from the schematic (transistor netlists of every block wit
 | Midscale glitch, area of the differential error | 5 pV s | 1.47 | 1.59 | 1.60 | midscale |
 | Power at 100 MS/s, every supply and the reference | 7 mW | 2.77 | 2.45 | 3.24 | tone |
 | Full-scale error over -40 to 125 C and 1.62 to 1.98 V | 2 % | 0.09 to 0.17 | 0.06 to 0.13 | 0.13 to 0.19 | fullscale |
-| DNL, worst of 8 mismatch samples, schematic array | 0.8 LSB | STATIC_DNL_TT | STATIC_DNL_SS | STATIC_DNL_FF | static |
-| INL, same runs | 1.0 LSB | STATIC_INL_TT | STATIC_INL_SS | STATIC_INL_FF | static |
+| DNL, worst of the mismatch samples, schematic array | 0.8 LSB | 0.207 (8 samples) | 0.250 (7 of 8) | 0.118 (6 of 8) | static |
+| INL, same runs | 1.0 LSB | 0.122 | 0.146 | 0.093 | static |
 | Off side of all units 8 ns after turn-off | 0.25 LSB | 0.0018 | 0.0007 | 0.0036 | switch_cell |
 | dp/dn crossing as a share of dvdd | 0.75 or more | 0.947 | 0.979 | 0.926 | latch |
 | Clock to dp/dn crossing | | 0.47 ns | 0.72 ns | 0.38 ns | latch |
 
-SFDR also meets the 66 dB stretch row at every corner. The specification binds DNL and INL to the extracted array, which is not drawn yet, so those rows are not signed off by the schematic figures above and the array layout stands on the pending list. Power is lowest at ss because the supply is lowest there: the outputs draw the same 1.25 mA, and the switching power of the latches, drivers and CRR inverters falls with the square of the supply.
+In that run three static samples (sample 7 at ss, samples 1 and 5 at ff) were still running at the 30-minute limit and gave no figure, so the run failed; the static bench now has a 90-minute limit. SFDR also meets the 66 dB stretch row at every corner. The same DAC with its CRR capacitors removed reads 69.73 dB at tt (tone_nocrr), 0.2 dB above the DAC with them: both lie within 0.7 dB of the 70.2 dB of an ideal 10-bit record, so quantization sets SFDR here and the CRR gain that the specification asks to be printed is -0.2 dB. The specification binds DNL and INL to the extracted array, which is not drawn yet, so those rows are not signed off by the schematic figures above and the array layout stands on the pending list. Power is lowest at ss because the supply is lowest there: the outputs draw the same 1.25 mA, and the switching power of the latches, drivers and CRR inverters falls with the square of the supply.
 
 ## Use
 

@@ -24,3 +24,7 @@ The static bench steps the 1024 codes in Gray order. One mismatch sample takes a
 The static deck also sets device bypass, which skips the evaluation of a device whose terminal voltages have not moved. The analysis of sample 1 at tt fell from 147 s to 61 s, and DNL and INL were the same to seven digits (0.0370837 and 0.0400901 LSB). Bypass is not used in transient: the tone at reltol = 1e-4 with bypass took 21 min 28 s instead of 28 min 17 s, but its vbn drift read -0.272 mV against +0.195 mV without bypass, so it misplaces the slowly settling bias node.
 
 At ss (-40 C) the sweep fell back to gmin stepping whenever a large bit turned off. The static deck sets gmin = 1e-10, which took the first 128 codes of sample 6 at ss from 270 s and 21156 iterations to 114 s and 8063 iterations, and moved their levels by at most 0.0015 LSB. It does not cure every sample: in the sign-off run of commit e9eca50, samples 2, 3 and 7 at ss and sample 1 at ff still fell back to gmin stepping 500 to 970 times and took 20 to 30 minutes each with eight runs sharing the machine, against 5 to 8 minutes for the others.
+
+## CI
+
+The first CI run (`.ci/run` on a clean clone of commit e9eca50, 8 cores) took 64 min 44 s and 418 CPU minutes, of which the 24 static samples took most. The tone runs took 11 to 25 minutes each with eight runs sharing the machine. On 2 cores the same work would take more than three hours, past CI's 120 minutes, so the static sweep's convergence at ss and ff has to improve before CI can run on such a machine.
