@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, the cause and the fix. Runs are named by bench and corner; "block bench" means a plain ngspice deck run outside `signoff`.
+Each entry gives what failed, the cause and the fix. Runs are named by bench and corner, and every figure is from the schematic: no layout or model existed when these runs were made.
 
 ## Bias decoupling outside the model bins
 

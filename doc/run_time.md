@@ -1,6 +1,6 @@
 # Run time and simulator tolerances
 
-All runs here are single-threaded ngspice 45 on this project's 8-core machine, with other runs sharing it. Times are wall-clock times of one run, parsing included.
+All runs here are single-threaded ngspice 45 on the schematic netlists, on this project's 8-core machine, with other runs sharing it. Times are wall-clock times of one run, parsing included.
 
 ## Timed tone run
 
