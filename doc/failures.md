@@ -16,7 +16,7 @@ The switch-cell bench first fed bit 9 from one nfet of 1229 um total width with 
 
 ## Cascodes of the small bits
 
-With cascode width proportional to weight (0.5 um a unit), node X of bits 0 to 3 sat 25 to 45 mV below that of bit 9, because the narrow devices have a higher threshold. Every cascode now has 0.75 um on top of its share, and X stays within 0.386 to 0.407 V over all weights and corners in the switch-cell block bench.
+With cascode width proportional to weight (0.5 um a unit), node X of bits 0 to 3 sat 25 to 45 mV below that of bit 9, because the narrow devices have a higher threshold. Every cascode now has 0.75 um on top of its share, and X stays within 0.386 to 0.407 V over all weights and corners in the switch-cell bench run as a plain ngspice deck with vbc from a DC source.
 
 ## CRR capacitor too small at ff
 
