@@ -38,6 +38,8 @@ Every figure below is from the schematic (transistor netlists of every block wit
 
 In that run three static samples (sample 7 at ss, samples 1 and 5 at ff) were still running at the 30-minute limit and gave no figure, so the run failed; the static bench now has a 90-minute limit. SFDR also meets the 66 dB stretch row at every corner. The same DAC with its CRR capacitors removed reads 69.73 dB at tt (tone_nocrr), 0.2 dB above the DAC with them: both lie within 0.7 dB of the 70.2 dB of an ideal 10-bit record, so quantization sets SFDR here and the CRR gain that the specification asks to be printed is -0.2 dB. The specification binds DNL and INL to the extracted array, which is not drawn yet, so those rows are not signed off by the schematic figures above and the array layout stands on the pending list. Power is lowest at ss because the supply is lowest there: the outputs draw the same 1.25 mA, and the switching power of the latches, drivers and CRR inverters falls with the square of the supply.
 
+The array layout and its extraction, the real-number model with its rows, the datasheet, and the planted layout fault and model fault are not built yet; they stand in `signoff/pending` with their reasons. Tubsteer has no logic, so the checks and the fault that apply to logic have nothing to judge. One planted circuit fault is in place: `tests/faults/bit8_half_cell.patch` gives bit 8 too few units, and `signoff run` shows that function_tt catches it.
+
 ## Use
 
 The project needs the `signoff` command, ngspice, the sky130A PDK under `PDK_ROOT`, Python 3 with numpy, and pytest. `signoff` is the project's sign-off: the last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
