@@ -71,4 +71,4 @@ Code bit d_k = 1 raises dp_k and steers its current into outp, so v(outn) - v(ou
 
 - `doc/design_review.rst`: the failing cases of the design review and what covers each.
 - `doc/failures.md`: the design failures met while building, with cause and fix.
-- `doc/run_time.md`: the timed tone run and the tolerance check.
+- `doc/run_time.md`: the timed tone run, the tolerance check, the static sweep's settings and CI's run time.

@@ -36,7 +36,7 @@ The latch drivers were first sized (pull-up 3 um, pull-down 1 um) for a 20 fF st
 
 ## Midscale glitch from a lopsided master latch
 
-With the larger drivers the first midscale run at tt gave 9.26 pV s of glitch against the 5 pV s limit. Both the 511 to 512 and the 512 to 511 transitions pushed v_diff up by about 15 mV for half a nanosecond, so the cause was no skew between bit 9 and the rest, which would change sign with the direction. In every bit dp rose about 50 ps before dn and fell later, so the outp side conducted longer in both directions. At the clock edge the slave's pass devices dump the charge of q into node m and that of qb into node mb. mb also carried the gates of the m inverter and of the hold inverter, while m carried almost nothing, so m bumped up further and q fell later. The two master inverters are now equal (2 um and 3 um) and m carries a dummy copy of mb's gate load. dp and dn now rise within 3 ps of each other, clock to crossing fell from 0.54 to 0.47 ns, and the midscale glitch at tt is 1.48 pV s (midscale, tt). With this latch the gates cross at 0.947 (tt), 0.979 (ss) and 0.926 (ff) of dvdd, 0.47, 0.72 and 0.38 ns after the clock (latch bench).
+With the larger drivers the first midscale run at tt gave 9.26 pV s of glitch against the 5 pV s limit, and a tone run at tt with the same latch (reltol = 1e-3, a copy of the tone deck run outside `signoff`) read 53.9 dB against the 60 dB limit, its largest spur the second harmonic at -53.9 dBc. Both the 511 to 512 and the 512 to 511 transitions pushed v_diff up by about 15 mV for half a nanosecond, so the cause was no skew between bit 9 and the rest, which would change sign with the direction. In every bit dp rose about 50 ps before dn and fell later, so the outp side conducted longer in both directions. At the clock edge the slave's pass devices dump the charge of q into node m and that of qb into node mb. mb also carried the gates of the m inverter and of the hold inverter, while m carried almost nothing, so m bumped up further and q fell later. The two master inverters are now equal (2 um and 3 um) and m carries a dummy copy of mb's gate load. dp and dn now rise within 3 ps of each other, clock to crossing fell from 0.54 to 0.47 ns, the midscale glitch at tt is 1.48 pV s (midscale, tt) and the tone at tt reads 69.5 dB (tone, tt). With this latch the gates cross at 0.947 (tt), 0.979 (ss) and 0.926 (ff) of dvdd, 0.47, 0.72 and 0.38 ns after the clock (latch bench).
 
 ## Block benches set their own corner
 
