@@ -5,6 +5,7 @@ vref_supply ref_top 0 {vdd}
 iref ref_top iref 39.10u
 
 xbias avdd 0 iref vbn vbc rep tubsteer_bias
+rtie iref vbn sky130_fd_pr__res_generic_m1 w=0.5 l=20
 xarray 0 vbn b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 rep tubsteer_array
 
 * code 1023: every switch gate from the rails, all current into outp

@@ -16,6 +16,7 @@ vdvdd dvdd 0 {vdd}
 vref_supply ref_top 0 {vdd}
 iref ref_top iref {32*ilsb}
 xbias avdd 0 iref vbn vbc rep tubsteer_bias
+rtie iref vbn sky130_fd_pr__res_generic_m1 w=0.5 l=20
 xreplica rep vbn 0 0 sky130_fd_pr__nfet_01v8 w=70.4 l=18 nf=1 ad=20.42 as=20.42 pd=141.38 ps=141.38 $ 32 array units
 
 * array stand-in, split in two so each instance stays inside the 1 mm bin

@@ -3,6 +3,7 @@
 .subckt tubsteer avdd dvdd vss iref clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 outp outn
 
 xbias avdd vss iref vbn vbc rep tubsteer_bias
+rtie iref vbn sky130_fd_pr__res_generic_m1 w=0.5 l=20 $ diode wire to the array gates, about 5 ohm
 xarray vss vbn b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 rep tubsteer_array
 xclock dvdd vss clk lclk lclkb tubsteer_clock_driver
 

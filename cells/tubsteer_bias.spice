@@ -1,9 +1,9 @@
 .subckt tubsteer_bias avdd vss iref vbn vbc rep
 
-* replica of a 32-unit bit, always on; its cascode drain is the diode node
+* replica of a 32-unit bit, always on; its cascode drain is the iref node, which the
+* level above ties to vbn so that the loop can be opened at that tie
 xswitch xrep avdd rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a weight-32 switch, gate at avdd
 xcascode iref vbc xrep vss sky130_fd_pr__nfet_01v8 w=16.75 l=0.15 nf=1 ad=4.86 as=4.86 pd=34.08 ps=34.08 $ a weight-32 cascode, 0.5 um a unit plus 0.75
-rtie iref vbn sky130_fd_pr__res_generic_m1 w=0.5 l=20 $ the diode wire to the array gates, about 5 ohm
 
 * copy of the reference for the vbc generator
 xcopy mirror vbn vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=18 nf=1 ad=5.1 as=5.1 pd=35.78 ps=35.78 $ eight units, 9.8 ua
