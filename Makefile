@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 NOCRR := build/nocrr/tubsteer_nocrr.spice
 
-.PHONY: all build stimulus stimulus-check test check typ static clean
+.PHONY: all build stimulus stimulus-check test check typ static static-agreement clean
 
 all: build
 
@@ -41,11 +41,21 @@ typ: build
 	$(SIGNOFF) sim $(CONFIG) tone --corner tt
 	$(SIGNOFF) sim $(CONFIG) midscale --corner tt
 
-# the static sweep of mismatch sample SEED; signoff runs samples 1 to SEED and this prints the last
+# the full static sweep of all 1024 codes under mismatch sample SEED; signoff runs
+# samples 1 to SEED (two at least) and this prints the last
 static: build
-	$(SIGNOFF) sim $(CONFIG) static --corner tt --samples $(SEED)
-	@grep -E '^(dnl_lsb|inl_lsb) = ' build/signoff/tubsteer.sim.static/spec/static/tt_sample_$(SEED)/post.log \
+	$(SIGNOFF) sim $(CONFIG) static_sweep --corner tt --samples $$(( $(SEED) < 2 ? 2 : $(SEED) ))
+	@grep -E '^(dnl_lsb|inl_lsb) = ' build/signoff/tubsteer.sim.static_sweep/spec/static_sweep/tt_sample_$(SEED)/post.log \
 		|| (echo "no figures for sample $(SEED)"; exit 1)
+
+# superposition against the full sweep, samples 1 and 2 at every corner
+static-agreement: build
+	$(SIGNOFF) sim $(CONFIG) static static_sweep --corner tt,ss,ff --samples 2
+	@for corner in tt ss ff; do for sample in 1 2; do for bench in static static_sweep; do \
+		log=build/signoff/tubsteer.sim.static+static_sweep/spec/$$bench/$${corner}_sample_$$sample/post.log; \
+		grep -qE '^dnl_lsb' $$log 2>/dev/null || { echo "no figures in $$log"; exit 1; }; \
+		echo "$$corner sample $$sample $$bench: $$(grep -E '^(dnl|inl)_lsb' $$log | tr '\n' ' ')"; \
+	done; done; done
 
 clean:
 	rm -rf build

@@ -65,10 +65,23 @@ def supply_voltage(values, name):
 
 
 def static(folder):
+    record = stimulus.load(ROOT / "benches" / "stimulus" / "static.json", required=["codes"])
     table = read_table(folder / "static.txt", required=["v-sweep", "vdiff"])
+    steps = len(record["codes"])
+    index = table["v-sweep"]
+    if len(index) != steps or any(abs(value - wanted) > 1e-6 for value, wanted in zip(index, range(steps))):
+        raise MeasurementError(f"the static bench must step its index from 0 to {steps - 1}")
+
+    levels, additivity = measure.superposed_levels(record["codes"], table["vdiff"])
+    inl, dnl = measure.inl_dnl(levels)
+    return {"dnl_lsb": measure.worst_abs(dnl), "inl_lsb": measure.worst_abs(inl), "additivity_lsb": additivity}
+
+
+def static_sweep(folder):
+    table = read_table(folder / "static_sweep.txt", required=["v-sweep", "vdiff"])
     index = table["v-sweep"]
     if len(index) != 1024 or any(abs(value - wanted) > 1e-6 for value, wanted in zip(index, range(1024))):
-        raise MeasurementError("the static sweep must step its index from 0 to 1023")
+        raise MeasurementError("the full static sweep must step its index from 0 to 1023")
 
     # the deck drives code i xor (i >> 1) at sweep step i
     levels = [0.0] * 1024
@@ -91,6 +104,7 @@ def main(argv):
         "function": function,
         "midscale": midscale,
         "static": static,
+        "static_sweep": static_sweep,
         "tone": lambda path: tone(path, "tone"),
         "tone_nocrr": lambda path: tone(path, "tone_nocrr"),
     }

@@ -92,21 +92,44 @@ def test_nocrr_refuses_a_switch_without_crr(tmp_path):
 
 def write_static(folder, levels):
     lines = [" v-sweep vdiff"]
-    for step in range(1024):
-        lines.append(f" {step} {levels[step ^ (step >> 1)]:.9e}")
+    for step, code in enumerate(codes.superposition_codes()):
+        lines.append(f" {step} {levels[code]:.9e}")
     (folder / "static.txt").write_text("\n".join(lines) + "\n")
 
 
-def test_post_static_reads_the_gray_ordered_sweep(tmp_path):
+def write_static_sweep(folder, levels):
+    lines = [" v-sweep vdiff"]
+    for step in range(1024):
+        lines.append(f" {step} {levels[step ^ (step >> 1)]:.9e}")
+    (folder / "static_sweep.txt").write_text("\n".join(lines) + "\n")
+
+
+def figures_of(result):
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+def test_post_static_superposes_the_single_bits(tmp_path):
+    # bit 9 short by half an LSB: DNL -0.5 at midscale, INL 0.25 at either end of the halves
+    lsb = 0.2444e-3
+    weights = [1 << bit for bit in range(10)]
+    weights[9] -= 0.5
+    every = np.arange(1024)
+    levels = -0.125 + lsb * np.array([sum(w for bit, w in enumerate(weights) if code >> bit & 1) for code in every])
+    write_static(tmp_path, levels)
+    figures = figures_of(run_post("static", tmp_path))
+    lsb_fit = (levels[1023] - levels[0]) / 1023
+    assert figures["dnl_lsb"] == pytest.approx(0.5 * lsb / lsb_fit, abs=1e-3)
+    assert figures["inl_lsb"] == pytest.approx(0.25, abs=2e-3)
+    assert figures["additivity_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_post_static_reports_codes_that_do_not_add(tmp_path):
     lsb = 0.2444e-3
     levels = -0.125 + lsb * np.arange(1024)
-    levels[600] += 0.5 * lsb
+    levels[1023] += 0.3 * lsb
     write_static(tmp_path, levels)
-    result = run_post("static", tmp_path)
-    assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["dnl_lsb"]) == pytest.approx(0.5, abs=1e-3)
-    assert float(figures["inl_lsb"]) == pytest.approx(0.5, abs=1e-3)
+    assert figures_of(run_post("static", tmp_path))["additivity_lsb"] == pytest.approx(0.3, abs=1e-3)
 
 
 def test_post_static_refuses_swapped_outputs(tmp_path):
@@ -116,7 +139,38 @@ def test_post_static_refuses_swapped_outputs(tmp_path):
     assert "swapped" in result.stderr
 
 
-@pytest.mark.parametrize("bench", ["function", "midscale", "static", "tone", "tone_nocrr"])
+def test_post_static_refuses_a_short_sweep(tmp_path):
+    write_static(tmp_path, -0.125 + 0.2444e-3 * np.arange(1024))
+    path = tmp_path / "static.txt"
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+    result = run_post("static", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_post_static_sweep_reads_the_gray_ordered_sweep(tmp_path):
+    lsb = 0.2444e-3
+    levels = -0.125 + lsb * np.arange(1024)
+    levels[600] += 0.5 * lsb
+    write_static_sweep(tmp_path, levels)
+    figures = figures_of(run_post("static_sweep", tmp_path))
+    assert figures["dnl_lsb"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["inl_lsb"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_static_gates_follow_the_code_list():
+    text = (ROOT / "benches" / "stimulus" / "static.sp").read_text()
+    sequence = codes.superposition_codes()
+    for bit in range(stimulus.BITS):
+        line = next(line for line in text.splitlines() if line.startswith(f"bdp{bit} "))
+        pairs = line[line.index("v(index),") + len("v(index),"):line.rindex(")")].split(",")
+        values = [int(value) for value in pairs[1::2]]
+        steps = [int(value) for value in pairs[0::2]]
+        assert steps == list(range(len(sequence)))
+        assert values == [code >> bit & 1 for code in sequence]
+
+
+@pytest.mark.parametrize("bench", ["function", "midscale", "static", "static_sweep", "tone", "tone_nocrr"])
 def test_post_fails_without_its_table(tmp_path, bench):
     result = run_post(bench, tmp_path)
     assert result.returncode != 0

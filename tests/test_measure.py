@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tubsteer import codes, measure
 from tubsteer.codes import function_codes, midscale_codes, tone_codes
 from tubsteer.measure import (
     average_power,
@@ -517,3 +518,49 @@ def resampled_sfdr(time, vdiff, points=32):
     grid = start + np.arange(128 * points) * PERIOD / points
     power = np.abs(np.fft.rfft(np.interp(grid, time, vdiff)))[1:65] ** 2
     return 10 * np.log10(power[6] / np.max(np.delete(power, 6)))
+
+
+# superposition of the single bits
+
+def superposition_record(weights, offset=-0.125, lsb=0.2444e-3):
+    sequence = codes.superposition_codes()
+    levels = [offset + lsb * sum(weight for bit, weight in enumerate(weights) if code >> bit & 1) for code in sequence]
+    return sequence, np.array(levels)
+
+
+def test_superposition_rebuilds_every_code():
+    weights = [1.02, 1.97, 4.01, 8.0, 15.9, 32.1, 63.8, 128.3, 255.6, 512.4]
+    sequence, levels = superposition_record(weights)
+    rebuilt, additivity = measure.superposed_levels(sequence, levels)
+    every = np.arange(1024)
+    wanted = -0.125 + 0.2444e-3 * np.array([sum(w for bit, w in enumerate(weights) if code >> bit & 1) for code in every])
+    assert np.max(np.abs(rebuilt - wanted)) < 1e-12
+    assert additivity < 1e-9
+
+
+def test_superposition_uses_the_zero_before_each_bit():
+    # a common drift of code 0 between steps cancels bit by bit
+    sequence, levels = superposition_record([1 << bit for bit in range(10)])
+    levels = levels + 0.0005 * 0.2444e-3 * np.arange(levels.size)
+    rebuilt, _ = measure.superposed_levels(sequence, levels)
+    inl, dnl = measure.inl_dnl(rebuilt)
+    assert measure.worst_abs(dnl) < 0.02
+
+
+def test_superposition_refuses_disagreeing_zeros():
+    sequence, levels = superposition_record([1 << bit for bit in range(10)])
+    levels[4] += 0.1 * 0.2444e-3
+    with pytest.raises(MeasurementError, match="did not settle"):
+        measure.superposed_levels(sequence, levels)
+
+
+def test_superposition_refuses_a_missing_bit_and_a_short_record():
+    sequence, levels = superposition_record([1 << bit for bit in range(10)])
+    broken = list(sequence)
+    broken[7] = 0
+    with pytest.raises(MeasurementError, match="code 8"):
+        measure.superposed_levels(broken, levels)
+    with pytest.raises(MeasurementError):
+        measure.superposed_levels(sequence, levels[:-1])
+    with pytest.raises(MeasurementError):
+        measure.superposed_levels(sequence[:-2], levels[:-2])

@@ -1,6 +1,7 @@
 import numpy as np
 
 FULL_SCALE = 1023
+BITS = 10
 
 
 def tone_codes(count=128, cycles=7, warmup=4):
@@ -18,3 +19,12 @@ def function_codes():
 
 def midscale_codes():
     return [0, 0, 1023, 1023, 511, 511, 512, 511, 512, 512]
+
+
+def superposition_codes():
+    # every single bit between two code-0 steps, so each step turns one bit on or off and
+    # starts from the last solution; 1023 and 511 then show whether the bits add
+    sequence = [0]
+    for bit in range(BITS):
+        sequence += [1 << bit, 0]
+    return sequence[:-1] + [FULL_SCALE, FULL_SCALE >> 1]

@@ -1,6 +1,6 @@
 import numpy as np
 
-from .codes import FULL_SCALE
+from .codes import BITS, FULL_SCALE
 from .waveform import MeasurementError, mean, sample, trace, window
 
 
@@ -51,6 +51,48 @@ def inl_dnl(levels):
     inl = (levels - offset) / lsb - np.arange(FULL_SCALE + 1)
     dnl = np.diff(levels) / lsb - 1
     return inl, dnl
+
+
+def superposed_levels(codes, levels, zero_spread_lsb=0.02):
+    """All 1024 levels from the DC steps of code 0, each single bit and some check codes.
+
+    Each bit is the step from the code-0 level just before it. Returns the levels and the
+    worst distance, in LSB, between a check code as simulated and as superposed.
+    """
+    codes = _codes(codes)
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != codes.shape:
+        raise MeasurementError(f"{levels.size} levels for {codes.size} codes")
+    if not np.all(np.isfinite(levels)):
+        raise MeasurementError("non-finite level")
+
+    steps = np.zeros(BITS)
+    for bit in range(BITS):
+        where = np.flatnonzero(codes == 1 << bit)
+        if where.size != 1:
+            raise MeasurementError(f"code {1 << bit} must appear exactly once")
+        index = int(where[0])
+        if index == 0 or codes[index - 1] != 0:
+            raise MeasurementError(f"code {1 << bit} must follow a code-0 step")
+        steps[bit] = levels[index] - levels[index - 1]
+
+    weights = np.array([1 << bit for bit in range(BITS)])
+    lsb = _positive_lsb(float(np.sum(steps)) / FULL_SCALE)
+    zeros = levels[codes == 0]
+    if np.ptp(zeros) > zero_spread_lsb * lsb:
+        raise MeasurementError(
+            f"code 0 reads {np.ptp(zeros) / lsb:.4f} LSB apart across the steps, so a step did not settle"
+        )
+
+    every = np.arange(FULL_SCALE + 1)
+    bits = (every[:, None] >> np.arange(BITS)) & 1
+    superposed = float(np.mean(zeros)) + bits @ steps
+
+    checks = [index for index, code in enumerate(codes) if code != 0 and code not in weights]
+    if not checks:
+        raise MeasurementError("no check code beside code 0 and the single bits")
+    additivity = max(abs(levels[index] - superposed[codes[index]]) / lsb for index in checks)
+    return superposed, float(additivity)
 
 
 # function error
