@@ -12,8 +12,9 @@ print vbn_op
 save outp outn
 tran 0.05n 105n
 let vdiff = v(outn) - v(outp)
+let vcommon = (v(outn) + v(outp)) / 2
 set wr_singlescale
 set wr_vecnames
-wrdata midscale.txt vdiff
+wrdata midscale.txt vdiff vcommon
 .endc
 .end

@@ -32,10 +32,11 @@ def function(folder):
 
 
 def midscale(folder):
-    table = read_table(folder / "midscale.txt", required=["time", "vdiff"])
+    table = read_table(folder / "midscale.txt", required=["time", "vdiff", "vcommon"])
     record, t0, period = timing("midscale")
     settle, area = measure.midscale(table["time"], table["vdiff"], record["codes"], t0, period)
-    return {"settle_ns": settle, "glitch_pvs": area}
+    common = measure.common_mode_excursion(table["time"], table["vcommon"], record["codes"], t0, period)
+    return {"settle_ns": settle, "glitch_pvs": area, "common_mode_mv": common * 1e3}
 
 
 def tone(folder, bench):

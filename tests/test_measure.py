@@ -564,3 +564,37 @@ def test_superposition_refuses_a_missing_bit_and_a_short_record():
         measure.superposed_levels(sequence, levels[:-1])
     with pytest.raises(MeasurementError):
         measure.superposed_levels(sequence[:-2], levels[:-2])
+
+
+# common mode of a midscale transition
+
+def common_mode_record(bumps, level=1.675):
+    # a triangular bump of the given height (V) 0.3 ns after each major edge, the level
+    # elsewhere, and a 0.5 mV step at the first full-scale edge that must not count
+    codes = midscale_codes()
+    time, values = [0.0], [level]
+    heights = iter(bumps)
+    for index in range(1, len(codes)):
+        edge = T0 + index * PERIOD
+        if {codes[index - 1], codes[index]} == {511, 512}:
+            time += [edge + 0.3e-9, edge + 0.55e-9, edge + 0.8e-9]
+            values += [level, level + next(heights), level]
+        elif index == 2:
+            time += [edge + 0.3e-9, edge + 0.4e-9]
+            values += [level, level + 0.5e-3]
+            level += 0.5e-3
+    time.append(T0 + len(codes) * PERIOD)
+    values.append(level)
+    return np.array(time), np.array(values)
+
+
+@pytest.mark.parametrize("bumps", [(-6e-3, 3e-3, 2e-3), (2e-3, 3e-3, -6e-3)])
+def test_common_mode_picks_the_largest_bump_of_either_sign(bumps):
+    time, values = common_mode_record(bumps)
+    assert measure.common_mode_excursion(time, values, midscale_codes(), T0, PERIOD) == pytest.approx(6e-3, rel=1e-6)
+
+
+def test_common_mode_needs_a_major_transition():
+    time, values = common_mode_record((1e-3, 1e-3, 1e-3))
+    with pytest.raises(MeasurementError):
+        measure.common_mode_excursion(time, values, [0, 0, 1023, 1023, 0, 0, 0, 0, 0, 0], T0, PERIOD)

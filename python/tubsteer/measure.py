@@ -257,6 +257,26 @@ def midscale(time, vdiff, codes, t0, period):
     return worst_abs(settle), worst_abs(area)
 
 
+def common_mode_excursion(time, vcommon, codes, t0, period):
+    """Largest move of (outp + outn) / 2 from its settled level in the clock of a 511 to 512 transition."""
+    codes = _codes(codes)
+    time, vcommon = trace(time, vcommon)
+    major = [
+        index for index in range(1, codes.size)
+        if (codes[index - 1], codes[index]) in ((511, 512), (512, 511))
+    ]
+    if not major:
+        raise MeasurementError("the code list has no 511 to 512 transition")
+
+    peaks = []
+    for index in major:
+        edge = t0 + index * period
+        settled = mean(time, vcommon, edge + 0.95 * period, edge + period, "common mode at the end of a clock")
+        _, values = window(time, vcommon, edge, edge + period, "common mode over the transition")
+        peaks.append(np.max(np.abs(values - settled)))
+    return worst_abs(peaks)
+
+
 # supplies and bias
 
 def average_power(time, currents_by_supply, volts_by_supply, t_start, t_stop):
