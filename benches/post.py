@@ -1,4 +1,4 @@
-"""Figures of the whole-DAC and static testbenches, from the tables they write.
+"""Figures of the whole-DAC, static and bias testbenches, from the tables they write.
 
 Usage: python3 benches/post.py BENCH [FOLDER]. FOLDER defaults to $SIGNOFF_DIR.
 Prints `name = value` lines and exits non-zero when a record is missing,
@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from tubsteer import measure, stimulus  # noqa: E402
+from tubsteer import bias, measure, stimulus  # noqa: E402
 from tubsteer.waveform import MeasurementError, read_table  # noqa: E402
 
 NS = 1e-9
@@ -78,6 +78,42 @@ def static(folder):
     return {"dnl_lsb": measure.worst_abs(dnl), "inl_lsb": measure.worst_abs(inl)}
 
 
+def loop(folder):
+    replica = read_table(folder / "loop_replica.txt", required=["i-sweep", "v(vbn)"])
+    columns = [f"{name}_{part}" for name in ("driver", "load", "through", "node") for part in ("re", "im")]
+    table = read_table(folder / "loop_gain.txt", required=["frequency"] + columns)
+    frequency = table["frequency"]
+
+    def phasor(name):
+        return table[f"{name}_re"] + 1j * table[f"{name}_im"]
+
+    gain = bias.tian_loop_gain(phasor("driver"), phasor("load"), phasor("through"))
+    unity_gain, margin = bias.loop_margins(frequency, gain)
+    gm = bias.replica_transconductance(replica["i-sweep"], replica["v(vbn)"])
+    capacitance = bias.node_capacitance(frequency, phasor("node"))
+    ratio = unity_gain / bias.expected_unity_gain(gm, capacitance)
+    return {
+        "pm_deg": margin,
+        "ugf_hz": unity_gain,
+        "ugf_ratio": ratio,
+        "gm_us": gm * 1e6,
+        "c_pf": capacitance * 1e12,
+    }
+
+
+def startup(folder):
+    table = read_table(folder / "startup.txt", required=["time", "v(vbn)", "vbn_final", "output", "reference"])
+    settle, (after_10, after_100), recover = bias.startup(
+        table["time"], table["v(vbn)"], table["vbn_final"], table["output"], table["reference"]
+    )
+    return {
+        "settle_us": settle * 1e6,
+        "off_10us_ua": after_10 * 1e6,
+        "off_100us_ua": after_100 * 1e6,
+        "recover_us": recover * 1e6,
+    }
+
+
 def main(argv):
     if len(argv) not in (2, 3):
         sys.exit("usage: post.py BENCH [FOLDER]")
@@ -91,6 +127,8 @@ def main(argv):
         "function": function,
         "midscale": midscale,
         "static": static,
+        "loop": loop,
+        "startup": startup,
         "tone": lambda path: tone(path, "tone"),
         "tone_nocrr": lambda path: tone(path, "tone_nocrr"),
     }

@@ -116,7 +116,7 @@ def test_post_static_refuses_swapped_outputs(tmp_path):
     assert "swapped" in result.stderr
 
 
-@pytest.mark.parametrize("bench", ["function", "midscale", "static", "tone", "tone_nocrr"])
+@pytest.mark.parametrize("bench", ["function", "midscale", "static", "tone", "tone_nocrr", "loop", "startup"])
 def test_post_fails_without_its_table(tmp_path, bench):
     result = run_post(bench, tmp_path)
     assert result.returncode != 0
