@@ -1,0 +1,111 @@
+# Bias loop and start-up
+
+The bias block holds a 32-unit replica of the array. Its 32 current-source units sit in tubsteer_array on net rep with their gates on vbn, and the replica switch (gate at avdd) and replica cascode (gate at vbc) sit in tubsteer_bias. The reference current I_REF = 39.10 uA flows into the replica cascode drain, which is the iref port, and the level above ties iref to vbn through rtie (res_generic_m1, w = 0.5 um, l = 20 um, about 5 ohm). The array copies the replica current with the ratio 1023/32 at the same drain voltage.
+
+The tie closes a loop. vbn sets the replica current, the replica cascode passes it to the iref node, and the iref node is vbn. There is no amplifier in the loop. The dominant pole is the vbn node with every array gate on it, and the second pole is at the replica cascode source near 1 GHz, so the loop is close to a single-pole loop whose unity-gain frequency is gm/(2 pi C). Here gm is the transconductance of the replica and C the capacitance of the vbn node.
+
+## Loop gain
+
+The loop is opened at the tie by Tian's method, which keeps the loads of both sides in place. A plain break at the tie would leave the iref side loaded by the cascode drain alone, a few tens of fF, and would move the crossing past the second pole. The loop bench (benches/loop.sp) places a series voltage source between rtie and vbn and a shunt current source on the rtie side of it. The rtie side is the driver side, at which the loop's signal arrives, and the vbn side is the load side. Two AC runs from 10 Hz to 10 GHz, 20 points a decade, give the loop gain T.
+
+| Quantity | Run | Definition |
+|---|---|---|
+| T_v | 1 V in the series source | -v_driver / v_load |
+| T_i | 1 A in the shunt source | i_driver / i_load, with i_load the current in the series source and i_driver = 1 A - i_load |
+| T | both | (T_v T_i - 1) / (T_v + T_i + 2) |
+
+The unity-gain frequency is the highest frequency at which |T| crosses 1, interpolated on log axes between sweep points. The phase margin is 180 degrees plus the phase of T there, or the least such margin when |T| crosses 1 more than once. The measurement fails when |T| is not above 1 at the lowest frequency or not below 1 at the highest, and when T is negative at the lowest frequency.
+
+gm and C are measured apart from the loop-gain runs. gm is d(I_REF)/d(vbn) between two operating points at I_REF 0.5 % below and above nominal, taken as a DC sweep of the reference source. C comes from a third AC run in which the reference source itself carries 1 A with the loop closed. Below the second pole the node's admittance is gm + j 2 pi f C, so C is the imaginary part of 1 A / v(iref) over 2 pi f, read at 100 kHz. The bench prints ugf_ratio = ugf_hz / (gm / (2 pi C)).
+
+The arithmetic is in python/tubsteer/bias.py and runs as `python3 benches/post.py loop`. Its tests in tests/test_bias.py cover a single-pole loop (A0 = 1000, pole at 100 Hz), a two-pole loop with 45 degrees of margin, Tian's formula on a synthetic network with loads on both sides, loops that never cross unity, and missing or garbled tables.
+
+## Start-up and loss of the reference
+
+The start-up bench (benches/startup.sp) holds the same circuit at code 1023, with all current into outp and a 0 V sense source in each load. An operating point at full supplies gives the final vbn. One transient then starts from zero (uic) and runs through the events below.
+
+| Time | Event |
+|---|---|
+| 0 to 1 us | avdd, dvdd, the reference supply and I_REF ramp from zero to their full values |
+| 50 us | I_REF falls to zero in 5 ns |
+| 60 us and 150 us | output current read, 10 us and 100 us after the removal |
+| 151 us | I_REF returns in 5 ns |
+| 200 us | end of the record |
+
+| Figure | Definition |
+|---|---|
+| settle_us | time from the start of the ramp until vbn comes within 0.2 mV of its final value and stays there up to the removal |
+| off_10us_ua, off_100us_ua | current of both loads 10 us and 100 us after the removal |
+| recover_us | time from the return of I_REF until vbn is back within 0.2 mV |
+
+0.2 mV is the vbn drift at which the tone run refuses its record. With the reference removed, vbn decays through the replica in subthreshold and the output current falls as about C n Vt / t, so it never reaches a final value and the off currents are defined only by the time at which they are read. A settling time is refused when vbn enters the band less than 5 us before its window ends. The transient has a maximum step of 0.1 us. At 0.5 us the settling time came out 0.1 us early, while 0.1 us and 0.02 us agreed within 0.01 us.
+
+## Results
+
+Every figure below is from the schematic netlists, with the array not yet extracted, at commit 71f18cb. Each corner's column comes from two runs, `signoff sim signoff/tubsteer.toml loop --corner CORNER` and `signoff sim signoff/tubsteer.toml startup --corner CORNER`. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 125 C).
+
+| Figure | Row | Limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| Phase margin (deg) | bias_phase_margin | 60 or more | 88.82 | 88.60 | 88.92 |
+| Unity-gain frequency (kHz) | | | 170.4 | 200.4 | 144.0 |
+| Replica gm (uS) | | | 254.5 | 303.7 | 211.8 |
+| vbn node C (pF) | | | 233.4 | 236.4 | 229.9 |
+| Unity-gain frequency over gm/(2 pi C) | bias_unity_gain | 0.5 to 2 | 0.982 | 0.980 | 0.982 |
+| Final vbn (V) | | | 0.8311 | 0.8579 | 0.8021 |
+| Start-up to 0.2 mV (us) | bias_startup | 15 or less | 9.64 | 8.89 | 10.47 |
+| Output current 10 us after removal (uA) | bias_off_current_10us | 90 or less | 38.64 | 32.65 | 48.07 |
+| Output current 100 us after removal (uA) | bias_off_current_100us | 4.5 or less | 2.584 | 2.199 | 3.304 |
+| Recovery to 0.2 mV (us) | bias_recovery | 12 or less | 6.62 | 4.61 | 8.32 |
+| CPU time of the loop run (s) | | | 9.6 | 11.3 | 10.8 |
+| CPU time of the start-up run (s) | | | 23.2 | 23.6 | 25.7 |
+
+CPU times are user plus system time of the whole `signoff sim` command, parsing and post-processing included. At ss and ff the operating point converges through ngspice's dynamic gmin stepping, which completes and is noted in the log. During start-up vbn overshoots its final value by 30 to 47 mV near 4.7 us, because vbc comes up only as the copy of I_REF in the vbc generator does, and the replica cascode holds the replica current back until then.
+
+## Bounds of the start-up rows
+
+The bounds are calculated from the operating point, gm and C of each corner, and not from the start-up figures. The replica is taken as square-law above threshold, with the overdrive Vov = 2 I_REF / gm and the time constant tau = C / gm.
+
+### Start-up
+
+Below threshold the replica takes no current, so I_REF charges the node at I_REF / C up to about vbn - Vov. The 1 us ramp delivers half the charge that the full current would deliver in that time, which is worth 0.5 us. Above threshold the square-law approach is a tanh whose tail falls as 2 Vov exp(-t / tau), so it comes within 0.2 mV after tau ln(2 Vov / 0.2 mV).
+
+    t_settle = 0.5 us + C (vbn - Vov) / I_REF + tau ln(2 Vov / 0.2 mV)
+
+### Off current
+
+Once the replica is in weak inversion its current is exponential in vbn with slope 1 / (n Vt), and C dvbn/dt = -I gives I(t) = C n Vt / (t - t1 + C n Vt / I_w), which does not depend on the device's scale current. I_w = I_REF (2 n Vt / Vov)^2 is the current at the edge of weak inversion, where the overdrive is 2 n Vt. t1 is the time that vbn takes to fall from the operating point to that edge, (C Vov / I_REF)(Vov / (2 n Vt) - 1) under the square law. The array sees the same gate voltage with 1023/32 times the replica's width, so the output current is bounded by
+
+    I_out(t) <= (1023 / 32) C n Vt / (t - t1)
+
+with n = 1.5 and Vt = kT/q at the corner's temperature. C is the strong-inversion value, larger than the gate capacitance in weak inversion, which keeps the bound on the safe side. Read as (1023 / 32) C n Vt / t with that C, the runs' currents at 100 us give n from 1.31 to 1.45. The plain C n Vt / t without t1 reads 38 uA at ff and 10 us, below the 48 uA of the run, because about the first 5 us of the decay are spent in strong inversion.
+
+### Recovery
+
+When I_REF returns 101 us after the removal, the replica carries I_r = C n Vt / (101 us - t1), about 0.1 uA, so vbn lies delta = n Vt (ln(I_w / I_r) - 2) below threshold. vbn slews over delta and then follows the same tail as at start-up.
+
+    t_recover = C delta / I_REF + tau ln(2 Vov / 0.2 mV)
+
+### Bounds
+
+| Quantity | tt | ss | ff |
+|---|---|---|---|
+| Vov (V) | 0.307 | 0.258 | 0.369 |
+| tau (us) | 0.917 | 0.778 | 1.085 |
+| Tail to 0.2 mV (us) | 7.36 | 6.11 | 8.91 |
+| Slew from 0 V to threshold (us) | 3.13 | 3.63 | 2.54 |
+| t_settle (us) | 10.99 | 10.24 | 11.96 |
+| Vt (mV) | 25.86 | 20.09 | 34.31 |
+| t1 (us) | 5.43 | 5.09 | 5.62 |
+| I_out bound at 10 us (uA) | 63.3 | 46.4 | 86.3 |
+| I_out bound at 100 us (uA) | 3.06 | 2.40 | 4.01 |
+| delta (mV) | 49.3 | 41.0 | 61.7 |
+| t_recover (us) | 7.66 | 6.36 | 9.28 |
+
+| Row | Bound | Basis |
+|---|---|---|
+| bias_startup | 15 us | t_settle at ff (11.96 us) plus 25 % |
+| bias_recovery | 12 us | t_recover at ff (9.28 us) plus 25 % |
+| bias_off_current_10us | 90 uA | bound at ff (86.3 uA), rounded up |
+| bias_off_current_100us | 4.5 uA | bound at ff (4.01 uA), rounded up |
+
+The 25 % on the two settling rows covers what the calculation leaves out. The vbc generator starts late and makes vbn overshoot at start-up, and the runs leave vbn about 40 mV further below its final value at the return of I_REF than Vov + delta, which adds about 0.25 us of slew. The off-current bounds are upper bounds already, so they are only rounded up.
