@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand and in short Python models. A second review of the plan added S1 and S2. Each row gives the failing case, its severity, the fix and the test or run that covers it. No limit of the specification was eased for any of them.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand and in short Python models. A second review of the plan added S1 and S2, and a review of the array layout, bias loop, run time and band sections added R10 to R15. Each row gives the failing case, its severity, the fix and the test or run that covers it. No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -65,5 +65,35 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - S2
      - The static bench simulates the schematic array, so DNL and INL can pass without the layout's rail drop, which moves bit 9 by about 1 LSB per 0.3 mV of source voltage.
      - serious
-     - The static bench must simulate the array extracted from the current layout, with the vss rail's resistance, and fail when that netlist is missing or stale. Until the layout is drawn, DNL and INL are met only on the schematic, which does not sign them off.
-     - Not built yet: the pending key ``array_layout``.
+     - The extraction holds capacitance only, so no simulation sees the drop. The vss mesh is sized by hand from the drawn geometry so that every bit stays below 0.05 LSB (R14), and the static rows run on the extracted array.
+     - The hand calculation of the vss drop in the array layout notes; the static rows on the extracted netlist.
+   * - R10
+     - Counted run by run, the sign-off came to about 225 CPU minutes, over the 200 that fit 30 minutes on 8 cores and CI's 120 minutes on 2, and the full static sweep needs about 63 Newton iterations a code at ss.
+     - serious
+     - The static rows take each sample's levels by superposition of code 0 and the single bits, with codes 1023 and 511 as checks that the bits add. ``make static`` keeps the full 1024-code sweep, and ``make static-agreement`` compares the two. Band tones are a make target outside CI.
+     - Row ``static_additivity`` (0.05 LSB) on every static sample; the agreement table and the CPU minutes by bench in the run-time notes.
+   * - R11
+     - A loop broken at the tie between the iref node and vbn leaves the iref side with 20 fF instead of the array gates, so the bench would print 15 to 30 degrees for a stable loop.
+     - moderate
+     - Tian's injection at the tie, which keeps the loads of both sides. The tie wire sits at the level above the bias block so that the bench can open it there.
+     - The loop bench, rows ``bias_phase_margin`` (60 degrees) and ``bias_unity_gain`` (within a factor of two of gm/(2 pi C)) at every corner.
+   * - R12
+     - With the reference removed, the output current falls only as C n Vt / t and never settles, so a time to 0.1 % or a current with the reference removed depends only on when it is read.
+     - moderate
+     - vbn is timed to 0.2 mV at start-up and after the reference returns, and the output current is read 10 us and 100 us after the reference is removed, each against a stated bound.
+     - The start-up bench and its rows at every corner; the bounds are derived in the bias notes.
+   * - R13
+     - An ideal held record reads 69.4 dB at bin 37, so the sinc droop would show as the DAC's own loss and hide the CRR gain.
+     - moderate
+     - The band target prints the ideal record's SFDR beside each bin and the largest error spur after subtracting the fitted ideal record.
+     - Not built yet: the band target is part of the model work (pending key ``model``).
+   * - R14
+     - Capacitance is open at DC, and LVS merges parallel units within 1 %, so a bit-9 unit wired to b8 passes LVS and costs about 2 LSB of DNL.
+     - moderate
+     - A bit-weight row on the extracted array in the array configuration, the static rows on the extracted netlist, the vss drop calculated by hand per bit in LSB, and a planted layout fault that wires a bit-9 unit to b8.
+     - Row ``bit_weights`` of the array configuration; the planted fault ``array_bit9_unit_on_b8``; the vss drop calculation.
+   * - R15
+     - Drain tracks along the 700 um rows collect about 2.6 pF on bit 9 against a 1 pF budget.
+     - moderate
+     - One metal-2 track a net a column along the 140 um side, each ending at a metal-3 trunk at the array edge.
+     - The bit-line capacitance of the extracted netlist in the array layout notes; the midscale and tone rows on the extracted array.

@@ -170,7 +170,7 @@ def test_static_gates_follow_the_code_list():
         assert values == [code >> bit & 1 for code in sequence]
 
 
-@pytest.mark.parametrize("bench", ["function", "midscale", "static", "static_sweep", "tone", "tone_nocrr"])
+@pytest.mark.parametrize("bench", ["function", "midscale", "static", "static_sweep", "tone", "tone_nocrr", "loop", "startup"])
 def test_post_fails_without_its_table(tmp_path, bench):
     result = run_post(bench, tmp_path)
     assert result.returncode != 0
