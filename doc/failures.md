@@ -53,3 +53,7 @@ In the first whole sign-off run the static samples at ss (-40 C) took more than 
 ## Static samples past the run limit
 
 The first CI run on a clean clone of commit e9eca50 took 64 min 44 s on 8 cores, 418 CPU minutes, and failed. Three static samples (sample 7 at ss, samples 1 and 5 at ff) were still running after the default 30 minutes and gave no DNL or INL. Every other check passed, and the planted fault was caught. Those samples fall back to gmin stepping hundreds of times even with gmin = 1e-10 in the deck, while eight runs share the machine. The static bench now has a 90-minute limit. The cause is not removed: the cold and hot sweeps still cost most of CI's CPU time, which puts a 2-core CI far past its 120 minutes. Making the sweep converge without gmin stepping is the open fix.
+
+## Static sweep past the CPU budget
+
+The sign-off of commit bc1113b took 209 CPU minutes, about three quarters of them in the 24 full static sweeps. Samples 2, 3 and 7 at ss fell back to gmin stepping at every one of the 1025 points, samples 1 and 5 at ff at 899 and 553, and ss sample 2 took 15 CPU minutes. Raising the DC iteration limit to itl2 = 400 changed neither the gmin stepping nor DNL and INL. Every step that turns a bit off leaves that bit's X node floating, and the sweep meets such a step at half of its 1024 points. The static rows now take each sample's levels by superposition from 22 DC steps: code 0 and every single bit in turn, each step turning one bit on or off, then codes 1023 and 511, which check that the bits add (row static_additivity). A sample takes about 15 s at every corner, including ss sample 2 and ff sample 1, which still fall back to gmin stepping at a few steps. Over samples 1 and 2 at tt and samples 1 to 8 at ss and ff, the check codes lie within 0.0052 LSB of the superposition (`signoff sim signoff/tubsteer.toml static`, schematic array, the sources of commit 7ff29a4). The full sweep is kept as `make static` and compared with the superposition by `make static-agreement` (run-time notes).
