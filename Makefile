@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 NOCRR := build/nocrr/tubsteer_nocrr.spice
 
-.PHONY: all build stimulus stimulus-check test check typ static clean
+.PHONY: all build stimulus stimulus-check test check typ static layout extract layout-png vss-drop clean
 
 all: build
 
@@ -46,6 +46,19 @@ static: build
 	$(SIGNOFF) sim $(CONFIG) static --corner tt --samples $(SEED)
 	@grep -E '^(dnl_lsb|inl_lsb) = ' build/signoff/tubsteer.sim.static/spec/static/tt_sample_$(SEED)/post.log \
 		|| (echo "no figures for sample $(SEED)"; exit 1)
+
+# unit array: layout, capacitance-only extraction, site map, vss drop by hand
+layout:
+	$(PYTHON) layout/tubsteer_array.py build/gds/tubsteer_array.gds
+
+extract: layout
+	$(SIGNOFF) extract signoff/array.toml tubsteer_array
+
+layout-png:
+	$(PYTHON) layout/plot_array.py doc/array.png
+
+vss-drop:
+	$(PYTHON) layout/vss_drop.py
 
 clean:
 	rm -rf build
