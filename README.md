@@ -42,7 +42,7 @@ The array layout and its extraction, the real-number model with its rows, the da
 
 ## Use
 
-The project needs the `signoff` command, ngspice, the sky130A PDK under `PDK_ROOT`, Python 3 with numpy, and pytest. `signoff` is the project's sign-off: the last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
+The project needs the `signoff` command, ngspice, the sky130A PDK under `PDK_ROOT`, Python 3 with numpy and the klayout module, and pytest. `signoff` is the project's sign-off: the last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -50,6 +50,10 @@ The project needs the `signoff` command, ngspice, the sky130A PDK under `PDK_ROO
 | `make check` | the test command: builds, runs the tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make static SEED=3` | sweeps all 1024 codes at typical under mismatch samples 1 to 3 and prints INL and DNL of sample 3 |
 | `make stimulus` | rewrites the committed clock and data sources in `benches/stimulus/` |
+| `make layout` | draws the unit array into `build/gds/tubsteer_array.gds` and prints each net's units, centroid and mean squared radius |
+| `make extract` | draws and extracts the array, capacitance only, into `build/extracted/tubsteer_array.spice` |
+| `make layout-png` | redraws the site map `doc/array.png` |
+| `make vss-drop` | calculates the static drop on the array's vss mesh and each bit's error from it |
 
 CI (`.ci/run`) installs what it uses and calls `make check`.
 
@@ -67,8 +71,31 @@ CI (`.ci/run`) installs what it uses and calls `make check`.
 
 Code bit d_k = 1 raises dp_k and steers its current into outp, so v(outn) - v(outp) rises with the code, from about -125 mV at code 0 to +125 mV at code 1023. Data is taken at the rising edge of clk. The interface needs reference current I_REF = 39.10 uA (32 LSB currents) into iref.
 
+## Array layout
+
+![Site map of tubsteer_array, each site coloured by its net](doc/array.png)
+
+tubsteer_array is drawn by a klayout.db script, `layout/tubsteer_array.py`, and judged by `signoff/array.toml` (DRC with the kit's KLayout deck and Magic's full rules, LVS, extraction). It is a grid of 35 by 35 sites of 20 um by 4 um (700 um by 140 um), each one nfet_01v8 of W 2.2 um and L 18 um with its own source, drain and gate contacts. With the bit-line trunks below and the vss buses the cell is 700 um by 170 um. A 33 by 33 core holds the 1023 bit units, the 32 replica units and 34 dummies, and a ring of 136 dummies surrounds it. Dummies have gate, drain and source on vss, and LVS drops them.
+
+Bit 0 takes the centre site. The other core sites are taken in groups of four mirrored about both axes (two on an axis), nearest the centre first, and each group goes to the net that is furthest behind its share (error diffusion). Every centroid therefore lies on the centre, the xy term of a gradient cancels in every net, and the nets from bit 6 up sample every radius (mean squared radius within 1 % of the core's).
+
+| Net | Drawing |
+|---|---|
+| vss | tap and li1 under a met1 rail on every row, via stacks to met4 straps in every second column, met4 buses above and below the array (label on the upper bus) |
+| vbn | poly gates contacted through li1 to a met1 line on every row, two met3 straps in columns 11 and 23 (label on the strap) |
+| b0 to b9, rep | drain through li1 to a short met1 jog, one met2 track a net in each column that holds the net, one met3 trunk a net below the array (label on the trunk) |
+
+The tracks run along the columns. Heavy and light nets take turns across each column so that no two long tracks lie side by side, and bit 9 lies nearest the drains. The extracted capacitance of each bit line, all capacitors on the net, is below the 1 pF budget:
+
+| Net | b0 | b1 | b2 | b3 | b4 | b5 | b6 | b7 | b8 | b9 | rep |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| fF | 12.5 | 137 | 166 | 151 | 266 | 398 | 601 | 797 | 840 | 851 | 415 |
+
+The extraction holds no wire resistance, so the static drop on the vss mesh is calculated by hand in `doc/vss_drop.md`. The worst bit is off by 0.0019 LSB against a 0.05 LSB rule.
+
 ## Documents
 
 - `doc/design_review.rst`: the failing cases of the design review and what covers each.
 - `doc/failures.md`: the design failures met while building, with cause and fix.
 - `doc/run_time.md`: the timed tone run, the tolerance check, the static sweep's settings and CI's run time.
+- `doc/vss_drop.md`: the static drop on the array's vss mesh, calculated from the drawn geometry.
