@@ -19,7 +19,7 @@ NETS = [f"b{bit}" for bit in range(BITS)] + ["rep"]
 DUMMY = "dummy"
 
 # nearest the drain first, heavy and light nets taking turns so that no two long
-# tracks run side by side; the same order puts the trunks outward from the array
+# tracks run side by side. The trunks follow the same order outward from the array.
 SLOTS = ["b9", "b0", "b8", "b1", "b7", "b2", "b6", "b3", "b5", "b4", "rep"]
 TRACK_FIRST = 18300
 TRACK_PITCH = 1250
