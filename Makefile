@@ -6,11 +6,11 @@ export PYTHONPATH := $(CURDIR)/python
 
 NOCRR := build/nocrr/tubsteer_nocrr.spice
 
-.PHONY: all build stimulus stimulus-check test check typ static static-agreement clean
+.PHONY: all build stimulus stimulus-check test check typ static static-agreement layout extract layout-png vss-drop crossings clean
 
 all: build
 
-build: $(NOCRR) stimulus-check
+build: $(NOCRR) stimulus-check layout
 
 $(NOCRR): cells/tubsteer.spice cells/tubsteer_switch.spice python/tubsteer/netlist.py
 	$(PYTHON) -m tubsteer.netlist nocrr $@
@@ -56,6 +56,24 @@ static-agreement: build
 		grep -qE '^dnl_lsb' $$log 2>/dev/null || { echo "no figures in $$log"; exit 1; }; \
 		echo "$$corner sample $$sample $$bench: $$(grep -E '^(dnl|inl)_lsb' $$log | tr '\n' ' ')"; \
 	done; done; done
+
+# unit array: layout, capacitance-only extraction, site map, vss drop by hand
+layout:
+	$(PYTHON) layout/tubsteer_array.py build/gds/tubsteer_array.gds
+
+extract: layout
+	$(SIGNOFF) extract signoff/array.toml tubsteer_array
+
+layout-png:
+	$(PYTHON) layout/plot_array.py doc/array.png
+
+vss-drop:
+	$(PYTHON) layout/vss_drop.py
+
+# each block's shortest bench at the crossings of the specification's ranges, outside the sign-off
+CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_passives_low,ff_passives_high
+crossings: build
+	$(SIGNOFF) sim benches/crossings.toml switch_cell latch loop startup static function midscale --corner $(CROSSINGS)
 
 clean:
 	rm -rf build

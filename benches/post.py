@@ -65,17 +65,24 @@ def supply_voltage(values, name):
     return high
 
 
-def static(folder):
+def static_steps(folder):
     record = stimulus.load(ROOT / "benches" / "stimulus" / "static.json", required=["codes"])
     table = read_table(folder / "static.txt", required=["v-sweep", "vdiff"])
     steps = len(record["codes"])
     index = table["v-sweep"]
     if len(index) != steps or any(abs(value - wanted) > 1e-6 for value, wanted in zip(index, range(steps))):
         raise MeasurementError(f"the static bench must step its index from 0 to {steps - 1}")
+    return record["codes"], table["vdiff"]
 
-    levels, additivity = measure.superposed_levels(record["codes"], table["vdiff"])
+
+def static(folder):
+    levels, additivity = measure.superposed_levels(*static_steps(folder))
     inl, dnl = measure.inl_dnl(levels)
     return {"dnl_lsb": measure.worst_abs(dnl), "inl_lsb": measure.worst_abs(inl), "additivity_lsb": additivity}
+
+
+def bit_weights(folder):
+    return {"weight_error_lsb": measure.weight_error(*static_steps(folder))}
 
 
 def static_sweep(folder):
@@ -141,6 +148,7 @@ def main(argv):
         "function": function,
         "midscale": midscale,
         "static": static,
+        "bit_weights": bit_weights,
         "static_sweep": static_sweep,
         "loop": loop,
         "startup": startup,

@@ -1,5 +1,9 @@
 * static testbench circuit: bias, array, switch cells and loads, switch gates dp0 to dn9
-* driven by the deck that includes it
+* driven by the deck that includes it. The array configuration lists the array alone,
+* so the bias and switch cells are included here; the whole-DAC configuration supplies its own.
+.include cells/tubsteer_bias.spice
+.include cells/tubsteer_switch.spice
+
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
 vref_supply ref_top 0 {vdd}

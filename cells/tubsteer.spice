@@ -39,19 +39,7 @@ xbuffer9 dvdd vss d9 dl9 tubsteer_input_buffer
 xlatch9 dvdd vss lclk lclkb dl9 dp9 dn9 tubsteer_latch
 xswitch9 dvdd vss b9 dp9 dn9 vbc outp outn tubsteer_switch weight=512
 
-* estimated wire loads at 0.12 fF/um; the array is about 130 um by 682 um
-* bit net: a trunk the array's height plus one row run per 35 units it collects
-cwire_b0 b0 vss 82.3f  $ 686 um
-cwire_b1 b1 vss 82.8f  $ 690 um
-cwire_b2 b2 vss 83.7f  $ 697 um
-cwire_b3 b3 vss 85.5f  $ 712 um
-cwire_b4 b4 vss 89.0f  $ 742 um
-cwire_b5 b5 vss 96.1f  $ 801 um
-cwire_b6 b6 vss 110.3f  $ 919 um
-cwire_b7 b7 vss 138.7f  $ 1156 um
-cwire_b8 b8 vss 195.6f  $ 1630 um
-cwire_b9 b9 vss 309.2f  $ 2577 um
-cwire_rep rep vss 81.9f  $ 682 um
+* estimated wire loads at 0.12 fF/um; the bit lines and rep come with the extracted array
 cwire_vbc vbc vss 48.0f  $ 400 um along the switch row
 cwire_outp outp vss 60.0f  $ 500 um to the pad
 cwire_outn outn vss 60.0f  $ 500 um to the pad

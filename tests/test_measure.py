@@ -598,3 +598,33 @@ def test_common_mode_needs_a_major_transition():
     time, values = common_mode_record((1e-3, 1e-3, 1e-3))
     with pytest.raises(MeasurementError):
         measure.common_mode_excursion(time, values, [0, 0, 1023, 1023, 0, 0, 0, 0, 0, 0], T0, PERIOD)
+
+
+def test_weight_error_of_ideal_bits_is_zero():
+    sequence, levels = superposition_record([1 << bit for bit in range(10)])
+    assert measure.weight_error(sequence, levels) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_weight_error_of_a_bit9_unit_moved_to_bit8():
+    weights = [1 << bit for bit in range(10)]
+    weights[8] += 1
+    weights[9] -= 1
+    sequence, levels = superposition_record(weights)
+    assert measure.weight_error(sequence, levels) == pytest.approx(1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("errors", [{3: 0.3, 5: -0.6}, {3: -0.6, 5: 0.3}])
+def test_weight_error_picks_the_worst_bit_in_either_order(errors):
+    # the unit is the mean step, so the other bits absorb the net error of -0.3 LSB
+    weights = [(1 << bit) + errors.get(bit, 0.0) for bit in range(10)]
+    sequence, levels = superposition_record(weights)
+    unit = sum(weights) / 1023
+    expected = max(abs(weight / unit - (1 << bit)) for bit, weight in enumerate(weights))
+    assert measure.weight_error(sequence, levels) == pytest.approx(expected, abs=1e-9)
+    assert 0.55 < expected < 0.65
+
+
+def test_weight_error_refuses_swapped_outputs():
+    sequence, levels = superposition_record([1 << bit for bit in range(10)])
+    with pytest.raises(MeasurementError, match="swapped"):
+        measure.weight_error(sequence, -levels)

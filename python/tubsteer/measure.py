@@ -53,12 +53,8 @@ def inl_dnl(levels):
     return inl, dnl
 
 
-def superposed_levels(codes, levels, zero_spread_lsb=0.02):
-    """All 1024 levels from the DC steps of code 0, each single bit and some check codes.
-
-    Each bit is the step from the code-0 level just before it. Returns the levels and the
-    worst distance, in LSB, between a check code as simulated and as superposed.
-    """
+def bit_steps(codes, levels):
+    """Step of each bit from the code-0 level just before it, and the codes and levels checked."""
     codes = _codes(codes)
     levels = np.asarray(levels, dtype=float)
     if levels.shape != codes.shape:
@@ -75,7 +71,24 @@ def superposed_levels(codes, levels, zero_spread_lsb=0.02):
         if index == 0 or codes[index - 1] != 0:
             raise MeasurementError(f"code {1 << bit} must follow a code-0 step")
         steps[bit] = levels[index] - levels[index - 1]
+    return steps, codes, levels
 
+
+def weight_error(codes, levels):
+    """Worst distance, in LSB, of a bit's step from its weight times the mean unit step."""
+    steps, _, _ = bit_steps(codes, levels)
+    unit = _positive_lsb(float(np.sum(steps)) / FULL_SCALE)
+    weights = 2.0 ** np.arange(BITS)
+    return worst_abs(steps / unit - weights)
+
+
+def superposed_levels(codes, levels, zero_spread_lsb=0.02):
+    """All 1024 levels from the DC steps of code 0, each single bit and some check codes.
+
+    Returns the levels and the worst distance, in LSB, between a check code as simulated
+    and as superposed.
+    """
+    steps, codes, levels = bit_steps(codes, levels)
     weights = np.array([1 << bit for bit in range(BITS)])
     lsb = _positive_lsb(float(np.sum(steps)) / FULL_SCALE)
     zeros = levels[codes == 0]
