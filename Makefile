@@ -35,6 +35,8 @@ check: test
 	done; \
 	echo "pending rows (signoff/pending):"; \
 	cat signoff/pending; \
+	echo "minutes of each simulation, by bench and corner:"; \
+	$(PYTHON) -m tubsteer.runtime build/signoff/tubsteer build/signoff/array || status=1; \
 	exit $$status
 
 typ: build
@@ -73,7 +75,7 @@ vss-drop:
 # each block's shortest bench at the crossings of the specification's ranges, outside the sign-off
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_passives_low,ff_passives_high
 crossings: build
-	$(SIGNOFF) sim benches/crossings.toml switch_cell latch loop startup static function midscale --corner $(CROSSINGS)
+	$(SIGNOFF) sim benches/crossings.toml switch_cell latch loop startup static fullscale function midscale --corner $(CROSSINGS)
 
 clean:
 	rm -rf build

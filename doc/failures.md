@@ -57,3 +57,19 @@ The first CI run on a clean clone of commit e9eca50 took 64 min 44 s on 8 cores,
 ## Static sweep past the CPU budget
 
 The sign-off of commit bc1113b took 209 CPU minutes, about three quarters of them in the 24 full static sweeps. Samples 2, 3 and 7 at ss fell back to gmin stepping at every one of the 1025 points, samples 1 and 5 at ff at 899 and 553, and ss sample 2 took 15 CPU minutes. Raising the DC iteration limit to itl2 = 400 changed neither the gmin stepping nor DNL and INL. Every step that turns a bit off leaves that bit's X node floating, and the sweep meets such a step at half of its 1024 points. The static rows now take each sample's levels by superposition from 22 DC steps: code 0 and every single bit in turn, each step turning one bit on or off, then codes 1023 and 511, which check that the bits add (row static_additivity). A sample takes about 15 s at every corner, including ss sample 2 and ff sample 1, which still fall back to gmin stepping at a few steps. Over samples 1 and 2 at tt and samples 1 to 8 at ss and ff, the check codes lie within 0.0052 LSB of the superposition (`signoff sim signoff/tubsteer.toml static`, schematic array, the sources of commit 7ff29a4). The full sweep is kept as `make static` and compared with the superposition by `make static-agreement` (run-time notes).
+
+## Array layout: tap contacts and via2 enclosure
+
+The first drawing of tubsteer_array failed Magic's full DRC with 4900 licon.7 errors: the tap contacts at the ends of each strip had 0.10 um of tap enclosure along the strip and 0.095 um across it, where the rule wants 0.12 um in one direction. The contacts now sit 0.05 um further in. The via2 at the end of every metal-2 track also failed (KLayout via2.5, 222 errors, Magic via2.4a, 888 errors), because the 0.3 um track left too little metal 2 around the via. Each track now ends in a 0.38 um metal-2 pad that reaches 0.2 um past the via. Both runs were `signoff run signoff/array.toml`.
+
+## Array layout: bit lines over budget
+
+The first extraction put b8 and b9 at 1.02 pF each, over the 1 pF budget of a bit line. The tracks lay in weight order at 0.4 um width, so the two longest ran side by side, and their coupling alone was 255 fF. Heavy and light nets now take turns across each column, the tracks are 0.3 um wide, and the vss rail under them and the vbn line are narrower. Bit 9 extracts at 0.851 pF and bit 8 at 0.840 pF (`signoff extract`, capacitance only, commit 094b6e6).
+
+## Array placement in stripes
+
+The first deal of the mirrored pairs to the bits took tied pairs always in the same order, so bit 9 took whole half-columns and the site map showed stripes. Sites are now dealt in groups of four mirrored about both axes (two on an axis), each group to the net furthest behind its share. Every centroid stays on the centre, the xy term of a gradient cancels as well, and bits 6 to 9 hold a mean squared radius within 0.65 % of the core's (`make layout`).
+
+## Start-up time that moved with the step size
+
+The first start-up bench let the transient take steps of up to 0.5 us, and the time for vbn to come within 0.2 mV read 0.1 us earlier than with smaller steps. The bench now limits the step to 0.1 us, which agrees with 0.02 us within 0.01 us (startup, tt, schematic array, commit 71f18cb).
