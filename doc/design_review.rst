@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The run-time estimate was low by half, and reltol = 1e-3 resolves a 1.7 V output only to 1.7 mV, seven LSBs.
      - moderate
      - Tone tolerances set by a convergence check, one tone run timed before the record was fixed, faults aimed at short rows.
-     - The convergence check and run times in the datasheet's run-time section; CI's own duration.
+     - The convergence check and the CPU minutes by bench in the run-time notes; CI's own duration.
    * - R9
      - The SFDR budget held only output impedance. A midscale transition impulse of G gives odd harmonics of 4 G f0, so bit 9 late by 40 ps reads 61.5 dB.
      - serious

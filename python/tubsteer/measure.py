@@ -238,18 +238,23 @@ def glitch(time, vdiff, t_edge, period, v_final):
     return float(np.sum(area) * 1e12)
 
 
-def midscale(time, vdiff, codes, t0, period):
-    codes = _codes(codes)
-    time, vdiff = trace(time, vdiff)
-    samples = _ninety_percent_samples(time, vdiff, codes, t0, period)
-    offset, lsb = _held_endpoints(samples, codes)
-
+def _major_transitions(codes):
     major = [
         index for index in range(1, codes.size)
         if (codes[index - 1], codes[index]) in ((511, 512), (512, 511))
     ]
     if not major:
         raise MeasurementError("the code list has no 511 to 512 transition")
+    return major
+
+
+def midscale(time, vdiff, codes, t0, period):
+    codes = _codes(codes)
+    time, vdiff = trace(time, vdiff)
+    samples = _ninety_percent_samples(time, vdiff, codes, t0, period)
+    offset, lsb = _held_endpoints(samples, codes)
+
+    major = _major_transitions(codes)
 
     def final(index):
         edge = t0 + index * period
@@ -274,12 +279,7 @@ def common_mode_excursion(time, vcommon, codes, t0, period):
     """Largest move of (outp + outn) / 2 from its settled level in the clock of a 511 to 512 transition."""
     codes = _codes(codes)
     time, vcommon = trace(time, vcommon)
-    major = [
-        index for index in range(1, codes.size)
-        if (codes[index - 1], codes[index]) in ((511, 512), (512, 511))
-    ]
-    if not major:
-        raise MeasurementError("the code list has no 511 to 512 transition")
+    major = _major_transitions(codes)
 
     peaks = []
     for index in major:

@@ -16,29 +16,11 @@ Tubsteer is a 10-bit, 100 MS/s binary-weighted current-steering DAC in SKY130, t
  iref ──► bias (32-unit replica, vbc) ─ vbn ─► array: 2^k units of 2.2 x 18 um on com_k
 ```
 
-All blocks are hand-written SPICE in `cells/`, one block a file, and the top level `cells/tubsteer.spice` adds estimated wire loads, each with the wire length it assumes.
+All blocks are hand-written SPICE in `cells/`, one block a file. The top level `cells/tubsteer.spice` adds estimated wire loads between blocks, each with the wire length it assumes. The current-source array is drawn (`layout/tubsteer_array.py`) and every sign-off bench that holds it simulates its extraction, capacitance only. The other blocks are simulated as schematics with junction areas.
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists of every block with junction areas and estimated wire loads) and comes from one run: `signoff run signoff/tubsteer.toml` in `make check` on a clean clone of commit e9eca50. None is from an extracted layout or from the model, neither of which is built yet. Each value is the worst at its corner: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) or ff (1.98 V, 125 C, low).
-
-| Figure | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| Function error, 100 MS/s, at 90 % of the period | 1.0 LSB | 0.027 | 0.113 | 0.020 | function |
-| SFDR, 5.47 MHz full-scale tone | 60 dB | 69.53 | 69.40 | 69.30 | tone |
-| Midscale settling to 1 LSB from the clock edge | 8 ns | 1.62 | 1.93 | 1.49 | midscale |
-| Midscale glitch, area of the differential error | 5 pV s | 1.47 | 1.59 | 1.60 | midscale |
-| Power at 100 MS/s, every supply and the reference | 7 mW | 2.77 | 2.45 | 3.24 | tone |
-| Full-scale error over -40 to 125 C and 1.62 to 1.98 V | 2 % | 0.09 to 0.17 | 0.06 to 0.13 | 0.13 to 0.19 | fullscale |
-| DNL, worst of the mismatch samples, schematic array | 0.8 LSB | 0.207 (8 samples) | 0.250 (7 of 8) | 0.118 (6 of 8) | static |
-| INL, same runs | 1.0 LSB | 0.122 | 0.146 | 0.093 | static |
-| Off side of all units 8 ns after turn-off | 0.25 LSB | 0.0018 | 0.0007 | 0.0036 | switch_cell |
-| dp/dn crossing as a share of dvdd | 0.75 or more | 0.947 | 0.979 | 0.926 | latch |
-| Clock to dp/dn crossing | | 0.47 ns | 0.72 ns | 0.38 ns | latch |
-
-In that run three static samples (sample 7 at ss, samples 1 and 5 at ff) were still running at the 30-minute limit and gave no figure, so the run failed; the static bench now has a 90-minute limit. SFDR also meets the 66 dB stretch row at every corner. The same DAC with its CRR capacitors removed reads 69.73 dB at tt (tone_nocrr), 0.2 dB above the DAC with them: both lie within 0.7 dB of the 70.2 dB of an ideal 10-bit record, so quantization sets SFDR here and the CRR gain that the specification asks to be printed is -0.2 dB. The specification binds DNL and INL to the extracted array, which is not drawn yet, so those rows are not signed off by the schematic figures above and the array layout stands on the pending list. Power is lowest at ss because the supply is lowest there: the outputs draw the same 1.25 mA, and the switching power of the latches, drivers and CRR inverters falls with the square of the supply.
-
-The array layout and its extraction, the real-number model with its rows, the datasheet, and the planted layout fault and model fault are not built yet; they stand in `signoff/pending` with their reasons. Tubsteer has no logic, so the checks and the fault that apply to logic have nothing to judge. One planted circuit fault is in place: `tests/faults/bit8_half_cell.patch` gives bit 8 too few units, and `signoff run` shows that function_tt catches it.
+RESULTS_TABLE
 
 ## Use
 
@@ -49,21 +31,43 @@ The project needs the `signoff` command, ngspice, the sky130A PDK under `PDK_ROO
 | `make typ` | plays the coherent tone on the whole DAC at typical and prints SFDR and power, then the midscale run, which prints settling and glitch |
 | `make check` | the test command: builds, runs the tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make static SEED=3` | sweeps all 1024 codes at typical under mismatch samples 1 to 3 and prints INL and DNL of sample 3 |
+| `make static-agreement` | runs the superposition and the full sweep for samples 1 and 2 at tt, ss and ff and prints DNL and INL of each |
+| `make crossings` | runs each block's shortest bench at the four crossings of the specification's ranges (`benches/crossings.toml`) |
 | `make stimulus` | rewrites the committed clock and data sources in `benches/stimulus/` |
 | `make layout` | draws the unit array into `build/gds/tubsteer_array.gds` and prints each net's units, centroid and mean squared radius |
 | `make extract` | draws and extracts the array, capacitance only, into `build/extracted/tubsteer_array.spice` |
 | `make layout-png` | redraws the site map `doc/array.png` |
 | `make vss-drop` | calculates the static drop on the array's vss mesh and each bit's error from it |
 
-CI (`.ci/run`) installs what it uses and calls `make check`.
+CI (`.ci/run`) installs what it uses and calls `make check`, which also prints the minutes of every simulation of the sign-off by bench and corner.
+
+## Benches
+
+Every bench is a plain ngspice deck in `benches/`, with post-processing in `benches/post.py` and the measurements in `python/tubsteer/`. Every analysis runs an operating point first and fails if it fails.
+
+| Bench | Circuit | Figures |
+|---|---|---|
+| function | whole DAC at 100 MS/s, clock and data through 1 kohm with 150 ps edges, a code sequence that holds 0 and 1023 and toggles every bit both ways | largest error at 90 % of each period, against the endpoint line of the same run |
+| tone, tone_nocrr | whole DAC, 4 warm-up and 128 analysed clocks of the 5.47 MHz full-scale sine, with and without the CRR capacitors | SFDR from the exact integral of the piecewise-linear record, power of every supply and the reference |
+| midscale | whole DAC, codes 511, 512 and 511 | settling to 1 LSB from the clock edge, glitch area, common-mode excursion |
+| static | bias, array, switch cells and loads; switch gates from the rails | DNL and INL by superposition of code 0 and each single bit, additivity of codes 1023 and 511 |
+| static_sweep | the same circuit, all 1024 codes in Gray order (`make static`, outside the sign-off) | DNL and INL |
+| fullscale | bias, array, switch cells and loads at code 1023 | full-scale error against 1.25 mA |
+| switch_cell | bias, a bit-9 and a bit-0 switch cell on array stand-ins | off-side current 8 ns after turn-off, node X levels |
+| latch | clock driver, input buffer and latch driving a bit-9 switch cell | dp/dn crossing as a share of dvdd, clock to crossing |
+| loop | bias, array, switch cells and loads, Tian injection at the tie between iref and vbn | phase margin, unity-gain frequency against gm/(2 pi C) |
+| startup | the same at code 1023, supplies and reference ramped from zero, then the reference removed and restored | time to 0.2 mV on vbn, output current 10 us and 100 us after removal, recovery time |
+| bit_weights | the static deck in the array configuration | each bit's current against its weight |
+
+The static benches drive the switch gates from the rails, because a latch in DC is bistable and has no defined state. The latches, input buffers and clock driver are carried by the function, tone and midscale benches, which play real clock and data edges through the whole DAC. The static rows take each mismatch sample's 1024 levels by superposition of 22 DC steps (code 0 and each single bit in turn, then codes 1023 and 511). The row static_additivity holds codes 1023 and 511 within 0.05 LSB of the superposition, and `make static-agreement` compares the superposition with the full sweep (run-time notes).
 
 ## Blocks
 
 | Subcircuit | Ports | Contents |
 |---|---|---|
-| tubsteer | avdd dvdd vss iref clk d0 ... d9 outp outn | top level, wire loads between blocks |
-| tubsteer_bias | avdd vss iref vbn vbc rep | replica switch and cascode, self-cascode vbc generator, vbc decoupling |
-| tubsteer_array | vss vbn b0 ... b9 rep | 1023 units on b0 to b9 and 32 replica units, each a separate instance |
+| tubsteer | avdd dvdd vss iref clk d0 ... d9 outp outn | top level, wire loads between blocks, the tie from the replica drain (iref) to vbn |
+| tubsteer_bias | avdd vss iref vbn vbc rep | replica switch and cascode (drain on iref), self-cascode vbc generator, vbc decoupling |
+| tubsteer_array | vss vbn b0 ... b9 rep | 1023 units on b0 to b9 and 32 replica units, each a separate instance; drawn, with 170 dummies |
 | tubsteer_switch | dvdd vss com dp dn vbc outp outn (weight) | switch and cascode pairs, two CRR inverters and PMOS capacitors, gate-load dummy |
 | tubsteer_latch | dvdd vss lclk lclkb d dp dn | master latch, rise/fall-time latch with NMOS positive feedback, feedthrough-cancelling inverters, switch-gate drivers |
 | tubsteer_input_buffer | dvdd vss din d | data input buffer |
@@ -85,7 +89,7 @@ Bit 0 takes the centre site. The other core sites are taken in groups of four mi
 | vbn | poly gates contacted through li1 to a met1 line on every row, two met3 straps in columns 11 and 23 (label on the strap) |
 | b0 to b9, rep | drain through li1 to a short met1 jog, one met2 track a net in each column that holds the net, one met3 trunk a net below the array (label on the trunk) |
 
-The tracks run along the columns. Heavy and light nets take turns across each column so that no two long tracks lie side by side, and bit 9 lies nearest the drains. The extracted capacitance of each bit line, all capacitors on the net, is below the 1 pF budget:
+The tracks run along the columns. Heavy and light nets take turns across each column so that no two long tracks lie side by side, and bit 9 lies nearest the drains. The extracted capacitance of each bit line, all capacitors on the net, is below the 1 pF budget (`make extract`, commit 094b6e6):
 
 | Net | b0 | b1 | b2 | b3 | b4 | b5 | b6 | b7 | b8 | b9 | rep |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -97,5 +101,8 @@ The extraction holds no wire resistance, so the static drop on the vss mesh is c
 
 - `doc/design_review.rst`: the failing cases of the design review and what covers each.
 - `doc/failures.md`: the design failures met while building, with cause and fix.
-- `doc/run_time.md`: the timed tone run, the tolerance check, the static sweep's settings and CI's run time.
+- `doc/run_time.md`: CPU minutes of the sign-off by bench, the timed tone run and its tolerance check, and the agreement of the static superposition with the full sweep.
 - `doc/vss_drop.md`: the static drop on the array's vss mesh, calculated from the drawn geometry.
+- `doc/bias.md`: the bias loop and its start-up, with the bounds of their rows.
+- `doc/crossings.md`: each block's shortest bench at the crossings of the specification's ranges.
+- `doc/application_notes.md`: the common-mode step at midscale and the loss of the reference current.

@@ -73,3 +73,7 @@ The first deal of the mirrored pairs to the bits took tied pairs always in the s
 ## Start-up time that moved with the step size
 
 The first start-up bench let the transient take steps of up to 0.5 us, and the time for vbn to come within 0.2 mV read 0.1 us earlier than with smaller steps. The bench now limits the step to 0.1 us, which agrees with 0.02 us within 0.01 us (startup, tt, schematic array, commit 71f18cb).
+
+## SFDR on the extracted array
+
+With the extracted array in place of the estimated bit-line loads, SFDR fell from 69.53 dB (schematic array, tone at tt, sources of commit 8046ce5) to 64.96 dB at tt, 64.81 dB at ss and 64.52 dB at ff (tone, sources of commit 094b6e6). The largest spur at tt is now the third harmonic at -64.96 dBc, where the ideal record's largest is -70.23 dBc at bin 13. The bit lines extract at up to 0.85 pF against 0.31 pF estimated, and the midscale glitch at tt rose from 1.47 to 2.28 pV s in the same runs, which is the size of net transition impulse that gives such an odd harmonic. The same DAC with its CRR capacitors removed reads 66.91 dB at tt (tone_nocrr), so on the extracted array the CRR capacitors cost 1.9 dB instead of gaining. SFDR still meets the 60 dB row at every corner, and the 66 dB stretch row is missed. The cause of the third harmonic, and the CRR sizing against the larger com capacitance, are not yet worked on.

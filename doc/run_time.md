@@ -1,30 +1,39 @@
 # Run time and simulator tolerances
 
-All runs here are single-threaded ngspice 45 on the schematic netlists, on this project's 8-core machine, with other runs sharing it. Times are wall-clock times of one run, parsing included.
+Every simulation here is single-threaded ngspice 45, run through `signoff`, on this project's 8-core machine. The sign-off budget is 200 CPU minutes for the whole of `make check`, faults included, which is 30 minutes on 8 cores and fits CI's 120 minutes on a 2-core machine.
 
-## Timed tone run
+## Sign-off by bench
 
-`signoff sim signoff/tubsteer.toml tone --corner tt` took 13 min 18 s for the 1325 ns record of the whole DAC (4 warm-up and 128 analysed clocks), with reltol = 1e-3 and tstep = 1 ns in the deck. Parsing the netlist, whose 1055 current-source units each expand the kit's transistor subcircuit, takes about 45 s of that.
+SIGNOFF_TABLE
 
-## Tolerance check
+## Static rows
 
-The review of the plan (R8) asks that dividing reltol by ten move SFDR by less than 0.5 dB. The check ran on the deck that `signoff sim` wrote for the timed run, once as it was and once with reltol = 1e-4, each with plain ngspice on one thread:
+The static rows take each mismatch sample's levels by superposition of 22 DC steps: code 0 and each single bit in turn, so that every step turns one bit on or off from the last solution, then codes 1023 and 511. Each bit's step is taken from the code-0 level just before it. The post-processing refuses a record whose code-0 levels differ by more than 0.02 LSB, and the row static_additivity holds codes 1023 and 511 within 0.05 LSB of the superposition. A sample takes 8 to 22 s of CPU at tt, ss and ff, parsing included.
 
-| reltol | SFDR (dB) | Power (mW) | vbn drift (mV) | Time |
+`make static` keeps the full sweep of all 1024 codes in Gray order, and `make static-agreement` runs both methods for mismatch samples 1 and 2 at every corner. The table below is from `make static-agreement` on the sources of commit 7ff29a4, with the schematic array (the layout was not yet drawn). The full sweeps took 206 to 970 s each, the superpositions 8 to 22 s.
+
+| Corner | Sample | DNL, superposition | DNL, full sweep | INL, superposition | INL, full sweep |
+|---|---|---|---|---|---|
+| tt | 1 | 0.09518 | 0.09524 | 0.10408 | 0.10490 |
+| tt | 2 | 0.11638 | 0.11657 | 0.08476 | 0.08545 |
+| ss | 1 | 0.11440 | 0.11449 | 0.12354 | 0.12451 |
+| ss | 2 | 0.13484 | 0.13528 | 0.09984 | 0.10056 |
+| ff | 1 | 0.07705 | 0.07687 | 0.08747 | 0.08825 |
+| ff | 2 | 0.10067 | 0.10064 | 0.07186 | 0.07258 |
+
+The two methods agree within 0.0005 LSB in DNL and 0.001 LSB in INL. The full sweep of ss sample 2 and ff sample 1 fell back to gmin stepping at 2050 points of its log and took 759 and 970 s, while their superpositions needed it at 46 and took 20 and 22 s. The extracted array holds the same devices with their capacitances, which are open at DC, but ngspice draws the mismatch of each device in the order of the netlist, so a sample number names a different draw on the extracted array than on the schematic.
+
+The static decks set device bypass, which skips a device whose terminal voltages have not moved, and gmin = 1e-10, which keeps the cold corner out of gmin stepping at most steps. Bypass is not used in transient, because it misplaced the slowly settling vbn in an earlier tone run.
+
+## Timed tone run and tolerance check
+
+The tone is the longest bench. Run alone with `signoff sim signoff/tubsteer.toml tone --corner CORNER` on the sources of commit 094b6e6, with the extracted array, it took 343 s of CPU at tt, 411 s at ss and 383 s at ff, with reltol = 1e-3 and tstep = 1 ns in the deck.
+
+The review of the plan (R8) asks that dividing reltol by ten move SFDR by less than 0.5 dB. The check ran at tt on the same sources, once as committed and once in a scratch copy whose tone deck had reltol = 1e-4, each with `signoff sim`:
+
+| reltol | SFDR (dB) | Power (mW) | vbn drift (mV) | CPU time |
 |---|---|---|---|---|
-| 1e-3 | 69.457 | 2.771 | 0.196 | 13 min 18 s |
-| 1e-4 | 69.443 | 2.770 | 0.195 | 28 min 17 s |
+| 1e-3 | 64.962 | 2.774 | -0.016 | 343 s |
+| 1e-4 | 65.152 | 2.773 | -0.017 | 809 s |
 
-SFDR moved by 0.014 dB, so the tone decks keep reltol = 1e-3 on top of the configuration's 1e-4. The vbn drift did not change with the tolerance, which showed it to be a start-up fault of the bench rather than a numerical one (see the failures log). Both runs predate the fix of that fault, which changes only the state in which the latches start.
-
-## Static sweep
-
-The static bench steps the 1024 codes in Gray order. One mismatch sample takes about 150 s of analysis plus 45 s of parsing with the configuration's rshunt = 1e10, abstol = 1e-10 and vntol = 1e-5. DNL and INL of sample 1 at tt agree within 0.001 LSB with a run at the default abstol, vntol and no shunt.
-
-The static deck also sets device bypass, which skips the evaluation of a device whose terminal voltages have not moved. The analysis of sample 1 at tt fell from 147 s to 61 s, and DNL and INL were the same to seven digits (0.0370837 and 0.0400901 LSB). Bypass is not used in transient: the tone at reltol = 1e-4 with bypass took 21 min 28 s instead of 28 min 17 s, but its vbn drift read -0.272 mV against +0.195 mV without bypass, so it misplaces the slowly settling bias node.
-
-At ss (-40 C) the sweep fell back to gmin stepping whenever a large bit turned off. The static deck sets gmin = 1e-10, which took the first 128 codes of sample 6 at ss from 270 s and 21156 iterations to 114 s and 8063 iterations, and moved their levels by at most 0.0015 LSB. It does not cure every sample: in the sign-off run of commit e9eca50, samples 2, 3 and 7 at ss and sample 1 at ff still fell back to gmin stepping 500 to 970 times and took 20 to 30 minutes each with eight runs sharing the machine, against 5 to 8 minutes for the others.
-
-## CI
-
-The first CI run (`.ci/run` on a clean clone of commit e9eca50, 8 cores) took 64 min 44 s and 418 CPU minutes, of which the 24 static samples took most. The tone runs took 11 to 25 minutes each with eight runs sharing the machine. On 2 cores the same work would take more than three hours, past CI's 120 minutes, so the static sweep's convergence at ss and ff has to improve before CI can run on such a machine.
+SFDR moved by 0.19 dB, so the tone decks keep reltol = 1e-3 on top of the configuration's 1e-4.
