@@ -20,7 +20,37 @@ All blocks are hand-written SPICE in `cells/`, one block a file. The top level `
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run: `.ci/run`, which calls `make check`, on a clean clone of commit c9b439a with an empty HOME, on 8 cores (15 min 31 s, 60 CPU minutes). Later commits changed only documents. The current-source array is the extracted layout, capacitance only, and every other block is the schematic with junction areas and estimated wire loads; none of the figures is from the model, which is not built yet. signoff prints such rows as "met on the schematic" because part of each bench is schematic. Each value is the worst at its corner: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) or ff (1.98 V, 125 C, low).
+
+| Figure | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Function error, 100 MS/s, at 90 % of the period | 1.0 LSB | 0.043 | 0.145 | 0.036 | function |
+| SFDR, 5.47 MHz full-scale tone | 60 dB | 64.96 | 64.81 | 64.52 | tone |
+| Midscale settling to 1 LSB from the clock edge | 8 ns | 2.12 | 2.57 | 1.96 | midscale |
+| Midscale glitch, area of the differential error | 5 pV s | 2.28 | 2.66 | 2.28 | midscale |
+| Power at 100 MS/s, every supply and the reference | 7 mW | 2.77 | 2.45 | 3.24 | tone |
+| Full-scale error over -40 to 125 C and 1.62 to 1.98 V | 2 % | 0.09 to 0.17 | 0.06 to 0.13 | 0.13 to 0.19 | fullscale |
+| DNL, worst of mismatch samples 1 to 8, extracted array | 0.8 LSB | 0.202 | 0.245 | 0.163 | static |
+| INL, same runs | 1.0 LSB | 0.116 | 0.139 | 0.096 | static |
+| Check codes against the superposition | 0.05 LSB | 0.0056 | 0.0073 | 0.0046 | static |
+| Bit current against its weight, extracted array, no mismatch | 0.25 LSB | 0.0036 | 0.0036 | 0.0025 | bit_weights |
+| Off side of all units 8 ns after turn-off | 0.25 LSB | 0.0018 | 0.0007 | 0.0036 | switch_cell |
+| dp/dn crossing as a share of dvdd | 0.75 or more | 0.947 | 0.979 | 0.926 | latch |
+| Clock to dp/dn crossing | | 0.47 ns | 0.72 ns | 0.38 ns | latch |
+| Bias loop phase margin | 60 deg or more | 88.7 | 88.5 | 88.7 | loop |
+| Bias loop unity-gain frequency over gm/(2 pi C) | 0.5 to 2 | 0.983 | 0.981 | 0.984 | loop |
+| vbn within 0.2 mV after power-up | 15 us | 9.90 | 9.16 | 10.70 | startup |
+| vbn within 0.2 mV after the reference returns | 12 us | 6.88 | 5.03 | 8.59 | startup |
+| Output current 10 us after the reference is removed | 90 uA | 40.4 | 34.1 | 50.2 | startup |
+| Output current 100 us after the reference is removed | 4.5 uA | 2.72 | 2.31 | 3.48 | startup |
+
+The rows without a limit in the specification (from the check codes down) are the project's own, with their reasons in the design review table and the bias notes. The array configuration (`signoff/array.toml`) passes DRC with the kit's KLayout deck and Magic's full rules, LVS (1055 devices and 13 ports) and extraction, and ends SIGNOFF PASS. The whole-DAC configuration ends SIGNOFF OPEN: every row with a bench is met, and what stays open is the model, whose rows stand in `signoff/pending`.
+
+SFDR meets the 60 dB row at every corner but misses the 66 dB stretch row. On the schematic array with estimated bit-line loads it read 69.5 dB at tt, with a midscale glitch of 1.5 pV s (tone and midscale, tt, sources of commit 8046ce5). The extracted bit lines carry up to 0.85 pF, the glitch at tt rose to 2.3 pV s, and the third harmonic now sets SFDR at -65 dBc (failure notes). The same DAC with its CRR capacitors removed reads 66.91 dB at tt (tone_nocrr), so the CRR gain that the specification asks to be printed is -1.95 dB (goal crr_gain_db): on the extracted array the CRR capacitors cost SFDR instead of gaining it. Power is lowest at ss because the supply is lowest there: the outputs draw the same 1.25 mA, and the switching power of the latches, drivers and CRR inverters falls with the square of the supply.
+
+Before the corners were counted as closed, each block's shortest bench ran at the four crossings of the specification's ranges (slow and cold at high supply, fast and hot at low supply, and each process with its passives swapped). Every row was met there (crossing notes).
+
+Planted faults, each caught in the run above: `tests/faults/bit8_switch_on_b7.patch` wires bit 8's switch cell to the bit-7 current line and fails function_tt (170 LSB); `tests/faults/array_bit9_unit_on_b8.patch` wires one bit-9 unit of the layout to the b8 track, which LVS accepts because it merges parallel units within 1 %, and fails the bit-weight row (1.0 LSB); `tests/faults/bit8_half_cell.patch` gives bit 8 of the schematic too few units and fails LVS. The real-number model, its rows and its planted fault, and the datasheet are not built yet and stand in `signoff/pending`. Tubsteer has no logic, so the checks and the fault that apply to logic have nothing to judge.
 
 ## Use
 

@@ -21,7 +21,7 @@ Each row of sites has a metal-1 rail over its substrate tap. The rail is 0.7 um 
 | Strap, top row to bus | met4, 4.65 um at 2.8 um | 1.66 sq | 0.078 ohm | 0.093 ohm |
 | Bus, between straps | met4, 40 um at 5 um | 8 sq | 0.376 ohm | 0.448 ohm |
 
-Sheet and cut resistances are the RESISTANCE entries of the LAYER sections in the technology LEFs of the sky130_fd_sc_hd library, nominal (sky130_fd_sc_hd__nom.tlef) and maximum (sky130_fd_sc_hd__max.tlef):
+Sheet and cut resistances are the RESISTANCE entries of the LAYER sections in the nominal and maximum technology LEFs of the sky130_fd_sc_hd library in the PDK:
 
 | Layer | Nominal | Maximum |
 |---|---|---|
