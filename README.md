@@ -111,7 +111,7 @@ Code bit d_k = 1 raises dp_k and steers its current into outp, so v(outn) - v(ou
 
 tubsteer_array is drawn by a klayout.db script, `layout/tubsteer_array.py`, and judged by `signoff/array.toml` (DRC with the kit's KLayout deck and Magic's full rules, LVS, extraction). It is a grid of 35 by 35 sites of 20 um by 4 um (700 um by 140 um), each one nfet_01v8 of W 2.2 um and L 18 um with its own source, drain and gate contacts. With the bit-line trunks below and the vss buses the cell is 700 um by 170 um. A 33 by 33 core holds the 1023 bit units, the 32 replica units and 34 dummies, and a ring of 136 dummies surrounds it. Dummies have gate, drain and source on vss, and LVS drops them.
 
-Bit 0 takes the centre site. The other core sites are taken in groups of four mirrored about both axes (two on an axis), nearest the centre first, and each group goes to the net that is furthest behind its share (error diffusion). Every centroid therefore lies on the centre, the xy term of a gradient cancels in every net, and the nets from bit 6 up sample every radius (mean squared radius within 1 % of the core's).
+Bit 0 takes the centre site. The other core sites are taken in groups of four mirrored about both axes (two on an axis), nearest the centre first, and each group goes to the net that is furthest behind its share (error diffusion). Every centroid therefore lies on the centre, the xy term of a gradient cancels in every net, and the nets from bit 6 up sample every radius (mean squared radius within 1 % of the core's, as printed by `make layout` on commit c9b439a).
 
 | Net | Drawing |
 |---|---|
@@ -125,7 +125,7 @@ The tracks run along the columns. Heavy and light nets take turns across each co
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | fF | 12.5 | 137 | 166 | 151 | 266 | 398 | 601 | 797 | 840 | 851 | 415 |
 
-The extraction holds no wire resistance, so the static drop on the vss mesh is calculated by hand in `doc/vss_drop.md`. The worst bit is off by 0.0019 LSB against a 0.05 LSB rule.
+The extraction holds no wire resistance, so the static drop on the vss mesh is calculated by hand in `doc/vss_drop.md`. The worst bit is off by 0.0019 LSB against a 0.05 LSB rule (`make vss-drop` on commit c9b439a, a hand calculation on the drawn geometry, not a simulation).
 
 ## Documents
 

@@ -44,7 +44,7 @@ Where the level above will ground the buses is not fixed yet, so two cases are s
 
 ## Results
 
-dV_k in uV and error_k in LSB. A positive dV means the bit's units sit above the average and conduct less. The replica's error is given in LSB of its 32 units.
+The figures are from `make vss-drop` on commit c9b439a, a hand calculation on the drawn geometry of the extracted layout's mesh; no simulation made them. dV_k in uV and error_k in LSB. A positive dV means the bit's units sit above the average and conduct less. The replica's error is given in LSB of its 32 units.
 
 | Net | dV, ends, nominal | Error | dV, held, nominal | Error | dV, ends, maximum | Error |
 |---|---|---|---|---|---|---|
