@@ -28,3 +28,15 @@ def superposition_codes():
     for bit in range(BITS):
         sequence += [1 << bit, 0]
     return sequence[:-1] + [FULL_SCALE, FULL_SCALE >> 1]
+
+
+def step_codes():
+    # each bit alone turns on and off again from code 0, then off and on again from full
+    # scale, so the model sees every bit's timing with the outputs at both ends of their swing
+    sequence = [0, 0]
+    for bit in range(BITS):
+        sequence += [1 << bit, 0]
+    sequence += [FULL_SCALE, FULL_SCALE]
+    for bit in range(BITS):
+        sequence += [FULL_SCALE - (1 << bit), FULL_SCALE]
+    return sequence

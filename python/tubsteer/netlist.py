@@ -5,6 +5,10 @@ capacitors of every switch cell removed (subcircuits tubsteer_nocrr and
 tubsteer_switch_nocrr), for the comparison tone run. The devices removed are
 the switch cell's instances whose names start with CRR_PREFIX; the variant is
 refused when there are none, so a renamed capacitor can't pass unnoticed.
+
+`python3 -m tubsteer.netlist metered OUT` writes the whole DAC with a 0 V source
+in series with each output of each switch cell (subcircuit tubsteer_metered),
+so a transient gives every bit's current on both sides.
 """
 
 import re
@@ -50,9 +54,37 @@ def nocrr(cells=CELLS):
     return header + without_crr(switch) + "\n" + top
 
 
+SWITCH_LINE = re.compile(r"^(xswitch(\d+)\s+.*?\s)outp\s+outn(\s+tubsteer_switch\b.*)$", re.I)
+
+
+def metered(cells=CELLS):
+    top = subcircuit((cells / "tubsteer.spice").read_text(), "tubsteer")
+    lines = []
+    bits = []
+    for line in top.splitlines():
+        match = SWITCH_LINE.match(line)
+        if match:
+            bit = int(match.group(2))
+            bits.append(bit)
+            lines.append(f"{match.group(1)}outp{bit} outn{bit}{match.group(3)}")
+            lines.append(f"vmeter_p{bit} outp outp{bit} 0")
+            lines.append(f"vmeter_n{bit} outn outn{bit} 0")
+        else:
+            lines.append(line)
+    if sorted(bits) != list(range(10)):
+        raise ValueError(f"expected switch cells xswitch0 to xswitch9 on outp and outn, found {sorted(bits)}")
+    text = "\n".join(lines) + "\n"
+    text = re.sub(r"^(\.subckt\s+)tubsteer\b", r"\1tubsteer_metered", text, flags=re.M)
+    text = re.sub(r"^(\.ends\s+)tubsteer\b", r"\1tubsteer_metered", text, flags=re.M)
+    header = "* Tubsteer with each switch output metered; written by python/tubsteer/netlist.py\n\n"
+    return header + text
+
+
+VARIANTS = {"nocrr": nocrr, "metered": metered}
+
 if __name__ == "__main__":
-    if len(sys.argv) != 3 or sys.argv[1] != "nocrr":
-        sys.exit("usage: python3 -m tubsteer.netlist nocrr OUT")
+    if len(sys.argv) != 3 or sys.argv[1] not in VARIANTS:
+        sys.exit("usage: python3 -m tubsteer.netlist nocrr|metered OUT")
     out = Path(sys.argv[2])
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(nocrr())
+    out.write_text(VARIANTS[sys.argv[1]]())

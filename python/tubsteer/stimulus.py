@@ -29,6 +29,7 @@ def records():
         "function": {"codes": codes.function_codes(), "first": 1, "count": None},
         "midscale": {"codes": codes.midscale_codes(), "first": 1, "count": None},
         "tone": {"codes": tone, "first": len(tone) - 128, "count": 128},
+        "steps": {"codes": codes.step_codes(), "first": 1, "count": None},
     }
 
 

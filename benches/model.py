@@ -1,0 +1,146 @@
+"""Model bench: measures the model's parameters on the transistors at the corner, then
+plays the specification's tone through the model.
+
+Run by signoff as a command bench. It writes its decks into $SIGNOFF_DIR with
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST included, runs ngspice on each, writes
+parameters.txt, bits.txt and units.txt there, and prints `name = value` lines.
+With the argument `units` it makes the DC run alone, for the unit currents of a
+mismatch sample. Any failed simulation or unreadable result ends it with a
+non-zero status.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+import numpy as np  # noqa: E402
+
+from tubsteer import measure, model, netlist  # noqa: E402
+from tubsteer.waveform import MeasurementError, read_table  # noqa: E402
+
+CELL_INCLUDE = ".include cells/"
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"${name} is not set; the model bench runs under signoff")
+    return value
+
+
+def absolute_includes(text):
+    lines = []
+    for line in text.splitlines():
+        if line.lower().startswith(".include "):
+            target = line.split(None, 1)[1].strip().strip('"')
+            if not os.path.isabs(target):
+                line = f".include {ROOT / target}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def deck(title_and_body, header, cells, extra=""):
+    # the run's models and cells go right under the title line
+    title, body = title_and_body.split("\n", 1)
+    return f"{title}\n.include {header}\n.include {cells}\n{extra}{absolute_includes(body)}"
+
+
+def static_circuit():
+    # the sign-off's netlist holds the cells, so the circuit's own copies are left out
+    text = (ROOT / "benches" / "static_circuit.spice").read_text()
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(CELL_INCLUDE)) + "\n"
+
+
+def ngspice(folder, name, text):
+    # ngspice writes its notes on stderr, apart from the printed values
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    notes = folder / f"{name}.err"
+    with open(log, "w") as out, open(notes, "w") as err:
+        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err).returncode
+    output = log.read_text()
+    if status != 0:
+        raise MeasurementError(f"ngspice {name} ended with status {status} (see {log} and {notes})")
+    for marker in ("Error", "error:", "simulation(s) aborted", "Timestep too small"):
+        if marker in output or marker in notes.read_text():
+            raise MeasurementError(f"ngspice {name}: '{marker}' in {log} or {notes}")
+    return output
+
+
+def dc_run(folder, header, cells, supply):
+    """Bit currents, output conductance and unit currents; writes units.txt."""
+    body = (ROOT / "benches" / "model_currents.sp").read_text()
+    title, rest = body.split("\n", 1)
+    rest = rest.replace(".include benches/static_circuit.spice\n", static_circuit())
+    units = model.array_units(Path(cells).read_text())
+    log = ngspice(folder, "currents", deck(f"{title}\n{rest}", header, cells) + model.current_prints(units, supply))
+    sides, unit_currents = model.read_currents(log)
+    current, conductance = model.dc_parameters(sides)
+    with open(folder / "units.txt", "w") as out:
+        for bit in range(model.BITS):
+            for name, value in zip(units[bit], unit_currents[bit]):
+                out.write(f"{bit} {name} {value:.9e}\n")
+    np.savetxt(folder / "bits.txt", np.column_stack([current, conductance]), header="current_a conductance_s")
+    return current, conductance
+
+
+def timing_run(folder, header, cells, swing):
+    """Delay and time constants of every bit, latch driving its switch cell in the whole DAC."""
+    (folder / "metered.spice").write_text(netlist.metered())
+    steps_deck = deck((ROOT / "benches" / "model_steps.sp").read_text(), header, cells, f".include {folder / 'metered.spice'}\n")
+    ngspice(folder, "steps", steps_deck)
+    columns = ["time"] + [f"v.xdut.vmeter_{side}{bit}#branch" for bit in range(model.BITS) for side in ("p", "n")]
+    table = read_table(folder / "steps.txt", required=columns)
+    return model.timing_parameters(table, swing)
+
+
+def print_static(current, conductance, supply):
+    levels = model.static_levels(current, conductance, supply)
+    inl, dnl = (measure.worst_abs(values) for values in measure.inl_dnl(levels))
+    print(f"dnl_lsb = {dnl:.4f}")
+    print(f"inl_lsb = {inl:.4f}")
+    print(f"full_scale_ma = {np.sum(np.abs(current)) * 1e3:.5f}")
+
+
+def main(mode):
+    folder = Path(environment("SIGNOFF_DIR"))
+    header = environment("SIGNOFF_HEADER")
+    cells = environment("SIGNOFF_NETLIST")
+    supply = float(environment("SIGNOFF_VDD"))
+
+    current, conductance = dc_run(folder, header, cells, supply)
+    if mode == "units":
+        print_static(current, conductance, supply)
+        return
+
+    *timing, polarity = timing_run(folder, header, cells, model.R_LOAD * np.sum(current))
+    parameters = folder / "parameters.txt"
+    model.write_parameters(parameters, current * polarity, conductance, timing, supply)
+    image = model.compile_model(folder)
+    sfdr_db, _ = model.tone_sfdr(image, parameters, folder)
+
+    print(f"sfdr_db = {sfdr_db:.4f}")
+    print_static(current * polarity, conductance, supply)
+    delay, rise, rise_slope, fall, fall_slope = timing
+    for bit in range(model.BITS):
+        print(f"bit{bit}_delay_ps = {delay[bit] * 1e12:.2f}")
+        print(f"bit{bit}_rise_ps = {rise[bit] * 1e12:.2f}")
+        print(f"bit{bit}_fall_ps = {fall[bit] * 1e12:.2f}")
+        print(f"bit{bit}_rise_slope_ps_per_mv = {rise_slope[bit] * 1e9:.4f}")
+        print(f"bit{bit}_fall_slope_ps_per_mv = {fall_slope[bit] * 1e9:.4f}")
+
+
+if __name__ == "__main__":
+    modes = {(): "model", ("units",): "units"}
+    if tuple(sys.argv[1:]) not in modes:
+        sys.exit("usage: python3 benches/model.py [units]")
+    try:
+        main(modes[tuple(sys.argv[1:])])
+    except (MeasurementError, subprocess.CalledProcessError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,238 @@
+// real-number model of the tubsteer DAC with its two output loads
+//
+// Each bit steers its current from one output to the other, starting the bit's delay
+// after the clock edge that captured the data, with the rise time constant when the bit
+// turns on and the fall time constant when it turns off. Both time constants move
+// linearly with the output difference over the transition, taken as the mean of its
+// value at the edge and the settled value of the new code, because a switch cell steers
+// into outputs that stand at different voltages at the two ends of the code range. The exponentials are evaluated in closed form, so the sub-step timing of a
+// transition is exact. Each output node is the load (resistor to the supply, capacitor
+// to ground) and the array's output conductance, which grows with the current on that
+// side, integrated with an exponential step that takes the current as linear over it.
+
+`timescale 1ps / 1fs
+
+module tubsteer_model #(
+    parameter int BITS = 10
+) (
+    input  logic            clk,
+    input  logic [BITS-1:0] d,
+    output real             outp,
+    output real             outn
+);
+
+  // measured on the transistors at the corner; loaded by load_parameters
+  real current     [BITS];  // A, to outp while the bit is one (negative: to outn)
+  real conductance [BITS];  // S, output conductance of the side that carries the bit
+  real delay       [BITS];  // s, clock edge to the start of the transition
+  real rise        [BITS];  // s, time constant of the bit turning on, at vdiff = 0
+  real rise_slope  [BITS];  // s/V, its change with vdiff = outn - outp over the transition
+  real fall        [BITS];  // s, time constant of the bit turning off, at vdiff = 0
+  real fall_slope  [BITS];  // s/V
+  real conductance_per_amp[BITS];
+  real supply;              // V, top of the load resistors
+  real v_ref;               // V, output voltage at which the currents were measured
+  real r_load;              // ohm
+  real c_load;              // F
+  real step;                // s, integration step of the output nodes
+
+  // per bit and side: start time, start and final current, time constant
+  real start_time [2][BITS];
+  real start_value[2][BITS];
+  real final_value[2][BITS];
+  real tau        [2][BITS];
+  logic [BITS-1:0] state;
+  logic loaded = 0;
+
+  real v_side[2];
+  real i_last[2];
+  real g_last[2];
+
+  // scratch of the edge and step processes
+  real vdiff_target, vdiff_mean;
+  real t_start, target, t_now, i_now, g_now, b, a_last, a_now, time_constant, e;
+
+  // a node within quiet_volts of its final value, with every current settled, is at rest
+  localparam real QUIET_VOLTS = 1e-8;
+  localparam real SETTLED_TAUS = 30.0;
+  real quiet_volts = QUIET_VOLTS;
+  real settle_until = 0.0;
+  logic quiet = 0;
+  event sampled;
+
+  // current of one side of one bit at time t, in closed form
+  function automatic real side_current(int side, int bit_index, real t);
+    real elapsed;
+    elapsed = t - start_time[side][bit_index];
+    if (elapsed <= 0.0) return start_value[side][bit_index];
+    if (elapsed > SETTLED_TAUS * tau[side][bit_index]) return final_value[side][bit_index];
+    return final_value[side][bit_index] + (start_value[side][bit_index] - final_value[side][bit_index]) * $exp(-elapsed / tau[side][bit_index]);
+  endfunction
+
+  // side 0 is outp, side 1 is outn. Each bit adds its conductance in proportion to the
+  // share of its current on the side.
+  real side_i[2];
+  real side_g[2];
+
+  task automatic side_totals(input real t);
+    real part;
+    side_i[0] = 0.0;
+    side_i[1] = 0.0;
+    side_g[0] = 0.0;
+    side_g[1] = 0.0;
+    for (int k = 0; k < BITS; k++) begin
+      for (int side = 0; side < 2; side++) begin
+        part = side_current(side, k, t);
+        side_i[side] += part;
+        side_g[side] += conductance_per_amp[k] * part;
+      end
+    end
+  endtask
+
+  task automatic load_parameters(input string path);
+    int fd, count, index;
+    logic [8*16-1:0] name;
+    real value;
+    logic [BITS-1:0] seen_current, seen_conductance, seen_delay, seen_rise, seen_fall, seen_rise_slope, seen_fall_slope;
+    real swing, full_scale;
+    logic [4:0] seen_scalar;
+    seen_current = 0;
+    seen_conductance = 0;
+    seen_delay = 0;
+    seen_rise = 0;
+    seen_fall = 0;
+    seen_rise_slope = 0;
+    seen_fall_slope = 0;
+    seen_scalar = 0;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "model: cannot open parameter file %s", path);
+    while (!$feof(fd)) begin
+      count = $fscanf(fd, "%s %d %f\n", name, index, value);
+      if (count == -1) break;
+      if (count != 3) $fatal(1, "model: unreadable line in %s", path);
+      if (index < -1 || index >= BITS) $fatal(1, "model: bit index %0d out of range", index);
+      case (name)
+        "current": begin current[index] = value; seen_current[index] = 1; end
+        "conductance": begin conductance[index] = value; seen_conductance[index] = 1; end
+        "delay": begin delay[index] = value; seen_delay[index] = 1; end
+        "rise": begin rise[index] = value; seen_rise[index] = 1; end
+        "fall": begin fall[index] = value; seen_fall[index] = 1; end
+        "rise_slope": begin rise_slope[index] = value; seen_rise_slope[index] = 1; end
+        "fall_slope": begin fall_slope[index] = value; seen_fall_slope[index] = 1; end
+        "supply": begin supply = value; seen_scalar[0] = 1; end
+        "v_ref": begin v_ref = value; seen_scalar[1] = 1; end
+        "r_load": begin r_load = value; seen_scalar[2] = 1; end
+        "c_load": begin c_load = value; seen_scalar[3] = 1; end
+        "step": begin step = value; seen_scalar[4] = 1; end
+        default: $fatal(1, "model: unknown parameter %s", name);
+      endcase
+    end
+    $fclose(fd);
+    if (~&{seen_current, seen_conductance, seen_delay, seen_rise, seen_fall, seen_rise_slope, seen_fall_slope, seen_scalar})
+      $fatal(1, "model: %s does not set every parameter", path);
+    if (r_load <= 0.0 || c_load <= 0.0 || step <= 0.0) $fatal(1, "model: load and step must be positive");
+    full_scale = 0.0;
+    for (int k = 0; k < BITS; k++) full_scale += current[k] < 0.0 ? -current[k] : current[k];
+    swing = r_load * full_scale;
+    for (int k = 0; k < BITS; k++) begin
+      if (current[k] == 0.0) $fatal(1, "model: bit %0d carries no current", k);
+      if (delay[k] < 0.0) $fatal(1, "model: bit %0d delay must not be negative", k);
+      if (rise[k] - swing * (rise_slope[k] < 0.0 ? -rise_slope[k] : rise_slope[k]) <= 0.0 ||
+          fall[k] - swing * (fall_slope[k] < 0.0 ? -fall_slope[k] : fall_slope[k]) <= 0.0)
+        $fatal(1, "model: bit %0d time constants must stay positive over the output swing", k);
+    end
+    for (int k = 0; k < BITS; k++)
+      conductance_per_amp[k] = conductance[k] / (current[k] < 0.0 ? -current[k] : current[k]);
+  endtask
+
+  // settled state at the data word present at time zero, then the node voltages it gives
+  task automatic start(input logic [BITS-1:0] word);
+    state = word;
+    for (int k = 0; k < BITS; k++) begin
+      for (int side = 0; side < 2; side++) begin
+        start_time[side][k] = 0.0;
+        tau[side][k] = rise[k];
+        final_value[side][k] = side_share(side, k, word[k]);
+        start_value[side][k] = final_value[side][k];
+      end
+    end
+    side_totals(0.0);
+    for (int side = 0; side < 2; side++) begin
+      i_last[side] = side_i[side];
+      g_last[side] = side_g[side];
+      v_side[side] = (supply / r_load - i_last[side] + g_last[side] * v_ref) / (1.0 / r_load + g_last[side]);
+    end
+    quiet = 1;
+    loaded = 1;
+  endtask
+
+  function automatic real side_share(int side, int bit_index, logic bit_value);
+    logic to_p;
+    real magnitude;
+    magnitude = current[bit_index] < 0.0 ? -current[bit_index] : current[bit_index];
+    to_p = (current[bit_index] > 0.0) ? bit_value : ~bit_value;
+    return (side == 0) == to_p ? magnitude : 0.0;
+  endfunction
+
+  // a captured bit starts moving its delay after the edge
+  always @(posedge clk) begin
+    if (loaded) begin
+      vdiff_target = 0.0;
+      for (int k = 0; k < BITS; k++)
+        vdiff_target += r_load * (side_share(0, k, d[k]) - side_share(1, k, d[k]));
+      vdiff_mean = 0.5 * (v_side[1] - v_side[0] + vdiff_target);
+      for (int k = 0; k < BITS; k++) begin
+        if (d[k] !== state[k]) begin
+          t_start = $realtime * 1e-12 + delay[k];
+          for (int side = 0; side < 2; side++) begin
+            target = side_share(side, k, d[k]);
+            start_value[side][k] = side_current(side, k, t_start);
+            start_time[side][k] = t_start;
+            tau[side][k] = d[k] ? rise[k] + rise_slope[k] * vdiff_mean : fall[k] + fall_slope[k] * vdiff_mean;
+            final_value[side][k] = target;
+            if (t_start + SETTLED_TAUS * tau[side][k] > settle_until)
+              settle_until = t_start + SETTLED_TAUS * tau[side][k];
+          end
+        end
+      end
+      state = d;
+    end
+  end
+
+  // output nodes: C dv/dt = (supply - v)/R - i(t) - g(t) (v - v_ref). Between the
+  // settling of the last transition and the next clock edge nothing moves, so the
+  // stepping waits for the edge there; every new node value raises sampled.
+  initial begin
+    wait (loaded);
+    forever begin
+      if (quiet) begin
+        -> sampled;
+        @(posedge clk);
+        -> sampled;
+      end
+      #(step * 1e12);
+      t_now = $realtime * 1e-12;
+      quiet = t_now > settle_until;
+      side_totals(t_now);
+      for (int side = 0; side < 2; side++) begin
+        i_now = side_i[side];
+        g_now = side_g[side];
+        b = 1.0 / r_load + 0.5 * (g_last[side] + g_now);
+        a_last = supply / r_load - i_last[side] + g_last[side] * v_ref;
+        a_now = supply / r_load - i_now + g_now * v_ref;
+        time_constant = c_load / b;
+        e = $exp(-step / time_constant);
+        v_side[side] = e * v_side[side] + (1.0 - e) * a_last / b
+                     + (a_now - a_last) / b * (1.0 - time_constant / step * (1.0 - e));
+        i_last[side] = i_now;
+        g_last[side] = g_now;
+        if ((v_side[side] - a_now / b) ** 2 > quiet_volts ** 2) quiet = 0;
+      end
+      -> sampled;
+    end
+  end
+
+  assign outp = v_side[0];
+  assign outn = v_side[1];
+
+endmodule

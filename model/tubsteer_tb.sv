@@ -1,0 +1,78 @@
+// plays a code record through the tubsteer model and writes v(outn) - v(outp)
+//
+// +parameters=FILE  the measured parameters (name, bit or -1, value per line)
+// +record=FILE      period, first edge, data delay, window start and stop (s), then one code a line
+// +out=FILE         time and vdiff at every step inside the window
+
+`timescale 1ps / 1fs
+
+module tubsteer_tb;
+
+  localparam int BITS = 10;
+
+  logic clk = 0;
+  logic [BITS-1:0] d = 0;
+  real outp, outn;
+
+  tubsteer_model #(.BITS(BITS)) dut (.clk(clk), .d(d), .outp(outp), .outn(outn));
+
+  real period, first_edge, data_delay, window_start, window_stop;
+  int codes[$];
+
+  task automatic read_record(input string path);
+    int fd, count, code;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "tb: cannot open record %s", path);
+    count = $fscanf(fd, "%f %f %f %f %f\n", period, first_edge, data_delay, window_start, window_stop);
+    if (count != 5) $fatal(1, "tb: %s must start with period, first edge, data delay and window", path);
+    while (!$feof(fd)) begin
+      count = $fscanf(fd, "%d\n", code);
+      if (count == -1) break;
+      if (count != 1 || code < 0 || code >= (1 << BITS)) $fatal(1, "tb: bad code in %s", path);
+      codes.push_back(code);
+    end
+    $fclose(fd);
+    if (codes.size() < 2) $fatal(1, "tb: %s holds fewer than two codes", path);
+    if (data_delay <= 0.0 || data_delay >= period) $fatal(1, "tb: data must change between edges");
+  endtask
+
+  // clock: rising edges at first_edge + i period
+  initial begin
+    string parameters, record, out;
+    int fd;
+    if (!$value$plusargs("parameters=%s", parameters)) $fatal(1, "tb: +parameters= is missing");
+    if (!$value$plusargs("record=%s", record)) $fatal(1, "tb: +record= is missing");
+    if (!$value$plusargs("out=%s", out)) $fatal(1, "tb: +out= is missing");
+    read_record(record);
+    dut.load_parameters(parameters);
+    d = codes[0];
+    dut.start(codes[0]);
+
+    fork
+      begin
+        #(first_edge * 1e12) clk = 1;
+        forever #(period / 2 * 1e12) clk = ~clk;
+      end
+      begin
+        // code i is captured at edge i and driven from data_delay after edge i - 1
+        for (int i = 1; i < codes.size(); i++) begin
+          #((first_edge + (i - 1) * period + data_delay - $realtime * 1e-12) * 1e12) d = codes[i];
+        end
+      end
+      begin
+        fd = $fopen(out, "w");
+        if (fd == 0) $fatal(1, "tb: cannot write %s", out);
+        forever begin
+          @(dut.sampled);
+          if ($realtime * 1e-12 >= window_start - period)
+            $fwrite(fd, "%.6e %.9e\n", $realtime * 1e-12, outn - outp);
+          if ($realtime * 1e-12 > window_stop + period) begin
+            $fclose(fd);
+            $finish;
+          end
+        end
+      end
+    join
+  end
+
+endmodule

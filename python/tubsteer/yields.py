@@ -1,0 +1,236 @@
+"""Yield of the linearity rows over 300 mismatch seeds, by the real-number model.
+
+Usage: python3 -m tubsteer.yields RUNS OUT_JSON OUT_MD
+
+RUNS holds two signoff sim folders: `model` (the model bench at tt, ss and ff, no
+mismatch) and `samples` (model_units and static at the same corners, samples 1 to 8).
+Seeds 1 to 8 use the unit currents measured on the transistors; seeds 9 to 300 draw
+every unit with the relative sigma measured over those eight at the corner. Each
+seed's bit currents are its units' sum times the switch transfer of the no-mismatch
+run; its DNL and INL come from the model's static levels and its SFDR from the tone
+played through the model in Icarus, with the no-mismatch run's timing.
+"""
+
+import json
+import os
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from tubsteer import measure, model
+from tubsteer.waveform import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+CORNERS = ("tt", "ss", "ff")
+SEEDS = 300
+MEASURED = 8
+AGREEMENT_LSB = 0.02
+
+
+def read_units(folder):
+    path = Path(folder) / "units.txt"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no unit currents")
+    units = {bit: [] for bit in range(model.BITS)}
+    for line in path.read_text().splitlines():
+        bit, _, value = line.split()
+        units[int(bit)].append(float(value))
+    for bit in range(model.BITS):
+        if len(units[bit]) != 1 << bit:
+            raise MeasurementError(f"{path}: bit {bit} has {len(units[bit])} units")
+    return {bit: np.array(values) for bit, values in units.items()}
+
+
+def read_figures(path):
+    figures = {}
+    if not Path(path).is_file():
+        raise MeasurementError(f"{path}: no figures")
+    for line in Path(path).read_text().splitlines():
+        if " = " in line:
+            name, value = line.split(" = ", 1)
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError:
+                continue
+    return figures
+
+
+def limits():
+    text = (ROOT / "signoff" / "tubsteer.limits.toml").read_text()
+    rows = {row["name"]: row for row in tomllib.loads(text)["spec"]}
+    return {"dnl_lsb": ("max", rows["dnl"]["max"]), "inl_lsb": ("max", rows["inl"]["max"]), "sfdr_db": ("min", rows["sfdr"]["min"])}
+
+
+def relative_sigma(nominal, samples):
+    deviations = [units[bit] / nominal[bit] - 1 for units in samples for bit in range(model.BITS)]
+    return float(np.std(np.concatenate(deviations), ddof=1))
+
+
+def drawn_units(nominal, sigma, seed):
+    generator = np.random.default_rng(seed)
+    return {bit: nominal[bit] * (1 + sigma * generator.standard_normal(nominal[bit].size)) for bit in range(model.BITS)}
+
+
+def bit_currents(units, transfer):
+    return np.array([transfer[bit] * np.sum(units[bit]) for bit in range(model.BITS)])
+
+
+def static_figures(current, conductance, supply):
+    inl, dnl = (measure.worst_abs(values) for values in measure.inl_dnl(model.static_levels(current, conductance, supply)))
+    return dnl, inl
+
+
+def _sfdr_job(job):
+    image, nominal_parameters, current, folder = job
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    values = model.read_parameters(nominal_parameters)
+    timing = tuple(np.array([values[(name, bit)] for bit in range(model.BITS)]) for name in ("delay", "rise", "rise_slope", "fall", "fall_slope"))
+    conductance = np.array([values[("conductance", bit)] for bit in range(model.BITS)])
+    parameters = folder / "parameters.txt"
+    model.write_parameters(parameters, current, conductance, timing, values[("supply", -1)])
+    sfdr_db, _ = model.tone_sfdr(image, parameters, folder)
+    for record in folder.glob("tone_*_vdiff.txt"):
+        record.unlink()
+    return sfdr_db
+
+
+def corner_results(runs, corner, image, jobs):
+    nominal_folder = runs / "model" / "spec" / "model" / corner
+    parameters = nominal_folder / "parameters.txt"
+    values = model.read_parameters(parameters)
+    supply = values[("supply", -1)]
+    polarity = np.sign([values[("current", bit)] for bit in range(model.BITS)])
+    conductance = np.array([values[("conductance", bit)] for bit in range(model.BITS)])
+    nominal_units = read_units(nominal_folder)
+    nominal_bits = np.abs([values[("current", bit)] for bit in range(model.BITS)])
+    transfer = nominal_bits / np.array([np.sum(nominal_units[bit]) for bit in range(model.BITS)])
+
+    measured = []
+    agreement = []
+    for sample in range(1, MEASURED + 1):
+        units = read_units(runs / "samples" / "spec" / "model_units" / f"{corner}_sample_{sample}")
+        measured.append(units)
+        dnl, inl = static_figures(polarity * bit_currents(units, transfer), conductance, supply)
+        static = read_figures(runs / "samples" / "spec" / "static" / f"{corner}_sample_{sample}" / "post.log")
+        if "dnl_lsb" not in static or "inl_lsb" not in static:
+            raise MeasurementError(f"{corner} sample {sample}: the static run printed no DNL or INL")
+        agreement.append({"seed": sample, "model_dnl_lsb": dnl, "static_dnl_lsb": static["dnl_lsb"],
+                          "model_inl_lsb": inl, "static_inl_lsb": static["inl_lsb"]})
+    sigma = relative_sigma(nominal_units, measured)
+
+    seeds = []
+    sfdr_jobs = []
+    for seed in range(1, SEEDS + 1):
+        units = measured[seed - 1] if seed <= MEASURED else drawn_units(nominal_units, sigma, seed)
+        current = polarity * bit_currents(units, transfer)
+        dnl, inl = static_figures(current, conductance, supply)
+        seeds.append({"seed": seed, "measured": seed <= MEASURED, "dnl_lsb": dnl, "inl_lsb": inl})
+        sfdr_jobs.append((str(image), str(parameters), current, str(runs / "seeds" / corner / f"seed_{seed}")))
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        for entry, sfdr_db in zip(seeds, pool.map(_sfdr_job, sfdr_jobs)):
+            entry["sfdr_db"] = sfdr_db
+    return {"sigma": sigma, "agreement": agreement, "seeds": seeds, "nominal_sfdr_db": read_figures(nominal_folder / "command.log").get("sfdr_db")}
+
+
+def summary(seeds, bounds):
+    table = {}
+    for figure, (kind, limit) in bounds.items():
+        values = np.array([entry[figure] for entry in seeds])
+        meets = values <= limit if kind == "max" else values >= limit
+        worst = values.max() if kind == "max" else values.min()
+        table[figure] = {"mean": float(values.mean()), "sigma": float(values.std(ddof=1)), "worst": float(worst),
+                         "limit": limit, "kind": kind, "yield": float(meets.mean())}
+    return table
+
+
+def source_commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        return "unknown commit"
+    return result.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+NAMES = {"dnl_lsb": ("DNL", "LSB"), "inl_lsb": ("INL", "LSB"), "sfdr_db": ("SFDR", "dB")}
+
+
+def markdown(results):
+    lines = [
+        "<!-- written by python/tubsteer/yields.py (make yield); edit that, not this file -->",
+        "",
+        "# Yield over 300 mismatch seeds",
+        "",
+        f"Run: `make yield` on the sources of {results['commit']}. Seeds 1 to {MEASURED} take all 1023 array "
+        "unit currents from a DC run of the extracted array with mismatch (bench model_units); seeds "
+        f"{MEASURED + 1} to {SEEDS} draw them with the relative sigma of those eight runs. DNL and INL are the "
+        "model's static levels and SFDR is the specification's tone played through the real-number model, "
+        "whose timing comes from the no-mismatch model bench at the same corner. Every figure here is from the model.",
+        "",
+        "| Corner | Unit sigma | Figure | Limit | Mean | Sigma | Worst | Yield |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for corner in CORNERS:
+        entry = results["corners"][corner]
+        for figure, row in entry["summary"].items():
+            name, unit = NAMES[figure]
+            bound = ("at most " if row["kind"] == "max" else "at least ") + f"{row['limit']:g} {unit}"
+            lines.append(f"| {corner} | {entry['sigma'] * 100:.3f} % | {name} | {bound} | {row['mean']:.3f} | "
+                         f"{row['sigma']:.3f} | {row['worst']:.3f} | {row['yield'] * 100:.1f} % |")
+    lines += [
+        "",
+        "## Agreement with the static rows",
+        "",
+        f"For seeds 1 to {MEASURED} the model's DNL and INL must agree with the static bench of the same sample "
+        f"within {AGREEMENT_LSB} LSB.",
+        "",
+        "| Corner | Seed | DNL, model | DNL, static | INL, model | INL, static | Largest difference |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner in CORNERS:
+        for row in results["corners"][corner]["agreement"]:
+            difference = max(abs(row["model_dnl_lsb"] - row["static_dnl_lsb"]), abs(row["model_inl_lsb"] - row["static_inl_lsb"]))
+            lines.append(f"| {corner} | {row['seed']} | {row['model_dnl_lsb']:.4f} | {row['static_dnl_lsb']:.4f} | "
+                         f"{row['model_inl_lsb']:.4f} | {row['static_inl_lsb']:.4f} | {difference:.4f} |")
+    worst = results["agreement_worst_lsb"]
+    verdict = "met" if worst <= AGREEMENT_LSB else "NOT met"
+    lines += ["", f"The largest difference is {worst:.4f} LSB, so the {AGREEMENT_LSB} LSB agreement is {verdict}.", ""]
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 4:
+        sys.exit("usage: python3 -m tubsteer.yields RUNS OUT_JSON OUT_MD")
+    runs, out_json, out_md = Path(argv[1]), Path(argv[2]), Path(argv[3])
+    jobs = int(os.environ.get("JOBS", os.cpu_count() or 1))
+    image = model.compile_model(runs)
+    bounds = limits()
+    results = {"generator": "python/tubsteer/yields.py", "commit": source_commit(), "seeds": SEEDS, "corners": {}}
+    worst = 0.0
+    for corner in CORNERS:
+        entry = corner_results(runs, corner, image, jobs)
+        entry["summary"] = summary(entry["seeds"], bounds)
+        results["corners"][corner] = entry
+        for row in entry["agreement"]:
+            worst = max(worst, abs(row["model_dnl_lsb"] - row["static_dnl_lsb"]), abs(row["model_inl_lsb"] - row["static_inl_lsb"]))
+    results["agreement_worst_lsb"] = worst
+    out_json.parent.mkdir(parents=True, exist_ok=True)
+    out_json.write_text(json.dumps(results, indent=1) + "\n")
+    out_md.write_text(markdown(results))
+    for corner in CORNERS:
+        for figure, row in results["corners"][corner]["summary"].items():
+            print(f"{corner} {figure}: mean {row['mean']:.4f} sigma {row['sigma']:.4f} worst {row['worst']:.4f} yield {row['yield'] * 100:.1f} %")
+    print(f"agreement of seeds 1 to {MEASURED} with the static rows: worst {worst:.4f} LSB (limit {AGREEMENT_LSB})")
+    if worst > AGREEMENT_LSB:
+        sys.exit(f"the model's DNL or INL differs from the static rows by {worst:.4f} LSB")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasurementError as error:
+        sys.exit(f"yield: {error}")
