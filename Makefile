@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 NOCRR := build/nocrr/tubsteer_nocrr.spice
 
-.PHONY: all build stimulus stimulus-check test check typ static static-agreement layout extract layout-png vss-drop crossings clean
+.PHONY: all build stimulus stimulus-check test check typ static static-agreement noise layout extract layout-png vss-drop crossings clean
 
 all: build
 
@@ -58,6 +58,11 @@ static-agreement: build
 		grep -qE '^dnl_lsb' $$log 2>/dev/null || { echo "no figures in $$log"; exit 1; }; \
 		echo "$$corner sample $$sample $$bench: $$(grep -E '^(dnl|inl)_lsb' $$log | tr '\n' ' ')"; \
 	done; done; done
+
+# output noise estimate by .noise at codes 0, 511 and 1023, outside the sign-off
+noise: build
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt,ss,ff -j 2
+	$(PYTHON) -m tubsteer.noise build/signoff/tubsteer.sim.noise/spec/noise doc/noise.md
 
 # unit array: layout, capacitance-only extraction, site map, vss drop by hand
 layout:

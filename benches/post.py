@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from tubsteer import bias, measure, stimulus  # noqa: E402
+from tubsteer import bias, measure, noise, stimulus  # noqa: E402
 from tubsteer.waveform import MeasurementError, read_table  # noqa: E402
 
 NS = 1e-9
@@ -135,6 +135,10 @@ def startup(folder):
     }
 
 
+def noise_estimate(folder):
+    return noise.figures(noise.analyse(folder))
+
+
 def main(argv):
     if len(argv) not in (2, 3):
         sys.exit("usage: post.py BENCH [FOLDER]")
@@ -152,6 +156,7 @@ def main(argv):
         "static_sweep": static_sweep,
         "loop": loop,
         "startup": startup,
+        "noise": noise_estimate,
         "tone": lambda path: tone(path, "tone"),
         "tone_nocrr": lambda path: tone(path, "tone_nocrr"),
     }
