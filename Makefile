@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 NOCRR := build/nocrr/tubsteer_nocrr.spice
 
-.PHONY: all build stimulus stimulus-check test check typ static static-agreement noise layout extract layout-png vss-drop crossings clean
+.PHONY: all build stimulus stimulus-check test check typ static static-agreement noise yield layout extract layout-png vss-drop crossings clean
 
 all: build
 
@@ -58,6 +58,15 @@ static-agreement: build
 		grep -qE '^dnl_lsb' $$log 2>/dev/null || { echo "no figures in $$log"; exit 1; }; \
 		echo "$$corner sample $$sample $$bench: $$(grep -E '^(dnl|inl)_lsb' $$log | tr '\n' ' ')"; \
 	done; done; done
+
+# the model over 300 mismatch seeds at tt, ss and ff, outside the sign-off: the model
+# bench without mismatch, then the unit currents and the static rows of samples 1 to 8
+YIELD := build/yield
+yield: build
+	rm -rf $(YIELD)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff --out $(YIELD)/model
+	$(SIGNOFF) sim $(CONFIG) model_units static --corner tt,ss,ff --samples 8 --out $(YIELD)/samples
+	$(PYTHON) -m tubsteer.yields $(YIELD) $(YIELD)/results.json doc/yield.md
 
 # output noise estimate by .noise at codes 0, 511 and 1023, outside the sign-off
 noise: build

@@ -120,9 +120,10 @@ def dc_log(current, conductance=None, units=True):
             for side in ("p", "n"):
                 lines.append(f"current {tag} {side} {bit} {value if side == on else 1e-15:.9e}")
     if units:
-        for bit in range(model.BITS):
-            for index in range(1 << bit):
-                lines.append(f"unit {bit} {index} {LSB_CURRENT:.9e}")
+        for side in ("p", "n"):
+            for bit in range(model.BITS):
+                for index in range(1 << bit):
+                    lines.append(f"unit {side} {bit} {index} {LSB_CURRENT:.9e}")
     return "\n".join(lines) + "\n"
 
 

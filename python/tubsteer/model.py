@@ -65,12 +65,15 @@ def current_prints(units, supply):
                 lines.append(f"let {tag}_{side}{bit} = @m.xswitch{bit}.xcas{side}.msky130_fd_pr__nfet_01v8[id]")
                 lines.append(f'echo "current {tag} {side} {bit} $&{tag}_{side}{bit}"')
 
+    def unit_currents(tag):
+        for bit in range(BITS):
+            for index, name in enumerate(units[bit]):
+                lines.append(f"let unit = @m.xarray.{name}.msky130_fd_pr__nfet_01v8[id]")
+                lines.append(f'echo "unit {tag} {bit} {index} $&unit"')
+
     lines += ["op", "let vbn_op = v(vbn)", "print vbn_op"]
     cascodes("p_mid")
-    for bit in range(BITS):
-        for index, name in enumerate(units[bit]):
-            lines.append(f"let unit = @m.xarray.{name}.msky130_fd_pr__nfet_01v8[id]")
-            lines.append(f'echo "unit {bit} {index} $&unit"')
+    unit_currents("p")
     for tag, level in (("p_low", middle - HALF_SWING), ("p_high", middle + HALF_SWING)):
         lines.append(f"alter vhold_p dc = {level:.6f}")
         lines.append("op")
@@ -82,44 +85,57 @@ def current_prints(units, supply):
         lines.append(f"alter vhold_n dc = {level:.6f}")
         lines.append("op")
         cascodes(tag)
+        if tag == "n_mid":
+            unit_currents("n")
     lines += ["quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def read_currents(text):
-    """Bit currents and unit currents printed by the DC deck."""
+    """Bit currents and unit currents printed by the DC deck.
+
+    Each unit's current is the mean of the two operating points in which every
+    bit is on outp and on outn, because the switch pair's mismatch moves the bit
+    line, and with it the units, between the two.
+    """
     sides = {}
     units = {}
     for line in text.splitlines():
         fields = line.split()
         if len(fields) == 5 and fields[0] == "current":
             sides[(fields[1], fields[2], int(fields[3]))] = float(fields[4])
-        elif len(fields) == 4 and fields[0] == "unit":
-            units.setdefault(int(fields[1]), {})[int(fields[2])] = float(fields[3])
+        elif len(fields) == 5 and fields[0] == "unit" and fields[1] in ("p", "n"):
+            units.setdefault((fields[1], int(fields[2])), {})[int(fields[3])] = float(fields[4])
     tags = ("p_mid", "p_low", "p_high", "n_mid", "n_low", "n_high")
     for tag in tags:
         for side in ("p", "n"):
             for bit in range(BITS):
                 if (tag, side, bit) not in sides:
                     raise MeasurementError(f"no current for {tag} side {side} bit {bit} in the DC log")
+    unit_lists = {}
     for bit in range(BITS):
-        if len(units.get(bit, {})) != 1 << bit:
-            raise MeasurementError(f"bit {bit}: {len(units.get(bit, {}))} unit currents in the DC log")
-    unit_lists = {bit: np.array([units[bit][index] for index in range(1 << bit)]) for bit in range(BITS)}
+        both = []
+        for side in ("p", "n"):
+            found = units.get((side, bit), {})
+            if len(found) != 1 << bit:
+                raise MeasurementError(f"bit {bit}: {len(found)} unit currents with every bit on {side} in the DC log")
+            both.append(np.array([found[index] for index in range(1 << bit)]))
+        unit_lists[bit] = (both[0] + both[1]) / 2
     return sides, unit_lists
 
 
 def dc_parameters(sides):
     """Each bit's current at the midscale output level and its output conductance.
 
-    The on side carries the bit; both sides' measures are averaged. The conductance is
-    the slope over a half swing either side of midscale.
+    The on side carries the bit, less what still leaks through the off side, which
+    counts against it in vdiff; both sides' measures are averaged. The conductance
+    is the slope of the on side over a half swing either side of midscale.
     """
     current = np.zeros(BITS)
     conductance = np.zeros(BITS)
     for bit in range(BITS):
-        on_p = sides[("p_mid", "p", bit)]
-        on_n = sides[("n_mid", "n", bit)]
+        on_p = sides[("p_mid", "p", bit)] - sides[("p_mid", "n", bit)]
+        on_n = sides[("n_mid", "n", bit)] - sides[("n_mid", "p", bit)]
         if not (on_p > 0 and on_n > 0):
             raise MeasurementError(f"bit {bit} carries no current on its on side")
         current[bit] = (on_p + on_n) / 2

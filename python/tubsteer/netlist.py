@@ -54,11 +54,15 @@ def nocrr(cells=CELLS):
     return header + without_crr(switch) + "\n" + top
 
 
-SWITCH_LINE = re.compile(r"^(xswitch(\d+)\s+.*?\s)outp\s+outn(\s+tubsteer_switch\b.*)$", re.I)
+SWITCH_LINE = re.compile(r"^(xswitch(\d+)\s+.*?\s)outp\s+outn(\s+tubsteer_switch(?:_nocrr)?\b.*)$", re.I)
 
 
-def metered(cells=CELLS):
-    top = subcircuit((cells / "tubsteer.spice").read_text(), "tubsteer")
+def metered(cells=CELLS, crr=True):
+    if crr:
+        switch, top, name = "", subcircuit((cells / "tubsteer.spice").read_text(), "tubsteer"), "tubsteer"
+    else:
+        text = nocrr(cells)
+        switch, top, name = subcircuit(text, "tubsteer_switch_nocrr"), subcircuit(text, "tubsteer_nocrr"), "tubsteer_nocrr"
     lines = []
     bits = []
     for line in top.splitlines():
@@ -74,10 +78,10 @@ def metered(cells=CELLS):
     if sorted(bits) != list(range(10)):
         raise ValueError(f"expected switch cells xswitch0 to xswitch9 on outp and outn, found {sorted(bits)}")
     text = "\n".join(lines) + "\n"
-    text = re.sub(r"^(\.subckt\s+)tubsteer\b", r"\1tubsteer_metered", text, flags=re.M)
-    text = re.sub(r"^(\.ends\s+)tubsteer\b", r"\1tubsteer_metered", text, flags=re.M)
+    text = re.sub(rf"^(\.subckt\s+){name}\b", r"\1tubsteer_metered", text, flags=re.M)
+    text = re.sub(rf"^(\.ends\s+){name}\b", r"\1tubsteer_metered", text, flags=re.M)
     header = "* Tubsteer with each switch output metered; written by python/tubsteer/netlist.py\n\n"
-    return header + text
+    return header + (switch + "\n" if switch else "") + text
 
 
 VARIANTS = {"nocrr": nocrr, "metered": metered}

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from .codes import FULL_SCALE
-from .waveform import MeasurementError, read_table
+from .waveform import MeasurementError, finite_number, read_table
 
 BOLTZMANN = 1.380649e-23
 CODES = (0, 511, 1023)
@@ -114,12 +114,7 @@ def read_values(path):
         if not match:
             raise MeasurementError(f"{path}:{number}: not a 'name = value' line")
         name, token = match.groups()
-        try:
-            value = float(token)
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number: {token}") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{path}:{number}: non-finite value {token}")
+        value = finite_number(token, f"{path}:{number}")
         if name in values:
             raise MeasurementError(f"{path}:{number}: {name} given twice")
         values[name] = value

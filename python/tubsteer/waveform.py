@@ -35,6 +35,16 @@ def trace(time, *columns):
     return (time, *columns)
 
 
+def finite_number(token, where):
+    try:
+        value = float(token)
+    except ValueError:
+        raise MeasurementError(f"{where}: not a number: {token}") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{where}: non-finite value {token}")
+    return value
+
+
 def read_table(path, required=()):
     path = Path(path)
     if not path.is_file():
@@ -59,13 +69,7 @@ def read_table(path, required=()):
         if len(fields) != len(names):
             raise MeasurementError(f"{path}:{number}: {len(fields)} values for {len(names)} columns")
         for column, token in enumerate(fields):
-            try:
-                value = float(token)
-            except ValueError:
-                raise MeasurementError(f"{path}:{number}: not a number: {token}") from None
-            if not math.isfinite(value):
-                raise MeasurementError(f"{path}:{number}: non-finite value {token}")
-            data[number - 2, column] = value
+            data[number - 2, column] = finite_number(token, f"{path}:{number}")
 
     try:
         cleaned = trace(*data.T)

@@ -1,0 +1,68 @@
+import numpy as np
+import pytest
+
+from tubsteer import model, yields
+from tubsteer.waveform import MeasurementError
+
+UNIT = 1.2219e-6
+
+
+def nominal_units():
+    return {bit: np.full(1 << bit, UNIT) for bit in range(model.BITS)}
+
+
+def test_drawn_units_repeat_for_a_seed_and_differ_between_seeds():
+    first = yields.drawn_units(nominal_units(), 0.01, 9)
+    again = yields.drawn_units(nominal_units(), 0.01, 9)
+    other = yields.drawn_units(nominal_units(), 0.01, 10)
+    assert all(np.array_equal(first[bit], again[bit]) for bit in range(model.BITS))
+    assert not np.array_equal(first[9], other[9])
+
+
+def test_relative_sigma_returns_the_drawn_sigma():
+    nominal = nominal_units()
+    samples = [yields.drawn_units(nominal, 0.004, seed) for seed in range(1, 9)]
+    assert yields.relative_sigma(nominal, samples) == pytest.approx(0.004, rel=0.03)
+
+
+def test_bit_currents_sum_the_units_through_the_switch():
+    units = nominal_units()
+    transfer = np.full(model.BITS, 0.999)
+    current = yields.bit_currents(units, transfer)
+    assert current[9] == pytest.approx(0.999 * 512 * UNIT)
+
+
+def test_unit_mismatch_gives_dnl_that_grows_with_sigma():
+    conductance = np.zeros(model.BITS)
+    transfer = np.ones(model.BITS)
+    small = [yields.static_figures(yields.bit_currents(yields.drawn_units(nominal_units(), 0.001, seed), transfer), conductance, 1.8)[0] for seed in range(20)]
+    large = [yields.static_figures(yields.bit_currents(yields.drawn_units(nominal_units(), 0.01, seed), transfer), conductance, 1.8)[0] for seed in range(20)]
+    assert np.mean(large) > 5 * np.mean(small)
+
+
+def test_summary_counts_the_seeds_inside_each_limit():
+    seeds = [{"dnl_lsb": value, "inl_lsb": 0.1, "sfdr_db": 70 - value * 20} for value in (0.1, 0.5, 0.9, 1.2)]
+    table = yields.summary(seeds, {"dnl_lsb": ("max", 0.8), "inl_lsb": ("max", 1.0), "sfdr_db": ("min", 60)})
+    assert table["dnl_lsb"]["yield"] == pytest.approx(0.5)
+    assert table["dnl_lsb"]["worst"] == pytest.approx(1.2)
+    assert table["sfdr_db"]["worst"] == pytest.approx(46)
+    assert table["sfdr_db"]["yield"] == pytest.approx(0.5)
+
+
+def test_limits_come_from_the_locked_rows():
+    bounds = yields.limits()
+    assert bounds["dnl_lsb"] == ("max", 0.8)
+    assert bounds["inl_lsb"] == ("max", 1.0)
+    assert bounds["sfdr_db"] == ("min", 60)
+
+
+def test_units_file_with_a_missing_unit_is_refused(tmp_path):
+    lines = [f"{bit} x{bit}_{index} {UNIT}" for bit in range(model.BITS) for index in range(1 << bit)]
+    (tmp_path / "units.txt").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(MeasurementError, match="bit 9 has 511"):
+        yields.read_units(tmp_path)
+
+
+def test_missing_units_file_is_refused(tmp_path):
+    with pytest.raises(MeasurementError, match="no unit currents"):
+        yields.read_units(tmp_path)

@@ -77,3 +77,15 @@ The first start-up bench let the transient take steps of up to 0.5 us, and the t
 ## SFDR on the extracted array
 
 With the extracted array in place of the estimated bit-line loads, SFDR fell from 69.53 dB (schematic array, tone at tt, sources of commit 8046ce5) to 64.96 dB at tt, 64.81 dB at ss and 64.52 dB at ff (tone, sources of commit 094b6e6). The largest spur at tt is now the third harmonic at -64.96 dBc, where the ideal record's largest is -70.23 dBc at bin 13. The bit lines extract at up to 0.85 pF against 0.31 pF estimated, and the midscale glitch at tt rose from 1.47 to 2.28 pV s in the same runs, which is the size of net transition impulse that gives such an odd harmonic. The same DAC with its CRR capacitors removed reads 66.91 dB at tt (tone_nocrr), so on the extracted array the CRR capacitors cost 1.9 dB instead of gaining. SFDR still meets the 60 dB row at every corner, and the 66 dB stretch row is missed. The cause of the third harmonic, and the CRR sizing against the larger com capacitance, are not yet worked on.
+
+## Model timing by output side
+
+The first model bench gave each bit a rise time constant for the output that gains the current and a fall time constant for the output that loses it, fitted to each side's current alone. For the small bits the side that gains the current first swings the wrong way, because the gate and CRR edges couple through the off cascode, so its shortfall area came out below its 50 % time and the fit gave bit 0 a rise time constant of -296 ps (model bench at tt, extracted array). The model now moves each bit's share of its current between the sides, with one time constant when the bit turns on and another when it turns off, both taken from the bit's differential current, whose area is the charge that the transition moves late.
+
+## Model timing from code 0 alone
+
+With each bit's timing taken only from transitions next to code 0, the model read 63.25 dB at tt against 64.96 dB on the transistors, and its largest spur was the second harmonic at -63.25 dBc, which the transistors do not show (model bench at tt, sources of 71ad421 before the change). Next to code 0 outp stands 250 mV above outn, and bit 0 then turned on in 317 ps of area but off in 621 ps, a difference that the model applied at every code. A regression of the charge error of each clock of the transistor tone on each bit's change, on the step size and on the step size times the distance from midscale found a term of -43 LSB ps per LSB of step and unit distance, which is odd about midscale and makes the third harmonic. The steps bench now also turns each bit off and on next to code 1023, and the time constants move linearly with the mean output difference over the transition. The model then reads 67.82 dB at tt, 66.77 dB at ss and 66.25 dB at ff against 64.96, 64.81 and 64.52 dB on the transistors, and the same regression on the model's record gives -45 LSB ps for that term.
+
+## Model agreement at typical
+
+The model's SFDR at tt stays 2.86 dB above the transistors', within the 3 dB of the goal model_sfdr_error_db but with little margin (model bench and tone bench at tt, sources of 71ad421). The regression above shows the cause: in the tone the middle bits (3 to 7) move their charge 20 to 40 ps later, relative to bit 9, than they do when switching alone, and that skew adds to the third harmonic. A transient in which the bits switch together (the model's timing deck with the codes 0, 511, 512, 511, 1023, 0, 512, 511, run as a plain ngspice deck with the sign-off's settings at tt) confirms it: every bit's charge moves 5 to 20 ps later than the model's when the other bits switch the same way, and 15 to 30 ps earlier when bit 9 switches the other way. The model keeps each bit's timing independent of the others, so this interaction is not in it. The next step is a term per bit for the weight that switches with it in the same and in the opposite direction, measured in that transient.
