@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 NOCRR := build/nocrr/tubsteer_nocrr.spice
 
-.PHONY: all build stimulus stimulus-check test check typ static static-agreement noise yield layout extract layout-png vss-drop crossings clean
+.PHONY: all build stimulus stimulus-check test check typ static static-agreement noise yield datasheet layout extract layout-png vss-drop crossings clean
 
 all: build
 
@@ -66,7 +66,15 @@ yield: build
 	rm -rf $(YIELD)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff --out $(YIELD)/model
 	$(SIGNOFF) sim $(CONFIG) model_units static --corner tt,ss,ff --samples 8 --out $(YIELD)/samples
-	$(PYTHON) -m tubsteer.yields $(YIELD) $(YIELD)/results.json doc/yield.md
+	$(PYTHON) -m tubsteer.yields $(YIELD) $(YIELD)/results.json doc/yield.md doc/plots/yield.png
+
+# the datasheet from a sign-off run, named by DATASHEET_LABEL, and the documents of make
+# yield, make band and make noise; its plots go to doc/plots
+DATASHEET_RUN ?= build/signoff/tubsteer
+DATASHEET_LABEL ?= the sign-off run in $(DATASHEET_RUN)
+datasheet:
+	$(PYTHON) -m tubsteer.datasheet doc/datasheet.md doc/plots --run $(DATASHEET_RUN) --label "$(DATASHEET_LABEL)" \
+		--yields doc/yield.md --band doc/band.md --noise doc/noise.md
 
 # output noise estimate by .noise at codes 0, 511 and 1023, outside the sign-off
 noise: build

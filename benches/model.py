@@ -5,8 +5,9 @@ Run by signoff as a command bench. It writes its decks into $SIGNOFF_DIR with
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST included, runs ngspice on each, writes
 parameters.txt, bits.txt and units.txt there, and prints `name = value` lines.
 With the argument `units` it makes the DC run alone, for the unit currents of a
-mismatch sample. Any failed simulation or unreadable result ends it with a
-non-zero status.
+mismatch sample; with `band` or `band_nocrr` (timing from the DAC without its CRR
+capacitors) it plays the band tones and a 1024-clock record at 29.0 MHz instead.
+Any failed simulation or unreadable result ends it with a non-zero status.
 """
 
 import os
@@ -89,9 +90,9 @@ def dc_run(folder, header, cells, supply):
     return current, conductance
 
 
-def timing_run(folder, header, cells, swing):
+def timing_run(folder, header, cells, swing, crr=True):
     """Delay and time constants of every bit, latch driving its switch cell in the whole DAC."""
-    (folder / "metered.spice").write_text(netlist.metered())
+    (folder / "metered.spice").write_text(netlist.metered(crr=crr))
     steps_deck = deck((ROOT / "benches" / "model_steps.sp").read_text(), header, cells, f".include {folder / 'metered.spice'}\n")
     ngspice(folder, "steps", steps_deck)
     columns = ["time"] + [f"v.xdut.vmeter_{side}{bit}#branch" for bit in range(model.BITS) for side in ("p", "n")]
@@ -107,6 +108,26 @@ def print_static(current, conductance, supply):
     print(f"full_scale_ma = {np.sum(np.abs(current)) * 1e3:.5f}")
 
 
+BAND_BINS = (7, 15, 23, 31, 37, 45, 53, 61)
+LONG_COUNT = 1024
+LONG_BIN = 297  # 29.0 MHz; 296 shares a factor of 8 with 1024 and repeats every 128 clocks
+
+
+def band(image, parameters, folder):
+    """Tones over the band in the 128-clock record, and one 1024-clock record at 29.0 MHz."""
+    records = [(tone_bin, 128, f"bin{tone_bin}") for tone_bin in BAND_BINS] + [(LONG_BIN, LONG_COUNT, "long")]
+    for tone_bin, count, tag in records:
+        sfdr_db, (time, vdiff, code_list) = model.tone_sfdr(image, parameters, folder, tone_bin=tone_bin, count=count)
+        spur_dbc, spur_bin = measure.error_spur(time, vdiff, code_list, model.FIRST_EDGE, model.PERIOD, 4, count, tone_bin)
+        ideal_db = measure.ideal_sfdr(code_list, 4, count, tone_bin)
+        print(f"sfdr_db_{tag} = {sfdr_db:.4f}")
+        print(f"ideal_sfdr_db_{tag} = {ideal_db:.4f}")
+        print(f"error_spur_dbc_{tag} = {spur_dbc:.4f}")
+        print(f"error_spur_bin_{tag} = {spur_bin}")
+        for record in folder.glob(f"tone_bin{tone_bin}_{count}_vdiff.txt"):
+            record.unlink()
+
+
 def main(mode):
     folder = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
@@ -118,12 +139,16 @@ def main(mode):
         print_static(current, conductance, supply)
         return
 
-    *timing, polarity = timing_run(folder, header, cells, model.R_LOAD * np.sum(current))
+    crr = mode != "band_nocrr"
+    *timing, polarity = timing_run(folder, header, cells, model.R_LOAD * np.sum(current), crr)
     parameters = folder / "parameters.txt"
     model.write_parameters(parameters, current * polarity, conductance, timing, supply)
     image = model.compile_model(folder)
-    sfdr_db, _ = model.tone_sfdr(image, parameters, folder)
+    if mode in ("band", "band_nocrr"):
+        band(image, parameters, folder)
+        return
 
+    sfdr_db, _ = model.tone_sfdr(image, parameters, folder)
     print(f"sfdr_db = {sfdr_db:.4f}")
     print_static(current * polarity, conductance, supply)
     delay, rise, rise_slope, fall, fall_slope = timing
@@ -136,9 +161,9 @@ def main(mode):
 
 
 if __name__ == "__main__":
-    modes = {(): "model", ("units",): "units"}
+    modes = {(): "model", ("units",): "units", ("band",): "band", ("band_nocrr",): "band_nocrr"}
     if tuple(sys.argv[1:]) not in modes:
-        sys.exit("usage: python3 benches/model.py [units]")
+        sys.exit("usage: python3 benches/model.py [units | band | band_nocrr]")
     try:
         main(modes[tuple(sys.argv[1:])])
     except (MeasurementError, subprocess.CalledProcessError, OSError, ValueError) as error:

@@ -37,18 +37,11 @@ def test_characteristics_take_the_worst_sample_and_flag_a_miss(tmp_path):
     assert "| 64.9 | 64.8 | 64.5 |" in sfdr and "| met |" in sfdr
 
 
-def test_yield_section_quotes_the_agreement(tmp_path):
-    results = {"commit": "abc1234", "seeds": 300, "agreement_worst_lsb": 0.012, "corners": {}}
-    for corner in datasheet.CORNERS:
-        results["corners"][corner] = {
-            "summary": {"dnl_lsb": {"kind": "max", "limit": 0.8, "mean": 0.2, "sigma": 0.05, "worst": 0.4, "yield": 1.0}},
-            "seeds": [{"dnl_lsb": 0.2, "inl_lsb": 0.1, "sfdr_db": 66.0}],
-        }
-    path = tmp_path / "results.json"
-    path.write_text(json.dumps(results))
+def test_included_documents_become_sections(tmp_path):
+    (tmp_path / "yield.md").write_text("<!-- written by a generator -->\n\n# Yield over 300 mismatch seeds\n\nText.\n\n## Agreement\n")
     out = tmp_path / "datasheet.md"
-    datasheet.main([str(out), str(tmp_path / "plots"), "--yields", str(path)])
+    datasheet.main([str(out), str(tmp_path / "plots"), "--yields", str(tmp_path / "yield.md")])
     text = out.read_text()
-    assert "within 0.0120 LSB" in text
-    assert "| tt | |DNL| | at most 0.8 LSB | 0.200 |" in text
-    assert (tmp_path / "plots" / "yield.png").is_file()
+    assert "\n## Yield over 300 mismatch seeds\n" in text
+    assert "\n### Agreement\n" in text
+    assert "written by a generator" not in text

@@ -1,15 +1,16 @@
 """Writes doc/datasheet.md and its plots from the runs that hold the figures.
 
 Usage: python3 -m tubsteer.datasheet OUT_MD PLOTS --run FOLDER --label TEXT
-       [--yield JSON] [--band FOLDER] [--noise FOLDER]
+       [--yields MD] [--band MD] [--noise MD]
 
 --run is a `signoff run signoff/tubsteer.toml` folder (build/signoff/tubsteer) and
---label names that run in the text. An input that is absent is printed as not run.
+--label names that run in the text. --yields, --band and --noise are the documents
+that make yield, make band and make noise write; each comes in as a section with its
+own plots. An input that is absent is printed as not run.
 """
 
 import argparse
 import csv
-import json
 import re
 import tomllib
 from pathlib import Path
@@ -242,25 +243,6 @@ def midscale_plot(run, path):
     return True
 
 
-def yield_plot(results, path):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as pyplot
-
-    figure, axes_pair = pyplot.subplots(1, 2, figsize=(7.0, 3.0), dpi=100)
-    for axes, figure_name, title in zip(axes_pair, ("dnl_lsb", "inl_lsb"), ("|DNL|", "|INL|")):
-        for corner in CORNERS:
-            values = [seed[figure_name] for seed in results["corners"][corner]["seeds"]]
-            axes.hist(values, bins=30, histtype="step", label=corner)
-        axes.set_xlabel(f"{title}, LSB")
-        axes.set_ylabel("seeds")
-        axes.legend()
-        axes.grid(alpha=0.3)
-    figure.suptitle(f"model over {results['seeds']} mismatch seeds")
-    _save(pyplot, figure, path)
-
-
 def band_plot(results, path):
     """SFDR and the error spur against frequency, with and without the CRR capacitors."""
     import matplotlib
@@ -293,27 +275,6 @@ def band_plot(results, path):
 
 # document
 
-def section_yield(results, plots):
-    if results is None:
-        return ["## Yield", "", "Not run (make yield).", ""]
-    lines = ["## Yield", "",
-             f"From `make yield` on the sources of {results['commit']}: the real-number model over {results['seeds']} "
-             "mismatch seeds, the first eight with unit currents measured on the extracted array, the rest drawn "
-             "with the unit sigma measured at the corner. DNL and INL are the model's static levels; SFDR is the "
-             "specification's tone through the model.", "",
-             "| Corner | Figure | Limit | Mean | Sigma | Worst | Yield |", "|---|---|---|---|---|---|---|"]
-    names = {"dnl_lsb": ("|DNL|", "LSB"), "inl_lsb": ("|INL|", "LSB"), "sfdr_db": ("SFDR", "dB")}
-    for corner in CORNERS:
-        for figure_name, row in results["corners"][corner]["summary"].items():
-            name, unit = names[figure_name]
-            bound = ("at most " if row["kind"] == "max" else "at least ") + f"{row['limit']:g} {unit}"
-            lines.append(f"| {corner} | {name} | {bound} | {row['mean']:.3f} | {row['sigma']:.3f} | {row['worst']:.3f} | {row['yield'] * 100:.1f} % |")
-    lines += ["", f"The model's DNL and INL of seeds 1 to 8 agree with the static rows of the same samples within "
-              f"{results['agreement_worst_lsb']:.4f} LSB (the check asks for 0.02 LSB).", "",
-              f"![DNL and INL over {results['seeds']} seeds](plots/{plots['yield']})", ""]
-    return lines
-
-
 def section_included(markdown, title, target):
     """Another generated document as a section, its headings one level down."""
     if markdown is None or not Path(markdown).is_file():
@@ -327,7 +288,7 @@ def document(arguments):
     plots_folder.mkdir(parents=True, exist_ok=True)
     values = read_values(arguments.run) if arguments.run else None
     label = arguments.label
-    plots = {"spectrum": "spectrum.png", "static": "inl_dnl.png", "midscale": "midscale.png", "yield": "yield.png"}
+    plots = {"spectrum": "spectrum.png", "static": "inl_dnl.png", "midscale": "midscale.png"}
 
     lines = [
         "<!-- written by python/tubsteer/datasheet.py (make datasheet); edit that, not this file -->",
@@ -383,11 +344,7 @@ def document(arguments):
         lines += ["Midscale transition: not run.", ""]
     lines += ["The drawn array (`make layout-png`):", "", "![array](array.png)", ""]
 
-    results = None
-    if arguments.yields and Path(arguments.yields).is_file():
-        results = json.loads(Path(arguments.yields).read_text())
-        yield_plot(results, plots_folder / plots["yield"])
-    lines += section_yield(results, plots)
+    lines += section_included(arguments.yields, "Yield", "make yield")
     lines += section_included(arguments.band, "SFDR over the band", "make band")
     lines += section_included(arguments.noise, "Noise estimate", "make noise")
 

@@ -1,6 +1,6 @@
 """Yield of the linearity rows over 300 mismatch seeds, by the real-number model.
 
-Usage: python3 -m tubsteer.yields RUNS OUT_JSON OUT_MD
+Usage: python3 -m tubsteer.yields RUNS OUT_JSON OUT_MD PLOT
 
 RUNS holds two signoff sim folders: `model` (the model bench at tt, ss and ff, no
 mismatch) and `samples` (model_units and static at the same corners, samples 1 to 8).
@@ -159,7 +159,29 @@ def source_commit():
 NAMES = {"dnl_lsb": ("DNL", "LSB"), "inl_lsb": ("INL", "LSB"), "sfdr_db": ("SFDR", "dB")}
 
 
-def markdown(results):
+def plot(results, path):
+    """Histograms of |DNL| and |INL| over the seeds, one line a corner."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    figure, axes_pair = pyplot.subplots(1, 2, figsize=(7.0, 3.0), dpi=100)
+    for axes, name in zip(axes_pair, ("dnl_lsb", "inl_lsb")):
+        for corner in CORNERS:
+            values = [seed[name] for seed in results["corners"][corner]["seeds"]]
+            axes.hist(values, bins=30, histtype="step", label=corner)
+        axes.set_xlabel(f"|{NAMES[name][0]}|, LSB")
+        axes.set_ylabel("seeds")
+        axes.legend()
+        axes.grid(alpha=0.3)
+    figure.suptitle(f"model over {results['seeds']} mismatch seeds")
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+
+
+def markdown(results, plot_name):
     lines = [
         "<!-- written by python/tubsteer/yields.py (make yield); edit that, not this file -->",
         "",
@@ -198,14 +220,15 @@ def markdown(results):
                          f"{row['model_inl_lsb']:.4f} | {row['static_inl_lsb']:.4f} | {difference:.4f} |")
     worst = results["agreement_worst_lsb"]
     verdict = "met" if worst <= AGREEMENT_LSB else "NOT met"
-    lines += ["", f"The largest difference is {worst:.4f} LSB, so the {AGREEMENT_LSB} LSB agreement is {verdict}.", ""]
+    lines += ["", f"The largest difference is {worst:.4f} LSB, so the {AGREEMENT_LSB} LSB agreement is {verdict}.", "",
+              f"![DNL and INL over {results['seeds']} seeds]({plot_name})", ""]
     return "\n".join(lines)
 
 
 def main(argv):
-    if len(argv) != 4:
-        sys.exit("usage: python3 -m tubsteer.yields RUNS OUT_JSON OUT_MD")
-    runs, out_json, out_md = Path(argv[1]), Path(argv[2]), Path(argv[3])
+    if len(argv) != 5:
+        sys.exit("usage: python3 -m tubsteer.yields RUNS OUT_JSON OUT_MD PLOT")
+    runs, out_json, out_md, out_plot = Path(argv[1]), Path(argv[2]), Path(argv[3]), Path(argv[4])
     jobs = int(os.environ.get("JOBS", os.cpu_count() or 1))
     image = model.compile_model(runs)
     bounds = limits()
@@ -220,7 +243,9 @@ def main(argv):
     results["agreement_worst_lsb"] = worst
     out_json.parent.mkdir(parents=True, exist_ok=True)
     out_json.write_text(json.dumps(results, indent=1) + "\n")
-    out_md.write_text(markdown(results))
+    out_plot.parent.mkdir(parents=True, exist_ok=True)
+    plot(results, out_plot)
+    out_md.write_text(markdown(results, os.path.relpath(out_plot, out_md.parent)))
     for corner in CORNERS:
         for figure, row in results["corners"][corner]["summary"].items():
             print(f"{corner} {figure}: mean {row['mean']:.4f} sigma {row['sigma']:.4f} worst {row['worst']:.4f} yield {row['yield'] * 100:.1f} %")

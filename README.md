@@ -54,7 +54,7 @@ Planted faults, each caught in the run above: `tests/faults/bit8_switch_on_b7.pa
 
 ## Use
 
-The project needs the `signoff` command, ngspice, the sky130A PDK under `PDK_ROOT`, Python 3 with numpy and the klayout module, and pytest. `signoff` is the project's sign-off: the last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
+The project needs the `signoff` command, ngspice, Icarus Verilog (`iverilog`, `vvp`), the sky130A PDK under `PDK_ROOT`, and Python 3 with the packages of `requirements.txt` (numpy, pytest, the klayout module and matplotlib), installed with `python3 -m pip install -r requirements.txt`. `signoff` is the project's sign-off: the last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -68,8 +68,12 @@ The project needs the `signoff` command, ngspice, the sky130A PDK under `PDK_ROO
 | `make extract` | draws and extracts the array, capacitance only, into `build/extracted/tubsteer_array.spice` |
 | `make layout-png` | redraws the site map `doc/array.png` |
 | `make vss-drop` | calculates the static drop on the array's vss mesh and each bit's error from it |
+| `make yield` | runs the model over 300 mismatch seeds at tt, ss and ff and writes `doc/yield.md` and its plot |
+| `make band` | plays tones across the band on the transistors with and without the CRR capacitors, and on the model at every corner, and writes `doc/band.md` |
+| `make noise` | estimates the output noise from .noise at codes 0, 511 and 1023 and writes `doc/noise.md` |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from a sign-off run (`DATASHEET_RUN`, named by `DATASHEET_LABEL`) and the documents of the three targets above |
 
-CI (`.ci/run`) installs what it uses and calls `make check`, which also prints the minutes of every simulation of the sign-off by bench and corner.
+CI (`.ci/run`) installs what it uses (Icarus from the distribution's packages when it is missing) and calls `make check`, which also prints the minutes of every simulation of the sign-off by bench and corner.
 
 ## Benches
 
@@ -88,6 +92,9 @@ Every bench is a plain ngspice deck in `benches/`, with post-processing in `benc
 | loop | bias, array, switch cells and loads, Tian injection at the tie between iref and vbn | phase margin, unity-gain frequency against gm/(2 pi C) |
 | startup | the same at code 1023, supplies and reference ramped from zero, then the reference removed and restored | time to 0.2 mV on vbn, output current 10 us and 100 us after removal, recovery time |
 | bit_weights | the static deck in the array configuration | each bit's current against its weight |
+| model | command bench (`benches/model.py`): DC of bias, array and switch cells with the outputs held, and a transient of the whole DAC with each switch output metered, in which each bit alone turns on and off next to codes 0 and 1023; then the real-number model in Icarus plays the tone | the model's SFDR with the tone bench's code, the model's DNL and INL, each bit's delay and time constants |
+| model_units | the DC run of the model bench alone (`make yield`, outside the sign-off) | the current of every array unit of a mismatch sample |
+| noise | bias, array, switch cells with their gates held, loads (`make noise`, outside the sign-off) | .noise at codes 0, 511 and 1023, integrated over the first Nyquist zone |
 
 The static benches drive the switch gates from the rails, because a latch in DC is bistable and has no defined state. The latches, input buffers and clock driver are carried by the function, tone and midscale benches, which play real clock and data edges through the whole DAC. The static rows take each mismatch sample's 1024 levels by superposition of 22 DC steps (code 0 and each single bit in turn, then codes 1023 and 511). The row static_additivity holds codes 1023 and 511 within 0.05 LSB of the superposition, and `make static-agreement` compares the superposition with the full sweep (run-time notes).
 
@@ -129,6 +136,11 @@ The extraction holds no wire resistance, so the static drop on the vss mesh is c
 
 ## Documents
 
+- `doc/datasheet.md`: the datasheet, written by `make datasheet`.
+- `doc/model.md`: the real-number model, its equations, how its parameters are measured, and what it leaves out.
+- `doc/yield.md`: the model over 300 mismatch seeds, written by `make yield`.
+- `doc/band.md`: SFDR and the error spur across the band with and without the CRR capacitors, written by `make band`.
+- `doc/noise.md`: the output noise estimate, written by `make noise`.
 - `doc/design_review.rst`: the failing cases of the design review and what covers each.
 - `doc/failures.md`: the design failures met while building, with cause and fix.
 - `doc/run_time.md`: CPU minutes of the sign-off by bench, the timed tone run and its tolerance check, and the agreement of the static superposition with the full sweep.
