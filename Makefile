@@ -5,15 +5,19 @@ SEED ?= 3
 export PYTHONPATH := $(CURDIR)/python
 
 NOCRR := build/nocrr/tubsteer_nocrr.spice
+SWITCH_NOCRR := build/nocrr/tubsteer_switch_nocrr.spice
 
-.PHONY: all build stimulus stimulus-check test check typ static static-agreement layout extract layout-png vss-drop crossings clean
+.PHONY: all build stimulus stimulus-check test check typ static static-agreement layout extract layout-png vss-drop crossings band clean
 
 all: build
 
-build: $(NOCRR) stimulus-check layout
+build: $(NOCRR) $(SWITCH_NOCRR) stimulus-check layout
 
 $(NOCRR): cells/tubsteer.spice cells/tubsteer_switch.spice python/tubsteer/netlist.py
 	$(PYTHON) -m tubsteer.netlist nocrr $@
+
+$(SWITCH_NOCRR): cells/tubsteer_switch.spice python/tubsteer/netlist.py
+	$(PYTHON) -m tubsteer.netlist switch_nocrr $@
 
 # the committed stimulus must be exactly what the generator writes
 stimulus:
@@ -76,6 +80,23 @@ vss-drop:
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_passives_low,ff_passives_high
 crossings: build
 	$(SIGNOFF) sim benches/crossings.toml switch_cell latch loop startup static fullscale function midscale --corner $(CROSSINGS)
+
+# tones across the band at tt, then midscale and the switch cell at every corner, each with and
+# without the CRR capacitors. signoff empties each --out folder first and the file completed is
+# written only after a clean exit, so the summary never reads a failed or earlier run. The model's
+# columns are added when BAND_MODEL holds a completed run of model_band.
+BAND := benches/band.toml
+BAND_TONES := build/signoff/band_tones
+BAND_COMPARE := build/signoff/band_compare
+BAND_MODEL ?= build/signoff/band_model
+JOBS ?= 2
+band: build
+	$(PYTHON) -m tubsteer.band decks
+	$(SIGNOFF) sim $(BAND) $$($(PYTHON) -m tubsteer.band benches tones) --corner tt -j $(JOBS) --out $(BAND_TONES) \
+		&& touch $(BAND_TONES)/completed
+	$(SIGNOFF) sim $(BAND) $$($(PYTHON) -m tubsteer.band benches compare) --corner tt,ss,ff -j $(JOBS) --out $(BAND_COMPARE) \
+		&& touch $(BAND_COMPARE)/completed
+	$(PYTHON) -m tubsteer.band summary $(BAND_TONES) $(BAND_COMPARE) $(BAND_MODEL) doc/band.md
 
 clean:
 	rm -rf build

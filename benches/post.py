@@ -3,9 +3,11 @@
 Usage: python3 benches/post.py BENCH [FOLDER]. FOLDER defaults to $SIGNOFF_DIR.
 Prints `name = value` lines and exits non-zero when a record is missing,
 garbled or fails a check, so a figure is never printed from a bad run.
+The band tones (tone_binN, tone_binN_nocrr) read their records from build/band.
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -31,8 +33,8 @@ def function(folder):
     return {"max_error_lsb": error}
 
 
-def midscale(folder):
-    table = read_table(folder / "midscale.txt", required=["time", "vdiff", "vcommon"])
+def midscale(folder, bench="midscale"):
+    table = read_table(folder / f"{bench}.txt", required=["time", "vdiff", "vcommon"])
     record, t0, period = timing("midscale")
     settle, area = measure.midscale(table["time"], table["vdiff"], record["codes"], t0, period)
     common = measure.common_mode_excursion(table["time"], table["vcommon"], record["codes"], t0, period)
@@ -40,22 +42,49 @@ def midscale(folder):
 
 
 def tone(folder, bench):
+    record = stimulus.load(ROOT / "benches" / "stimulus" / "tone.json")
+    figures, _ = tone_record(folder, bench, record, 7)
+    return figures
+
+
+def tone_record(folder, bench, record, tone_bin):
     columns = ["time", "vdiff", "vbn"] + [f"current_{name}" for name in SUPPLIES] + [f"voltage_{name}" for name in SUPPLIES]
     table = read_table(folder / f"{bench}.txt", required=columns)
-    record, t0, period = timing("tone")
+    t0 = record["t0_ns"] * NS
+    period = record["period_ns"] * NS
     time = table["time"]
     start = t0 + record["first"] * period
     stop = start + record["count"] * period
 
     # a vbn still settling would show as a full-scale ramp, so the run is refused
-    tone_period = record["count"] * period / 7
+    tone_period = record["count"] * period / tone_bin
     drift = measure.check_vbn(time, table["vbn"], start, stop, tone_period=tone_period)
 
-    spurious = measure.sfdr(time, table["vdiff"], record["codes"], t0, period, record["first"], record["count"])
+    spurious = measure.sfdr(
+        time, table["vdiff"], record["codes"], t0, period, record["first"], record["count"], tone_bin
+    )
     currents = {name: table[f"current_{name}"] for name in SUPPLIES}
     volts = {name: supply_voltage(table[f"voltage_{name}"], name) for name in SUPPLIES}
     power = measure.average_power(time, currents, volts, start, stop)
-    return {"sfdr_db": spurious, "power_mw": power, "vbn_drift_mv": drift * 1e3}
+    figures = {"sfdr_db": spurious, "power_mw": power, "vbn_drift_mv": drift * 1e3}
+    return figures, (time, table["vdiff"], t0, period)
+
+
+def band_tone(folder, bench):
+    name = re.sub(r"_nocrr$", "", bench)
+    tone_bin = int(name.removeprefix("tone_bin"))
+    path = ROOT / "build" / "band" / "stimulus" / f"{name}.json"
+    record = stimulus.load(path, required=("period_ns", "t0_ns", "first", "count", "codes", "tone_bin"))
+    if record["tone_bin"] != tone_bin:
+        raise MeasurementError(f"{path}: the record holds bin {record['tone_bin']}, not {tone_bin}")
+    figures, (time, vdiff, t0, period) = tone_record(folder, bench, record, tone_bin)
+
+    first, count = record["first"], record["count"]
+    figures["ideal_sfdr_db"] = measure.ideal_sfdr(record["codes"], first, count, tone_bin)
+    spur, spur_bin = measure.error_spur(time, vdiff, record["codes"], t0, period, first, count, tone_bin)
+    figures["error_spur_dbc"] = spur
+    figures["error_spur_bin"] = spur_bin
+    return figures
 
 
 def supply_voltage(values, name):
@@ -154,7 +183,10 @@ def main(argv):
         "startup": startup,
         "tone": lambda path: tone(path, "tone"),
         "tone_nocrr": lambda path: tone(path, "tone_nocrr"),
+        "midscale_nocrr": lambda path: midscale(path, "midscale_nocrr"),
     }
+    if re.fullmatch(r"tone_bin\d+(_nocrr)?", bench):
+        benches[bench] = lambda path: band_tone(path, bench)
     if bench not in benches:
         sys.exit(f"post.py: unknown bench {bench}")
     try:

@@ -79,6 +79,11 @@ def test_nocrr_variant_drops_only_the_crr_capacitors():
     assert " tubsteer_switch " not in top
 
 
+def test_switch_nocrr_is_the_switch_cell_of_the_nocrr_dac():
+    alone = netlist.subcircuit(netlist.switch_nocrr(), "tubsteer_switch_nocrr")
+    assert alone == netlist.subcircuit(netlist.nocrr(), "tubsteer_switch_nocrr")
+
+
 def test_nocrr_refuses_a_switch_without_crr(tmp_path):
     cells = tmp_path / "cells"
     cells.mkdir()
@@ -170,7 +175,7 @@ def test_static_gates_follow_the_code_list():
         assert values == [code >> bit & 1 for code in sequence]
 
 
-@pytest.mark.parametrize("bench", ["function", "midscale", "static", "static_sweep", "bit_weights", "tone", "tone_nocrr", "loop", "startup"])
+@pytest.mark.parametrize("bench", ["function", "midscale", "midscale_nocrr", "static", "static_sweep", "bit_weights", "tone", "tone_nocrr", "loop", "startup"])
 def test_post_fails_without_its_table(tmp_path, bench):
     result = run_post(bench, tmp_path)
     assert result.returncode != 0

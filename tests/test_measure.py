@@ -10,8 +10,10 @@ from tubsteer.measure import (
     average_power,
     check_vbn,
     endpoint_line,
+    error_spur,
     function_error,
     glitch,
+    ideal_sfdr,
     inl_dnl,
     midscale,
     settling,
@@ -284,6 +286,61 @@ def test_sfdr_refuses_tone_in_other_bin():
     time, vdiff = filtered_staircase(tone_codes())
     with pytest.raises(MeasurementError):
         sfdr(time, vdiff, tone_codes(), T0, PERIOD, 4, tone_bin=9)
+
+
+# band tones
+
+BAND = {7: 70.2, 15: 70.6, 23: 71.1, 31: 69.7, 37: 69.4, 45: 68.5, 53: 67.5, 61: 66.5}
+
+
+@pytest.mark.parametrize("tone_bin", sorted(BAND))
+def test_ideal_sfdr_over_the_band(tone_bin):
+    assert ideal_sfdr(tone_codes(cycles=tone_bin), 4, tone_bin=tone_bin) == pytest.approx(BAND[tone_bin], abs=0.05)
+
+
+def test_ideal_sfdr_refuses_a_bin_without_the_tone():
+    with pytest.raises(MeasurementError):
+        ideal_sfdr(tone_codes(cycles=37), 4, tone_bin=36)
+    with pytest.raises(MeasurementError):
+        ideal_sfdr(tone_codes(cycles=37), 4, tone_bin=65)
+
+
+@pytest.mark.parametrize("tone_bin", [7, 37, 61])
+def test_error_spur_of_ideal_held_record(tone_bin):
+    # 1 fs edges 0.4 ns after each clock edge, with gain and offset off their nominal values
+    codes = tone_codes(cycles=tone_bin)
+    levels = [-0.11 + code * LSB * 1.07 for code in codes]
+    time, vdiff = held_record(codes, levels, ramp_start=0.4e-9, ramp=1e-15)
+    spur, _ = error_spur(time, vdiff, codes, T0, PERIOD, 4, tone_bin=tone_bin)
+    assert spur < -150
+
+
+def test_error_spur_of_msb_20ps_late_at_bin_37():
+    # the impulses of the late bit-9 steps fold their fifth harmonic (bin 185) to bin 57
+    codes = tone_codes(cycles=37)
+    time, vdiff = filtered_staircase(codes, bit_delays={9: 20e-12})
+    spur, spur_bin = error_spur(time, vdiff, codes, T0, PERIOD, 4, tone_bin=37)
+    assert spur == pytest.approx(-64.8, abs=0.3)
+    assert spur_bin == 57
+
+
+def test_error_spur_does_not_depend_on_the_output_delay():
+    codes = tone_codes(cycles=37)
+    readings = []
+    for delay in (0.2e-9, 0.9e-9, 2.5e-9):
+        time, vdiff = filtered_staircase(codes, bit_delays={9: 20e-12}, delay=delay)
+        readings.append(error_spur(time, vdiff, codes, T0, PERIOD, 4, tone_bin=37)[0])
+    assert max(readings) - min(readings) < 0.01
+
+
+def test_error_spur_refuses_swapped_outputs_and_a_short_record():
+    codes = tone_codes(cycles=37)
+    time, vdiff = filtered_staircase(codes)
+    with pytest.raises(MeasurementError, match="swapped"):
+        error_spur(time, -vdiff, codes, T0, PERIOD, 4, tone_bin=37)
+    short = time < time[-1] - 0.5e-9
+    with pytest.raises(MeasurementError):
+        error_spur(time[short], vdiff[short], codes, T0, PERIOD, 4, tone_bin=37)
 
 
 # settling and glitch

@@ -201,6 +201,80 @@ def sfdr(time, vdiff, codes, t0, period, first, count=128, tone_bin=7):
     return float(10 * np.log10(tone / spur))
 
 
+def _analysed_codes(codes, first, count, tone_bin):
+    codes = _codes(codes)
+    if count < 4 or count % 2:
+        raise MeasurementError("the analysed clock count must be even and at least 4")
+    if not 1 <= tone_bin <= count // 2:
+        raise MeasurementError("tone bin outside the first Nyquist zone")
+    if first < 0 or first + count > codes.size:
+        raise MeasurementError("the code list does not cover the analysed clocks")
+    return codes[first:first + count]
+
+
+def ideal_sfdr(codes, first=0, count=128, tone_bin=7):
+    """SFDR of the ideal held record of the analysed codes, in dB."""
+    analysed = _analysed_codes(codes, first, count, tone_bin)
+    harmonics = np.arange(1, count // 2 + 1)
+    power = np.abs(_held_fourier(analysed, 1.0, harmonics)) ** 2
+    tone = power[tone_bin - 1]
+    spur = np.max(np.delete(power, tone_bin - 1))
+    if not tone > spur or spur <= 0:
+        raise MeasurementError(f"the codes hold no tone in bin {tone_bin} above their spurs")
+    return float(10 * np.log10(tone / spur))
+
+
+def error_spur(time, vdiff, codes, t0, period, first, count=128, tone_bin=7):
+    """Largest line of v_diff less the fitted ideal held record, in dBc of the tone, and its bin."""
+    analysed = _analysed_codes(codes, first, count, tone_bin)
+    start = t0 + first * period
+    duration = count * period
+    time, vdiff = window(time, vdiff, start, start + duration, "vdiff over the analysed clocks")
+
+    # the offset moves only bin 0, which is not searched, so gain and delay are all that is fitted
+    harmonics = np.arange(1, count // 2 + 1)
+    omega = 2 * np.pi * harmonics / duration
+    measured = _segment_fourier(time, vdiff, start, duration, harmonics)
+    ideal = _held_fourier(analysed, period, harmonics)
+    tone = tone_bin - 1
+    if not np.abs(ideal[tone]) > 0:
+        raise MeasurementError(f"the codes hold no tone in bin {tone_bin}")
+
+    # delay from the tone's phase, then Newton steps on the least-squares fit over every line,
+    # with the gain solved for at each delay
+    delay = -np.angle(measured[tone] / ideal[tone]) / omega[tone]
+    product = np.conj(ideal) * measured
+    step = np.inf
+    for _ in range(8):
+        rotated = product * np.exp(1j * omega * delay)
+        slope = np.sum(np.real(1j * omega * rotated))
+        curvature = -np.sum(np.real(omega**2 * rotated))
+        if not curvature < 0:
+            raise MeasurementError("the delay fit of the ideal record has no maximum near the tone's phase")
+        step = slope / curvature
+        delay -= step
+    if abs(step) > 1e-6 * period:
+        raise MeasurementError(f"the delay fit of the ideal record still moves {abs(step):.3e} s")
+    if abs(delay) > period / 2:
+        raise MeasurementError(
+            f"the ideal record fits with a delay of {delay * 1e9:.3f} ns, more than half a clock (swapped outputs?)"
+        )
+
+    shifted = ideal * np.exp(-1j * omega * delay)
+    gain = np.real(np.sum(np.conj(shifted) * measured)) / np.sum(np.abs(shifted) ** 2)
+    if gain <= 0:
+        raise MeasurementError("the fitted gain of the ideal record is not positive (swapped outputs?)")
+
+    # the tone's own line is what gain and delay were fitted to, so it is left out
+    power = np.abs(measured - gain * shifted) ** 2
+    power[tone] = 0.0
+    spur = int(np.argmax(power))
+    if not power[spur] > 0:
+        raise MeasurementError("no error power at all, the record cannot come from a simulation")
+    if not power[spur] < np.abs(measured[tone]) ** 2:
+        raise MeasurementError(f"the error spur in bin {spur + 1} exceeds the tone in bin {tone_bin}")
+    return float(10 * np.log10(power[spur] / np.abs(measured[tone]) ** 2)), spur + 1
+
 # transitions
 
 def settling(time, vdiff, t_edge, period, v_final, lsb):

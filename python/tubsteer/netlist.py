@@ -2,7 +2,8 @@
 
 `python3 -m tubsteer.netlist nocrr OUT` writes the whole DAC with the CRR
 capacitors of every switch cell removed (subcircuits tubsteer_nocrr and
-tubsteer_switch_nocrr), for the comparison tone run. The devices removed are
+tubsteer_switch_nocrr), for the comparison tone run, and `switch_nocrr OUT`
+writes tubsteer_switch_nocrr alone, for the switch-cell bench. The devices removed are
 the switch cell's instances whose names start with CRR_PREFIX; the variant is
 refused when there are none, so a renamed capacitor can't pass unnoticed.
 """
@@ -50,9 +51,16 @@ def nocrr(cells=CELLS):
     return header + without_crr(switch) + "\n" + top
 
 
+def switch_nocrr(cells=CELLS):
+    switch = subcircuit((cells / "tubsteer_switch.spice").read_text(), "tubsteer_switch")
+    header = "* tubsteer_switch with its CRR capacitors removed; written by python/tubsteer/netlist.py\n\n"
+    return header + without_crr(switch)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 3 or sys.argv[1] != "nocrr":
-        sys.exit("usage: python3 -m tubsteer.netlist nocrr OUT")
+    variants = {"nocrr": nocrr, "switch_nocrr": switch_nocrr}
+    if len(sys.argv) != 3 or sys.argv[1] not in variants:
+        sys.exit("usage: python3 -m tubsteer.netlist nocrr|switch_nocrr OUT")
     out = Path(sys.argv[2])
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(nocrr())
+    out.write_text(variants[sys.argv[1]]())

@@ -1,0 +1,350 @@
+"""Tones across the transmit band, and the CRR capacitors' effect on the other figures.
+
+Usage:
+  python3 -m tubsteer.band decks              writes the band decks into build/band
+  python3 -m tubsteer.band benches tones|compare
+  python3 -m tubsteer.band summary TONES COMPARE MODEL OUT
+
+The decks are derived from the committed benches, so a band tone differs from the
+tone bench only in its record, and a no-CRR bench from its original only in the
+netlist it includes.
+"""
+
+import hashlib
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from tubsteer import codes, stimulus
+from tubsteer.waveform import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+FOLDER = "build/band"
+CONFIG = "benches/band.toml"
+BINS = (7, 15, 23, 31, 37, 45, 53, 61)
+COUNT = 128
+CORNERS = ("tt", "ss", "ff")
+COMPARED = ("midscale", "switch_cell")
+SOURCES = ("Makefile", "benches", "cells", "layout", "python", "signoff")
+CLOCK_MHZ = 1e3 / stimulus.PERIOD_NS
+
+
+def tone_bench(tone_bin, crr=True):
+    return f"tone_bin{tone_bin}" + ("" if crr else "_nocrr")
+
+
+def tone_benches():
+    return [tone_bench(tone_bin, crr) for tone_bin in BINS for crr in (True, False)]
+
+
+def compare_benches():
+    return [name + suffix for name in COMPARED for suffix in ("", "_nocrr")]
+
+
+def record(tone_bin):
+    code_list = codes.tone_codes(count=COUNT, cycles=tone_bin)
+    return {"codes": code_list, "first": len(code_list) - COUNT, "count": COUNT}
+
+
+# decks
+
+def derived(template, title, replacements):
+    text = (ROOT / template).read_text()
+    _, _, body = text.partition("\n")
+    for old, new, count in replacements:
+        found = body.count(old)
+        if found != count:
+            raise ValueError(f"{template}: expected {count} of {old.strip()!r}, found {found}")
+        body = body.replace(old, new)
+    return f"{title}\n* written by python/tubsteer/band.py from {template}; edit those, not this file\n{body}"
+
+
+def tone_deck(tone_bin, crr):
+    name = tone_bench(tone_bin)
+    bench = tone_bench(tone_bin, crr)
+    template = "benches/tone.sp" if crr else "benches/tone_nocrr.sp"
+    title = f"Tubsteer coherent tone in bin {tone_bin}, whole DAC at 100 MS/s" + ("" if crr else ", CRR capacitors removed")
+    return derived(template, title, [
+        (".include benches/stimulus/tone.sp\n", f".include {FOLDER}/stimulus/{name}.sp\n", 1),
+        (f"wrdata {'tone' if crr else 'tone_nocrr'}.txt ", f"wrdata {bench}.txt ", 1),
+    ])
+
+
+def midscale_nocrr_deck():
+    return derived("benches/midscale.sp", "Tubsteer midscale transitions with the CRR capacitors removed", [
+        (".include cells/tubsteer.spice\n", ".include cells/tubsteer.spice\n.include build/nocrr/tubsteer_nocrr.spice\n", 1),
+        (" outp outn tubsteer\n", " outp outn tubsteer_nocrr\n", 1),
+        ("wrdata midscale.txt ", "wrdata midscale_nocrr.txt ", 1),
+    ])
+
+
+def switch_cell_nocrr_deck():
+    return derived("benches/switch_cell.sp", "tubsteer switch cell with the CRR capacitors removed, off-side leakage", [
+        (".include cells/tubsteer_switch.spice\n", ".include build/nocrr/tubsteer_switch_nocrr.spice\n", 1),
+        (" tubsteer_switch weight=", " tubsteer_switch_nocrr weight=", 2),
+    ])
+
+
+def git(*arguments):
+    result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
+    return result.stdout
+
+
+def sources():
+    # the summary may change after the run without touching a figure, so it is left out of the digest
+    commit = git("rev-parse", "--short=7", "HEAD").strip()
+    changed = sorted(line[3:] for line in git("status", "--porcelain", "--", *SOURCES).splitlines())
+    digest = hashlib.sha256()
+    for name in sorted(git("ls-files", "--cached", "--others", "--exclude-standard", "--", *SOURCES).split("\n")):
+        path = ROOT / name
+        if name and name != "python/tubsteer/band.py" and path.is_file():
+            digest.update(name.encode() + b"\0" + path.read_bytes())
+    return {"commit": commit, "changed": changed, "digest": digest.hexdigest()}
+
+
+def write_records(folder):
+    (folder / "stimulus").mkdir(parents=True, exist_ok=True)
+    for tone_bin in BINS:
+        name = tone_bench(tone_bin)
+        tone = record(tone_bin)
+        description = stimulus.description(tone) | {"generator": "python/tubsteer/band.py", "tone_bin": tone_bin}
+        (folder / "stimulus" / f"{name}.sp").write_text(stimulus.deck_text(name, tone))
+        (folder / "stimulus" / f"{name}.json").write_text(json.dumps(description, indent=1) + "\n")
+
+
+def write_decks(folder):
+    write_records(folder)
+    for tone_bin in BINS:
+        for crr in (True, False):
+            (folder / f"{tone_bench(tone_bin, crr)}.sp").write_text(tone_deck(tone_bin, crr))
+    (folder / "midscale_nocrr.sp").write_text(midscale_nocrr_deck())
+    (folder / "switch_cell_nocrr.sp").write_text(switch_cell_nocrr_deck())
+
+    # the summary names the sources that the decks were written from
+    (folder / "sources.json").write_text(json.dumps(sources(), indent=1) + "\n")
+
+
+# results
+
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
+
+
+def figures(folder):
+    found = {}
+    for log in ("run.log", "post.log"):
+        path = folder / log
+        if not path.is_file():
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if not match:
+                continue
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return found
+
+
+def extracted_array(folder):
+    path = folder / "cells.spice"
+    if not path.is_file() or "* tubsteer_array, extracted by Magic" not in path.read_text():
+        raise MeasurementError(f"{path}: the run did not simulate the extracted array")
+
+
+def completed(results):
+    path = Path(results) / "completed"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no completed run there")
+
+
+def transistor(results, bench, corner, names, whole_dac=True):
+    folder = Path(results) / "spec" / bench / corner
+    if not folder.is_dir():
+        raise MeasurementError(f"{folder}: no run of {bench} at {corner}")
+    if whole_dac:
+        extracted_array(folder)
+    found = figures(folder)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"{folder}: no {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def model(results):
+    # the model's bench is optional, but a run of it must have completed and hold every bin
+    columns = {corner: None for corner in CORNERS}
+    if not Path(results).exists():
+        return columns
+    completed(results)
+    for corner in CORNERS:
+        folder = Path(results) / "spec" / "model_band" / corner
+        if not folder.is_dir():
+            continue
+        found = figures(folder)
+        names = [f"{figure}_bin{tone_bin}" for tone_bin in BINS for figure in ("sfdr_db", "error_spur_dbc")]
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise MeasurementError(f"{folder}: no {', '.join(missing)}")
+        columns[corner] = found
+    return columns
+
+
+def collect(tones, compare, model_results):
+    completed(tones)
+    completed(compare)
+    band = {}
+    for tone_bin in BINS:
+        names = ["sfdr_db", "ideal_sfdr_db", "error_spur_dbc", "error_spur_bin"]
+        band[tone_bin] = {crr: transistor(tones, tone_bench(tone_bin, crr), "tt", names) for crr in (True, False)}
+
+    others = {}
+    for corner in CORNERS:
+        for crr in (True, False):
+            suffix = "" if crr else "_nocrr"
+            midscale = transistor(compare, "midscale" + suffix, corner, ["settle_ns", "glitch_pvs"])
+            switch = transistor(compare, "switch_cell" + suffix, corner, ["ioff_lsb"], whole_dac=False)
+            others[corner, crr] = midscale | switch
+    return band, others, model(model_results)
+
+
+# summary
+
+def spur_text(figures):
+    return f"{figures['error_spur_dbc']:.1f} (bin {int(figures['error_spur_bin'])})"
+
+
+def band_table(band):
+    rows = [
+        "| Bin | Tone (MHz) | Ideal SFDR (dB) | SFDR (dB) | SFDR without CRR (dB) "
+        "| Error spur (dBc) | Error spur without CRR (dBc) | CRR gain (dB) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for tone_bin, runs in band.items():
+        crr, plain = runs[True], runs[False]
+        gain = plain["error_spur_dbc"] - crr["error_spur_dbc"]
+        rows.append(
+            f"| {tone_bin} | {tone_bin * CLOCK_MHZ / COUNT:.2f} | {crr['ideal_sfdr_db']:.1f} | {crr['sfdr_db']:.2f} "
+            f"| {plain['sfdr_db']:.2f} | {spur_text(crr)} | {spur_text(plain)} | {gain:+.1f} |"
+        )
+    return rows
+
+
+def model_table(columns):
+    heads = [f"SFDR {corner} (dB)" for corner in CORNERS] + [f"Error spur {corner} (dBc)" for corner in CORNERS]
+    rows = ["| Bin | " + " | ".join(heads) + " |", "|---" * (len(heads) + 1) + "|"]
+    for tone_bin in BINS:
+        cells = []
+        for figure, digits in (("sfdr_db", 2), ("error_spur_dbc", 1)):
+            for corner in CORNERS:
+                found = columns[corner]
+                cells.append("not run" if found is None else f"{found[f'{figure}_bin{tone_bin}']:.{digits}f}")
+        rows.append(f"| {tone_bin} | " + " | ".join(cells) + " |")
+    return rows
+
+
+def others_table(others):
+    heads = [f"{corner}{'' if crr else ' without CRR'}" for corner in CORNERS for crr in (True, False)]
+    rows = ["| Figure | " + " | ".join(heads) + " | Bench |", "|---" * (len(heads) + 2) + "|"]
+    for label, name, digits, bench in (
+        ("Midscale settling (ns)", "settle_ns", 2, "midscale"),
+        ("Midscale glitch (pV s)", "glitch_pvs", 2, "midscale"),
+        ("Off side 8 ns after turn-off (LSB)", "ioff_lsb", 4, "switch_cell"),
+    ):
+        cells = [f"{others[corner, crr][name]:.{digits}f}" for corner in CORNERS for crr in (True, False)]
+        rows.append(f"| {label} | " + " | ".join(cells) + f" | {bench} |")
+    return rows
+
+
+def run_text(run):
+    text = f"the sources of commit {run['commit']}"
+    if run["changed"]:
+        text += f" with uncommitted changes to {', '.join(run['changed'])}"
+    return text
+
+
+def document(band, others, columns, run, model_folder):
+    tones = " ".join(tone_benches())
+    compared = " ".join(compare_benches())
+    model_state = [corner for corner in CORNERS if columns[corner] is not None]
+    lines = [
+        "<!-- generated by python/tubsteer/band.py (make band); rerun it rather than editing this file -->",
+        "# SFDR over the band",
+        "",
+        "A powerline transmitter uses the band up to 30 MHz, where transition errors grow with the tone frequency. "
+        f"Each tone is a full-scale sine of the tone bench's record, {COUNT} analysed clocks at 100 MS/s after 4 "
+        "warm-up clocks, with the tone in the bin given. The ideal held record of the same codes sets the "
+        "quantization floor and carries the sinc droop of the held output, so its SFDR is given beside each bin. "
+        "The error spur is the largest line in the first Nyquist zone after the ideal held record, with its gain, "
+        "offset and delay fitted, is subtracted from v_diff by the same exact integral. It is given in dBc of the "
+        "tone with its bin. The CRR gain is the error spur without the CRR capacitors less the error spur with them, "
+        "so a positive gain means that the CRR capacitors lower the largest error line.",
+        "",
+        f"Every transistor figure comes from one run of `make band` on {run_text(run)}. It ran "
+        f"`signoff sim {CONFIG} {tones} --corner tt`, then "
+        f"`signoff sim {CONFIG} {compared} --corner tt,ss,ff`. The whole-DAC benches (the tones and midscale) "
+        "simulate the schematic blocks with the extracted array, capacitance only. switch_cell simulates the "
+        "schematic switch cells on stand-ins of the array. None of these figures is from the model.",
+        "",
+        "## Tones at tt",
+        "",
+        *band_table(band),
+        "",
+        "## Model",
+        "",
+        f"The model's figures are read from a completed run of bench model_band in {model_folder}. "
+        + (
+            f"That run holds {', '.join(model_state)}, and a corner that it does not hold reads \"not run\"."
+            if model_state
+            else "There was none, so every model column reads \"not run\"."
+        ),
+        "",
+        *model_table(columns),
+        "",
+        "## CRR capacitors and the other figures",
+        "",
+        "Midscale settling and glitch are the midscale bench's, and the off-side current is switch_cell's ioff_lsb, "
+        "all 1023 units 8 ns after turn-off. Each ran with the CRR capacitors and without them at every corner.",
+        "",
+        *others_table(others),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def report(tones, compare, model_results, run):
+    band, others, columns = collect(tones, compare, model_results)
+    return document(band, others, columns, run, model_results)
+
+
+def summary(tones, compare, model_results, out):
+    path = ROOT / FOLDER / "sources.json"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no record of the sources, run make band")
+    run = json.loads(path.read_text())
+    if sources()["digest"] != run["digest"]:
+        raise MeasurementError(f"the sources changed since the decks were written from commit {run['commit']}")
+
+    text = report(tones, compare, model_results, run)
+    print("\n".join(line for line in text.splitlines() if line.startswith("|")))
+    Path(out).write_text(text)
+
+
+if __name__ == "__main__":
+    arguments = sys.argv[1:]
+    try:
+        if arguments == ["decks"]:
+            write_decks(ROOT / FOLDER)
+        elif arguments == ["benches", "tones"]:
+            print(" ".join(tone_benches()))
+        elif arguments == ["benches", "compare"]:
+            print(" ".join(compare_benches()))
+        elif len(arguments) == 5 and arguments[0] == "summary":
+            summary(*arguments[1:])
+        else:
+            sys.exit(__doc__)
+    except (MeasurementError, RuntimeError, ValueError) as error:
+        sys.exit(f"tubsteer.band: {error}")

@@ -1,0 +1,182 @@
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tubsteer import band, codes, stimulus
+from tubsteer.waveform import MeasurementError
+
+from test_measure import filtered_staircase
+
+ROOT = Path(__file__).resolve().parent.parent
+POST = ROOT / "benches" / "post.py"
+
+
+# decks
+
+def test_band_records_hold_each_tone(tmp_path):
+    band.write_records(tmp_path)
+    for tone_bin in band.BINS:
+        record = stimulus.load(tmp_path / "stimulus" / f"tone_bin{tone_bin}.json")
+        assert record["tone_bin"] == tone_bin
+        assert record["codes"] == codes.tone_codes(cycles=tone_bin)
+        assert (record["first"], record["count"]) == (4, 128)
+        analysed = np.array(record["codes"][4:]) - 511.5
+        assert int(np.argmax(np.abs(np.fft.rfft(analysed)))) == tone_bin
+
+        # timing and warm-up of the tone bench's own record
+        tone = json.loads((ROOT / "benches" / "stimulus" / "tone.json").read_text())
+        for key in ("period_ns", "t0_ns", "first", "count", "stop_ns"):
+            assert record[key] == tone[key]
+
+
+def test_band_tone_decks_differ_from_the_tone_benches_only_in_their_record():
+    for crr, template in ((True, "tone.sp"), (False, "tone_nocrr.sp")):
+        original = (ROOT / "benches" / template).read_text().splitlines()
+        derived = band.tone_deck(37, crr).splitlines()
+        assert derived[1].startswith("* written by python/tubsteer/band.py")
+        changed = [(old, new) for old, new in zip(original[1:], derived[2:]) if old != new]
+        assert len(derived) == len(original) + 1
+        assert [new.split()[:2] for _, new in changed] == [
+            [".include", "build/band/stimulus/tone_bin37.sp"],
+            ["wrdata", band.tone_bench(37, crr) + ".txt"],
+        ]
+
+
+def test_nocrr_decks_name_the_nocrr_netlists():
+    midscale = band.midscale_nocrr_deck()
+    assert ".include build/nocrr/tubsteer_nocrr.spice" in midscale
+    assert midscale.count(" tubsteer_nocrr\n") == 1
+    switch = band.switch_cell_nocrr_deck()
+    assert ".include build/nocrr/tubsteer_switch_nocrr.spice" in switch
+    assert "cells/tubsteer_switch.spice" not in switch
+    assert switch.count("tubsteer_switch_nocrr weight=") == 2
+
+
+def test_derived_deck_refuses_a_template_without_its_anchor(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    text = (ROOT / "benches" / "tone.sp").read_text().replace("wrdata tone.txt", "wrdata record.txt")
+    (tmp_path / "benches" / "tone.sp").write_text(text)
+    monkeypatch.setattr(band, "ROOT", tmp_path)
+    with pytest.raises(ValueError, match="wrdata"):
+        band.tone_deck(37, True)
+
+
+def test_band_configuration_names_every_band_bench():
+    text = (ROOT / "benches" / "band.toml").read_text()
+    for name in band.tone_benches() + ["midscale_nocrr", "switch_cell_nocrr"]:
+        assert f'name = "{name}"\ndeck = "build/band/{name}.sp"' in text
+
+
+# post-processing of a band tone
+
+def write_tone_table(folder, bench, time, vdiff):
+    columns = ["time", "vdiff", "vbn", "current_avdd", "current_dvdd", "current_reference",
+               "voltage_avdd", "voltage_dvdd", "voltage_reference"]
+    rows = [" " + " ".join(columns)]
+    for when, value in zip(time, vdiff):
+        rows.append(f" {when:.12e} {value:.12e} 0.62 -1.5e-3 -0.3e-3 -39.1e-6 1.8 1.8 1.8")
+    (folder / f"{bench}.txt").write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("bench", ["tone_bin37", "tone_bin37_nocrr"])
+def test_post_band_tone_prints_the_error_spur(tmp_path, bench):
+    band.write_records(ROOT / band.FOLDER)
+    tone_codes = codes.tone_codes(cycles=37)
+    time, vdiff = filtered_staircase(tone_codes, bit_delays={9: 20e-12})
+    write_tone_table(tmp_path, bench, time, vdiff)
+    result = subprocess.run([sys.executable, str(POST), bench, str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    assert figures["ideal_sfdr_db"] == pytest.approx(69.43, abs=0.01)
+    assert figures["error_spur_dbc"] == pytest.approx(-64.8, abs=0.3)
+    assert figures["error_spur_bin"] == 57
+    assert figures["sfdr_db"] < figures["ideal_sfdr_db"]
+
+
+def test_post_band_tone_fails_without_its_table(tmp_path):
+    result = subprocess.run([sys.executable, str(POST), "tone_bin37", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+# summary
+
+RUN = {"commit": "0000000", "changed": [], "digest": ""}
+
+
+def write_run(folder, figures, extracted=True):
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
+    if extracted:
+        (folder / "cells.spice").write_text("* The cells of bench x\n* tubsteer_array, extracted by Magic\n")
+
+
+def fake_results(tmp_path):
+    tones = tmp_path / "tones"
+    compare = tmp_path / "compare"
+    for tone_bin in band.BINS:
+        for crr in (True, False):
+            spur = -70.0 if crr else -68.5
+            write_run(
+                tones / "spec" / band.tone_bench(tone_bin, crr) / "tt",
+                {"sfdr_db": 65.0, "ideal_sfdr_db": 69.4, "error_spur_dbc": spur, "error_spur_bin": 3 * tone_bin % 128},
+            )
+    for corner in band.CORNERS:
+        for suffix in ("", "_nocrr"):
+            write_run(compare / "spec" / f"midscale{suffix}" / corner, {"settle_ns": 2.1, "glitch_pvs": 2.3})
+            write_run(compare / "spec" / f"switch_cell{suffix}" / corner, {"ioff_lsb": 0.0018}, extracted=False)
+    (tones / "completed").touch()
+    (compare / "completed").touch()
+    return tones, compare
+
+
+def test_summary_without_the_model_reads_not_run(tmp_path):
+    tones, compare = fake_results(tmp_path)
+    text = band.report(tones, compare, tmp_path / "model", RUN)
+    assert text.splitlines()[0].startswith("<!-- generated by python/tubsteer/band.py")
+    assert "| 37 | 28.91 | 69.4 | 65.00 | 65.00 | -70.0 (bin 111) | -68.5 (bin 111) | +1.5 |" in text
+    model_rows = [line for line in text.splitlines() if line.startswith("| 7 |")][1]
+    assert model_rows.count("not run") == 6
+    assert "commit 0000000" in text
+
+
+def test_summary_takes_the_model_columns_that_ran(tmp_path):
+    tones, compare = fake_results(tmp_path)
+    model = tmp_path / "model"
+    figures = {f"{name}_bin{tone_bin}": value for tone_bin in band.BINS for name, value in (("sfdr_db", 66.1), ("error_spur_dbc", -71.2))}
+    write_run(model / "spec" / "model_band" / "tt", figures, extracted=False)
+    (model / "completed").touch()
+    text = band.report(tones, compare, model, RUN)
+    assert "| 7 | 66.10 | not run | not run | -71.2 | not run | not run |" in text
+
+
+def test_summary_fails_on_a_missing_transistor_result(tmp_path):
+    tones, compare = fake_results(tmp_path)
+    (tones / "spec" / "tone_bin45_nocrr" / "tt" / "post.log").write_text("sfdr_db = 65\n")
+    with pytest.raises(MeasurementError, match="error_spur_dbc"):
+        band.report(tones, compare, tmp_path / "model", RUN)
+
+
+def test_summary_fails_on_a_run_that_did_not_complete_or_missed_the_array(tmp_path):
+    tones, compare = fake_results(tmp_path)
+    (compare / "completed").unlink()
+    with pytest.raises(MeasurementError, match="completed"):
+        band.report(tones, compare, tmp_path / "model", RUN)
+
+    tones, compare = fake_results(tmp_path / "again")
+    (tones / "spec" / "tone_bin7" / "tt" / "cells.spice").write_text("* tubsteer_array\n")
+    with pytest.raises(MeasurementError, match="extracted"):
+        band.report(tones, compare, tmp_path / "model", RUN)
+
+
+def test_summary_fails_on_a_model_run_without_every_bin(tmp_path):
+    tones, compare = fake_results(tmp_path)
+    model = tmp_path / "model"
+    write_run(model / "spec" / "model_band" / "ss", {"sfdr_db_bin7": 66.0}, extracted=False)
+    (model / "completed").touch()
+    with pytest.raises(MeasurementError, match="error_spur_dbc_bin7"):
+        band.report(tones, compare, model, RUN)
