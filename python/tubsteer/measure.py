@@ -172,35 +172,6 @@ def _held_fourier(codes, period, harmonics):
     return result / duration
 
 
-def sfdr(time, vdiff, codes, t0, period, first, count=128, tone_bin=7):
-    codes = _codes(codes)
-    if count < 4 or count % 2:
-        raise MeasurementError("the analysed clock count must be even and at least 4")
-    if not 1 <= tone_bin <= count // 2:
-        raise MeasurementError("tone bin outside the first Nyquist zone")
-    if first < 0 or first + count > codes.size:
-        raise MeasurementError("the code list does not cover the analysed clocks")
-
-    start = t0 + first * period
-    duration = count * period
-    time, vdiff = window(time, vdiff, start, start + duration, "vdiff over the analysed clocks")
-    harmonics = np.arange(1, count // 2 + 1)
-    spectrum = _segment_fourier(time, vdiff, start, duration, harmonics)
-    power = np.abs(spectrum) ** 2
-
-    tone = power[tone_bin - 1]
-    spur = np.max(np.delete(power, tone_bin - 1))
-    if not tone > spur:
-        raise MeasurementError(f"bin {tone_bin} is not the largest in the first Nyquist zone")
-    if spur <= 0:
-        raise MeasurementError("no spur power at all, the record cannot come from a simulation")
-
-    ideal = _held_fourier(codes[first:first + count], period, [tone_bin])[0]
-    if np.real(spectrum[tone_bin - 1] * np.conj(ideal)) <= 0:
-        raise MeasurementError("tone phase is more than 90 degrees from the code sequence (swapped outputs?)")
-    return float(10 * np.log10(tone / spur))
-
-
 def _analysed_codes(codes, first, count, tone_bin):
     codes = _codes(codes)
     if count < 4 or count % 2:
@@ -210,6 +181,32 @@ def _analysed_codes(codes, first, count, tone_bin):
     if first < 0 or first + count > codes.size:
         raise MeasurementError("the code list does not cover the analysed clocks")
     return codes[first:first + count]
+
+
+def _record_lines(time, vdiff, t0, period, first, count):
+    start = t0 + first * period
+    duration = count * period
+    time, vdiff = window(time, vdiff, start, start + duration, "vdiff over the analysed clocks")
+    harmonics = np.arange(1, count // 2 + 1)
+    return harmonics, duration, _segment_fourier(time, vdiff, start, duration, harmonics)
+
+
+def sfdr(time, vdiff, codes, t0, period, first, count=128, tone_bin=7):
+    analysed = _analysed_codes(codes, first, count, tone_bin)
+    _, _, spectrum = _record_lines(time, vdiff, t0, period, first, count)
+    power = np.abs(spectrum) ** 2
+
+    tone = power[tone_bin - 1]
+    spur = np.max(np.delete(power, tone_bin - 1))
+    if not tone > spur:
+        raise MeasurementError(f"bin {tone_bin} is not the largest in the first Nyquist zone")
+    if spur <= 0:
+        raise MeasurementError("no spur power at all, the record cannot come from a simulation")
+
+    ideal = _held_fourier(analysed, period, [tone_bin])[0]
+    if np.real(spectrum[tone_bin - 1] * np.conj(ideal)) <= 0:
+        raise MeasurementError("tone phase is more than 90 degrees from the code sequence (swapped outputs?)")
+    return float(10 * np.log10(tone / spur))
 
 
 def ideal_sfdr(codes, first=0, count=128, tone_bin=7):
@@ -227,14 +224,10 @@ def ideal_sfdr(codes, first=0, count=128, tone_bin=7):
 def error_spur(time, vdiff, codes, t0, period, first, count=128, tone_bin=7):
     """Largest line of v_diff less the fitted ideal held record, in dBc of the tone, and its bin."""
     analysed = _analysed_codes(codes, first, count, tone_bin)
-    start = t0 + first * period
-    duration = count * period
-    time, vdiff = window(time, vdiff, start, start + duration, "vdiff over the analysed clocks")
 
     # the offset moves only bin 0, which is not searched, so gain and delay are all that is fitted
-    harmonics = np.arange(1, count // 2 + 1)
+    harmonics, duration, measured = _record_lines(time, vdiff, t0, period, first, count)
     omega = 2 * np.pi * harmonics / duration
-    measured = _segment_fourier(time, vdiff, start, duration, harmonics)
     ideal = _held_fourier(analysed, period, harmonics)
     tone = tone_bin - 1
     if not np.abs(ideal[tone]) > 0:
