@@ -105,8 +105,8 @@ crossings: build
 
 # tones across the band at tt, then midscale and the switch cell at every corner, each with and
 # without the CRR capacitors. signoff empties each --out folder first and the file completed is
-# written only after a clean exit, so the summary never reads a failed or earlier run. The model's
-# columns are added when BAND_MODEL holds a completed run of model_band.
+# written only after a clean exit, so the summary never reads a failed or earlier run. The model
+# then plays the same records and a 1024-clock one at 29.0 MHz at every corner.
 BAND := benches/band.toml
 BAND_TONES := build/signoff/band_tones
 BAND_COMPARE := build/signoff/band_compare
@@ -118,7 +118,9 @@ band: build
 		&& touch $(BAND_TONES)/completed
 	$(SIGNOFF) sim $(BAND) $$($(PYTHON) -m tubsteer.band benches compare) --corner tt,ss,ff -j $(JOBS) --out $(BAND_COMPARE) \
 		&& touch $(BAND_COMPARE)/completed
-	$(PYTHON) -m tubsteer.band summary $(BAND_TONES) $(BAND_COMPARE) $(BAND_MODEL) doc/band.md
+	$(SIGNOFF) sim $(BAND) model_band model_band_nocrr --corner tt,ss,ff -j $(JOBS) --out $(BAND_MODEL) \
+		&& touch $(BAND_MODEL)/completed
+	$(PYTHON) -m tubsteer.band summary $(BAND_TONES) $(BAND_COMPARE) $(BAND_MODEL) doc/band.md doc/plots/band.png
 
 clean:
 	rm -rf build

@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - An ideal held record reads 69.4 dB at bin 37, so the sinc droop would show as the DAC's own loss and hide the CRR gain.
      - moderate
      - The band target prints the ideal record's SFDR beside each bin and the largest error spur after subtracting the fitted ideal record, and takes the CRR gain from the error spurs.
-     - ``test_error_spur_of_ideal_held_record`` (below -150 dBc) and ``test_error_spur_of_msb_20ps_late_at_bin_37`` (-64.8 dBc in bin 57); ``make band`` on the transistors, recorded in the band notes. The long records on the model wait for the model (pending key ``model``).
+     - ``test_error_spur_of_ideal_held_record`` (below -150 dBc) and ``test_error_spur_of_msb_20ps_late_at_bin_37`` (-64.8 dBc in bin 57); ``make band`` on the transistors and on the model at every corner, with the model's 1024-clock record at 29.0 MHz, recorded in the band notes.
    * - R14
      - Capacitance is open at DC, and LVS merges parallel units within 1 %, so a bit-9 unit wired to b8 passes LVS and costs about 2 LSB of DNL.
      - moderate

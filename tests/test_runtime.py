@@ -29,3 +29,14 @@ def test_refuses_a_missing_or_empty_folder(tmp_path):
         runtime.table([tmp_path / "none"])
     with pytest.raises(FileNotFoundError):
         runtime.table([tmp_path])
+
+
+def test_counts_command_benches(tmp_path):
+    config = tmp_path / "tubsteer"
+    folder = config / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    for name, when in (("header.spice", 3000), ("command.log.cmd", 3001), ("steps.sp", 3010), ("command.log", 3300)):
+        path = folder / name
+        path.write_text("")
+        os.utime(path, (when, when))
+    assert "| tubsteer | sign-off | model | tt | 1 | 5.0 |" in runtime.table([config])

@@ -3,7 +3,7 @@
 Usage:
   python3 -m tubsteer.band decks              writes the band decks into build/band
   python3 -m tubsteer.band benches tones|compare
-  python3 -m tubsteer.band summary TONES COMPARE MODEL OUT
+  python3 -m tubsteer.band summary TONES COMPARE MODEL OUT PLOT
 
 The decks are derived from the committed benches, so a band tone differs from the
 tone bench only in its record, and a no-CRR bench from its original only in the
@@ -12,6 +12,7 @@ netlist it includes.
 
 import hashlib
 import json
+import os
 import re
 import subprocess
 import sys
@@ -29,6 +30,7 @@ CORNERS = ("tt", "ss", "ff")
 COMPARED = ("midscale", "switch_cell")
 SOURCES = ("Makefile", "benches", "cells", "layout", "python", "signoff")
 CLOCK_MHZ = 1e3 / stimulus.PERIOD_NS
+SFDR_ROW_DB = 60
 
 
 def tone_bench(tone_bin, crr=True):
@@ -135,7 +137,7 @@ FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 
 def figures(folder):
     found = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if not path.is_file():
             continue
@@ -175,22 +177,27 @@ def transistor(results, bench, corner, names, whole_dac=True):
     return {name: found[name] for name in names}
 
 
+MODEL_BENCHES = {True: "model_band", False: "model_band_nocrr"}
+LONG_FIGURES = ("sfdr_db_long", "ideal_sfdr_db_long", "error_spur_dbc_long", "error_spur_bin_long")
+
+
 def model(results):
-    # the model's bench is optional, but a run of it must have completed and hold every bin
-    columns = {corner: None for corner in CORNERS}
+    # the model's benches are optional, but a run of them must have completed and hold every bin
+    columns = {(corner, crr): None for corner in CORNERS for crr in (True, False)}
     if not Path(results).exists():
         return columns
     completed(results)
     for corner in CORNERS:
-        folder = Path(results) / "spec" / "model_band" / corner
-        if not folder.is_dir():
-            continue
-        found = figures(folder)
-        names = [f"{figure}_bin{tone_bin}" for tone_bin in BINS for figure in ("sfdr_db", "error_spur_dbc")]
-        missing = [name for name in names if name not in found]
-        if missing:
-            raise MeasurementError(f"{folder}: no {', '.join(missing)}")
-        columns[corner] = found
+        for crr, bench in MODEL_BENCHES.items():
+            folder = Path(results) / "spec" / bench / corner
+            if not folder.is_dir():
+                continue
+            found = figures(folder)
+            names = [f"{figure}_bin{tone_bin}" for tone_bin in BINS for figure in ("sfdr_db", "error_spur_dbc")]
+            missing = [name for name in names + list(LONG_FIGURES) if name not in found]
+            if missing:
+                raise MeasurementError(f"{folder}: no {', '.join(missing)}")
+            columns[corner, crr] = found
     return columns
 
 
@@ -234,17 +241,83 @@ def band_table(band):
     return rows
 
 
-def model_table(columns):
+def below_text(band, columns):
+    """Every tone, on the transistors or the model, whose SFDR falls below 60 dB, said plainly."""
+    low = []
+    for tone_bin in BINS:
+        for crr in (True, False):
+            figure = band[tone_bin][crr]["sfdr_db"]
+            if figure < SFDR_ROW_DB:
+                low.append(f"{tone_bin * CLOCK_MHZ / COUNT:.2f} MHz on the transistors at tt{'' if crr else ' without CRR'} ({figure:.2f} dB)")
+        for corner in CORNERS:
+            for crr in (True, False):
+                found = columns[corner, crr]
+                if found is not None and found[f"sfdr_db_bin{tone_bin}"] < SFDR_ROW_DB:
+                    low.append(f"{tone_bin * CLOCK_MHZ / COUNT:.2f} MHz on the model at {corner}{'' if crr else ' without CRR'} "
+                               f"({found[f'sfdr_db_bin{tone_bin}']:.2f} dB)")
+    if not low:
+        return f"SFDR stays at {SFDR_ROW_DB:g} dB or more at every tone of the band."
+    return (f"SFDR falls below {SFDR_ROW_DB:g} dB at {'; '.join(low)}. The {SFDR_ROW_DB:g} dB row of the specification "
+            "holds only for the 5.47 MHz tone, so these are no missed rows, but the DAC does not hold 60 dB across the band.")
+
+
+def model_table(columns, crr):
     heads = [f"SFDR {corner} (dB)" for corner in CORNERS] + [f"Error spur {corner} (dBc)" for corner in CORNERS]
     rows = ["| Bin | " + " | ".join(heads) + " |", "|---" * (len(heads) + 1) + "|"]
     for tone_bin in BINS:
         cells = []
         for figure, digits in (("sfdr_db", 2), ("error_spur_dbc", 1)):
             for corner in CORNERS:
-                found = columns[corner]
+                found = columns[corner, crr]
                 cells.append("not run" if found is None else f"{found[f'{figure}_bin{tone_bin}']:.{digits}f}")
         rows.append(f"| {tone_bin} | " + " | ".join(cells) + " |")
     return rows
+
+
+def long_table(columns):
+    rows = ["| Corner | Ideal SFDR (dB) | SFDR (dB) | SFDR without CRR (dB) | Error spur (dBc) "
+            "| Error spur without CRR (dBc) | CRR gain (dB) |", "|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        crr, plain = columns[corner, True], columns[corner, False]
+        if crr is None or plain is None:
+            rows.append(f"| {corner} | not run | not run | not run | not run | not run | not run |")
+            continue
+        gain = plain["error_spur_dbc_long"] - crr["error_spur_dbc_long"]
+        rows.append(
+            f"| {corner} | {crr['ideal_sfdr_db_long']:.1f} | {crr['sfdr_db_long']:.2f} | {plain['sfdr_db_long']:.2f} "
+            f"| {crr['error_spur_dbc_long']:.1f} (bin {crr['error_spur_bin_long']:.0f}) "
+            f"| {plain['error_spur_dbc_long']:.1f} (bin {plain['error_spur_bin_long']:.0f}) | {gain:+.1f} |"
+        )
+    return rows
+
+
+def plot(band, columns, path):
+    """SFDR and the error spur against the tone frequency, transistors and model."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    frequency = [tone_bin * CLOCK_MHZ / COUNT for tone_bin in BINS]
+    figure, (left, right) = pyplot.subplots(1, 2, figsize=(8.0, 3.4), dpi=100)
+    for crr, style, label in ((True, "-o", "with CRR"), (False, "--s", "without CRR")):
+        left.plot(frequency, [band[b][crr]["sfdr_db"] for b in BINS], style, label=f"transistors {label}")
+        right.plot(frequency, [band[b][crr]["error_spur_dbc"] for b in BINS], style, label=f"transistors {label}")
+    left.plot(frequency, [band[b][True]["ideal_sfdr_db"] for b in BINS], ":k", label="ideal held record")
+    for corner in CORNERS:
+        found = columns[corner, True]
+        if found is not None:
+            left.plot(frequency, [found[f"sfdr_db_bin{b}"] for b in BINS], "-", linewidth=0.8, label=f"model {corner}")
+    left.axhline(60, color="grey", linewidth=0.8)
+    left.set_ylabel("SFDR, dB")
+    right.set_ylabel("largest error spur, dBc")
+    for axes in (left, right):
+        axes.set_xlabel("tone, MHz")
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
 
 
 def others_table(others):
@@ -270,7 +343,7 @@ def run_text(run):
 def document(band, others, columns, run, model_folder):
     tones = " ".join(tone_benches())
     compared = " ".join(compare_benches())
-    model_state = [corner for corner in CORNERS if columns[corner] is not None]
+    model_state = [corner for corner in CORNERS if columns[corner, True] is not None or columns[corner, False] is not None]
     lines = [
         "<!-- generated by python/tubsteer/band.py (make band); rerun it rather than editing this file -->",
         "# SFDR over the band",
@@ -294,16 +367,33 @@ def document(band, others, columns, run, model_folder):
         "",
         *band_table(band),
         "",
+        below_text(band, columns),
+        "",
         "## Model",
         "",
-        f"The model's figures are read from a completed run of bench model_band in {model_folder}. "
+        f"The model's figures are read from a completed run of the benches model_band and model_band_nocrr in "
+        f"{model_folder}, `signoff sim {CONFIG} model_band model_band_nocrr --corner tt,ss,ff`. Each measures the "
+        "model's parameters on the transistors at its corner (schematic blocks with the extracted array), "
+        "model_band_nocrr its timing on the DAC without the CRR capacitors, and plays the same records through "
+        "the real-number model. "
         + (
             f"That run holds {', '.join(model_state)}, and a corner that it does not hold reads \"not run\"."
             if model_state
             else "There was none, so every model column reads \"not run\"."
         ),
         "",
-        *model_table(columns),
+        "With the CRR capacitors:",
+        "",
+        *model_table(columns, True),
+        "",
+        "Without the CRR capacitors:",
+        "",
+        *model_table(columns, False),
+        "",
+        "A record of 1024 clocks with the tone in bin 297 (29.0 MHz) lowers the quantization floor to about 77 dB, "
+        "so the error spur and the CRR gain show more plainly. It runs on the model alone:",
+        "",
+        *long_table(columns),
         "",
         "## CRR capacitors and the other figures",
         "",
@@ -315,12 +405,16 @@ def document(band, others, columns, run, model_folder):
     return "\n".join(lines) + "\n"
 
 
-def report(tones, compare, model_results, run):
+def report(tones, compare, model_results, run, plot_path=None, plot_link=None):
     band, others, columns = collect(tones, compare, model_results)
-    return document(band, others, columns, run, model_results)
+    text = document(band, others, columns, run, model_results)
+    if plot_path is not None:
+        plot(band, columns, plot_path)
+        text += f"\n![SFDR and error spur against the tone frequency]({plot_link})\n"
+    return text
 
 
-def summary(tones, compare, model_results, out):
+def summary(tones, compare, model_results, out, plot_path):
     path = ROOT / FOLDER / "sources.json"
     if not path.is_file():
         raise MeasurementError(f"{path}: no record of the sources, run make band")
@@ -328,7 +422,9 @@ def summary(tones, compare, model_results, out):
     if sources()["digest"] != run["digest"]:
         raise MeasurementError(f"the sources changed since the decks were written from commit {run['commit']}")
 
-    text = report(tones, compare, model_results, run)
+    Path(plot_path).parent.mkdir(parents=True, exist_ok=True)
+    link = os.path.relpath(plot_path, Path(out).parent)
+    text = report(tones, compare, model_results, run, Path(plot_path), link)
     print("\n".join(line for line in text.splitlines() if line.startswith("|")))
     Path(out).write_text(text)
 
@@ -342,7 +438,7 @@ if __name__ == "__main__":
             print(" ".join(tone_benches()))
         elif arguments == ["benches", "compare"]:
             print(" ".join(compare_benches()))
-        elif len(arguments) == 5 and arguments[0] == "summary":
+        elif len(arguments) == 6 and arguments[0] == "summary":
             summary(*arguments[1:])
         else:
             sys.exit(__doc__)

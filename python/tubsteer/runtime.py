@@ -1,9 +1,10 @@
 """Minutes taken by every simulation of a sign-off run, read from its run folders.
 
 Usage: python3 -m tubsteer.runtime build/signoff/NAME [...]. Each ngspice run of
-signoff has a folder with its deck (run.sp); the run lasts from the first file
-written there to the last. ngspice runs on one thread, so this is the run's CPU
-time as long as no more runs than cores share the machine.
+signoff has a folder with its deck (run.sp), and each run of a command bench one
+with its command line (command.log.cmd); the run lasts from the first file written
+there to the last. ngspice, the command benches and the model run on one thread,
+so this is the run's CPU time as long as no more runs than cores share the machine.
 """
 
 import re
@@ -17,9 +18,10 @@ def runs(folder):
     if not folder.is_dir():
         raise FileNotFoundError(f"{folder}: no such run folder")
     found = []
-    for deck in sorted(folder.rglob("run.sp")):
-        times = [path.stat().st_mtime for path in deck.parent.iterdir() if path.is_file()]
-        found.append((deck.parent.relative_to(folder), max(times) - min(times)))
+    starts = sorted({path.parent for pattern in ("run.sp", "command.log.cmd") for path in folder.rglob(pattern)})
+    for run in starts:
+        times = [path.stat().st_mtime for path in run.iterdir() if path.is_file()]
+        found.append((run.relative_to(folder), max(times) - min(times)))
     if not found:
         raise FileNotFoundError(f"{folder}: no simulation folders")
     return found
