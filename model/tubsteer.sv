@@ -49,15 +49,17 @@ module tubsteer_model #(
   real g_last[2];
 
   // scratch of the edge and step processes
-  real vdiff_target, vdiff_mean;
+  real vdiff_target, vdiff_mean, remaining;
   real t_start, target, t_now, i_now, g_now, b, a_last, a_now, time_constant, e;
 
-  // a node within quiet_volts of its final value, with every current settled, is at rest
+  // a node within quiet_volts of its final value, with every current settled, is at rest;
+  // past SETTLED_TAUS time constants a transition is taken as complete
   localparam real QUIET_VOLTS = 1e-8;
   localparam real SETTLED_TAUS = 30.0;
   real quiet_volts = QUIET_VOLTS;
   real settle_until = 0.0;
   logic quiet = 0;
+  logic moved = 0;
   event sampled;
 
   // current of one side of one bit at time t, in closed form
@@ -183,6 +185,7 @@ module tubsteer_model #(
       vdiff_mean = 0.5 * (v_side[1] - v_side[0] + vdiff_target);
       for (int k = 0; k < BITS; k++) begin
         if (d[k] !== state[k]) begin
+          moved = 1;
           t_start = $realtime * 1e-12 + delay[k];
           for (int side = 0; side < 2; side++) begin
             target = side_share(side, k, d[k]);
@@ -190,8 +193,12 @@ module tubsteer_model #(
             start_time[side][k] = t_start;
             tau[side][k] = d[k] ? rise[k] + rise_slope[k] * vdiff_mean : fall[k] + fall_slope[k] * vdiff_mean;
             final_value[side][k] = target;
-            if (t_start + SETTLED_TAUS * tau[side][k] > settle_until)
-              settle_until = t_start + SETTLED_TAUS * tau[side][k];
+            // settled once the rest of the step, through the load, is below quiet_volts
+            remaining = r_load * (start_value[side][k] - target);
+            if (remaining < 0.0) remaining = -remaining;
+            if (remaining > quiet_volts && t_start + tau[side][k] * $ln(remaining / quiet_volts) > settle_until)
+              settle_until = t_start + tau[side][k] * $ln(remaining / quiet_volts);
+            if (t_start > settle_until) settle_until = t_start;
           end
         end
       end
@@ -200,14 +207,17 @@ module tubsteer_model #(
   end
 
   // output nodes: C dv/dt = (supply - v)/R - i(t) - g(t) (v - v_ref). Between the
-  // settling of the last transition and the next clock edge nothing moves, so the
-  // stepping waits for the edge there; every new node value raises sampled.
+  // settling of the last transition and the next edge that moves a bit nothing moves,
+  // so the stepping waits there; every new node value raises sampled. The wait is on
+  // the level of moved, not on the clock edge, because a step can land on the edge
+  // itself, and an edge event in the same time slot would then be missed.
   initial begin
     wait (loaded);
     forever begin
       if (quiet) begin
         -> sampled;
-        @(posedge clk);
+        wait (moved);
+        moved = 0;
         -> sampled;
       end
       #(step * 1e12);

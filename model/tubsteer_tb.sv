@@ -2,7 +2,7 @@
 //
 // +parameters=FILE  the measured parameters (name, bit or -1, value per line)
 // +record=FILE      period, first edge, data delay, window start and stop (s), then one code a line
-// +out=FILE         time and vdiff at every step inside the window
+// +out=FILE         time and vdiff from one period before the window to one after it
 
 `timescale 1ps / 1fs
 
@@ -62,15 +62,19 @@ module tubsteer_tb;
       begin
         fd = $fopen(out, "w");
         if (fd == 0) $fatal(1, "tb: cannot write %s", out);
+        #((window_start - period) * 1e12);
+        $fwrite(fd, "%.6e %.9e\n", $realtime * 1e-12, outn - outp);
         forever begin
           @(dut.sampled);
-          if ($realtime * 1e-12 >= window_start - period)
-            $fwrite(fd, "%.6e %.9e\n", $realtime * 1e-12, outn - outp);
-          if ($realtime * 1e-12 > window_stop + period) begin
-            $fclose(fd);
-            $finish;
-          end
+          $fwrite(fd, "%.6e %.9e\n", $realtime * 1e-12, outn - outp);
         end
+      end
+      begin
+        // the model stops stepping while nothing moves, so the record ends on its own time
+        #((window_stop + period) * 1e12);
+        $fwrite(fd, "%.6e %.9e\n", $realtime * 1e-12, outn - outp);
+        $fclose(fd);
+        $finish;
       end
     join
   end

@@ -30,7 +30,7 @@ def test_characteristics_take_the_worst_sample_and_flag_a_miss(tmp_path):
         "sfdr,ff,64.5,dB,extracted",
     ])
     table, misses = datasheet.characteristics(datasheet.read_values(run))
-    dnl = next(line for line in table.splitlines() if line.startswith("| |DNL|"))
+    dnl = next(line for line in table.splitlines() if line.startswith("| \\|DNL\\|"))
     assert "| 0.9 |" in dnl and "missed at tt" in dnl
     assert "dnl" in misses
     sfdr = next(line for line in table.splitlines() if "5.47 MHz full-scale tone" in line)

@@ -225,3 +225,17 @@ def test_static_levels_follow_a_reversed_bit():
     levels = model.static_levels(current, np.zeros(model.BITS), 1.8)
     assert levels[1] < levels[0]
     assert math.isclose(levels[2] - levels[0], 2 * model.R_LOAD * 2 * LSB_CURRENT, rel_tol=1e-9)
+
+
+@pytest.mark.parametrize("tau_ps", [333.1, 560, 613])
+def test_model_follows_every_code_when_settling_ends_near_an_edge(image, tmp_path, tau_ps):
+    # slow bits whose settling ends close to the next edge must still take that edge
+    delay, rise, rise_slope, fall, fall_slope = ideal_timing(delay=0.0, rise=tau_ps * 1e-12, fall=tau_ps * 1e-12)
+    path = write(tmp_path, timing=(delay, rise, rise_slope, fall, fall_slope))
+    generator = np.random.default_rng(int(tau_ps))
+    sequence = [0, 0] + [int(code) for code in generator.integers(0, 1024, 40)]
+    time, vdiff = model.play(image, path, sequence, 1, len(sequence) - 2, tmp_path)
+    levels = model.static_levels(ideal_currents(), np.zeros(model.BITS), 1.8)
+    for index in range(2, len(sequence) - 1):
+        settled = np.interp(model.edge(index) + 0.999 * model.PERIOD, time, vdiff)
+        assert settled == pytest.approx(levels[sequence[index]], abs=2e-3), f"code {sequence[index]} at edge {index}"

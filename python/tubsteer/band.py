@@ -28,7 +28,7 @@ BINS = (7, 15, 23, 31, 37, 45, 53, 61)
 COUNT = 128
 CORNERS = ("tt", "ss", "ff")
 COMPARED = ("midscale", "switch_cell")
-SOURCES = ("Makefile", "benches", "cells", "layout", "python", "signoff")
+SOURCES = ("Makefile", "benches", "cells", "layout", "model", "python", "signoff")
 CLOCK_MHZ = 1e3 / stimulus.PERIOD_NS
 SFDR_ROW_DB = 60
 

@@ -11,6 +11,7 @@ own plots. An input that is absent is printed as not run.
 
 import argparse
 import csv
+import json
 import re
 import tomllib
 from pathlib import Path
@@ -82,6 +83,20 @@ def read_values(folder):
     return values
 
 
+def goals(folder):
+    """The goals' figures of the run, from its report."""
+    path = Path(folder) / "report.json"
+    if not path.is_file():
+        return None
+    figures = json.loads(path.read_text()).get("figures", {})
+    found = []
+    for goal in tomllib.loads((ROOT / "signoff" / "tubsteer.limits.toml").read_text()).get("goal", []):
+        name = goal["figure"]
+        if name in figures:
+            found.append((name, goal, figures[name]))
+    return found
+
+
 def pending():
     lines = (ROOT / "signoff" / "pending").read_text().splitlines()
     return [line.split(None, 1) for line in lines if line.strip()]
@@ -138,16 +153,19 @@ def characteristics(values):
             cells.append(f"{value:.4g}")
             if ("min" in row or "max" in row) and not meets(row, value):
                 status.append(corner)
-        samples = f", worst of {len(next(iter(per_corner.values())))} samples" if row.get("samples") and per_corner else ""
+        counted = row.get("samples") and per_corner and "worst of" not in row.get("about", "")
+        samples = f", worst of {len(next(iter(per_corner.values())))} samples" if counted else ""
         kind = "stretch, " if row.get("stretch") else ""
         if values is None or not per_corner:
             verdict = NOT_RUN
+        elif "min" not in row and "max" not in row:
+            verdict = "printed"
         elif status:
             verdict = f"{kind}missed at {', '.join(status)}"
             misses.append(row["name"])
         else:
             verdict = f"{kind}met"
-        about = row.get("about", row["name"]) + samples
+        about = (row.get("about", row["name"]) + samples).replace("|", "\\|")
         lines.append(f"| {about} | {limit_text(row)} | {' | '.join(cells)} | {source_of(row)} | {verdict} |")
     return "\n".join(lines), misses
 
@@ -216,11 +234,22 @@ def static_plot(run, path):
     table = read_table(table_path, required=["vdiff"])
     levels, _ = measure.superposed_levels(codes.superposition_codes(), table["vdiff"])
     inl, dnl = measure.inl_dnl(levels)
-    pyplot, figure, axes = _figure(6.0, 3.6)
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6.0, 4.0), dpi=100, sharex=True)
     every = np.arange(codes.FULL_SCALE + 1)
-    axes.plot(every, inl, label="INL", linewidth=0.8)
-    axes.plot(every[1:], dnl, label="DNL", linewidth=0.8)
-    _finish(pyplot, figure, axes, ("code", "LSB", "INL and DNL, mismatch sample 1, tt"), path)
+    top.plot(every, inl, linewidth=0.8)
+    top.set_ylabel("INL, LSB")
+    top.set_title("INL and DNL, mismatch sample 1, tt")
+    bottom.plot(every[1:], dnl, linewidth=0.6, color="tab:orange")
+    bottom.set_ylabel("DNL, LSB")
+    bottom.set_xlabel("code")
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3)
+    _save(pyplot, figure, path)
     return measure.worst_abs(inl), measure.worst_abs(dnl)
 
 
@@ -322,6 +351,14 @@ def document(arguments):
         lines += [f"From {label}. Each value is the worst at its corner; rows with mismatch samples give the worst of "
                   "the samples. Stretch rows gate nothing.", ""]
     lines += [table, ""]
+    found = goals(arguments.run) if arguments.run else None
+    if found:
+        lines += ["Goals of the specification, from the same run:", "", "| Goal | Value | Bound | Status |", "|---|---|---|---|"]
+        for name, goal, value in found:
+            bound = f"at most {goal['max']:g}" if "max" in goal else (f"at least {goal['min']:g}" if "min" in goal else "printed")
+            status = "printed" if bound == "printed" else ("met" if meets(goal, value) else "missed")
+            lines.append(f"| {name} = {goal['value']} | {value:.2f} | {bound} | {status} |")
+        lines.append("")
 
     lines += ["## Curves", ""]
     spurious = spectrum_plot(arguments.run, plots_folder / plots["spectrum"]) if arguments.run else None
@@ -343,6 +380,8 @@ def document(arguments):
     else:
         lines += ["Midscale transition: not run.", ""]
     lines += ["The drawn array (`make layout-png`):", "", "![array](array.png)", ""]
+    lines += ["The plots spectrum.png, inl_dnl.png and midscale.png in doc/plots are drawn by `make datasheet`, "
+              "yield.png by `make yield` and band.png by `make band`.", ""]
 
     lines += section_included(arguments.yields, "Yield", "make yield")
     lines += section_included(arguments.band, "SFDR over the band", "make band")

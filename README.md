@@ -20,7 +20,7 @@ All blocks are hand-written SPICE in `cells/`, one block a file. The top level `
 
 ## Results
 
-Every figure below comes from one run: `.ci/run`, which calls `make check`, on a clean clone of commit c9b439a with an empty HOME, on 8 cores (15 min 31 s, 60 CPU minutes). Later commits changed only documents. The current-source array is the extracted layout, capacitance only, and every other block is the schematic with junction areas and estimated wire loads; none of the figures is from the model, which is not built yet. signoff prints such rows as "met on the schematic" because part of each bench is schematic. Each value is the worst at its corner: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) or ff (1.98 V, 125 C, low).
+Every figure in the first table comes from one run: `.ci/run`, which calls `make check`, on a clean clone of commit 5b8203e with an empty HOME, on 8 cores. It exited 0 after 34 min 4 s and used 93.6 CPU minutes of user time and 1.9 of system time; `make band` ran on the same machine at the same time, which stretched the wall time. Both configurations end SIGNOFF PASS, and `signoff/pending` is empty. The current-source array is the extracted layout, capacitance only, and every other block is the schematic with junction areas and estimated wire loads. signoff prints such rows as "met on the schematic" because part of each bench is schematic. The model rows are the real-number model, whose parameters the model bench measures on those same transistors at the corner. Each value is the worst at its corner: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) or ff (1.98 V, 125 C, low).
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -28,15 +28,16 @@ Every figure below comes from one run: `.ci/run`, which calls `make check`, on a
 | SFDR, 5.47 MHz full-scale tone | 60 dB | 64.96 | 64.81 | 64.52 | tone |
 | Midscale settling to 1 LSB from the clock edge | 8 ns | 2.12 | 2.57 | 1.96 | midscale |
 | Midscale glitch, area of the differential error | 5 pV s | 2.28 | 2.66 | 2.28 | midscale |
-| Power at 100 MS/s, every supply and the reference | 7 mW | 2.77 | 2.45 | 3.24 | tone |
+| Power at 100 MS/s, every supply and the reference | 7 mW at tt | 2.77 | 2.45 | 3.24 | tone |
 | Full-scale error over -40 to 125 C and 1.62 to 1.98 V | 2 % | 0.09 to 0.17 | 0.06 to 0.13 | 0.13 to 0.19 | fullscale |
 | DNL, worst of mismatch samples 1 to 8, extracted array | 0.8 LSB | 0.202 | 0.245 | 0.163 | static |
 | INL, same runs | 1.0 LSB | 0.116 | 0.139 | 0.096 | static |
+| SFDR of the real-number model at the same tone | 60 dB at tt | 67.83 | 66.78 | 66.26 | model |
+| Model SFDR less transistor SFDR at tt (goal) | 3 dB | 2.87 | | | model, tone |
 | Check codes against the superposition | 0.05 LSB | 0.0056 | 0.0073 | 0.0046 | static |
 | Bit current against its weight, extracted array, no mismatch | 0.25 LSB | 0.0036 | 0.0036 | 0.0025 | bit_weights |
 | Off side of all units 8 ns after turn-off | 0.25 LSB | 0.0018 | 0.0007 | 0.0036 | switch_cell |
 | dp/dn crossing as a share of dvdd | 0.75 or more | 0.947 | 0.979 | 0.926 | latch |
-| Clock to dp/dn crossing | | 0.47 ns | 0.72 ns | 0.38 ns | latch |
 | Bias loop phase margin | 60 deg or more | 88.7 | 88.5 | 88.7 | loop |
 | Bias loop unity-gain frequency over gm/(2 pi C) | 0.5 to 2 | 0.983 | 0.981 | 0.984 | loop |
 | vbn within 0.2 mV after power-up | 15 us | 9.90 | 9.16 | 10.70 | startup |
@@ -44,13 +45,17 @@ Every figure below comes from one run: `.ci/run`, which calls `make check`, on a
 | Output current 10 us after the reference is removed | 90 uA | 40.4 | 34.1 | 50.2 | startup |
 | Output current 100 us after the reference is removed | 4.5 uA | 2.72 | 2.31 | 3.48 | startup |
 
-The rows without a limit in the specification (from the check codes down) are the project's own, with their reasons in the design review table and the bias notes. The array configuration (`signoff/array.toml`) passes DRC with the kit's KLayout deck and Magic's full rules, LVS (1055 devices and 13 ports) and extraction, and ends SIGNOFF PASS. The whole-DAC configuration ends SIGNOFF OPEN: every row with a bench is met, and what stays open is the model, whose rows stand in `signoff/pending`.
+The rows without a limit in the specification (from the check codes down) are the project's own, with their reasons in the design review table and the bias notes. The model rows are at tt (model_sfdr_tt, the binding one) and at every corner (model_sfdr, a stretch row). The array configuration (`signoff/array.toml`) passes DRC with the kit's KLayout deck and Magic's full rules, LVS (1055 devices and 13 ports) and extraction.
 
-SFDR meets the 60 dB row at every corner but misses the 66 dB stretch row. On the schematic array with estimated bit-line loads it read 69.5 dB at tt, with a midscale glitch of 1.5 pV s (tone and midscale, tt, sources of commit 8046ce5). The extracted bit lines carry up to 0.85 pF, the glitch at tt rose to 2.3 pV s, and the third harmonic now sets SFDR at -65 dBc (failure notes). The same DAC with its CRR capacitors removed reads 66.91 dB at tt (tone_nocrr), so the CRR gain that the specification asks to be printed is -1.95 dB (goal crr_gain_db): on the extracted array the CRR capacitors cost SFDR instead of gaining it. Power is lowest at ss because the supply is lowest there: the outputs draw the same 1.25 mA, and the switching power of the latches, drivers and CRR inverters falls with the square of the supply.
+SFDR meets the 60 dB row at every corner but misses the 66 dB stretch row. On the schematic array with estimated bit-line loads it read 69.5 dB at tt (tone, tt, sources of commit 8046ce5). On the extracted array the third harmonic sets SFDR at -65 dBc (failure notes). The same DAC with its CRR capacitors removed reads 66.91 dB at tt (tone_nocrr), so the CRR gain that the specification asks to be printed is -1.95 dB (goal crr_gain_db): on the extracted array the CRR capacitors cost SFDR at 5.47 MHz instead of gaining it. They do keep the off side of the array at 0.0036 LSB or less 8 ns after turn-off, where it reads 1.47 to 1.66 LSB without them, and lower the midscale glitch and settling (band notes).
 
-Before the corners were counted as closed, each block's shortest bench ran at the four crossings of the specification's ranges (slow and cold at high supply, fast and hot at low supply, and each process with its passives swapped). Every row was met there (crossing notes).
+The real-number model (model notes) agrees with the transistors within 2.87 dB at tt, inside the 3 dB of the goal but with little margin, and within 2.0 and 1.7 dB at ss and ff. It reads high because it takes each bit's timing with that bit switching alone, and in the tone the middle bits switch 20 to 40 ps later than alone. Over 300 mismatch seeds the model meets DNL, INL and SFDR at every seed and corner, and its DNL and INL of seeds 1 to 8 agree with the static rows within 0.0182 LSB (yield notes, `make yield`).
 
-Planted faults, each caught in the run above: `tests/faults/bit8_switch_on_b7.patch` wires bit 8's switch cell to the bit-7 current line and fails function_tt (170 LSB); `tests/faults/array_bit9_unit_on_b8.patch` wires one bit-9 unit of the layout to the b8 track, which LVS accepts because it merges parallel units within 1 %, and fails the bit-weight row (1.0 LSB); `tests/faults/bit8_half_cell.patch` gives bit 8 of the schematic too few units and fails LVS. The real-number model, its rows and its planted fault, and the datasheet are not built yet and stand in `signoff/pending`. Tubsteer has no logic, so the checks and the fault that apply to logic have nothing to judge.
+Across the transmit band the DAC does not hold 60 dB. On the transistors at tt, SFDR falls to 60.44 dB at 11.72 MHz, 60.01 dB at 17.97 MHz, 57.81 dB at 24.22 MHz and 59.97 dB at 28.91 MHz, its largest line the folded third harmonic, and the CRR capacitors change the largest error line by -2.0 to +1.3 dB (band notes, `make band`). The specification's 60 dB row holds only for the 5.47 MHz tone, so no row is missed, but a user who needs 60 dB across the band must know it. The output noise is an estimate from .noise at codes 0, 511 and 1023, 17.0 to 19.6 uV rms over the first Nyquist zone, an SNR of 72.7 to 75.1 dB for a full-scale sine, and the load resistors make noise in that analysis at 4kTR within 0.3 % (`make noise` on the sources of commit f451880, noise notes).
+
+Before the corners were counted as closed, each block's shortest bench ran at the four crossings of the specification's ranges (slow and cold at high supply, fast and hot at low supply, and each process with its passives swapped). Every row was met there (crossing notes). The tone and the model were not run at the crossings.
+
+Planted faults, each caught in the run above: `tests/faults/bit8_switch_on_b7.patch` wires bit 8's switch cell to the bit-7 current line and fails function_tt (170.8 LSB); `tests/faults/dp9_wire_load_unit_slip.patch` types the wire load on the bit-9 switch gate as 3.6 pF instead of 3.6 fF, so the model bench measures bit 9 switching late and model_sfdr_tt fails (41.2 dB); `tests/faults/array_bit9_unit_on_b8.patch` wires one bit-9 unit of the layout to the b8 track, which LVS accepts because it merges parallel units within 1 %, and fails the bit-weight row (1.0 LSB); `tests/faults/bit8_half_cell.patch` gives bit 8 of the schematic too few units and fails LVS. Tubsteer has no logic, so the checks and the fault that apply to logic have nothing to judge.
 
 ## Use
 
@@ -74,6 +79,10 @@ The project needs the `signoff` command, ngspice, Icarus Verilog (`iverilog`, `v
 | `make datasheet` | writes `doc/datasheet.md` and its plots from a sign-off run (`DATASHEET_RUN`, named by `DATASHEET_LABEL`) and the documents of the three targets above |
 
 CI (`.ci/run`) installs what it uses (Icarus from the distribution's packages when it is missing) and calls `make check`, which also prints the minutes of every simulation of the sign-off by bench and corner.
+
+## Model
+
+`model/tubsteer.sv` is a real-number SystemVerilog model of the whole DAC for Icarus (`iverilog -g2012`), with `model/tubsteer_tb.sv` to play a code record through it. It holds each bit's current, the output conductance that each bit adds to the side that carries it, and for each bit a delay and a turn-on and a turn-off time constant that move with the output difference, and it drives 100 ohm and 2 pF on each output. The model bench measures every parameter on the transistors at the corner and typed none in (model notes). `make yield` and `make band` run it for records too long for the sign-off.
 
 ## Benches
 

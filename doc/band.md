@@ -3,7 +3,7 @@
 
 A powerline transmitter uses the band up to 30 MHz, where transition errors grow with the tone frequency. Each tone is a full-scale sine of the tone bench's record, 128 analysed clocks at 100 MS/s after 4 warm-up clocks, with the tone in the bin given. The ideal held record of the same codes sets the quantization floor and carries the sinc droop of the held output, so its SFDR is given beside each bin. The error spur is the largest line in the first Nyquist zone after the ideal held record, with its gain, offset and delay fitted, is subtracted from v_diff by the same exact integral. It is given in dBc of the tone with its bin. The CRR gain is the error spur without the CRR capacitors less the error spur with them, so a positive gain means that the CRR capacitors lower the largest error line.
 
-Every transistor figure comes from one run of `make band` on the sources of commit e4c6dc9. It ran `signoff sim benches/band.toml tone_bin7 tone_bin7_nocrr tone_bin15 tone_bin15_nocrr tone_bin23 tone_bin23_nocrr tone_bin31 tone_bin31_nocrr tone_bin37 tone_bin37_nocrr tone_bin45 tone_bin45_nocrr tone_bin53 tone_bin53_nocrr tone_bin61 tone_bin61_nocrr --corner tt`, then `signoff sim benches/band.toml midscale midscale_nocrr switch_cell switch_cell_nocrr --corner tt,ss,ff`. The whole-DAC benches (the tones and midscale) simulate the schematic blocks with the extracted array, capacitance only. switch_cell simulates the schematic switch cells on stand-ins of the array. None of these figures is from the model.
+Every transistor figure comes from one run of `make band` on the sources of commit 5b8203e. It ran `signoff sim benches/band.toml tone_bin7 tone_bin7_nocrr tone_bin15 tone_bin15_nocrr tone_bin23 tone_bin23_nocrr tone_bin31 tone_bin31_nocrr tone_bin37 tone_bin37_nocrr tone_bin45 tone_bin45_nocrr tone_bin53 tone_bin53_nocrr tone_bin61 tone_bin61_nocrr --corner tt`, then `signoff sim benches/band.toml midscale midscale_nocrr switch_cell switch_cell_nocrr --corner tt,ss,ff`. The whole-DAC benches (the tones and midscale) simulate the schematic blocks with the extracted array, capacitance only. switch_cell simulates the schematic switch cells on stand-ins of the array. None of these figures is from the model.
 
 ## Tones at tt
 
@@ -18,20 +18,45 @@ Every transistor figure comes from one run of `make band` on the sources of comm
 | 53 | 41.41 | 67.5 | 64.33 | 64.14 | -65.4 (bin 49) | -65.1 (bin 57) | +0.3 |
 | 61 | 47.66 | 66.5 | 66.18 | 64.97 | -66.9 (bin 31) | -65.6 (bin 31) | +1.3 |
 
+SFDR falls below 60 dB at 17.97 MHz on the transistors at tt without CRR (59.11 dB); 17.97 MHz on the model at ss without CRR (56.78 dB); 24.22 MHz on the transistors at tt (57.81 dB); 24.22 MHz on the transistors at tt without CRR (57.37 dB); 28.91 MHz on the transistors at tt (59.97 dB); 28.91 MHz on the transistors at tt without CRR (59.27 dB); 41.41 MHz on the model at ff (28.36 dB); 47.66 MHz on the model at tt without CRR (57.53 dB); 47.66 MHz on the model at ss without CRR (55.00 dB); 47.66 MHz on the model at ff without CRR (57.29 dB). The 60 dB row of the specification holds only for the 5.47 MHz tone, so these are no missed rows, but the DAC does not hold 60 dB across the band.
+
 ## Model
 
-The model's figures are read from a completed run of bench model_band in build/signoff/band_model. There was none, so every model column reads "not run".
+The model's figures are read from a completed run of the benches model_band and model_band_nocrr in build/signoff/band_model, `signoff sim benches/band.toml model_band model_band_nocrr --corner tt,ss,ff`. Each measures the model's parameters on the transistors at its corner (schematic blocks with the extracted array), model_band_nocrr its timing on the DAC without the CRR capacitors, and plays the same records through the real-number model. That run holds tt, ss, ff, and a corner that it does not hold reads "not run".
+
+With the CRR capacitors:
 
 | Bin | SFDR tt (dB) | SFDR ss (dB) | SFDR ff (dB) | Error spur tt (dBc) | Error spur ss (dBc) | Error spur ff (dBc) |
 |---|---|---|---|---|---|---|
-| 7 | not run | not run | not run | not run | not run | not run |
-| 15 | not run | not run | not run | not run | not run | not run |
-| 23 | not run | not run | not run | not run | not run | not run |
-| 31 | not run | not run | not run | not run | not run | not run |
-| 37 | not run | not run | not run | not run | not run | not run |
-| 45 | not run | not run | not run | not run | not run | not run |
-| 53 | not run | not run | not run | not run | not run | not run |
-| 61 | not run | not run | not run | not run | not run | not run |
+| 7 | 67.83 | 66.78 | 66.26 | -68.0 | -66.9 | -66.4 |
+| 15 | 67.14 | 65.35 | 65.06 | -67.2 | -65.4 | -65.1 |
+| 23 | 63.26 | 61.64 | 62.08 | -63.2 | -61.6 | -62.0 |
+| 31 | 65.86 | 63.90 | 64.26 | -65.8 | -63.8 | -64.2 |
+| 37 | 69.32 | 67.96 | 68.20 | -70.1 | -67.8 | -68.0 |
+| 45 | 68.03 | 66.87 | 68.10 | -71.7 | -70.1 | -71.3 |
+| 53 | 66.49 | 64.58 | 28.36 | -66.4 | -64.5 | -28.4 |
+| 61 | 62.54 | 60.93 | 61.39 | -62.5 | -60.9 | -61.4 |
+
+Without the CRR capacitors:
+
+| Bin | SFDR tt (dB) | SFDR ss (dB) | SFDR ff (dB) | Error spur tt (dBc) | Error spur ss (dBc) | Error spur ff (dBc) |
+|---|---|---|---|---|---|---|
+| 7 | 68.86 | 66.99 | 68.28 | -70.7 | -68.8 | -69.4 |
+| 15 | 62.88 | 61.94 | 62.50 | -62.8 | -61.9 | -62.5 |
+| 23 | 61.00 | 56.78 | 60.49 | -61.0 | -56.7 | -60.4 |
+| 31 | 65.87 | 61.47 | 64.52 | -65.8 | -61.4 | -64.5 |
+| 37 | 69.19 | 68.13 | 69.42 | -69.6 | -68.4 | -69.7 |
+| 45 | 64.95 | 63.52 | 64.65 | -67.8 | -65.9 | -67.3 |
+| 53 | 64.60 | 61.52 | 63.42 | -64.5 | -61.5 | -63.4 |
+| 61 | 57.53 | 55.00 | 57.29 | -57.5 | -55.0 | -57.2 |
+
+A record of 1024 clocks with the tone in bin 297 (29.0 MHz) lowers the quantization floor to about 77 dB, so the error spur and the CRR gain show more plainly. It runs on the model alone:
+
+| Corner | Ideal SFDR (dB) | SFDR (dB) | SFDR without CRR (dB) | Error spur (dBc) | Error spur without CRR (dBc) | CRR gain (dB) |
+|---|---|---|---|---|---|---|
+| tt | 77.1 | 69.76 | 69.22 | -70.3 (bin 133) | -69.3 (bin 430) | +1.0 |
+| ss | 77.1 | 67.59 | 68.39 | -68.0 (bin 133) | -68.7 (bin 133) | -0.7 |
+| ff | 77.1 | 67.73 | 70.24 | -68.1 (bin 133) | -70.1 (bin 133) | -2.0 |
 
 ## CRR capacitors and the other figures
 
@@ -42,3 +67,5 @@ Midscale settling and glitch are the midscale bench's, and the off-side current 
 | Midscale settling (ns) | 2.12 | 2.66 | 2.57 | 3.01 | 1.96 | 2.62 | midscale |
 | Midscale glitch (pV s) | 2.28 | 3.11 | 2.66 | 3.57 | 2.28 | 3.25 | midscale |
 | Off side 8 ns after turn-off (LSB) | 0.0018 | 1.5648 | 0.0007 | 1.4726 | 0.0036 | 1.6598 | switch_cell |
+
+![SFDR and error spur against the tone frequency](plots/band.png)

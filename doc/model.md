@@ -18,7 +18,7 @@ Each output node is the load and the array's output conductance, which grows wit
 
     C dv/dt = (V_avdd - v)/R - i(t) - g(t) (v - v_ref),    g(t) = sum_k g_k i_k(t) / I_k
 
-with R = 100 ohm, C = 2 pF and v_ref the midscale output level, V_avdd - 62.5 mV. The bit currents are evaluated in closed form, so the timing of a transition inside a step is exact, and the node equation is integrated in 10 ps steps with the current taken as linear over each step. Between the settling of the last transition and the next clock edge nothing moves, and the model waits for the edge. A tone record of 132 clocks takes about 4 s.
+with R = 100 ohm, C = 2 pF and v_ref the midscale output level, V_avdd - 62.5 mV. The bit currents are evaluated in closed form, so the timing of a transition inside a step is exact, and the node equation is integrated in 10 ps steps with the current taken as linear over each step. Between the settling of the last transition and the next clock edge nothing moves, and the model waits for the edge. A tone record of 132 clocks takes about 4 s of CPU.
 
 ## Parameters
 
@@ -42,8 +42,20 @@ From each transition the bench takes the bit's differential current (outp side l
 | `python3 benches/model.py units` | model_units | the DC run alone, for the unit currents of a mismatch sample (`make yield`) |
 | `python3 benches/model.py band`, `band_nocrr` | model_band, model_band_nocrr | the band tones and a 1024-clock record at 29.0 MHz, with the timing of the DAC with or without its CRR capacitors (`make band`) |
 
-The planted fault `tests/faults/dp9_wire_load_unit_slip.patch` types the wire load on dp9 as 3.6 pF instead of 3.6 fF. The model bench measures bit 9 switching late from the transient, and the model's SFDR at tt falls to 41.2 dB (model bench at tt on the fault, sources of commit 71ad421), so the row model_sfdr_tt fails.
+The planted fault `tests/faults/dp9_wire_load_unit_slip.patch` types the wire load on dp9 as 3.6 pF instead of 3.6 fF. The model bench measures bit 9 switching late from the transient, and the model's SFDR at tt falls to 41.2 dB, so the row model_sfdr_tt fails.
+
+## Agreement
+
+In the clean-clone CI run of commit 5b8203e the model read these figures, against the tone bench on the transistors in the same run:
+
+| Corner | Model SFDR (dB) | Transistor SFDR (dB) | Difference (dB) | Model DNL, no mismatch (LSB) | Model INL, no mismatch (LSB) |
+|---|---|---|---|---|---|
+| tt | 67.83 | 64.96 | 2.87 | 0.018 | 0.012 |
+| ss | 66.78 | 64.81 | 1.97 | 0.006 | 0.005 |
+| ff | 66.26 | 64.52 | 1.74 | 0.006 | 0.007 |
+
+The goal model_sfdr_error_db (3 dB at tt) is met with 0.13 dB to spare. The model bench takes about 5 minutes a corner on a lightly loaded machine, almost all of it the 445 ns transient of the whole DAC. Across the band the model and the transistors differ by more than at 5.47 MHz (band notes), and over 300 mismatch seeds the model's DNL and INL agree with the static rows as the yield notes show.
 
 ## What the model leaves out
 
-The model takes each bit's timing with that bit switching alone. In the tone many bits switch at the same edge. A regression of the charge error of every clock of the tone record on each bit's change, on the step size and on the step size times the distance from midscale shows the same code-dependent term in the transistors and in the model (-43 and -45 LSB ps per LSB of step), but the middle bits (3 to 7) of the transistors move their charge 20 to 40 ps later than the model's, and bit 9 about 25 ps later. That skew raises the transistors' third harmonic, so the model's SFDR reads about 2 to 3 dB high (tone and model at tt, sources of commit 71ad421). The model has no noise, no supply or reference dependence, and no vbn or vbc disturbance shared between bits.
+The model takes each bit's timing with that bit switching alone. In the tone many bits switch at the same edge. A regression of the charge error of every clock of the tone record on each bit's change, on the step size and on the step size times the distance from midscale shows the same code-dependent term in the transistors and in the model (-43 and -45 LSB ps per LSB of step), but the middle bits (3 to 7) of the transistors move their charge 20 to 40 ps later than the model's, relative to bit 9. That skew raises the transistors' third harmonic, so the model's SFDR reads 2 to 3 dB high (tone at tt and the model's tone record at tt, sources of commit 71ad421 with the timing fit of the table above). A transient in which the bits switch together (the model's timing deck with the codes 0, 511, 512, 511, 1023, 0, 512, 511, run as a plain ngspice deck with the sign-off's settings at tt) shows every bit's charge 5 to 20 ps later than the model's when the other bits switch the same way, and 15 to 30 ps earlier when bit 9 switches the other way. A term per bit for the weight that switches with it in the same and in the opposite direction, measured in such a transient, is the next step. The model also has no noise, no supply or reference dependence and no disturbance of vbn or vbc shared between bits.
