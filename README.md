@@ -20,7 +20,7 @@ All blocks are hand-written SPICE in `cells/`, one block a file. The top level `
 
 ## Results
 
-Every figure in the first table comes from one run: `.ci/run`, which calls `make check`, on a clean clone of commit 5b8203e with an empty HOME, on 8 cores. It exited 0 after 34 min 4 s and used 93.6 CPU minutes of user time and 1.9 of system time; `make band` ran on the same machine at the same time, which stretched the wall time. Both configurations end SIGNOFF PASS, and `signoff/pending` is empty. The current-source array is the extracted layout, capacitance only, and every other block is the schematic with junction areas and estimated wire loads. signoff prints such rows as "met on the schematic" because part of each bench is schematic. The model rows are the real-number model, whose parameters the model bench measures on those same transistors at the corner. Each value is the worst at its corner: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) or ff (1.98 V, 125 C, low).
+Every figure in the first table comes from one run: `.ci/run`, which calls `make check`, on a clean clone of commit 23656cc with an empty HOME, on 8 cores. It exited 0 after 34 min 18 s and used 95.3 CPU minutes of user time and 2.6 of system time; `make band` and `make yield` shared the machine for part of it, which stretched the wall time. Both configurations end SIGNOFF PASS. The next commit only added a row to `signoff/pending` for a figure in the plan that the project can't edit; CI was not run again after it. `signoff run signoff/tubsteer.toml --release` ran once on a clean clone of commit 5b8203e (the model before its stepping fix, same figures) and ended SIGNOFF PASS with nothing stopping it. The current-source array is the extracted layout, capacitance only, and every other block is the schematic with junction areas and estimated wire loads. signoff prints such rows as "met on the schematic" because part of each bench is schematic. The model rows are the real-number model, whose parameters the model bench measures on those same transistors at the corner. Each value is the worst at its corner: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) or ff (1.98 V, 125 C, low).
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -145,7 +145,7 @@ The extraction holds no wire resistance, so the static drop on the vss mesh is c
 
 ## Documents
 
-- `doc/datasheet.md`: the datasheet, written by `make datasheet`.
+- `doc/datasheet.md`: the datasheet, written by `make datasheet` from the CI run of commit 23656cc.
 - `doc/model.md`: the real-number model, its equations, how its parameters are measured, and what it leaves out.
 - `doc/yield.md`: the model over 300 mismatch seeds, written by `make yield`.
 - `doc/band.md`: SFDR and the error spur across the band with and without the CRR capacitors, written by `make band`.

@@ -3,7 +3,7 @@
 
 A powerline transmitter uses the band up to 30 MHz, where transition errors grow with the tone frequency. Each tone is a full-scale sine of the tone bench's record, 128 analysed clocks at 100 MS/s after 4 warm-up clocks, with the tone in the bin given. The ideal held record of the same codes sets the quantization floor and carries the sinc droop of the held output, so its SFDR is given beside each bin. The error spur is the largest line in the first Nyquist zone after the ideal held record, with its gain, offset and delay fitted, is subtracted from v_diff by the same exact integral. It is given in dBc of the tone with its bin. The CRR gain is the error spur without the CRR capacitors less the error spur with them, so a positive gain means that the CRR capacitors lower the largest error line.
 
-Every transistor figure comes from one run of `make band` on the sources of commit 5b8203e. It ran `signoff sim benches/band.toml tone_bin7 tone_bin7_nocrr tone_bin15 tone_bin15_nocrr tone_bin23 tone_bin23_nocrr tone_bin31 tone_bin31_nocrr tone_bin37 tone_bin37_nocrr tone_bin45 tone_bin45_nocrr tone_bin53 tone_bin53_nocrr tone_bin61 tone_bin61_nocrr --corner tt`, then `signoff sim benches/band.toml midscale midscale_nocrr switch_cell switch_cell_nocrr --corner tt,ss,ff`. The whole-DAC benches (the tones and midscale) simulate the schematic blocks with the extracted array, capacitance only. switch_cell simulates the schematic switch cells on stand-ins of the array. None of these figures is from the model.
+Every transistor figure comes from one run of `make band` on the sources of commit 8360bfd. It ran `signoff sim benches/band.toml tone_bin7 tone_bin7_nocrr tone_bin15 tone_bin15_nocrr tone_bin23 tone_bin23_nocrr tone_bin31 tone_bin31_nocrr tone_bin37 tone_bin37_nocrr tone_bin45 tone_bin45_nocrr tone_bin53 tone_bin53_nocrr tone_bin61 tone_bin61_nocrr --corner tt`, then `signoff sim benches/band.toml midscale midscale_nocrr switch_cell switch_cell_nocrr --corner tt,ss,ff`. The whole-DAC benches (the tones and midscale) simulate the schematic blocks with the extracted array, capacitance only. switch_cell simulates the schematic switch cells on stand-ins of the array. None of these figures is from the model.
 
 ## Tones at tt
 
@@ -18,7 +18,7 @@ Every transistor figure comes from one run of `make band` on the sources of comm
 | 53 | 41.41 | 67.5 | 64.33 | 64.14 | -65.4 (bin 49) | -65.1 (bin 57) | +0.3 |
 | 61 | 47.66 | 66.5 | 66.18 | 64.97 | -66.9 (bin 31) | -65.6 (bin 31) | +1.3 |
 
-SFDR falls below 60 dB at 17.97 MHz on the transistors at tt without CRR (59.11 dB); 17.97 MHz on the model at ss without CRR (56.78 dB); 24.22 MHz on the transistors at tt (57.81 dB); 24.22 MHz on the transistors at tt without CRR (57.37 dB); 28.91 MHz on the transistors at tt (59.97 dB); 28.91 MHz on the transistors at tt without CRR (59.27 dB); 41.41 MHz on the model at ff (28.36 dB); 47.66 MHz on the model at tt without CRR (57.53 dB); 47.66 MHz on the model at ss without CRR (55.00 dB); 47.66 MHz on the model at ff without CRR (57.29 dB). The 60 dB row of the specification holds only for the 5.47 MHz tone, so these are no missed rows, but the DAC does not hold 60 dB across the band.
+SFDR falls below 60 dB at 17.97 MHz on the transistors at tt without CRR (59.11 dB); 17.97 MHz on the model at ss without CRR (56.78 dB); 24.22 MHz on the transistors at tt (57.81 dB); 24.22 MHz on the transistors at tt without CRR (57.37 dB); 28.91 MHz on the transistors at tt (59.97 dB); 28.91 MHz on the transistors at tt without CRR (59.27 dB); 47.66 MHz on the model at tt without CRR (57.53 dB); 47.66 MHz on the model at ss without CRR (55.00 dB); 47.66 MHz on the model at ff without CRR (57.29 dB). The 60 dB row of the specification holds only for the 5.47 MHz tone, so these are no missed rows, but the DAC does not hold 60 dB across the band.
 
 ## Model
 
@@ -34,7 +34,7 @@ With the CRR capacitors:
 | 31 | 65.86 | 63.90 | 64.26 | -65.8 | -63.8 | -64.2 |
 | 37 | 69.32 | 67.96 | 68.20 | -70.1 | -67.8 | -68.0 |
 | 45 | 68.03 | 66.87 | 68.10 | -71.7 | -70.1 | -71.3 |
-| 53 | 66.49 | 64.58 | 28.36 | -66.4 | -64.5 | -28.4 |
+| 53 | 66.49 | 64.58 | 65.01 | -66.4 | -64.5 | -64.9 |
 | 61 | 62.54 | 60.93 | 61.39 | -62.5 | -60.9 | -61.4 |
 
 Without the CRR capacitors:

@@ -84,11 +84,11 @@ The first model bench gave each bit a rise time constant for the output that gai
 
 ## Model timing from code 0 alone
 
-With each bit's timing taken only from transitions next to code 0, the model read 63.25 dB at tt against 64.96 dB on the transistors, and its largest spur was the second harmonic at -63.25 dBc, which the transistors do not show (model bench at tt, sources of 71ad421 before the change). Next to code 0 outp stands 250 mV above outn, and bit 0 then turned on in 317 ps of area but off in 621 ps, a difference that the model applied at every code. A regression of the charge error of each clock of the transistor tone on each bit's change, on the step size and on the step size times the distance from midscale found a term of -43 LSB ps per LSB of step and unit distance, which is odd about midscale and makes the third harmonic. The steps bench now also turns each bit off and on next to code 1023, and the time constants move linearly with the mean output difference over the transition. The model then reads 67.83 dB at tt, 66.78 dB at ss and 66.26 dB at ff against 64.96, 64.81 and 64.52 dB on the transistors (clean-clone CI run of commit 5b8203e), and the same regression on the model's record gives -45 LSB ps for that term.
+With each bit's timing taken only from transitions next to code 0, the model read 63.25 dB at tt against 64.96 dB on the transistors, and its largest spur was the second harmonic at -63.25 dBc, which the transistors do not show (model bench at tt, sources of 71ad421 before the change). Next to code 0 outp stands 250 mV above outn, and bit 0 then turned on in 317 ps of area but off in 621 ps, a difference that the model applied at every code. A regression of the charge error of each clock of the transistor tone on each bit's change, on the step size and on the step size times the distance from midscale found a term of -43 LSB ps per LSB of step and unit distance, which is odd about midscale and makes the third harmonic. The steps bench now also turns each bit off and on next to code 1023, and the time constants move linearly with the mean output difference over the transition. The model then reads 67.83 dB at tt, 66.78 dB at ss and 66.26 dB at ff against 64.96, 64.81 and 64.52 dB on the transistors (clean-clone CI runs of commits 5b8203e and 23656cc, which read the same), and the same regression on the model's record gives -45 LSB ps for that term.
 
 ## Model agreement at typical
 
-The model's SFDR at tt stays 2.87 dB above the transistors', within the 3 dB of the goal model_sfdr_error_db but with little margin (clean-clone CI run of commit 5b8203e). The regression above shows the cause: in the tone the middle bits (3 to 7) move their charge 20 to 40 ps later, relative to bit 9, than they do when switching alone, and that skew adds to the third harmonic. A transient in which the bits switch together (the model's timing deck with the codes 0, 511, 512, 511, 1023, 0, 512, 511, run as a plain ngspice deck with the sign-off's settings at tt) confirms it: every bit's charge moves 5 to 20 ps later than the model's when the other bits switch the same way, and 15 to 30 ps earlier when bit 9 switches the other way. The model keeps each bit's timing independent of the others, so this interaction is not in it. The next step is a term per bit for the weight that switches with it in the same and in the opposite direction, measured in that transient.
+The model's SFDR at tt stays 2.87 dB above the transistors', within the 3 dB of the goal model_sfdr_error_db but with little margin (clean-clone CI runs of commits 5b8203e and 23656cc, which read the same). The regression above shows the cause: in the tone the middle bits (3 to 7) move their charge 20 to 40 ps later, relative to bit 9, than they do when switching alone, and that skew adds to the third harmonic. A transient in which the bits switch together (the model's timing deck with the codes 0, 511, 512, 511, 1023, 0, 512, 511, run as a plain ngspice deck with the sign-off's settings at tt) confirms it: every bit's charge moves 5 to 20 ps later than the model's when the other bits switch the same way, and 15 to 30 ps earlier when bit 9 switches the other way. The model keeps each bit's timing independent of the others, so this interaction is not in it. The next step is a term per bit for the weight that switches with it in the same and in the opposite direction, measured in that transient.
 
 ## Model stepping that missed a clock edge
 

@@ -46,7 +46,7 @@ The planted fault `tests/faults/dp9_wire_load_unit_slip.patch` types the wire lo
 
 ## Agreement
 
-In the clean-clone CI run of commit 5b8203e the model read these figures, against the tone bench on the transistors in the same run:
+In the clean-clone CI runs of commits 5b8203e and 23656cc, which read the same the model read these figures, against the tone bench on the transistors in the same run:
 
 | Corner | Model SFDR (dB) | Transistor SFDR (dB) | Difference (dB) | Model DNL, no mismatch (LSB) | Model INL, no mismatch (LSB) |
 |---|---|---|---|---|---|

@@ -2,13 +2,13 @@
 
 # Yield over 300 mismatch seeds
 
-Run: `make yield` on the sources of 89a0d02 with uncommitted changes. Seeds 1 to 8 take all 1023 array unit currents from a DC run of the extracted array with mismatch (bench model_units); seeds 9 to 300 draw them with the relative sigma of those eight runs. DNL and INL are the model's static levels and SFDR is the specification's tone played through the real-number model, whose timing comes from the no-mismatch model bench at the same corner. Every figure here is from the model.
+Run: `make yield` on the sources of 8360bfd. Seeds 1 to 8 take all 1023 array unit currents from a DC run of the extracted array with mismatch (bench model_units); seeds 9 to 300 draw them with the relative sigma of those eight runs. DNL and INL are the model's static levels and SFDR is the specification's tone played through the real-number model, whose timing comes from the no-mismatch model bench at the same corner. Every figure here is from the model.
 
 | Corner | Unit sigma | Figure | Limit | Mean | Sigma | Worst | Yield |
 |---|---|---|---|---|---|---|---|
 | tt | 0.382 % | DNL | at most 0.8 LSB | 0.129 | 0.062 | 0.311 | 100.0 % |
 | tt | 0.382 % | INL | at most 1 LSB | 0.100 | 0.036 | 0.216 | 100.0 % |
-| tt | 0.382 % | SFDR | at least 60 dB | 67.739 | 0.716 | 65.649 | 100.0 % |
+| tt | 0.382 % | SFDR | at least 60 dB | 67.739 | 0.716 | 65.650 | 100.0 % |
 | ss | 0.455 % | DNL | at most 0.8 LSB | 0.153 | 0.073 | 0.388 | 100.0 % |
 | ss | 0.455 % | INL | at most 1 LSB | 0.119 | 0.043 | 0.259 | 100.0 % |
 | ss | 0.455 % | SFDR | at least 60 dB | 66.718 | 0.761 | 64.580 | 100.0 % |
@@ -48,3 +48,5 @@ For seeds 1 to 8 the model's DNL and INL must agree with the static bench of the
 | ff | 8 | 0.0731 | 0.0771 | 0.0843 | 0.0858 | 0.0040 |
 
 The largest difference is 0.0182 LSB, so the 0.02 LSB agreement is met.
+
+![DNL and INL over 300 seeds](plots/yield.png)
