@@ -272,36 +272,6 @@ def midscale_plot(run, path):
     return True
 
 
-def band_plot(results, path):
-    """SFDR and the error spur against frequency, with and without the CRR capacitors."""
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as pyplot
-
-    bins = sorted(int(tone_bin) for tone_bin in results["transistors"])
-    frequency = [tone_bin / 128 * 100 for tone_bin in bins]
-    figure, (left, right) = pyplot.subplots(1, 2, figsize=(8.0, 3.2), dpi=100)
-    for crr, style in (("crr", "-o"), ("nocrr", "--s")):
-        label = "with CRR" if crr == "crr" else "without CRR"
-        left.plot(frequency, [results["transistors"][str(b)][crr]["sfdr_db"] for b in bins], style, label=f"transistors, {label}")
-        right.plot(frequency, [results["transistors"][str(b)][crr]["error_spur_dbc"] for b in bins], style, label=f"transistors, {label}")
-    left.plot(frequency, [results["transistors"][str(b)]["crr"]["ideal_sfdr_db"] for b in bins], ":k", label="ideal held record")
-    for corner, columns in sorted(results.get("model", {}).items()):
-        if columns is None:
-            continue
-        left.plot(frequency, [columns[f"sfdr_db_bin{b}"] for b in bins], "-", linewidth=0.8, alpha=0.7, label=f"model {corner}")
-    left.axhline(60, color="grey", linewidth=0.8)
-    left.set_xlabel("output frequency, MHz")
-    left.set_ylabel("SFDR, dB")
-    right.set_xlabel("output frequency, MHz")
-    right.set_ylabel("largest error spur, dBc")
-    for axes in (left, right):
-        axes.grid(alpha=0.3)
-        axes.legend(fontsize=7)
-    _save(pyplot, figure, path)
-
-
 # document
 
 def section_included(markdown, title, target):

@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tubsteer import measure, model
+from tubsteer import band, measure, model
 from tubsteer.waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -43,20 +43,6 @@ def read_units(folder):
         if len(units[bit]) != 1 << bit:
             raise MeasurementError(f"{path}: bit {bit} has {len(units[bit])} units")
     return {bit: np.array(values) for bit, values in units.items()}
-
-
-def read_figures(path):
-    figures = {}
-    if not Path(path).is_file():
-        raise MeasurementError(f"{path}: no figures")
-    for line in Path(path).read_text().splitlines():
-        if " = " in line:
-            name, value = line.split(" = ", 1)
-            try:
-                figures[name.strip()] = float(value)
-            except ValueError:
-                continue
-    return figures
 
 
 def limits():
@@ -116,7 +102,7 @@ def corner_results(runs, corner, image, jobs):
         units = read_units(runs / "samples" / "spec" / "model_units" / f"{corner}_sample_{sample}")
         measured.append(units)
         dnl, inl = static_figures(polarity * bit_currents(units, transfer), conductance, supply)
-        static = read_figures(runs / "samples" / "spec" / "static" / f"{corner}_sample_{sample}" / "post.log")
+        static = band.figures(runs / "samples" / "spec" / "static" / f"{corner}_sample_{sample}")
         if "dnl_lsb" not in static or "inl_lsb" not in static:
             raise MeasurementError(f"{corner} sample {sample}: the static run printed no DNL or INL")
         agreement.append({"seed": sample, "model_dnl_lsb": dnl, "static_dnl_lsb": static["dnl_lsb"],
@@ -134,7 +120,7 @@ def corner_results(runs, corner, image, jobs):
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         for entry, sfdr_db in zip(seeds, pool.map(_sfdr_job, sfdr_jobs)):
             entry["sfdr_db"] = sfdr_db
-    return {"sigma": sigma, "agreement": agreement, "seeds": seeds, "nominal_sfdr_db": read_figures(nominal_folder / "command.log").get("sfdr_db")}
+    return {"sigma": sigma, "agreement": agreement, "seeds": seeds}
 
 
 def summary(seeds, bounds):

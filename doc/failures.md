@@ -93,3 +93,7 @@ The model's SFDR at tt stays 2.87 dB above the transistors', within the 3 dB of 
 ## Model stepping that missed a clock edge
 
 The first band run of the model read 28.36 dB at ff in bin 53 (make band on the sources of commit 5b8203e), where the other corners read 64 to 66 dB. The output held the level of code 937 for a whole clock where the code had turned to 1. The model stops stepping its output nodes once they have settled and waits for the next clock edge. When the settling ended on the step that fell exactly on an edge, it began to wait for that edge after the edge had already happened in the same time slot, and slept through the clock. It now waits on a flag that the edge sets when a bit moves, so an edge in the same time slot is not lost, and the testbench ends the record on its own time. The sign-off tone at tt, ss and ff read the same with the fix to 0.001 dB (67.832, 66.782 and 66.258 dB with the parameters of the CI run of commit 5b8203e). test_model_follows_every_code_when_settling_ends_near_an_edge fails on the old stepping and passes on the new.
+
+## Yield and band runs killed for memory
+
+The first rerun of `make yield` on commit 23656cc stopped when the kernel killed two of its model benches (ngspice status -9, out of memory). It ran beside `make band` with eight jobs and the CI run, and each run of the whole DAC or of the extracted array holds about 1.4 GB, so 16 of them filled the machine's 23 GB. The band run was stopped, restarted with four jobs, and `make yield` ran again beside it; both completed on the sources of commit 8360bfd. Runs of these benches on this machine are limited to about 14 at a time.
