@@ -43,16 +43,17 @@ xwire_d_b d_b 0 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 xwire_d_c d_c 0 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 
 * the next stage: a bit-9 switch cell on each latch under test, its array current
-* and vbc from bench sources that stand in for the array and the bias
+* and vbl and vbc from bench sources that stand in for the array and the bias
 .include cells/tubsteer_switch.spice
-vvbc vbc 0 1.1
+vvbl vbl 0 1.13
+vvbc vbc 0 1.28
 vout out 0 {vdd - 0.06}
 icom_a com_a 0 625.6u
 icom_b com_b 0 625.6u
 icom_c com_c 0 625.6u
-xswitch_a dvdd 0 com_a dp_a dn_a vbc out out tubsteer_switch weight=512
-xswitch_b dvdd 0 com_b dp_b dn_b vbc out out tubsteer_switch weight=512
-xswitch_c dvdd 0 com_c dp_c dn_c vbc out out tubsteer_switch weight=512
+xswitch_a dvdd 0 com_a dp_a dn_a vbl vbc out out tubsteer_switch weight=512
+xswitch_b dvdd 0 com_b dp_b dn_b vbl vbc out out tubsteer_switch weight=512
+xswitch_c dvdd 0 com_c dp_c dn_c vbl vbc out out tubsteer_switch weight=512
 
 * the other seven latches on the clock, data held low
 xload_1 dvdd 0 lclk lclkb 0 dp_1 dn_1 tubsteer_latch

@@ -6,21 +6,21 @@ vdvdd dvdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vref_supply ref_top 0 dc {vdd} pwl(0 0 1u {vdd})
 iref ref_top iref dc 39.10u pwl(0 0 1u 39.10u 50u 39.10u 50.005u 0 151u 0 151.005u 39.10u)
 
-xbias avdd 0 iref vbn vbc rep tubsteer_bias
+xbias avdd 0 iref vbn vbl vbc rep tubsteer_bias
 rtie iref vbn sky130_fd_pr__res_generic_m1 w=0.5 l=20
 xarray 0 vbn b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 rep tubsteer_array
 
 * code 1023 from the rails, all current into outp
-xswitch0 dvdd 0 b0 dvdd 0 vbc outp outn tubsteer_switch weight=1
-xswitch1 dvdd 0 b1 dvdd 0 vbc outp outn tubsteer_switch weight=2
-xswitch2 dvdd 0 b2 dvdd 0 vbc outp outn tubsteer_switch weight=4
-xswitch3 dvdd 0 b3 dvdd 0 vbc outp outn tubsteer_switch weight=8
-xswitch4 dvdd 0 b4 dvdd 0 vbc outp outn tubsteer_switch weight=16
-xswitch5 dvdd 0 b5 dvdd 0 vbc outp outn tubsteer_switch weight=32
-xswitch6 dvdd 0 b6 dvdd 0 vbc outp outn tubsteer_switch weight=64
-xswitch7 dvdd 0 b7 dvdd 0 vbc outp outn tubsteer_switch weight=128
-xswitch8 dvdd 0 b8 dvdd 0 vbc outp outn tubsteer_switch weight=256
-xswitch9 dvdd 0 b9 dvdd 0 vbc outp outn tubsteer_switch weight=512
+xswitch0 dvdd 0 b0 dvdd 0 vbl vbc outp outn tubsteer_switch weight=1
+xswitch1 dvdd 0 b1 dvdd 0 vbl vbc outp outn tubsteer_switch weight=2
+xswitch2 dvdd 0 b2 dvdd 0 vbl vbc outp outn tubsteer_switch weight=4
+xswitch3 dvdd 0 b3 dvdd 0 vbl vbc outp outn tubsteer_switch weight=8
+xswitch4 dvdd 0 b4 dvdd 0 vbl vbc outp outn tubsteer_switch weight=16
+xswitch5 dvdd 0 b5 dvdd 0 vbl vbc outp outn tubsteer_switch weight=32
+xswitch6 dvdd 0 b6 dvdd 0 vbl vbc outp outn tubsteer_switch weight=64
+xswitch7 dvdd 0 b7 dvdd 0 vbl vbc outp outn tubsteer_switch weight=128
+xswitch8 dvdd 0 b8 dvdd 0 vbl vbc outp outn tubsteer_switch weight=256
+xswitch9 dvdd 0 b9 dvdd 0 vbl vbc outp outn tubsteer_switch weight=512
 
 * loads, with a sense source in each
 vsensep avdd loadp 0

@@ -15,7 +15,7 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
 vref_supply ref_top 0 {vdd}
 iref ref_top iref {32*ilsb}
-xbias avdd 0 iref vbn vbc rep tubsteer_bias
+xbias avdd 0 iref vbn vbl vbc rep tubsteer_bias
 rtie iref vbn sky130_fd_pr__res_generic_m1 w=0.5 l=20
 xreplica rep vbn 0 0 sky130_fd_pr__nfet_01v8 w=70.4 l=18 nf=1 ad=20.42 as=20.42 pd=141.38 ps=141.38 $ 32 array units
 
@@ -33,8 +33,8 @@ rdp1 dps dp1 1k
 rdn1 dns dn1 1k
 
 * cells
-xcell dvdd 0 com dp dn vbc cp cn tubsteer_switch weight=512
-xcell1 dvdd 0 com1 dp1 dn1 vbc cp1 cn1 tubsteer_switch weight=1
+xcell dvdd 0 com dp dn vbl vbc cp cn tubsteer_switch weight=512
+xcell1 dvdd 0 com1 dp1 dn1 vbl vbc cp1 cn1 tubsteer_switch weight=1
 
 * loads
 vip outp cp 0
@@ -50,7 +50,8 @@ xcln1 cn1 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 .control
 set num_threads=1
-save v(avdd) v(vbc) i(vip) v(dps) v(dp) v(dn) v(dp1) v(com) v(xcell.xp) v(xcell1.xp)
+save v(avdd) v(vbc) i(vip) v(dps) v(dp) v(dn) v(dp1) v(com) v(xcell.com) v(xcell.xp) v(xcell1.xp) v(xcell.rp)
+save @m.xcell.xswp.msky130_fd_pr__nfet_01v8[id]
 save @m.xcell.xcasp.msky130_fd_pr__nfet_01v8[id] @m.xcell.xcasp.msky130_fd_pr__nfet_01v8[vth]
 save @m.xcell.xcasp.msky130_fd_pr__nfet_01v8[gm] @m.xcell1.xcasp.msky130_fd_pr__nfet_01v8[id]
 
@@ -60,10 +61,12 @@ if $sim_status ne 0
   quit 1
 end
 let x_on_v = v(xcell.xp)
-let com_on_v = v(com)
+let com_on_v = v(xcell.com)
+let line_on_v = v(com)
 let ion_ua = i(vip)*1e6
 echo x_on_v = "$&x_on_v"
 echo com_on_v = "$&com_on_v"
+echo line_on_v = "$&line_on_v"
 echo ion_ua = "$&ion_ua"
 
 tran 0.2n 24n
@@ -104,6 +107,17 @@ let ierr = abs(icas - ifinal)*1023/512/1.2219e-6
 meas tran tpon when v(dp)=$&half rise=1
 meas tran tsettle when ierr=1 cross=last
 
+* crr edges against the switch: the lift must follow the turn-off and the
+* replacement must not trail the turn-on, each taken at its 50 % point
+let isw = @m.xcell.xswp.msky130_fd_pr__nfet_01v8[id]
+let isw_half = isw[0]/2
+meas tran tsw_off when @m.xcell.xswp.msky130_fd_pr__nfet_01v8[id]=$&isw_half fall=1
+meas tran tsw_on when @m.xcell.xswp.msky130_fd_pr__nfet_01v8[id]=$&isw_half rise=1
+meas tran tlift when v(xcell.rp)=$&half rise=1
+meas tran treplace when v(xcell.rp)=$&half fall=1
+let lift_lag_ps = (tlift - tsw_off)*1e12
+let replace_lead_ps = (tsw_on - treplace)*1e12
+
 * gate charge over the falling edge
 let qfrom = tdp - 0.5e-9
 let qto = tdp + 2.5e-9
@@ -131,6 +145,8 @@ echo cross_frac = "$&cross_frac"
 echo dp_skew_ps = "$&dp_skew_ps"
 echo gate_load_ff = "$&gate_load_ff"
 echo gate_load1_ff = "$&gate_load1_ff"
+echo lift_lag_ps = "$&lift_lag_ps"
+echo replace_lead_ps = "$&replace_lead_ps"
 .endc
 
 .end

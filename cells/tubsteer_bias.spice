@@ -1,21 +1,24 @@
-.subckt tubsteer_bias avdd vss iref vbn vbc rep
+.subckt tubsteer_bias avdd vss iref vbn vbl vbc rep
 
 * replica of a 32-unit bit, always on; its cascode drain is the iref node, which the
 * level above ties to vbn so that the loop can be opened at that tie
-xswitch xrep avdd rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a weight-32 switch, gate at avdd
-xcascode iref vbc xrep vss sky130_fd_pr__nfet_01v8 w=16.75 l=0.15 nf=1 ad=4.86 as=4.86 pd=34.08 ps=34.08 $ a weight-32 cascode, 0.5 um a unit plus 0.75
+xline_cascode xcom vbl rep vss sky130_fd_pr__nfet_01v8 w=16.75 l=0.15 nf=1 ad=4.86 as=4.86 pd=34.08 ps=34.08 $ a weight-32 bit-line cascode, so rep sits where the bit lines do
+xswitch xrep avdd xcom vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice a weight-32 switch, gate at avdd
+xcascode iref vbc xrep vss sky130_fd_pr__nfet_01v8 w=33.5 l=0.15 nf=1 ad=9.72 as=9.72 pd=67.58 ps=67.58 $ twice a weight-32 cascode
 
-* copy of the reference for the vbc generator
+* copy of the reference for the two generators
 xcopy mirror vbn vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=18 nf=1 ad=5.1 as=5.1 pd=35.78 ps=35.78 $ eight units, 9.8 ua
-xmirror_in mirror mirror avdd avdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long l for ratio, about 0.2 v overdrive
-xmirror_out vbc mirror avdd avdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ keeps 0.4 v headroom over vbc at ss
+xmirror_in mirror mirror avdd avdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ wide, near weak inversion
+xmirror_out vbc mirror avdd avdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ saturated with 0.15 v across it at ss
 
-* self-cascode: the upper device has the cascode's current density, so node x of
-* every switch cell sits where xgen does, and xgen tracks the current-source overdrive
-xupper vbc vbc xgen vss sky130_fd_pr__nfet_01v8 w=4.75 l=0.15 nf=1 ad=1.38 as=1.38 pd=10.08 ps=10.08 $ the cascode of a weight-8 cell at its 9.8 ua
-xlower xgen vbc vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, sets xgen near 0.4 v
+* self-cascodes: each upper device has its cascode's current density, so the
+* bit lines sit where xline does and node x of every switch cell where xgen does
+xline_upper vbl vbl xline vss sky130_fd_pr__nfet_01v8 w=4.75 l=0.15 nf=1 ad=1.38 as=1.38 pd=10.08 ps=10.08 $ the bit-line cascode of a weight-8 cell at its 9.8 ua
+xline_lower xline vbl vss vss sky130_fd_pr__nfet_01v8 w=1 l=3.1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, sets the bit lines near vov + 0.1 v
+xstep vbc vbl vss sky130_fd_pr__res_high_po_0p35 l=15 $ vbc above vbl
 
-* vbc decoupling, more than ten times the cascode gate capacitance
+* decoupling, more than ten times the cascode gate capacitance
 xdecouple vss vbc vss vss sky130_fd_pr__nfet_01v8 w=80 l=20 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ about 13 pf in inversion; l=20 is the longest binned
+xdecouple_line vss vbl vss vss sky130_fd_pr__nfet_01v8 w=80 l=20 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ the same for vbl
 
 .ends tubsteer_bias

@@ -1,0 +1,51 @@
+"""Headroom bench: saturation margins at full scale and the capacitance of node com."""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from tubsteer import headroom, spice  # noqa: E402
+from tubsteer.waveform import MeasurementError  # noqa: E402
+
+
+def main():
+    folder = Path(spice.environment("SIGNOFF_DIR"))
+    header = spice.environment("SIGNOFF_HEADER")
+    cells = spice.environment("SIGNOFF_NETLIST")
+
+    body = (ROOT / "benches" / "headroom.sp").read_text()
+    title, rest = body.split("\n", 1)
+    rest = rest.replace(".include benches/static_circuit.spice\n",
+                        spice.without_cells((ROOT / "benches" / "static_circuit.spice").read_text()))
+    listed = headroom.devices(Path(cells).read_text())
+    rest = rest.replace(".control\n", headroom.probes() + ".control\n", 1)
+    text = spice.deck(f"{title}\n{rest}", header, cells) + headroom.control_lines(listed) + ".endc\n.end\n"
+    margins, capacitance = headroom.read(spice.run(folder, "headroom", text), listed)
+
+    label, value = headroom.worst(margins)
+    print(f"margin_mv = {value * 1e3:.2f}")
+    print(f"least margin: {label}", file=sys.stderr)
+    for group, group_value in sorted(headroom.group_worst(margins).items()):
+        print(f"margin_mv_{group.replace(' ', '_')} = {group_value * 1e3:.2f}")
+
+    # com seen by a 150 ps transition (1 GHz); at 100 MHz the bit line still
+    # shows through the bit-line cascode's output impedance, so both are printed
+    per_unit_low = {bit: low / (1 << bit) for bit, (low, _) in capacitance.items()}
+    per_unit = {bit: high / (1 << bit) for bit, (_, high) in capacitance.items()}
+    for bit in sorted(per_unit):
+        print(f"com{bit}_ff_per_unit = {per_unit[bit] * 1e15:.3f}")
+        print(f"com{bit}_ff_per_unit_100mhz = {per_unit_low[bit] * 1e15:.3f}")
+    print(f"com_spread = {headroom.spread(per_unit):.4f}")
+    print(f"com_spread_100mhz = {headroom.spread(per_unit_low):.4f}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 1:
+        sys.exit("usage: python3 benches/headroom.py")
+    try:
+        main()
+    except (MeasurementError, OSError, ValueError) as error:
+        print(f"headroom: {error}", file=sys.stderr)
+        sys.exit(1)
