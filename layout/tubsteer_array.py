@@ -265,6 +265,13 @@ def draw_vbn_stack(drawing, x, y):
     drawing.box("met2", x + VBN_X[0], y + VBN_LINE[0], x + VBN_X[1], y + VBN_LINE[1])
 
 
+def draw_drain(drawing, site, net):
+    x, y = site[0] * SITE_WIDTH, site[1] * SITE_HEIGHT
+    across = x + track_x(net)
+    drawing.box("met1", across - 160, y + JOG[0], x + 19285, y + JOG[1])
+    drawing.square("via1", across, y + (JOG[0] + JOG[1]) // 2, 150)
+
+
 def draw(assignment):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -282,13 +289,8 @@ def draw(assignment):
         x, y = column * SITE_WIDTH, row * SITE_HEIGHT
         cell = sites["dummy" if net == DUMMY else "unit"]
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
-        if net == DUMMY:
-            continue
-
-        # drain to its own track
-        across = x + track_x(net)
-        drawing.box("met1", across - 160, y + JOG[0], x + 19285, y + JOG[1])
-        drawing.square("via1", across, y + (JOG[0] + JOG[1]) // 2, 150)
+        if net != DUMMY:
+            draw_drain(drawing, (column, row), net)
 
     # bit lines: a track in each column down to the net's trunk
     for net in NETS:
