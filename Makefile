@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)/python
 NOCRR := build/nocrr/tubsteer_nocrr.spice
 SWITCH_NOCRR := build/nocrr/tubsteer_switch_nocrr.spice
 
-.PHONY: all build stimulus stimulus-check test check typ static static-agreement noise yield datasheet layout extract layout-png vss-drop crossings band clean
+.PHONY: all build stimulus stimulus-check test check typ sim static static-agreement noise yield datasheet layout extract bit-lines layout-png vss-drop crossings band clean
 
 all: build
 
@@ -28,7 +28,8 @@ stimulus-check:
 	$(PYTHON) -m tubsteer.stimulus build/stimulus
 	diff -r benches/stimulus build/stimulus
 
-test: build
+# the bit-line budget test reads the extraction of the array as drawn now
+test: build extract
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/ runs whole; the pending list is printed whatever the verdict
@@ -46,6 +47,14 @@ check: test
 typ: build
 	$(SIGNOFF) sim $(CONFIG) tone --corner tt
 	$(SIGNOFF) sim $(CONFIG) midscale --corner tt
+
+# benches of signoff/tubsteer.toml on the array as drawn now, for example
+# make sim BENCH="tone midscale" CORNERS=tt,ss; SAMPLES is passed on when set
+BENCH ?=
+CORNERS ?= tt
+sim: build
+	@test -n "$(BENCH)" || { echo "make sim: name the benches in BENCH"; exit 1; }
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNERS) $(if $(SAMPLES),--samples $(SAMPLES))
 
 # the full static sweep of all 1024 codes under mismatch sample SEED; signoff runs
 # samples 1 to SEED (two at least) and this prints the last
@@ -91,6 +100,9 @@ layout:
 
 extract: layout
 	$(SIGNOFF) extract signoff/array.toml tubsteer_array
+
+bit-lines: extract
+	$(PYTHON) layout/bit_lines.py build/extracted/tubsteer_array.spice
 
 layout-png:
 	$(PYTHON) layout/plot_array.py doc/array.png
