@@ -17,6 +17,13 @@ CORNERS = {
 }
 STACK_CUTS = {"via1": 10, "via2": 4, "via3": 4}
 
+# where the level above grounds the two buses
+FEEDS = {
+    "one end": "buses fed at their left ends",
+    "both ends": "buses fed at both ends",
+    "along": "buses held along their length",
+}
+
 
 class Network:
     def __init__(self):
@@ -51,7 +58,7 @@ def squares(length_nm, width_nm):
     return length_nm / width_nm
 
 
-def mesh(ideal_buses=False, corner="nominal"):
+def mesh(feed="both ends", corner="nominal"):
     """The drawn vss mesh: rails, via stacks, straps and buses, with the grounded feed nodes."""
     ohms = CORNERS[corner]
     network = Network()
@@ -77,10 +84,11 @@ def mesh(ideal_buses=False, corner="nominal"):
         network.resistor(("strap", column, array.ROWS - 1), ("bus", "top", column),
                          ohms["met4"] * squares(above, strap_width))
 
-    # buses fed at both ends, or held at ground along their length
+    if feed not in FEEDS:
+        raise ValueError(f"unknown feed: {feed}")
     grounded = []
     for side in ("bottom", "top"):
-        if ideal_buses:
+        if feed == "along":
             grounded += [("bus", side, column) for column in array.STRAP_COLUMNS]
             continue
         centres = [column * array.SITE_WIDTH + sum(array.STRAP_X) // 2 for column in array.STRAP_COLUMNS]
@@ -91,12 +99,12 @@ def mesh(ideal_buses=False, corner="nominal"):
                          ohms["met4"] * squares(centres[0], array.BUS_WIDTH))
         network.resistor(("bus", side, array.STRAP_COLUMNS[-1]), ("feed", side, "right"),
                          ohms["met4"] * squares(width - centres[-1], array.BUS_WIDTH))
-        grounded += [("feed", side, "left"), ("feed", side, "right")]
+        grounded += [("feed", side, "left")] + ([("feed", side, "right")] if feed == "both ends" else [])
     return network, grounded
 
 
-def source_voltages(assignment, ideal_buses=False, corner="nominal"):
-    network, grounded = mesh(ideal_buses, corner)
+def source_voltages(assignment, feed="both ends", corner="nominal"):
+    network, grounded = mesh(feed, corner)
     currents = {("rail", *site): UNIT_CURRENT for site, net in assignment.items() if net != array.DUMMY}
     voltages = network.solve(currents, grounded)
     return {site: voltages[("rail", *site)] for site in assignment}
@@ -119,10 +127,10 @@ def main():
     assignment = array.placement()
     worst = 0.0
     for corner in CORNERS:
-        for ideal, feed in ((False, "buses fed at both ends"), (True, "buses held along their length")):
-            voltages = source_voltages(assignment, ideal, corner)
+        for feed, description in FEEDS.items():
+            voltages = source_voltages(assignment, feed, corner)
             units = [voltages[site] for site, net in assignment.items() if net != array.DUMMY]
-            print(f"{corner} resistance, {feed}: source voltage {min(units) * 1e6:.1f} to {max(units) * 1e6:.1f} uV")
+            print(f"{corner} resistance, {description}: source voltage {min(units) * 1e6:.1f} to {max(units) * 1e6:.1f} uV")
             print(f"{'net':5} {'dV uV':>9} {'error LSB':>10}")
             for net, (shift, error) in bit_errors(assignment, voltages).items():
                 print(f"{net:5} {shift * 1e6:9.3f} {error:10.5f}")

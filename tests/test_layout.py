@@ -117,7 +117,21 @@ def test_bit_error_of_one_raised_unit(placed):
 
 
 def test_drawn_mesh_keeps_every_bit_within_the_limit(placed):
-    for ideal in (False, True):
-        errors = vss_drop.bit_errors(placed, vss_drop.source_voltages(placed, ideal))
+    for feed in vss_drop.FEEDS:
+        errors = vss_drop.bit_errors(placed, vss_drop.source_voltages(placed, feed, "maximum"))
         for net in array.NETS[:array.BITS]:
             assert abs(errors[net][1]) < vss_drop.LIMIT_LSB, net
+
+
+def test_one_end_feed_raises_the_drop_but_moves_no_bit(placed):
+    both = vss_drop.source_voltages(placed, "both ends")
+    one = vss_drop.source_voltages(placed, "one end")
+    assert max(one.values()) == pytest.approx(3.4 * max(both.values()), rel=0.01)
+    errors_both, errors_one = vss_drop.bit_errors(placed, both), vss_drop.bit_errors(placed, one)
+    for net in array.NETS:
+        assert errors_one[net][0] == pytest.approx(errors_both[net][0], abs=0.1e-6), net
+
+
+def test_mesh_refuses_an_unknown_feed():
+    with pytest.raises(ValueError):
+        vss_drop.mesh("middle")
