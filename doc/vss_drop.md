@@ -37,16 +37,27 @@ The nominal values are also those of the extract section of Magic's sky130A tech
 
 The script solves the node voltages of the resistor network above, with one rail node per site, one strap node per row in each strapped column and one bus node per strap. Each unit draws its 1.222 uA at its own site, and dummies draw nothing. The path from a source through its local interconnect and the tap to the rail is the same in every site, so it shifts every unit alike and is left out.
 
-Where the level above will ground the buses is not fixed yet, so two cases are solved:
+Where the level above will ground the buses is not fixed yet, so three cases are solved:
 
-- both buses fed at their two ends, the worst case, in which current runs up to 350 um along each bus
+- both buses fed at their left ends, in which the current of the whole array runs up to 700 um along each bus
+- both buses fed at their two ends, in which current runs up to 350 um along each bus
 - both buses held at ground along their length
+
+Feeding from the right ends gives the same bit errors as from the left, because the placement is mirrored about the vertical axis.
 
 ## Results
 
-The figures are from `make vss-drop` on commit c9b439a, a hand calculation on the drawn geometry of the extracted layout's mesh; no simulation made them. dV_k in uV and error_k in LSB. A positive dV means the bit's units sit above the average and conduct less. The replica's error is given in LSB of its 32 units.
+The figures are from `make vss-drop` on the sources of commit 7041d4f, whose drawing is that of commit c9b439a. They are a hand calculation on the drawn geometry of the extracted layout's mesh, and no simulation made them. The source voltage of the units spans:
 
-| Net | dV, ends, nominal | Error | dV, held, nominal | Error | dV, ends, maximum | Error |
+| Feed | Nominal | Maximum |
+|---|---|---|
+| Buses fed at their left ends | 142 to 1465 uV | 191 to 1742 uV |
+| Buses fed at both ends | 77 to 431 uV | 104 to 518 uV |
+| Buses held along their length | 9.9 to 40.1 uV | 17.6 to 54.8 uV |
+
+Fed from one end, the buses give the largest drop: the highest source voltage is 3.4 times that of the buses fed at both ends. The bit errors do not change with it: every dV_k of the one-end case agrees with the both-ends case within 0.01 uV. Removing the feed at the right ends adds a drop that grows nearly linearly along the buses, and every bit's units are mirrored through the centre of the array, so each bit sees the mean of the added drop, as the array does. In the table below, fed stands for both fed cases. dV_k in uV and error_k in LSB. A positive dV means the bit's units sit above the average and conduct less. The replica's error is given in LSB of its 32 units.
+
+| Net | dV, fed, nominal | Error | dV, held, nominal | Error | dV, fed, maximum | Error |
 |---|---|---|---|---|---|---|
 | b0 | 117.7 | 0.0008 | 10.7 | 0.0001 | 138.4 | 0.0009 |
 | b1 | -120.2 | -0.0016 | 5.9 | 0.0001 | -140.9 | -0.0019 |
@@ -60,6 +71,6 @@ The figures are from `make vss-drop` on commit c9b439a, a hand calculation on th
 | b9 | -0.2 | -0.0008 | -0.1 | -0.0005 | -0.3 | -0.0010 |
 | rep | 1.6 | 0.0004 | -3.0 | -0.0006 | 2.1 | 0.0004 |
 
-The source voltages span 77 to 432 uV with the buses fed at their ends and 10 to 40 uV with them held along their length (nominal). The worst bit is 0.0019 LSB (b1 and b3, maximum resistance, fed at the ends), 26 times below the 0.05 LSB rule. The placement keeps every bit's units point-symmetric and spread over all radii, so the bits average nearly the same part of the drop. Bit 0 and bit 1 see the largest dV but have the least weight.
+The worst bit is 0.0019 LSB (b1 and b3, maximum resistance, buses fed at one end or both ends), 26 times below the 0.05 LSB rule. The placement keeps every bit's units point-symmetric and spread over all radii, so the bits average nearly the same part of the drop. Bit 0 and bit 1 see the largest dV but have the least weight.
 
-The test tests/test_layout.py checks the rule on the drawn mesh in both feed cases, and checks the network solver against a resistor ladder with a known answer.
+The test tests/test_layout.py checks the rule on the drawn mesh in all three feed cases at maximum resistance, checks that the one-end feed raises the drop 3.4 times and moves no bit, and checks the network solver against a resistor ladder with a known answer.
