@@ -1,10 +1,4 @@
-"""Figures of the whole-DAC, static and bias testbenches, from the tables they write.
-
-Usage: python3 benches/post.py BENCH [FOLDER]. FOLDER defaults to $SIGNOFF_DIR.
-Prints `name = value` lines and exits non-zero when a record is missing,
-garbled or fails a check, so a figure is never printed from a bad run.
-The band tones (tone_binN, tone_binN_nocrr) read their records from build/band.
-"""
+"""Figures of the whole-DAC, static and bias testbenches."""
 
 import os
 import re

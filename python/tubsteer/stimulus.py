@@ -1,10 +1,4 @@
-"""Clock and data sources for the whole-DAC testbenches, and the switch gates of the static one.
-
-Each record is written twice: as ngspice sources (benches/stimulus/NAME.sp)
-and as the timing and code list that the post-processing reads back
-(benches/stimulus/NAME.json). Run `python3 -m tubsteer.stimulus benches/stimulus`
-to regenerate both; the committed copies must equal what this writes.
-"""
+"""Clock and data sources of the testbenches."""
 
 import json
 import sys
