@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand and in short Python models. A second review of the plan added S1 and S2, and a review of the array layout, bias loop, run time and band sections added R10 to R15. Each row gives the failing case, its severity, the fix and the test or run that covers it. No limit of the specification was eased for any of them.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand and in short Python models. A second review of the plan added S1 and S2, a review of the array layout, bias loop, run time and band sections added R10 to R15, and a review of the bit-line cascodes, the CRR timing, the segmented MSBs with their decoder and the full-scale trim added R16 to R22. C1 is the measurement on the extracted array that started that last revision. Each row gives the failing case, its severity, the fix and the test or run that covers it. No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,43 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - moderate
      - One metal-2 track a net a column along the 140 um side, each ending at a metal-3 trunk at the array edge.
      - The bit-line capacitance of the extracted netlist in the array layout notes; the midscale and tone rows on the extracted array.
+   * - C1
+     - On the extracted array the small bit lines carry far more capacitance per unit current than bit 9 (about 19 fF a unit on b3, 12 on b5, 9 on b6, 6 on b7 and 1.7 on b9, against about 1 fF estimated). The bit line is node com, whose level follows the output that conducts, so every transition recharges it from the side that turns on. The switching instant of bits 3 to 8 then moves by 17 to 43 ps with the direction of the transition times the output imbalance, and the third harmonic holds SFDR at 64.96 dB at 5.47 MHz at tt.
+     - serious
+     - Each bit gets a bit-line cascode (gate vbl) at the switch-cell end of its bit line, so com is local to the switch cell and its capacitance per unit current is within 30 % over bits 3 to 9. The bias holds the bit line at Vov(CS) + 0.1 V, and the replica gets its own bit-line cascode.
+     - The headroom bench and the com capacitance figure of the switch_cell bench; run to be named.
+   * - R16
+     - With the decoder simulated as transistors in every whole-DAC bench, the DAC holds 2860 to 3270 transistors, 1.9 to 2.1 times the present 1525. A tone run then takes 17 to 28 CPU minutes, and the sign-off needs 205 to 310 CPU minutes against 200, or 155 minutes on a 2-core CI that allows 120.
+     - serious
+     - The extracted decoder is simulated in the function bench at every corner, in the midscale bench and in the reset case. Tone, tone_nocrr and the model's step record drive the 21 latch inputs from sources through 1 kohm with 150 ps edges and state so. One segmented tone run is timed before the bench list is fixed.
+     - Not built yet. Planned: the CPU minutes by bench of the sign-off's own run, 200 or fewer in all.
+   * - R17
+     - Behind the decoder the switches move after the falling edge of clk, while settling, glitch and the function samples are still timed from the rising edge. Settling at ss reads 7.57 ns with a 50 % duty cycle and 8.07 ns, over the 8 ns limit, with the clock 55 % high, and the 1-LSB step before the switches move adds 1.58 pV s of glitch instead of 0.24.
+     - moderate
+     - Settling, glitch and the samples are measured from the launching (falling) edge, and the latency is a figure of its own. The function and midscale benches also run a 45/55 clock at ss.
+     - Not built yet. Planned: measurement tests timed from the launching edge, and the 45/55 cases at ss.
+   * - R18
+     - With com near 0.55 V at ss and -40 C, the switch threshold with body effect is about 0.73 V, so a switch conducts only above 1.28 V, 79 % of dvdd. A latch crossing at 0.76 of dvdd passes the 0.75 bound with both switches nearly off, and a com node of 45 fF then falls by about 1.7 mV/ps.
+     - moderate
+     - The crossing bound becomes (com + Vth(SW)) / dvdd + 0.05 at every corner, about 0.85 at ss, with com and the threshold taken from the operating point.
+     - Not built yet. Row ``switch_gate_crossing`` still holds the 0.75 bound.
+   * - R19
+     - At the top trim code the array's overdrive rises by 18.7 mV and vbc by about 26 mV at ss, to 1.476 V. That leaves 0.144 V below avdd where the vbc generator needs 0.15 V, or 0.140 V if the trim is a replica ratio (+17.6 %).
+     - moderate
+     - The headroom operating point runs at the top trim code, and the stack keeps 50 mV beyond every Vdsat there. A wider CAS lowers its Vgs by about 19 mV for each doubling of its width.
+     - Not built yet. Planned: the headroom row at ss at the top trim code.
+   * - R20
+     - With rst_n low and clk held, as while a host PLL locks, the 21 rise/fall-time latches keep their power-up states, and the output can sit anywhere up to full scale instead of at midscale.
+     - moderate
+     - clk must run for at least one period during reset, which the datasheet states. A whole-DAC reset case shows code 512.
+     - Not built yet. Planned: the reset case on the whole DAC with the decoder as transistors.
+   * - R21
+     - The kit's sky130_fd_sc_hd cell netlists carry no ad, as, pd or ps, so a decoder simulated as its gate netlist over them breaks the junction-area rule, and its clock-to-output time reads optimistic by an estimated 0.3 to 0.5 ns at ff.
+     - moderate
+     - The benches simulate the decoder's routed layout extracted with its cells, capacitance only.
+     - Not built yet. Planned: the function, midscale and reset benches on the extracted decoder.
+   * - R22
+     - Behind the thermometer decoder a unary source switches alone only between codes 64k and 64(k + 1), so timing each bit next to codes 0 and 1023 measures the model's imbalance coefficient for the first and last unary sources only.
+     - moderate
+     - The 15 identical unary cells share one coefficient, fitted over their 15 levels.
+     - Not built yet. Planned: the model's agreement with the transistors at every band tone at tt.
