@@ -64,19 +64,25 @@ The project needs the `signoff` command, ngspice, Icarus Verilog (`iverilog`, `v
 | Command | What it does |
 |---|---|
 | `make typ` | plays the coherent tone on the whole DAC at typical and prints SFDR and power, then the midscale run, which prints settling and glitch |
-| `make check` | the test command: builds, runs the tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make check` | the test command: builds, draws and extracts the array, runs the tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | builds, draws and extracts the array (about 11 s) and runs the tests, which fail when the extraction is missing or older than the drawing |
+| `make sim BENCH="tone midscale" CORNERS=tt,ss` | draws the array, then runs the named benches of `signoff/tubsteer.toml` at the named corners (tt if none is given) with `signoff sim`, and `SAMPLES=N` sets the mismatch samples. Results land in `build/signoff/tubsteer.sim.BENCH/` |
 | `make static SEED=3` | sweeps all 1024 codes at typical under mismatch samples 1 to 3 and prints INL and DNL of sample 3 |
 | `make static-agreement` | runs the superposition and the full sweep for samples 1 and 2 at tt, ss and ff and prints DNL and INL of each |
 | `make crossings` | runs each block's shortest bench at the four crossings of the specification's ranges (`benches/crossings.toml`) |
-| `make stimulus` | rewrites the committed clock and data sources in `benches/stimulus/` |
+| `make stimulus` | rewrites the committed clock and data sources in `benches/stimulus/`, the ngspice sources (NAME.sp) and the timing and codes that the post-processing reads back (NAME.json). The build fails when the committed files differ from what the generator writes |
+| `python3 benches/post.py BENCH FOLDER` | prints the figures of one bench from the tables of a finished run in FOLDER (`$SIGNOFF_DIR` when FOLDER is left out), as `name = value` lines, and exits non-zero when a record is missing, garbled or fails a check. The band tones (tone_binN, tone_binN_nocrr) read their records from `build/band` |
 | `make layout` | draws the unit array into `build/gds/tubsteer_array.gds` and prints each net's units, centroid and mean squared radius |
 | `make extract` | draws and extracts the array, capacitance only, into `build/extracted/tubsteer_array.spice` |
+| `make bit-lines` | extracts the array and prints each bit line's capacitance and the coupling between neighbouring metal-3 trunks, and fails when a bit line reaches 1 pF |
 | `make layout-png` | redraws the site map `doc/array.png` |
-| `make vss-drop` | calculates the static drop on the array's vss mesh and each bit's error from it |
+| `make vss-drop` | calculates the static drop on the array's vss mesh and each bit's error from it, with the buses fed at one end, at both ends and along their length |
 | `make yield` | runs the model over 300 mismatch seeds at tt, ss and ff and writes `doc/yield.md` and its plot |
 | `make band` | plays tones across the band on the transistors with and without the CRR capacitors, and on the model at every corner, and writes `doc/band.md` |
 | `make noise` | estimates the output noise from .noise at codes 0, 511 and 1023 and writes `doc/noise.md` |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from a sign-off run (`DATASHEET_RUN`, named by `DATASHEET_LABEL`) and the documents of the three targets above |
+
+`signoff sim` extracts whatever drawing is in `build/gds`, so a bare `signoff sim` after a change to the layout script simulates the old array. Every make target that simulates draws the array first.
 
 CI (`.ci/run`) installs what it uses (Icarus from the distribution's packages when it is missing) and calls `make check`, which also prints the minutes of every simulation of the sign-off by bench and corner.
 
@@ -135,13 +141,22 @@ Bit 0 takes the centre site. The other core sites are taken in groups of four mi
 | vbn | poly gates contacted through li1 to a met1 line on every row, two met3 straps in columns 11 and 23 (label on the strap) |
 | b0 to b9, rep | drain through li1 to a short met1 jog, one met2 track a net in each column that holds the net, one met3 trunk a net below the array (label on the trunk) |
 
-The tracks run along the columns. Heavy and light nets take turns across each column so that no two long tracks lie side by side, and bit 9 lies nearest the drains. The extracted capacitance of each bit line, all capacitors on the net, is below the 1 pF budget (`make extract`, commit 094b6e6):
+The tracks run along the columns, in the order b9, b0, b8, b1, b7, b2, b6, b3, b5, b4, rep from the drains at a 1.25 um pitch. Heavy and light nets take turns, so the heavy tracks, which run in most columns, lie two pitches apart wherever the light nets are absent, and bit 9 lies nearest the drains. The metal-3 trunks below the array follow the same order at a 1.6 um pitch (1 um wide, 0.6 um apart), so there long trunks do lie side by side, over up to 604 um. The extracted coupling between nets whose trunks are neighbours is 41 to 58 fF, 0.076 to 0.097 fF for each micrometre side by side. Each figure also holds the coupling of the two nets' tracks in the columns that they share. b1 has tracks in two columns only, so its figures are nearly all trunk. The coupling makes up most of the capacitance of the small bit lines, 73 % of b1 (to b7 and b8) and 68 % of b2 (to b6 and b7), and it couples each small bit line to a larger one rather than to a rail.
+
+| Trunks | b8, b1 | b1, b7 | b7, b2 | b2, b6 | b6, b3 | b3, b5 | b5, b4 | b4, rep |
+|---|---|---|---|---|---|---|---|---|
+| Side by side, um | 564 | 564 | 604 | 604 | 444 | 444 | 564 | 564 |
+| Coupling, fF | 48.2 | 51.8 | 58.1 | 54.4 | 40.9 | 43.1 | 42.9 | 43.4 |
+
+The extracted capacitance of each bit line, all capacitors on the net, is below the 1 pF budget, which `tests/test_bit_lines.py` holds on every run of the tests:
 
 | Net | b0 | b1 | b2 | b3 | b4 | b5 | b6 | b7 | b8 | b9 | rep |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | fF | 12.5 | 137 | 166 | 151 | 266 | 398 | 601 | 797 | 840 | 851 | 415 |
 
-The extraction holds no wire resistance, so the static drop on the vss mesh is calculated by hand in `doc/vss_drop.md`. The worst bit is off by 0.0019 LSB against a 0.05 LSB rule (`make vss-drop` on commit c9b439a, a hand calculation on the drawn geometry, not a simulation).
+Both tables come from the extracted layout, capacitance only (`make bit-lines` on the sources of commit b961623, whose drawing is that of commit 094b6e6). `tests/test_array_drawing.py` traces the drawn connectivity with klayout.db from every transistor's drain to the labelled trunk, and holds each net's units and centroid from the drawing alone. It refuses a drawing in which the drain jogs of a b9 unit and a b8 unit are swapped while the placement stays the same.
+
+The extraction holds no wire resistance, so the static drop on the vss mesh is calculated by hand in `doc/vss_drop.md`. Feeding the vss buses from one end gives the largest drop, up to 1.47 mV at nominal and 1.74 mV at maximum resistance, 3.4 times that with the buses fed at both ends. The added drop runs nearly linearly along the buses and cancels in every bit, so the worst bit is off by 0.0019 LSB against a 0.05 LSB rule in both cases (`make vss-drop` on the sources of commit 7041d4f, a hand calculation on the drawn geometry, not a simulation).
 
 ## Documents
 
