@@ -12,6 +12,7 @@ SWITCH_NOCRR := build/nocrr/tubsteer_switch_nocrr.spice
 all: build
 
 build: $(NOCRR) $(SWITCH_NOCRR) stimulus-check layout
+	$(PYTHON) -m tubsteer.band decks
 
 $(NOCRR): cells/tubsteer.spice cells/tubsteer_switch.spice python/tubsteer/netlist.py
 	$(PYTHON) -m tubsteer.netlist nocrr $@

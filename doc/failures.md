@@ -97,3 +97,7 @@ The first band run of the model read 28.36 dB at ff in bin 53 (make band on the 
 ## Yield and band runs killed for memory
 
 The first rerun of `make yield` on commit 23656cc stopped when the kernel killed two of its model benches (ngspice status -9, out of memory). It ran beside `make band` with eight jobs and the CI run, and each run of the whole DAC or of the extracted array holds about 1.4 GB, so 16 of them filled the machine's 23 GB. The band run was stopped, restarted with four jobs, and `make yield` ran again beside it; both completed on the sources of commit 8360bfd. Runs of these benches on this machine are limited to about 14 at a time.
+
+## vbc generator that did not track the bit lines
+
+The first bias with bit-line cascodes generated vbl and vbc from two self-cascodes, each a diode at its cascode's current density over a triode device. At ff and 125 C the triode device of the vbc generator lost more mobility than that of the vbl generator, so node x rose 0.23 V above the bit lines where ss gave 0.12 V. The replica's output cascode, whose drain is the iref node at vbn (0.79 V at ff), then fell 50 mV into triode and the replica's bit-line cascode kept only 47 mV beyond its vdsat (operating point of bias, array stand-ins and switch cells at bits 0, 3 and 9 with the outputs held at their full-scale low level, plain ngspice with the sign-off's models at tt, ss and ff). vbc now stands a fixed step above vbl, the 9.8 uA of the generator through 15 um of res_high_po_0p35, so the bit-line cascodes see the same drop at every corner, and the replica's switch and cascode are twice a weight-32 cell's width, which lifts the replica's x by about 20 mV. The headroom bench then reads at least 70 mV at every corner.
