@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)/python
 NOCRR := build/nocrr/tubsteer_nocrr.spice
 SWITCH_NOCRR := build/nocrr/tubsteer_switch_nocrr.spice
 
-.PHONY: all build stimulus stimulus-check test check typ static static-agreement noise yield datasheet layout extract layout-png vss-drop crossings band clean
+.PHONY: all build stimulus stimulus-check test check typ static static-agreement noise yield datasheet characterise layout extract layout-png vss-drop crossings band clean
 
 all: build
 
@@ -73,12 +73,22 @@ yield: build
 	$(PYTHON) -m tubsteer.yields $(YIELD) $(YIELD)/results.json doc/yield.md doc/plots/yield.png
 
 # the datasheet from a sign-off run, named by DATASHEET_LABEL, and the documents of make
-# yield, make band and make noise; its plots go to doc/plots
+# characterise, make yield, make band and make noise; its plots go to doc/plots
 DATASHEET_RUN ?= build/signoff/tubsteer
 DATASHEET_LABEL ?= the sign-off run in $(DATASHEET_RUN)
 datasheet:
 	$(PYTHON) -m tubsteer.datasheet doc/datasheet.md doc/plots --run $(DATASHEET_RUN) --label "$(DATASHEET_LABEL)" \
-		--yields doc/yield.md --band doc/band.md --noise doc/noise.md
+		--characterisation doc/characterisation.md --yields doc/yield.md --band doc/band.md --noise doc/noise.md
+
+# setup and hold of d to clk at three clock duty cycles, power by supply and latency of a
+# toggling record at 50 and 100 MS/s, full scale against iref and the output compliance, at
+# tt, ss and ff, outside the sign-off; the file completed is written only after a clean exit
+CHARACTERISE := build/signoff/characterise
+characterise: build
+	$(PYTHON) -m tubsteer.characterise decks
+	$(SIGNOFF) sim benches/characterise.toml $$($(PYTHON) -m tubsteer.characterise benches) --corner tt,ss,ff -j $(JOBS) \
+		--out $(CHARACTERISE) && touch $(CHARACTERISE)/completed
+	$(PYTHON) -m tubsteer.characterise summary $(CHARACTERISE) doc/characterisation.md
 
 # output noise estimate by .noise at codes 0, 511 and 1023, outside the sign-off
 noise: build

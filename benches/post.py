@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from tubsteer import bias, measure, noise, stimulus  # noqa: E402
+from tubsteer import bias, characterise, measure, noise, stimulus  # noqa: E402
 from tubsteer.waveform import MeasurementError, read_table  # noqa: E402
 
 NS = 1e-9
@@ -190,6 +190,8 @@ def main(argv):
         "tone_nocrr": lambda path: tone(path, "tone_nocrr"),
         "midscale_nocrr": lambda path: midscale(path, "midscale_nocrr"),
     }
+    if bench in characterise.benches():
+        benches[bench] = lambda path: characterise.figures_of(bench, path)
     if re.fullmatch(r"tone_bin\d+(_nocrr)?", bench):
         benches[bench] = lambda path: band_tone(path, bench)
     if bench not in benches:
