@@ -73,11 +73,12 @@ yield: build
 	$(PYTHON) -m tubsteer.yields $(YIELD) $(YIELD)/results.json doc/yield.md doc/plots/yield.png
 
 # the datasheet from a sign-off run, named by DATASHEET_LABEL, and the documents of make
-# characterise, make yield, make band and make noise; its plots go to doc/plots
+# characterise, make yield, make band and make noise; its plots go to doc/plots. An empty
+# DATASHEET_RUN leaves the sign-off rows "not run".
 DATASHEET_RUN ?= build/signoff/tubsteer
 DATASHEET_LABEL ?= the sign-off run in $(DATASHEET_RUN)
 datasheet:
-	$(PYTHON) -m tubsteer.datasheet doc/datasheet.md doc/plots --run $(DATASHEET_RUN) --label "$(DATASHEET_LABEL)" \
+	$(PYTHON) -m tubsteer.datasheet doc/datasheet.md doc/plots $(if $(DATASHEET_RUN),--run $(DATASHEET_RUN) --label "$(DATASHEET_LABEL)") \
 		--characterisation doc/characterisation.md --yields doc/yield.md --band doc/band.md --noise doc/noise.md
 
 # setup and hold of d to clk at three clock duty cycles, power by supply and latency of a

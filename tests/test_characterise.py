@@ -97,6 +97,12 @@ def test_swapped_outputs_fail():
         timing.capture_events(time, clock, data, -output, SUPPLY)
 
 
+def test_a_latch_taking_the_falling_clock_edge_fails():
+    record = latch_record(window_events(0.1e-9, 0, 0.1e-9, 0, OFFSETS), delay=5.5e-9)
+    with pytest.raises(MeasurementError, match="earliest"):
+        timing.setup_hold(timing.capture_events(*record, SUPPLY))
+
+
 def test_a_sweep_that_starts_inside_the_window_fails():
     with pytest.raises(MeasurementError, match="earliest"):
         measured(window_events(0.5e-9, 0, 0.1e-9, 0, OFFSETS))

@@ -1,16 +1,3 @@
-"""Interface characterisation outside the sign-off: setup and hold, latency, power by supply,
-full scale against the reference current, output compliance and the drawn area.
-
-Usage:
-  python3 -m tubsteer.characterise decks            writes the decks into build/characterise
-  python3 -m tubsteer.characterise benches
-  python3 -m tubsteer.characterise post BENCH FOLDER
-  python3 -m tubsteer.characterise summary RESULTS OUT
-
-The decks are derived by text from benches/latch.sp, benches/tone.sp and benches/fullscale.sp,
-so they follow any change to those benches and to the cells that they instantiate.
-"""
-
 import hashlib
 import json
 import re
@@ -30,6 +17,7 @@ GDS = "build/gds/tubsteer_array.gds"
 CORNERS = ("tt", "ss", "ff")
 SOURCES = ("Makefile", "benches", "cells", "layout", "python", "signoff")
 NS = 1e-9
+USAGE = "usage: python3 -m tubsteer.characterise decks | benches | post BENCH FOLDER | summary RESULTS OUT"
 
 # setup and hold: ten latches on the clock, as in the DAC, each taking one data edge
 # every second clock, with a clock edge between events that captures a settled word
@@ -421,10 +409,22 @@ def fullscale_figures(folder):
     missing = [name for name in OPERATING if name not in at]
     if missing:
         raise MeasurementError(f"{folder}: the operating point printed no {', '.join(missing)}")
-    level, _ = timing.compliance(table["output"], table["current"], at["outp_level"], COMPLIANCE_TOLERANCE)
+    level, reference = timing.compliance(table["output"], table["current"], at["outp_level"], COMPLIANCE_TOLERANCE)
+
+    # upward from the loaded level, the highest outp up to which the current still holds
+    order = np.argsort(table["output"])
+    output, current = table["output"][order], table["current"][order]
+    top = at["outp_level"]
+    for volts, amperes in zip(output, current):
+        if volts <= at["outp_level"]:
+            continue
+        if abs(amperes - reference) > COMPLIANCE_TOLERANCE * reference:
+            break
+        top = float(volts)
     figures |= {
         "compliance_v": level,
-        "compliance_top_v": float(np.max(table["output"])),
+        "compliance_top_v": top,
+        "sweep_top_v": float(output[-1]),
         "common_mode_v": at["common_mode"],
         "outp_level_v": at["outp_level"],
         "outn_level_v": at["outn_level"],
@@ -524,7 +524,8 @@ def document(found, run, area):
         "smallest lead of the data edge for which it and every longer lead was captured, hold the smallest lag for "
         "which it and every longer lag was kept, each the worst of rising and falling data. A negative figure "
         "means that the data may change that long after (setup) or before (hold) the clock edge. Clock to gate is "
-        "the latest dp/dn crossing after the clock edge of the data edges 0.5 ns or more ahead of it.",
+        "the latest dp/dn crossing after the clock edge of the data edges 0.5 ns or more ahead of it. An undecided "
+        f"edge lies inside the window, and its latch had not settled {SETTLE_NS:g} ns after the clock edge.",
         "",
         "| Corner | Clock high (%) | Setup (ns) | Hold (ns) | Setup, rising d (ns) | Setup, falling d (ns) "
         "| Hold, rising d (ns) | Hold, falling d (ns) | Clock to gate (ns) | Undecided edges |",
@@ -538,6 +539,14 @@ def document(found, run, area):
                 f"| {f['setup_falling_ns']:.2f} | {f['hold_rising_ns']:.2f} | {f['hold_falling_ns']:.2f} "
                 f"| {f['clock_to_gate_ns']:.3f} | {f['undecided']} |"
             )
+    same = all(
+        len({tuple(round(found[latch_bench(duty), corner][name], 6) for name in ("setup_ns", "hold_ns", "clock_to_gate_ns"))
+             for duty in DUTIES}) == 1
+        for corner in CORNERS
+    )
+    if same:
+        lines += ["", f"The clock duty cycle ({', '.join(str(duty) for duty in DUTIES)} % high) did not move setup, hold or "
+                  "clock to gate at any corner."]
     lines += [
         "",
         "## Power and latency",
@@ -568,18 +577,20 @@ def document(found, run, area):
         f"The fullscale bench at code {codes.FULL_SCALE}, its reference current swept in DC from 0.5 to 1.5 times "
         f"the nominal {IREF_NOMINAL * 1e6:.2f} uA, then the outp load's sense source swept so that outp moves from "
         "above avdd to far below it. Compliance is the lowest outp level down to which the output current stays "
-        "within 1 LSB of its value at the nominal level. The common mode is the mean of outp and outn at the "
+        "within 1 LSB of its value at the loaded level, and the top the highest level up to which it stays there, "
+        "which is the top of the sweep where it reads equal to it. The common mode is the mean of outp and outn at the "
         "operating point, which the total current fixes whatever the code.",
         "",
         "| Corner | avdd (V) | iref pin (V) | Full scale (mA) | Full scale over iref | outp at full scale (V) "
-        "| Common mode (V) | Compliance, low (V) | Sweep top (V) |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| Common mode (V) | Compliance, low (V) | Compliance, top (V) | Sweep top (V) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner in CORNERS:
         f = found["fullscale_sweep", corner]
         lines.append(
             f"| {corner} | {f['supply_v']:.3f} | {f['iref_pin_v']:.4f} | {f['full_scale_ma']:.4f} | {f['gain']:.3f} "
-            f"| {f['outp_level_v']:.4f} | {f['common_mode_v']:.4f} | {f['compliance_v']:.3f} | {f['compliance_top_v']:.3f} |"
+            f"| {f['outp_level_v']:.4f} | {f['common_mode_v']:.4f} | {f['compliance_v']:.3f} | {f['compliance_top_v']:.3f} "
+            f"| {f['sweep_top_v']:.3f} |"
         )
     steps = sorted({key.removeprefix("full_scale_ma_at_") for key in found["fullscale_sweep", "tt"] if key.startswith("full_scale_ma_at_")}, key=float)
     lines += [
@@ -634,7 +645,7 @@ def main(arguments):
     elif len(arguments) == 3 and arguments[0] == "summary":
         summary(arguments[1], arguments[2])
     else:
-        sys.exit(__doc__)
+        sys.exit(USAGE)
 
 
 if __name__ == "__main__":
