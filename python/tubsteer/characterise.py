@@ -108,7 +108,7 @@ def _ns(value):
     return f"{value * 1e9:.4f}n"
 
 
-def latch_schedule(clock):
+def latch_schedule():
     """Data edges of every latch: (latch, clock edge index, offset in s, rising)."""
     events_per_latch = 2 * -(-len(OFFSETS_PS) // LATCHES)
     schedule = []
@@ -162,7 +162,7 @@ def latch_sweep_deck(duty):
     first_edge = pulse["delay"] + pulse["rise"] / 2
     period = pulse["period"]
 
-    schedule, clocks = latch_schedule(pulse)
+    schedule, clocks = latch_schedule()
     stop = first_edge + (clocks + 1) * period
     ramp = pulse["rise"]
     lines = kept[:]
