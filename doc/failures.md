@@ -101,3 +101,7 @@ The first rerun of `make yield` on commit 23656cc stopped when the kernel killed
 ## vbc generator that did not track the bit lines
 
 The first bias with bit-line cascodes generated vbl and vbc from two self-cascodes, each a diode at its cascode's current density over a triode device. At ff and 125 C the triode device of the vbc generator lost more mobility than that of the vbl generator, so node x rose 0.23 V above the bit lines where ss gave 0.12 V. The replica's output cascode, whose drain is the iref node at vbn (0.79 V at ff), then fell 50 mV into triode and the replica's bit-line cascode kept only 47 mV beyond its vdsat (operating point of bias, array stand-ins and switch cells at bits 0, 3 and 9 with the outputs held at their full-scale low level, plain ngspice with the sign-off's models at tt, ss and ff). vbc now stands a fixed step above vbl, the 9.8 uA of the generator through 15 um of res_high_po_0p35, so the bit-line cascodes see the same drop at every corner, and the replica's switch and cascode are twice a weight-32 cell's width, which lifts the replica's x by about 20 mV. The headroom bench then reads at least 70 mV at every corner.
+
+## Full-scale operating point that fell back to a transient one
+
+With the bit-line cascodes in place, the fullscale bench at ff and -40 C read +1.69 % at 1.62 V (signoff sim on the sources of commit b9cfe38), where every other point read within 0.02 %. Its operating point had failed the DC iterations, gmin stepping and source stepping, and ngspice had quietly taken the end of a 10 us transient instead, before vbn had settled. The same deck in plain ngspice converged and read -0.005 %. The DC iteration limit is now 500 (itl1 in the sign-off's spice options), with which gmin stepping completes under the sign-off's settings and the point reads -0.005 %.
