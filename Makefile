@@ -114,7 +114,7 @@ BAND_MODEL ?= build/signoff/band_model
 JOBS ?= 2
 band: build
 	$(PYTHON) -m tubsteer.band decks
-	$(SIGNOFF) sim $(BAND) $$($(PYTHON) -m tubsteer.band benches tones) --corner tt -j $(JOBS) --out $(BAND_TONES) \
+	$(SIGNOFF) sim $(BAND) $$($(PYTHON) -m tubsteer.band benches tones) --corner tt,ss -j $(JOBS) --out $(BAND_TONES) \
 		&& touch $(BAND_TONES)/completed
 	$(SIGNOFF) sim $(BAND) $$($(PYTHON) -m tubsteer.band benches compare) --corner tt,ss,ff -j $(JOBS) --out $(BAND_COMPARE) \
 		&& touch $(BAND_COMPARE)/completed

@@ -1,14 +1,4 @@
-"""Model bench: measures the model's parameters on the transistors at the corner, then
-plays the specification's tone through the model.
-
-Run by signoff as a command bench. It writes its decks into $SIGNOFF_DIR with
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST included, runs ngspice on each, writes
-parameters.txt, bits.txt and units.txt there, and prints `name = value` lines.
-With the argument `units` it makes the DC run alone, for the unit currents of a
-mismatch sample; with `band` or `band_nocrr` (timing from the DAC without its CRR
-capacitors) it plays the band tones and a 1024-clock record at 29.0 MHz instead.
-Any failed simulation or unreadable result ends it with a non-zero status.
-"""
+"""Model bench: the model's parameters measured on the transistors at the corner, and the tone through the model."""
 
 import os
 import subprocess
@@ -82,26 +72,28 @@ def dc_run(folder, header, cells, supply):
     log = ngspice(folder, "currents", deck(f"{title}\n{rest}", header, cells) + model.current_prints(units, supply))
     sides, unit_currents = model.read_currents(log)
     current, conductance = model.dc_parameters(sides)
+    r_held = model.held_load(log, sides)
     with open(folder / "units.txt", "w") as out:
         for bit in range(model.BITS):
             for name, value in zip(units[bit], unit_currents[bit]):
                 out.write(f"{bit} {name} {value:.9e}\n")
     np.savetxt(folder / "bits.txt", np.column_stack([current, conductance]), header="current_a conductance_s")
-    return current, conductance
+    return current, conductance, r_held
 
 
-def timing_run(folder, header, cells, swing, crr=True):
-    """Delay and time constants of every bit, latch driving its switch cell in the whole DAC."""
+def timing_run(folder, header, cells, current, conductance, supply, crr=True):
+    """Load, then delay and time constants of every bit, latch driving its switch cell in the whole DAC."""
     (folder / "metered.spice").write_text(netlist.metered(crr=crr))
     steps_deck = deck((ROOT / "benches" / "model_steps.sp").read_text(), header, cells, f".include {folder / 'metered.spice'}\n")
-    ngspice(folder, "steps", steps_deck)
+    log = ngspice(folder, "steps", steps_deck)
+    load = {"supply": supply} | model.load_parameters(log)
     columns = ["time"] + [f"v.xdut.vmeter_{side}{bit}#branch" for bit in range(model.BITS) for side in ("p", "n")]
     table = read_table(folder / "steps.txt", required=columns)
-    return model.timing_parameters(table, swing)
+    return load, model.timing_parameters(table, current, conductance, load)
 
 
-def print_static(current, conductance, supply):
-    levels = model.static_levels(current, conductance, supply)
+def print_static(current, conductance, load):
+    levels = model.static_levels(current, conductance, load["supply"], load["r_load"])
     inl, dnl = (measure.worst_abs(values) for values in measure.inl_dnl(levels))
     print(f"dnl_lsb = {dnl:.4f}")
     print(f"inl_lsb = {inl:.4f}")
@@ -134,15 +126,20 @@ def main(mode):
     cells = environment("SIGNOFF_NETLIST")
     supply = float(environment("SIGNOFF_VDD"))
 
-    current, conductance = dc_run(folder, header, cells, supply)
+    current, conductance, r_held = dc_run(folder, header, cells, supply)
+    print(f"r_load_held_ohm = {r_held:.3f}")
     if mode == "units":
-        print_static(current, conductance, supply)
+        print_static(current, conductance, {"supply": supply, "r_load": r_held})
         return
 
     crr = mode != "band_nocrr"
-    *timing, polarity = timing_run(folder, header, cells, model.R_LOAD * np.sum(current), crr)
+    load, timing = timing_run(folder, header, cells, current, conductance, supply, crr)
+    current = current * timing["polarity"]
     parameters = folder / "parameters.txt"
-    model.write_parameters(parameters, current * polarity, conductance, timing, supply)
+    model.write_parameters(parameters, current, conductance, timing, load)
+    print(f"r_load_ohm = {load['r_load']:.3f}")
+    print(f"c_load_pf = {load['c_load'] * 1e12:.4f}")
+    print(f"c_node_pf = {load['node_c'] * 1e12:.4f}")
     image = model.compile_model(folder)
     if mode in ("band", "band_nocrr"):
         band(image, parameters, folder)
@@ -150,14 +147,16 @@ def main(mode):
 
     sfdr_db, _ = model.tone_sfdr(image, parameters, folder)
     print(f"sfdr_db = {sfdr_db:.4f}")
-    print_static(current * polarity, conductance, supply)
-    delay, rise, rise_slope, fall, fall_slope = timing
+    print_static(current, conductance, load)
+    swing = load["r_load"] * np.sum(np.abs(current))
     for bit in range(model.BITS):
-        print(f"bit{bit}_delay_ps = {delay[bit] * 1e12:.2f}")
-        print(f"bit{bit}_rise_ps = {rise[bit] * 1e12:.2f}")
-        print(f"bit{bit}_fall_ps = {fall[bit] * 1e12:.2f}")
-        print(f"bit{bit}_rise_slope_ps_per_mv = {rise_slope[bit] * 1e9:.4f}")
-        print(f"bit{bit}_fall_slope_ps_per_mv = {fall_slope[bit] * 1e9:.4f}")
+        print(f"bit{bit}_delay_ps = {timing['delay'][bit] * 1e12:.2f}")
+        print(f"bit{bit}_imbalance_ps = {timing['delay_slope'][bit] * swing * 1e12:.2f}")
+        print(f"bit{bit}_rise_ps = {timing['rise'][bit] * 1e12:.2f}")
+        print(f"bit{bit}_fall_ps = {timing['fall'][bit] * 1e12:.2f}")
+        print(f"bit{bit}_area_residual_ps = {timing['area_residual'][bit] * 1e12:.2f}")
+        print(f"bit{bit}_charge_residual_ps = {timing['charge_residual'][bit] * 1e12:.2f}")
+        print(f"bit{bit}_waveform_residual_pct = {timing['waveform_residual'][bit] * 100:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,10 @@
 Tubsteer model currents: every bit on one side with the outputs held, then the other side
 .include benches/static_circuit.spice
 
+* device bypass is off here, unlike the static circuit: a bypassed device keeps the
+* current of its last evaluation, and the [id] read below moved bit 9 by 35 nA at tt
+.option bypass=0
+
 * every gate from one of two levels, so one alter moves all bits
 vgate_p gate_p 0 {vdd}
 vgate_n gate_n 0 0

@@ -1,14 +1,4 @@
 // real-number model of the tubsteer DAC with its two output loads
-//
-// Each bit steers its current from one output to the other, starting the bit's delay
-// after the clock edge that captured the data, with the rise time constant when the bit
-// turns on and the fall time constant when it turns off. Both time constants move
-// linearly with the output difference over the transition, taken as the mean of its
-// value at the edge and the settled value of the new code, because a switch cell steers
-// into outputs that stand at different voltages at the two ends of the code range. The exponentials are evaluated in closed form, so the sub-step timing of a
-// transition is exact. Each output node is the load (resistor to the supply, capacitor
-// to ground) and the array's output conductance, which grows with the current on that
-// side, integrated with an exponential step that takes the current as linear over it.
 
 `timescale 1ps / 1fs
 
@@ -24,11 +14,10 @@ module tubsteer_model #(
   // measured on the transistors at the corner; loaded by load_parameters
   real current     [BITS];  // A, to outp while the bit is one (negative: to outn)
   real conductance [BITS];  // S, output conductance of the side that carries the bit
-  real delay       [BITS];  // s, clock edge to the start of the transition
-  real rise        [BITS];  // s, time constant of the bit turning on, at vdiff = 0
-  real rise_slope  [BITS];  // s/V, its change with vdiff = outn - outp over the transition
-  real fall        [BITS];  // s, time constant of the bit turning off, at vdiff = 0
-  real fall_slope  [BITS];  // s/V
+  real delay       [BITS];  // s, clock edge to the start of the transition, at vdiff = 0
+  real delay_slope [BITS];  // s/V, on direction (+1 to outp, -1 to outn) times vdiff = outn - outp at the edge
+  real rise        [BITS];  // s, time constant of the bit turning on
+  real fall        [BITS];  // s, time constant of the bit turning off
   real conductance_per_amp[BITS];
   real supply;              // V, top of the load resistors
   real v_ref;               // V, output voltage at which the currents were measured
@@ -49,7 +38,7 @@ module tubsteer_model #(
   real g_last[2];
 
   // scratch of the edge and step processes
-  real vdiff_target, vdiff_mean, remaining;
+  real vdiff_edge, direction, remaining;
   real t_start, target, t_now, i_now, g_now, b, a_last, a_now, time_constant, e;
 
   // a node within quiet_volts of its final value, with every current settled, is at rest;
@@ -95,16 +84,15 @@ module tubsteer_model #(
     int fd, count, index;
     logic [8*16-1:0] name;
     real value;
-    logic [BITS-1:0] seen_current, seen_conductance, seen_delay, seen_rise, seen_fall, seen_rise_slope, seen_fall_slope;
+    logic [BITS-1:0] seen_current, seen_conductance, seen_delay, seen_delay_slope, seen_rise, seen_fall;
     real swing, full_scale;
     logic [4:0] seen_scalar;
     seen_current = 0;
     seen_conductance = 0;
     seen_delay = 0;
+    seen_delay_slope = 0;
     seen_rise = 0;
     seen_fall = 0;
-    seen_rise_slope = 0;
-    seen_fall_slope = 0;
     seen_scalar = 0;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model: cannot open parameter file %s", path);
@@ -117,10 +105,9 @@ module tubsteer_model #(
         "current": begin current[index] = value; seen_current[index] = 1; end
         "conductance": begin conductance[index] = value; seen_conductance[index] = 1; end
         "delay": begin delay[index] = value; seen_delay[index] = 1; end
+        "delay_slope": begin delay_slope[index] = value; seen_delay_slope[index] = 1; end
         "rise": begin rise[index] = value; seen_rise[index] = 1; end
         "fall": begin fall[index] = value; seen_fall[index] = 1; end
-        "rise_slope": begin rise_slope[index] = value; seen_rise_slope[index] = 1; end
-        "fall_slope": begin fall_slope[index] = value; seen_fall_slope[index] = 1; end
         "supply": begin supply = value; seen_scalar[0] = 1; end
         "v_ref": begin v_ref = value; seen_scalar[1] = 1; end
         "r_load": begin r_load = value; seen_scalar[2] = 1; end
@@ -130,7 +117,7 @@ module tubsteer_model #(
       endcase
     end
     $fclose(fd);
-    if (~&{seen_current, seen_conductance, seen_delay, seen_rise, seen_fall, seen_rise_slope, seen_fall_slope, seen_scalar})
+    if (~&{seen_current, seen_conductance, seen_delay, seen_delay_slope, seen_rise, seen_fall, seen_scalar})
       $fatal(1, "model: %s does not set every parameter", path);
     if (r_load <= 0.0 || c_load <= 0.0 || step <= 0.0) $fatal(1, "model: load and step must be positive");
     full_scale = 0.0;
@@ -138,10 +125,10 @@ module tubsteer_model #(
     swing = r_load * full_scale;
     for (int k = 0; k < BITS; k++) begin
       if (current[k] == 0.0) $fatal(1, "model: bit %0d carries no current", k);
-      if (delay[k] < 0.0) $fatal(1, "model: bit %0d delay must not be negative", k);
-      if (rise[k] - swing * (rise_slope[k] < 0.0 ? -rise_slope[k] : rise_slope[k]) <= 0.0 ||
-          fall[k] - swing * (fall_slope[k] < 0.0 ? -fall_slope[k] : fall_slope[k]) <= 0.0)
-        $fatal(1, "model: bit %0d time constants must stay positive over the output swing", k);
+      // 0.1 ps of slack, because the fit bounds the delay with the levels, not with R times full scale
+      if (delay[k] - swing * (delay_slope[k] < 0.0 ? -delay_slope[k] : delay_slope[k]) < -1e-13)
+        $fatal(1, "model: bit %0d delay must not turn negative over the output swing", k);
+      if (rise[k] <= 0.0 || fall[k] <= 0.0) $fatal(1, "model: bit %0d time constants must be positive", k);
     end
     for (int k = 0; k < BITS; k++)
       conductance_per_amp[k] = conductance[k] / (current[k] < 0.0 ? -current[k] : current[k]);
@@ -179,19 +166,17 @@ module tubsteer_model #(
   // a captured bit starts moving its delay after the edge
   always @(posedge clk) begin
     if (loaded) begin
-      vdiff_target = 0.0;
-      for (int k = 0; k < BITS; k++)
-        vdiff_target += r_load * (side_share(0, k, d[k]) - side_share(1, k, d[k]));
-      vdiff_mean = 0.5 * (v_side[1] - v_side[0] + vdiff_target);
+      vdiff_edge = v_side[1] - v_side[0];
       for (int k = 0; k < BITS; k++) begin
         if (d[k] !== state[k]) begin
           moved = 1;
-          t_start = $realtime * 1e-12 + delay[k];
+          direction = side_share(0, k, d[k]) > 0.0 ? 1.0 : -1.0;
+          t_start = $realtime * 1e-12 + delay[k] + delay_slope[k] * direction * vdiff_edge;
           for (int side = 0; side < 2; side++) begin
             target = side_share(side, k, d[k]);
             start_value[side][k] = side_current(side, k, t_start);
             start_time[side][k] = t_start;
-            tau[side][k] = d[k] ? rise[k] + rise_slope[k] * vdiff_mean : fall[k] + fall_slope[k] * vdiff_mean;
+            tau[side][k] = d[k] ? rise[k] : fall[k];
             final_value[side][k] = target;
             // settled once the rest of the step, through the load, is below quiet_volts
             remaining = r_load * (start_value[side][k] - target);

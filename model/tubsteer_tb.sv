@@ -1,8 +1,4 @@
-// plays a code record through the tubsteer model and writes v(outn) - v(outp)
-//
-// +parameters=FILE  the measured parameters (name, bit or -1, value per line)
-// +record=FILE      period, first edge, data delay, window start and stop (s), then one code a line
-// +out=FILE         time and vdiff from one period before the window to one after it
+// code record played through the tubsteer model
 
 `timescale 1ps / 1fs
 

@@ -35,8 +35,9 @@ def test_bit_currents_sum_the_units_through_the_switch():
 def test_unit_mismatch_gives_dnl_that_grows_with_sigma():
     conductance = np.zeros(model.BITS)
     transfer = np.ones(model.BITS)
-    small = [yields.static_figures(yields.bit_currents(yields.drawn_units(nominal_units(), 0.001, seed), transfer), conductance, 1.8)[0] for seed in range(20)]
-    large = [yields.static_figures(yields.bit_currents(yields.drawn_units(nominal_units(), 0.01, seed), transfer), conductance, 1.8)[0] for seed in range(20)]
+    load = {"supply": 1.8, "r_load": 100.0}
+    small = [yields.static_figures(yields.bit_currents(yields.drawn_units(nominal_units(), 0.001, seed), transfer), conductance, load)[0] for seed in range(20)]
+    large = [yields.static_figures(yields.bit_currents(yields.drawn_units(nominal_units(), 0.01, seed), transfer), conductance, load)[0] for seed in range(20)]
     assert np.mean(large) > 5 * np.mean(small)
 
 
@@ -66,3 +67,24 @@ def test_units_file_with_a_missing_unit_is_refused(tmp_path):
 def test_missing_units_file_is_refused(tmp_path):
     with pytest.raises(MeasurementError, match="no unit currents"):
         yields.read_units(tmp_path)
+
+
+def test_a_sample_takes_its_own_bit_currents(tmp_path):
+    current = UNIT * 2.0 ** np.arange(model.BITS) * (1 + 0.001 * np.arange(model.BITS))
+    conductance = 1e-9 * 2.0 ** np.arange(model.BITS)
+    np.savetxt(tmp_path / "bits.txt", np.column_stack([current, conductance]), header="current_a conductance_s")
+    read_current, read_conductance = yields.read_bits(tmp_path)
+    assert np.allclose(read_current, current, rtol=1e-12)
+    assert np.allclose(read_conductance, conductance, rtol=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "1e-6 1e-9\n" * 9, "1e-6 1e-9\n" * 9 + "1e-6 x\n", "1e-6 1e-9\n" * 9 + "nan 1e-9\n"])
+def test_garbled_or_short_bit_currents_are_refused(tmp_path, text):
+    (tmp_path / "bits.txt").write_text(text)
+    with pytest.raises(MeasurementError):
+        yields.read_bits(tmp_path)
+
+
+def test_missing_bit_currents_are_refused(tmp_path):
+    with pytest.raises(MeasurementError, match="no bit currents"):
+        yields.read_bits(tmp_path)

@@ -1,14 +1,4 @@
-"""Tones across the transmit band, and the CRR capacitors' effect on the other figures.
-
-Usage:
-  python3 -m tubsteer.band decks              writes the band decks into build/band
-  python3 -m tubsteer.band benches tones|compare
-  python3 -m tubsteer.band summary TONES COMPARE MODEL OUT PLOT
-
-The decks are derived from the committed benches, so a band tone differs from the
-tone bench only in its record, and a no-CRR bench from its original only in the
-netlist it includes.
-"""
+"""Tones across the transmit band, and the CRR capacitors' effect on the other figures."""
 
 import hashlib
 import json
@@ -27,6 +17,9 @@ CONFIG = "benches/band.toml"
 BINS = (7, 15, 23, 31, 37, 45, 53, 61)
 COUNT = 128
 CORNERS = ("tt", "ss", "ff")
+TONE_CORNERS = ("tt", "ss")
+AGREEMENT_DB = 3
+USAGE = "usage: python3 -m tubsteer.band decks | benches tones|compare | summary TONES COMPARE MODEL OUT PLOT"
 COMPARED = ("midscale", "switch_cell")
 SOURCES = ("Makefile", "benches", "cells", "layout", "model", "python", "signoff")
 CLOCK_MHZ = 1e3 / stimulus.PERIOD_NS
@@ -205,9 +198,10 @@ def collect(tones, compare, model_results):
     completed(tones)
     completed(compare)
     band = {}
-    for tone_bin in BINS:
-        names = ["sfdr_db", "ideal_sfdr_db", "error_spur_dbc", "error_spur_bin"]
-        band[tone_bin] = {crr: transistor(tones, tone_bench(tone_bin, crr), "tt", names) for crr in (True, False)}
+    names = ["sfdr_db", "ideal_sfdr_db", "error_spur_dbc", "error_spur_bin"]
+    for corner in TONE_CORNERS:
+        band[corner] = {tone_bin: {crr: transistor(tones, tone_bench(tone_bin, crr), corner, names) for crr in (True, False)}
+                        for tone_bin in BINS}
 
     others = {}
     for corner in CORNERS:
@@ -225,35 +219,109 @@ def spur_text(figures):
     return f"{figures['error_spur_dbc']:.1f} (bin {int(figures['error_spur_bin'])})"
 
 
-def band_table(band):
+def tone_mhz(tone_bin):
+    return tone_bin * CLOCK_MHZ / COUNT
+
+
+def model_figure(columns, corner, crr, name, tone_bin):
+    found = columns[corner, crr]
+    return None if found is None else found[f"{name}_bin{tone_bin}"]
+
+
+def number(value, digits, sign=False):
+    if value is None:
+        return "not run"
+    return f"{value:+.{digits}f}" if sign else f"{value:.{digits}f}"
+
+
+def sfdr_table(tones, columns, corner):
+    """SFDR of the transistors and of the model side by side, with and without CRR."""
     rows = [
-        "| Bin | Tone (MHz) | Ideal SFDR (dB) | SFDR (dB) | SFDR without CRR (dB) "
-        "| Error spur (dBc) | Error spur without CRR (dBc) | CRR gain (dB) |",
-        "|---|---|---|---|---|---|---|---|",
+        "| Bin | Tone (MHz) | Ideal SFDR (dB) | SFDR (dB) | SFDR, model (dB) | Model less transistors (dB) "
+        "| SFDR without CRR (dB) | SFDR without CRR, model (dB) | Model less transistors without CRR (dB) |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
-    for tone_bin, runs in band.items():
-        crr, plain = runs[True], runs[False]
-        gain = plain["error_spur_dbc"] - crr["error_spur_dbc"]
+    for tone_bin in BINS:
+        cells = [f"{tones[tone_bin][True]['ideal_sfdr_db']:.1f}"]
+        for crr in (True, False):
+            measured = tones[tone_bin][crr]["sfdr_db"]
+            modelled = model_figure(columns, corner, crr, "sfdr_db", tone_bin)
+            cells += [f"{measured:.2f}", number(modelled, 2), number(None if modelled is None else modelled - measured, 2, True)]
+        rows.append(f"| {tone_bin} | {tone_mhz(tone_bin):.2f} | " + " | ".join(cells) + " |")
+    return rows
+
+
+def spur_table(tones, columns, corner):
+    rows = [
+        "| Bin | Error spur (dBc) | Error spur, model (dBc) | Error spur without CRR (dBc) "
+        "| Error spur without CRR, model (dBc) | CRR gain (dB) | CRR gain, model (dB) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for tone_bin in BINS:
+        crr, plain = tones[tone_bin][True], tones[tone_bin][False]
+        modelled = [model_figure(columns, corner, flag, "error_spur_dbc", tone_bin) for flag in (True, False)]
+        model_gain = None if None in modelled else modelled[1] - modelled[0]
         rows.append(
-            f"| {tone_bin} | {tone_bin * CLOCK_MHZ / COUNT:.2f} | {crr['ideal_sfdr_db']:.1f} | {crr['sfdr_db']:.2f} "
-            f"| {plain['sfdr_db']:.2f} | {spur_text(crr)} | {spur_text(plain)} | {gain:+.1f} |"
+            f"| {tone_bin} | {spur_text(crr)} | {number(modelled[0], 1)} | {spur_text(plain)} | {number(modelled[1], 1)} "
+            f"| {plain['error_spur_dbc'] - crr['error_spur_dbc']:+.1f} | {number(model_gain, 1, True)} |"
         )
     return rows
+
+
+def disagreement(tones, columns, corner):
+    """Model less transistors in SFDR at every band tone of a corner, with and without CRR.
+
+    Returns a list of (difference, bin, crr), or None when the model did not run there.
+    """
+    if columns[corner, True] is None or columns[corner, False] is None:
+        return None
+    return [(columns[corner, crr][f"sfdr_db_bin{tone_bin}"] - tones[tone_bin][crr]["sfdr_db"], tone_bin, crr)
+            for tone_bin in BINS for crr in (True, False)]
+
+
+def agrees(differences):
+    return differences is not None and all(abs(difference) <= AGREEMENT_DB for difference, _, _ in differences)
+
+
+def range_text(differences):
+    if differences is None:
+        return "not measured"
+    values = [difference for difference, _, _ in differences]
+    return f"{min(values):+.1f} to {max(values):+.1f}"
+
+
+def agreement_text(band, columns):
+    differences = disagreement(band["tt"], columns, "tt")
+    if differences is None:
+        return (f"The model did not run at tt, so its agreement with the transistors over the band is not shown, and "
+                "its 1024-clock records and the SFDR of the yield notes are the model's only.")
+    worst, worst_bin, worst_crr = max(differences, key=lambda entry: abs(entry[0]))
+    outside = sum(abs(difference) > AGREEMENT_DB for difference, _, _ in differences)
+    where = f"bin {worst_bin}{'' if worst_crr else ' without CRR'}"
+    if agrees(differences):
+        return (f"At tt the model's SFDR lies within {AGREEMENT_DB} dB of the transistors' at every band tone, with and "
+                f"without CRR (largest difference {worst:+.2f} dB, {where}), so its 1024-clock records and the SFDR "
+                "of the yield notes stand for the DAC.")
+    return (f"At tt the model's SFDR differs from the transistors' by {range_text(differences)} dB over the band "
+            f"(largest {worst:+.2f} dB, {where}), more than {AGREEMENT_DB} dB at {outside} of the {len(differences)} "
+            "tones. The 1024-clock records below and the SFDR of the yield notes are therefore the model's only, "
+            "not the DAC's, and each is given with the disagreement measured at its corner.")
 
 
 def below_text(band, columns):
     """Every tone, on the transistors or the model, whose SFDR falls below 60 dB, said plainly."""
     low = []
     for tone_bin in BINS:
-        for crr in (True, False):
-            figure = band[tone_bin][crr]["sfdr_db"]
-            if figure < SFDR_ROW_DB:
-                low.append(f"{tone_bin * CLOCK_MHZ / COUNT:.2f} MHz on the transistors at tt{'' if crr else ' without CRR'} ({figure:.2f} dB)")
+        for corner in TONE_CORNERS:
+            for crr in (True, False):
+                figure = band[corner][tone_bin][crr]["sfdr_db"]
+                if figure < SFDR_ROW_DB:
+                    low.append(f"{tone_mhz(tone_bin):.2f} MHz on the transistors at {corner}{'' if crr else ' without CRR'} ({figure:.2f} dB)")
         for corner in CORNERS:
             for crr in (True, False):
                 found = columns[corner, crr]
                 if found is not None and found[f"sfdr_db_bin{tone_bin}"] < SFDR_ROW_DB:
-                    low.append(f"{tone_bin * CLOCK_MHZ / COUNT:.2f} MHz on the model at {corner}{'' if crr else ' without CRR'} "
+                    low.append(f"{tone_mhz(tone_bin):.2f} MHz on the model at {corner}{'' if crr else ' without CRR'} "
                                f"({found[f'sfdr_db_bin{tone_bin}']:.2f} dB)")
     if not low:
         return f"SFDR stays at {SFDR_ROW_DB:g} dB or more at every tone of the band."
@@ -268,25 +336,26 @@ def model_table(columns, crr):
         cells = []
         for figure, digits in (("sfdr_db", 2), ("error_spur_dbc", 1)):
             for corner in CORNERS:
-                found = columns[corner, crr]
-                cells.append("not run" if found is None else f"{found[f'{figure}_bin{tone_bin}']:.{digits}f}")
+                cells.append(number(model_figure(columns, corner, crr, figure, tone_bin), digits))
         rows.append(f"| {tone_bin} | " + " | ".join(cells) + " |")
     return rows
 
 
-def long_table(columns):
+def long_table(band, columns):
     rows = ["| Corner | Ideal SFDR (dB) | SFDR (dB) | SFDR without CRR (dB) | Error spur (dBc) "
-            "| Error spur without CRR (dBc) | CRR gain (dB) |", "|---|---|---|---|---|---|---|"]
+            "| Error spur without CRR (dBc) | CRR gain (dB) | Model less transistors, band tones (dB) |",
+            "|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         crr, plain = columns[corner, True], columns[corner, False]
+        measured = range_text(disagreement(band[corner], columns, corner) if corner in band else None)
         if crr is None or plain is None:
-            rows.append(f"| {corner} | not run | not run | not run | not run | not run | not run |")
+            rows.append(f"| {corner} | not run | not run | not run | not run | not run | not run | {measured} |")
             continue
         gain = plain["error_spur_dbc_long"] - crr["error_spur_dbc_long"]
         rows.append(
             f"| {corner} | {crr['ideal_sfdr_db_long']:.1f} | {crr['sfdr_db_long']:.2f} | {plain['sfdr_db_long']:.2f} "
             f"| {crr['error_spur_dbc_long']:.1f} (bin {crr['error_spur_bin_long']:.0f}) "
-            f"| {plain['error_spur_dbc_long']:.1f} (bin {plain['error_spur_bin_long']:.0f}) | {gain:+.1f} |"
+            f"| {plain['error_spur_dbc_long']:.1f} (bin {plain['error_spur_bin_long']:.0f}) | {gain:+.1f} | {measured} |"
         )
     return rows
 
@@ -298,16 +367,18 @@ def plot(band, columns, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
-    frequency = [tone_bin * CLOCK_MHZ / COUNT for tone_bin in BINS]
+    frequency = [tone_mhz(tone_bin) for tone_bin in BINS]
     figure, (left, right) = pyplot.subplots(1, 2, figsize=(8.0, 3.4), dpi=100)
-    for crr, style, label in ((True, "-o", "with CRR"), (False, "--s", "without CRR")):
-        left.plot(frequency, [band[b][crr]["sfdr_db"] for b in BINS], style, label=f"transistors {label}")
-        right.plot(frequency, [band[b][crr]["error_spur_dbc"] for b in BINS], style, label=f"transistors {label}")
-    left.plot(frequency, [band[b][True]["ideal_sfdr_db"] for b in BINS], ":k", label="ideal held record")
+    for corner in TONE_CORNERS:
+        for crr, style, label in ((True, "-o", "with CRR"), (False, "--s", "without CRR")):
+            left.plot(frequency, [band[corner][b][crr]["sfdr_db"] for b in BINS], style, label=f"transistors {corner} {label}")
+            right.plot(frequency, [band[corner][b][crr]["error_spur_dbc"] for b in BINS], style, label=f"transistors {corner} {label}")
+    left.plot(frequency, [band["tt"][b][True]["ideal_sfdr_db"] for b in BINS], ":k", label="ideal held record")
     for corner in CORNERS:
         found = columns[corner, True]
         if found is not None:
             left.plot(frequency, [found[f"sfdr_db_bin{b}"] for b in BINS], "-", linewidth=0.8, label=f"model {corner}")
+            right.plot(frequency, [found[f"error_spur_dbc_bin{b}"] for b in BINS], "-", linewidth=0.8, label=f"model {corner}")
     left.axhline(60, color="grey", linewidth=0.8)
     left.set_ylabel("SFDR, dB")
     right.set_ylabel("largest error spur, dBc")
@@ -344,6 +415,7 @@ def document(band, others, columns, run, model_folder):
     tones = " ".join(tone_benches())
     compared = " ".join(compare_benches())
     model_state = [corner for corner in CORNERS if columns[corner, True] is not None or columns[corner, False] is not None]
+    long_heading = "1024-clock record" + ("" if agrees(disagreement(band["tt"], columns, "tt")) else ", the model's only")
     lines = [
         "<!-- generated by python/tubsteer/band.py (make band); rerun it rather than editing this file -->",
         "# SFDR over the band",
@@ -357,30 +429,39 @@ def document(band, others, columns, run, model_folder):
         "tone with its bin. The CRR gain is the error spur without the CRR capacitors less the error spur with them, "
         "so a positive gain means that the CRR capacitors lower the largest error line.",
         "",
-        f"Every transistor figure comes from one run of `make band` on {run_text(run)}. It ran "
-        f"`signoff sim {CONFIG} {tones} --corner tt`, then "
-        f"`signoff sim {CONFIG} {compared} --corner tt,ss,ff`. The whole-DAC benches (the tones and midscale) "
-        "simulate the schematic blocks with the extracted array, capacitance only. switch_cell simulates the "
-        "schematic switch cells on stand-ins of the array. None of these figures is from the model.",
+        f"Every figure comes from one run of `make band` on {run_text(run)}. It ran "
+        f"`signoff sim {CONFIG} {tones} --corner {','.join(TONE_CORNERS)}`, then "
+        f"`signoff sim {CONFIG} {compared} --corner {','.join(CORNERS)}`, then "
+        f"`signoff sim {CONFIG} model_band model_band_nocrr --corner {','.join(CORNERS)}` into {model_folder}. "
+        "The whole-DAC benches (the tones and midscale) simulate the schematic blocks with the extracted array, "
+        "capacitance only. switch_cell simulates the schematic switch cells on stand-ins of the array. The columns "
+        "marked model come from the real-number model, whose parameters model_band and model_band_nocrr measure on "
+        "the transistors at the corner (schematic blocks with the extracted array), model_band_nocrr its timing on "
+        "the DAC without the CRR capacitors. "
+        + (
+            f"The model's run holds {', '.join(model_state)}, and a corner that it does not hold reads \"not run\"."
+            if model_state
+            else "There was no run of the model, so every model column reads \"not run\"."
+        ),
         "",
-        "## Tones at tt",
-        "",
-        *band_table(band),
-        "",
+    ]
+    for corner in TONE_CORNERS:
+        lines += [
+            f"## Tones at {corner}",
+            "",
+            *sfdr_table(band[corner], columns, corner),
+            "",
+            *spur_table(band[corner], columns, corner),
+            "",
+        ]
+    lines += [
         below_text(band, columns),
         "",
-        "## Model",
+        "## Agreement of the model",
         "",
-        f"The model's figures are read from a completed run of the benches model_band and model_band_nocrr in "
-        f"{model_folder}, `signoff sim {CONFIG} model_band model_band_nocrr --corner tt,ss,ff`. Each measures the "
-        "model's parameters on the transistors at its corner (schematic blocks with the extracted array), "
-        "model_band_nocrr its timing on the DAC without the CRR capacitors, and plays the same records through "
-        "the real-number model. "
-        + (
-            f"That run holds {', '.join(model_state)}, and a corner that it does not hold reads \"not run\"."
-            if model_state
-            else "There was none, so every model column reads \"not run\"."
-        ),
+        agreement_text(band, columns),
+        "",
+        "## Model at every corner",
         "",
         "With the CRR capacitors:",
         "",
@@ -390,10 +471,13 @@ def document(band, others, columns, run, model_folder):
         "",
         *model_table(columns, False),
         "",
-        "A record of 1024 clocks with the tone in bin 297 (29.0 MHz) lowers the quantization floor to about 77 dB, "
-        "so the error spur and the CRR gain show more plainly. It runs on the model alone:",
+        f"## {long_heading}",
         "",
-        *long_table(columns),
+        "A record of 1024 clocks with the tone in bin 297 (29.0 MHz) lowers the quantization floor to about 77 dB, "
+        "so the error spur and the CRR gain show more plainly. It runs on the model alone. The last column is the "
+        "model's SFDR less the transistors' over the band tones at the same corner, with and without CRR.",
+        "",
+        *long_table(band, columns),
         "",
         "## CRR capacitors and the other figures",
         "",
@@ -441,6 +525,6 @@ if __name__ == "__main__":
         elif len(arguments) == 6 and arguments[0] == "summary":
             summary(*arguments[1:])
         else:
-            sys.exit(__doc__)
+            sys.exit(USAGE)
     except (MeasurementError, RuntimeError, ValueError) as error:
         sys.exit(f"tubsteer.band: {error}")

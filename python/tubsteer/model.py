@@ -1,10 +1,4 @@
-"""Parameters of the real-number model from transistor runs, and runs of the model in Icarus.
-
-The bit currents, output conductances and unit currents come from DC operating points
-with the outputs held (benches/model_currents.sp); the delay and the rise and fall time
-constants of each bit come from the transient in which each bit alone turns on and off
-(benches/model_steps.sp). model/tubsteer.sv plays a code record with them.
-"""
+"""Parameters of the real-number model measured on the transistors, and runs of the model in Icarus."""
 
 import math
 import re
@@ -21,9 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 SOURCES = [ROOT / "model" / "tubsteer.sv", ROOT / "model" / "tubsteer_tb.sv"]
 BITS = codes.BITS
 
-R_LOAD = 100.0
-C_LOAD = 2e-12
 STEP = 10e-12
+GRID = 1e-12
+TAU_MIN = 5e-12
 HALF_SWING = 0.0625
 PERIOD = 10e-9
 FIRST_EDGE = 5e-9
@@ -55,23 +49,27 @@ def array_units(netlist_text):
 
 
 def current_prints(units, supply):
-    """Control lines of the DC deck: both sides, both output levels, and every unit."""
+    """Control lines of the DC deck: both sides, both output levels, and every unit.
+
+    Every figure is a named vector shown by print, which gives ten digits where echo
+    gives six.
+    """
     middle = supply - HALF_SWING
     lines = []
 
     def cascodes(tag):
         for bit in range(BITS):
             for side in ("p", "n"):
-                lines.append(f"let {tag}_{side}{bit} = @m.xswitch{bit}.xcas{side}.msky130_fd_pr__nfet_01v8[id]")
-                lines.append(f'echo "current {tag} {side} {bit} $&{tag}_{side}{bit}"')
+                lines.append(f"let current_{tag}_{side}{bit} = @m.xswitch{bit}.xcas{side}.msky130_fd_pr__nfet_01v8[id]")
+                lines.append(f"print current_{tag}_{side}{bit}")
 
     def unit_currents(tag):
         for bit in range(BITS):
             for index, name in enumerate(units[bit]):
-                lines.append(f"let unit = @m.xarray.{name}.msky130_fd_pr__nfet_01v8[id]")
-                lines.append(f'echo "unit {tag} {bit} {index} $&unit"')
+                lines.append(f"let unit_{tag}_{bit}_{index} = @m.xarray.{name}.msky130_fd_pr__nfet_01v8[id]")
+                lines.append(f"print unit_{tag}_{bit}_{index}")
 
-    lines += ["op", "let vbn_op = v(vbn)", "print vbn_op"]
+    lines += ["op", "let vbn_op = v(vbn)", "print vbn_op", "let hold_n = i(vhold_n)", "print hold_n"]
     cascodes("p_mid")
     unit_currents("p")
     for tag, level in (("p_low", middle - HALF_SWING), ("p_high", middle + HALF_SWING)):
@@ -91,6 +89,10 @@ def current_prints(units, supply):
     return "\n".join(lines) + "\n"
 
 
+CURRENT_LINE = re.compile(r"^current_([pn]_(?:mid|low|high))_([pn])(\d+) = (\S+)$")
+UNIT_LINE_PRINTED = re.compile(r"^unit_([pn])_(\d+)_(\d+) = (\S+)$")
+
+
 def read_currents(text):
     """Bit currents and unit currents printed by the DC deck.
 
@@ -98,14 +100,23 @@ def read_currents(text):
     bit is on outp and on outn, because the switch pair's mismatch moves the bit
     line, and with it the units, between the two.
     """
+    def value(token, line):
+        try:
+            return float(token)
+        except ValueError as error:
+            raise MeasurementError(f"unreadable line in the DC log: {line!r}") from error
+
     sides = {}
     units = {}
     for line in text.splitlines():
-        fields = line.split()
-        if len(fields) == 5 and fields[0] == "current":
-            sides[(fields[1], fields[2], int(fields[3]))] = float(fields[4])
-        elif len(fields) == 5 and fields[0] == "unit" and fields[1] in ("p", "n"):
-            units.setdefault((fields[1], int(fields[2])), {})[int(fields[3])] = float(fields[4])
+        line = line.strip()
+        found = CURRENT_LINE.match(line)
+        if found:
+            sides[(found.group(1), found.group(2), int(found.group(3)))] = value(found.group(4), line)
+            continue
+        found = UNIT_LINE_PRINTED.match(line)
+        if found:
+            units.setdefault((found.group(1), int(found.group(2))), {})[int(found.group(3))] = value(found.group(4), line)
     tags = ("p_mid", "p_low", "p_high", "n_mid", "n_low", "n_high")
     for tag in tags:
         for side in ("p", "n"):
@@ -122,6 +133,44 @@ def read_currents(text):
             both.append(np.array([found[index] for index in range(1 << bit)]))
         unit_lists[bit] = (both[0] + both[1]) / 2
     return sides, unit_lists
+
+
+PRINTED = re.compile(r"^\s*([A-Za-z_]\w*) = (\S+)\s*$")
+
+
+def printed(text, names):
+    """Scalars shown by print in an ngspice log; every name must be there and finite."""
+    found = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise MeasurementError(f"unreadable {match.group(1)} in the log: {match.group(2)!r}") from error
+    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
+    if missing:
+        raise MeasurementError(f"no {', '.join(missing)} in the log")
+    return found
+
+
+def load_parameters(text):
+    """Load resistor and capacitor from the steps log: the drop at code 0 and the AC run."""
+    found = printed(text, ("load_drop", "load_current", "load_c", "node_c"))
+    if not (found["load_drop"] > 0 and found["load_current"] > 0 and found["load_c"] > 0):
+        raise MeasurementError(f"the load reads no positive drop, current or capacitance: {found}")
+    return {"r_load": found["load_drop"] / found["load_current"], "c_load": found["load_c"], "node_c": found["node_c"]}
+
+
+def held_load(text, sides):
+    """Load resistor of the DC run: outn held at v_ref with every bit on outp.
+
+    The resistor carries the hold source's current and the off side's leakage.
+    """
+    current = printed(text, ("hold_n",))["hold_n"] + sum(sides[("p_mid", "n", bit)] for bit in range(BITS))
+    if not current > 0:
+        raise MeasurementError(f"the held load carries no current ({current} A)")
+    return HALF_SWING / current
 
 
 def dc_parameters(sides):
@@ -152,113 +201,141 @@ def edge(index):
 
 
 def _transition(time, values, start, what):
-    """Area and 50 % time of a bit's differential current over the clock after an edge.
+    """Normalised change of a bit's differential current over the clock after an edge.
 
-    The area is that of the shortfall 1 - r of the normalised change r, so both equal
-    delay plus time constant for an exponential. Returns (area, t50, change) with
-    times from the edge.
+    Returns the uniform time grid from the edge, the ratio r on it, the area of 1 - r
+    (the charge that the transition moves late, over the step) and the change.
     """
     t, v = window(time, values, start, start + PERIOD, what)
     before = float(v[0])
     after = float(np.interp(start + 0.9 * PERIOD, t, v))
     if abs(after - before) < 1e-12:
         raise MeasurementError(f"{what}: the current does not move")
-    ratio = (v - before) / (after - before)
+    grid = np.arange(0.0, 0.9 * PERIOD, GRID)
+    ratio = (np.interp(start + grid, t, v) - before) / (after - before)
     remaining = 1 - ratio
-    area = float(np.sum(np.diff(t) * (remaining[1:] + remaining[:-1])) / 2)
-    above = np.flatnonzero(ratio >= 0.5)
-    if above.size == 0 or above[0] == 0:
-        raise MeasurementError(f"{what}: no 50 % crossing after the edge")
-    j = above[0]
-    t50 = t[j - 1] + (0.5 - ratio[j - 1]) / (ratio[j] - ratio[j - 1]) * (t[j] - t[j - 1])
-    return area, float(t50 - start), after - before
+    area = float(np.sum(np.diff(grid) * (remaining[1:] + remaining[:-1])) / 2)
+    return grid, ratio, area, after - before
 
 
-def _split(area, t50):
-    # delay d and time constant tau of 1 - exp(-(t - d)/tau): area d + tau, t50 d + tau ln 2
-    tau = (area - t50) / (1 - math.log(2))
-    return area - tau, tau
+def exponential(grid, delay, tau):
+    shifted = np.clip(grid - delay, 0.0, None)
+    return 1 - np.exp(-shifted / tau)
 
 
-def timing_parameters(table, swing, step_codes=None):
-    """Delay, turn-on and turn-off time constants and the polarity of every bit.
+def _split(transitions, on_area, off_area, slope):
+    """Common delay t0 that leaves each transition's area and fits the waveforms best.
+
+    Every transition i has the delay t0 + slope p_i and the time constant of its kind
+    (on_area or off_area less t0), so t0 is the one value left free. It runs over every
+    value that keeps each delay at zero or more and each time constant at TAU_MIN or more.
+    """
+    lowest = max(0.0, max(-slope * p for p, _, _, _ in transitions))
+    highest = min(on_area, off_area) - TAU_MIN
+    if highest < lowest:
+        raise MeasurementError(f"no delay leaves every time constant above {TAU_MIN * 1e12:g} ps "
+                               f"(areas {on_area * 1e12:.1f} and {off_area * 1e12:.1f} ps)")
+
+    def error(t0, charge):
+        total = 0.0
+        for p, on, grid, ratio in transitions:
+            tau = (on_area if on else off_area) - t0
+            miss = ratio - exponential(grid, t0 + slope * p, tau)
+            total += float(np.mean((np.cumsum(miss) * GRID if charge else miss) ** 2))
+        return np.sqrt(total / len(transitions))
+
+    candidates = np.arange(lowest, highest + GRID / 2, GRID)
+    best = float(candidates[int(np.argmin([error(t0, True) for t0 in candidates]))])
+    return best, error(best, True), error(best, False)
+
+
+def _bit_edges(bit, step_codes):
+    weight = 1 << bit
+    edges = {}
+    for index in range(1, len(step_codes)):
+        before, after = step_codes[index - 1], step_codes[index]
+        if before == 0 and after == weight:
+            edges[("on", 0)] = index
+        elif before == weight and after == 0:
+            edges[("off", 0)] = index
+        elif before == codes.FULL_SCALE and after == codes.FULL_SCALE - weight:
+            edges[("off", 1)] = index
+        elif before == codes.FULL_SCALE - weight and after == codes.FULL_SCALE:
+            edges[("on", 1)] = index
+    if len(edges) != 4:
+        raise MeasurementError(f"bit {bit} must turn on and off alone from code 0 and from full scale")
+    return edges
+
+
+def timing_parameters(table, current, conductance, load, step_codes=None):
+    """Delay, its slope on direction times imbalance, time constants and polarity of every bit.
 
     Each bit's differential current (outp side less outn side) is taken over the clock
-    after each edge that turns it on or off, once next to code 0 and once next to full
-    scale. The time constants keep each transition's area, which is the charge that the
-    transition moves late, and the delay is the earliest of those that the 50 % times
-    give. Each time constant is returned at vdiff = 0 with its slope (s/V) against the
-    mean of vdiff before and after the transition, ideal levels of -swing to +swing.
+    after each edge that turns it on or off alone, next to code 0 and next to full scale.
+    The direction is +1 when the bit's current moves to outp and -1 when it moves to
+    outn, and the imbalance is the model's settled vdiff before the edge. The delay of
+    a transition is t0 + slope direction imbalance and its time constant is that of
+    turning on or off, so that delay plus time constant is its area. The areas give the
+    slope and the two sums by least squares, and the waveforms give t0.
+
+    Returns a dict of per-bit arrays: delay (t0), delay_slope (s/V), rise, fall,
+    polarity, area_residual (rms, s) and waveform_residual (rms, share of the step).
     """
     step_codes = codes.step_codes() if step_codes is None else step_codes
     time = table["time"]
-    delay = np.zeros(BITS)
-    polarity = np.zeros(BITS)
-    rise = np.zeros((BITS, 2))
-    fall = np.zeros((BITS, 2))
-    middle = np.zeros((BITS, 2, 2))
+    names = ("delay", "delay_slope", "rise", "fall", "polarity", "area_residual", "charge_residual", "waveform_residual")
+    result = {name: np.zeros(BITS) for name in names}
 
-    def level(code):
-        return swing * (2 * code / codes.FULL_SCALE - 1)
+    measured = {}
+    for bit in range(BITS):
+        edges = _bit_edges(bit, step_codes)
+        difference = table[f"v.xdut.vmeter_p{bit}#branch"] - table[f"v.xdut.vmeter_n{bit}#branch"]
+        measured[bit] = {key: (index,) + _transition(time, difference, edge(index), f"bit {bit} turning {key[0]} at edge {index}")
+                         for key, index in edges.items()}
+        on_changes = [measured[bit][("on", end)][4] for end in (0, 1)]
+        off_changes = [-measured[bit][("off", end)][4] for end in (0, 1)]
+        if not (all(change > 0 for change in on_changes + off_changes) or all(change < 0 for change in on_changes + off_changes)):
+            raise MeasurementError(f"bit {bit}: turning on and off move its current the same way")
+        result["polarity"][bit] = 1.0 if on_changes[0] > 0 else -1.0
+    levels = static_levels(np.abs(current) * result["polarity"], conductance, load["supply"], load["r_load"])
 
     for bit in range(BITS):
-        weight = 1 << bit
-        edges = {}
-        for index in range(1, len(step_codes)):
-            before, after = step_codes[index - 1], step_codes[index]
-            if before == 0 and after == weight:
-                edges[("on", 0)] = index
-            elif before == weight and after == 0:
-                edges[("off", 0)] = index
-            elif before == codes.FULL_SCALE and after == codes.FULL_SCALE - weight:
-                edges[("off", 1)] = index
-            elif before == codes.FULL_SCALE - weight and after == codes.FULL_SCALE:
-                edges[("on", 1)] = index
-        if len(edges) != 4:
-            raise MeasurementError(f"bit {bit} must turn on and off alone from code 0 and from full scale")
-        difference = table[f"v.xdut.vmeter_p{bit}#branch"] - table[f"v.xdut.vmeter_n{bit}#branch"]
-        measured = {}
-        for (direction, end), index in edges.items():
-            measured[(direction, end)] = _transition(time, difference, edge(index), f"bit {bit} turning {direction} at edge {index}")
-        changes = [measured[("on", end)][2] for end in (0, 1)] + [-measured[("off", end)][2] for end in (0, 1)]
-        if not (all(change > 0 for change in changes) or all(change < 0 for change in changes)):
-            raise MeasurementError(f"bit {bit}: turning on and off move its current the same way")
-        polarity[bit] = 1.0 if changes[0] > 0 else -1.0
-        start = max(0.0, min(_split(area, t50)[0] for area, t50, _ in measured.values()))
-        delay[bit] = start
-        for end in (0, 1):
-            rise[bit, end] = measured[("on", end)][0] - start
-            fall[bit, end] = measured[("off", end)][0] - start
-            for column, direction in enumerate(("on", "off")):
-                index = edges[(direction, end)]
-                middle[bit, column, end] = (level(step_codes[index - 1]) + level(step_codes[index])) / 2
-        if np.any(rise[bit] <= 0) or np.any(fall[bit] <= 0):
-            raise MeasurementError(f"bit {bit}: a transition ends before it starts (rise {rise[bit]}, fall {fall[bit]})")
-
-    # straight lines through the two ends, taken at vdiff = 0
-    def line(values, where):
-        slope = (values[:, 1] - values[:, 0]) / (where[:, 1] - where[:, 0])
-        return values[:, 0] - slope * where[:, 0], slope
-
-    rise_zero, rise_slope = line(rise, middle[:, 0])
-    fall_zero, fall_slope = line(fall, middle[:, 1])
-    return delay, rise_zero, rise_slope, fall_zero, fall_slope, polarity
+        rows, areas, transitions = [], [], []
+        for (kind, _), (index, grid, ratio, area, change) in measured[bit].items():
+            imbalance = np.sign(change) * levels[step_codes[index - 1]]
+            rows.append([kind == "on", kind == "off", imbalance])
+            areas.append(area)
+            transitions.append((imbalance, kind == "on", grid, ratio))
+        rows, areas = np.array(rows, dtype=float), np.array(areas)
+        fit, *_ = np.linalg.lstsq(rows, areas, rcond=None)
+        on_area, off_area, slope = fit
+        t0, charge_rms, waveform_rms = _split(transitions, on_area, off_area, slope)
+        result["delay"][bit] = t0
+        result["delay_slope"][bit] = slope
+        result["rise"][bit] = on_area - t0
+        result["fall"][bit] = off_area - t0
+        result["area_residual"][bit] = float(np.sqrt(np.mean((rows @ fit - areas) ** 2)))
+        result["charge_residual"][bit] = charge_rms
+        result["waveform_residual"][bit] = waveform_rms
+    return result
 
 
 # the model in Icarus
 
-def write_parameters(path, current, conductance, timing, supply):
-    delay, rise, rise_slope, fall, fall_slope = timing
+TIMING = ("delay", "delay_slope", "rise", "fall")
+LOAD = ("supply", "r_load", "c_load")
+
+
+def write_parameters(path, current, conductance, timing, load):
+    """timing: per-bit arrays by the names of TIMING; load: supply, r_load and c_load."""
     lines = []
     for bit in range(BITS):
         lines.append(f"current {bit} {current[bit]:.9e}")
         lines.append(f"conductance {bit} {conductance[bit]:.9e}")
-        lines.append(f"delay {bit} {delay[bit]:.9e}")
-        lines.append(f"rise {bit} {rise[bit]:.9e}")
-        lines.append(f"rise_slope {bit} {rise_slope[bit]:.9e}")
-        lines.append(f"fall {bit} {fall[bit]:.9e}")
-        lines.append(f"fall_slope {bit} {fall_slope[bit]:.9e}")
-    for name, value in (("supply", supply), ("v_ref", supply - HALF_SWING), ("r_load", R_LOAD), ("c_load", C_LOAD), ("step", STEP)):
+        for name in TIMING:
+            lines.append(f"{name} {bit} {timing[name][bit]:.9e}")
+    values = [(name, load[name]) for name in LOAD] + [("v_ref", load["supply"] - HALF_SWING), ("step", STEP)]
+    for name, value in values:
         lines.append(f"{name} -1 {value:.9e}")
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -266,9 +343,26 @@ def write_parameters(path, current, conductance, timing, supply):
 def read_parameters(path):
     values = {}
     for line in Path(path).read_text().splitlines():
-        name, index, value = line.split()
-        values[(name, int(index))] = float(value)
+        fields = line.split()
+        if len(fields) != 3:
+            raise MeasurementError(f"{path}: unreadable line {line!r}")
+        values[(fields[0], int(fields[1]))] = float(fields[2])
     return values
+
+
+def parameter_arrays(values):
+    """Per-bit arrays and the load of a parameter file read by read_parameters."""
+    def per_bit(name):
+        try:
+            return np.array([values[(name, bit)] for bit in range(BITS)])
+        except KeyError as missing:
+            raise MeasurementError(f"no {name} for every bit in the parameters") from missing
+
+    try:
+        load = {name: values[(name, -1)] for name in LOAD}
+    except KeyError as missing:
+        raise MeasurementError(f"no {missing.args[0][0]} in the parameters") from missing
+    return per_bit("current"), per_bit("conductance"), {name: per_bit(name) for name in TIMING}, load
 
 
 def compile_model(folder):
@@ -305,7 +399,7 @@ def tone_sfdr(image, parameters, folder, code_list=None, tone_bin=7, count=128, 
 
 # static transfer of the model's equations, for DNL and INL
 
-def static_levels(current, conductance, supply):
+def static_levels(current, conductance, supply, r_load):
     """Settled vdiff of every code: each side is its load against the bits it carries."""
     every = np.arange(codes.FULL_SCALE + 1)
     bits = ((every[:, None] >> np.arange(BITS)) & 1).astype(float)
@@ -316,5 +410,5 @@ def static_levels(current, conductance, supply):
     for share in (to_p, 1 - to_p):
         i_side = share @ magnitude
         g_side = share @ conductance
-        levels.append((supply / R_LOAD - i_side + g_side * v_ref) / (1 / R_LOAD + g_side))
+        levels.append((supply / r_load - i_side + g_side * v_ref) / (1 / r_load + g_side))
     return levels[1] - levels[0]

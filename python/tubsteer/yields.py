@@ -1,15 +1,4 @@
-"""Yield of the linearity rows over 300 mismatch seeds, by the real-number model.
-
-Usage: python3 -m tubsteer.yields RUNS OUT_JSON OUT_MD PLOT
-
-RUNS holds two signoff sim folders: `model` (the model bench at tt, ss and ff, no
-mismatch) and `samples` (model_units and static at the same corners, samples 1 to 8).
-Seeds 1 to 8 use the unit currents measured on the transistors; seeds 9 to 300 draw
-every unit with the relative sigma measured over those eight at the corner. Each
-seed's bit currents are its units' sum times the switch transfer of the no-mismatch
-run; its DNL and INL come from the model's static levels and its SFDR from the tone
-played through the model in Icarus, with the no-mismatch run's timing.
-"""
+"""Yield of the linearity rows over 300 mismatch seeds, by the real-number model."""
 
 import json
 import os
@@ -65,20 +54,33 @@ def bit_currents(units, transfer):
     return np.array([transfer[bit] * np.sum(units[bit]) for bit in range(model.BITS)])
 
 
-def static_figures(current, conductance, supply):
-    inl, dnl = (measure.worst_abs(values) for values in measure.inl_dnl(model.static_levels(current, conductance, supply)))
+def read_bits(folder):
+    """A sample's own bit currents and output conductances, as its DC run measured them."""
+    path = Path(folder) / "bits.txt"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no bit currents")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    if table.shape != (model.BITS, 2) or not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: expected a current and a conductance for each of {model.BITS} bits")
+    return table[:, 0], table[:, 1]
+
+
+def static_figures(current, conductance, load):
+    levels = model.static_levels(current, conductance, load["supply"], load["r_load"])
+    inl, dnl = (measure.worst_abs(values) for values in measure.inl_dnl(levels))
     return dnl, inl
 
 
 def _sfdr_job(job):
-    image, nominal_parameters, current, folder = job
+    image, nominal_parameters, current, conductance, folder = job
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    values = model.read_parameters(nominal_parameters)
-    timing = tuple(np.array([values[(name, bit)] for bit in range(model.BITS)]) for name in ("delay", "rise", "rise_slope", "fall", "fall_slope"))
-    conductance = np.array([values[("conductance", bit)] for bit in range(model.BITS)])
+    _, _, timing, load = model.parameter_arrays(model.read_parameters(nominal_parameters))
     parameters = folder / "parameters.txt"
-    model.write_parameters(parameters, current, conductance, timing, values[("supply", -1)])
+    model.write_parameters(parameters, current, conductance, timing, load)
     sfdr_db, _ = model.tone_sfdr(image, parameters, folder)
     for record in folder.glob("tone_*_vdiff.txt"):
         record.unlink()
@@ -88,20 +90,20 @@ def _sfdr_job(job):
 def corner_results(runs, corner, image, jobs):
     nominal_folder = runs / "model" / "spec" / "model" / corner
     parameters = nominal_folder / "parameters.txt"
-    values = model.read_parameters(parameters)
-    supply = values[("supply", -1)]
-    polarity = np.sign([values[("current", bit)] for bit in range(model.BITS)])
-    conductance = np.array([values[("conductance", bit)] for bit in range(model.BITS)])
+    nominal_current, conductance, _, load = model.parameter_arrays(model.read_parameters(parameters))
+    polarity = np.sign(nominal_current)
     nominal_units = read_units(nominal_folder)
-    nominal_bits = np.abs([values[("current", bit)] for bit in range(model.BITS)])
-    transfer = nominal_bits / np.array([np.sum(nominal_units[bit]) for bit in range(model.BITS)])
+    transfer = np.abs(nominal_current) / np.array([np.sum(nominal_units[bit]) for bit in range(model.BITS)])
 
     measured = []
+    sample_bits = []
     agreement = []
     for sample in range(1, MEASURED + 1):
-        units = read_units(runs / "samples" / "spec" / "model_units" / f"{corner}_sample_{sample}")
-        measured.append(units)
-        dnl, inl = static_figures(polarity * bit_currents(units, transfer), conductance, supply)
+        folder = runs / "samples" / "spec" / "model_units" / f"{corner}_sample_{sample}"
+        measured.append(read_units(folder))
+        current, sample_conductance = read_bits(folder)
+        sample_bits.append((polarity * current, sample_conductance))
+        dnl, inl = static_figures(*sample_bits[-1], load)
         static = band.figures(runs / "samples" / "spec" / "static" / f"{corner}_sample_{sample}")
         if "dnl_lsb" not in static or "inl_lsb" not in static:
             raise MeasurementError(f"{corner} sample {sample}: the static run printed no DNL or INL")
@@ -112,11 +114,13 @@ def corner_results(runs, corner, image, jobs):
     seeds = []
     sfdr_jobs = []
     for seed in range(1, SEEDS + 1):
-        units = measured[seed - 1] if seed <= MEASURED else drawn_units(nominal_units, sigma, seed)
-        current = polarity * bit_currents(units, transfer)
-        dnl, inl = static_figures(current, conductance, supply)
+        if seed <= MEASURED:
+            current, seed_conductance = sample_bits[seed - 1]
+        else:
+            current, seed_conductance = polarity * bit_currents(drawn_units(nominal_units, sigma, seed), transfer), conductance
+        dnl, inl = static_figures(current, seed_conductance, load)
         seeds.append({"seed": seed, "measured": seed <= MEASURED, "dnl_lsb": dnl, "inl_lsb": inl})
-        sfdr_jobs.append((str(image), str(parameters), current, str(runs / "seeds" / corner / f"seed_{seed}")))
+        sfdr_jobs.append((str(image), str(parameters), current, seed_conductance, str(runs / "seeds" / corner / f"seed_{seed}")))
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         for entry, sfdr_db in zip(seeds, pool.map(_sfdr_job, sfdr_jobs)):
             entry["sfdr_db"] = sfdr_db
@@ -173,9 +177,10 @@ def markdown(results, plot_name):
         "",
         "# Yield over 300 mismatch seeds",
         "",
-        f"Run: `make yield` on the sources of {results['commit']}. Seeds 1 to {MEASURED} take all 1023 array "
-        "unit currents from a DC run of the extracted array with mismatch (bench model_units); seeds "
-        f"{MEASURED + 1} to {SEEDS} draw them with the relative sigma of those eight runs. DNL and INL are the "
+        f"Run: `make yield` on the sources of {results['commit']}. Seeds 1 to {MEASURED} take their own bit currents "
+        "and output conductances from a DC run of the extracted array with mismatch (bench model_units); seeds "
+        f"{MEASURED + 1} to {SEEDS} draw all 1023 unit currents with the relative sigma of those eight runs, and "
+        "each bit carries its units' sum times the no-mismatch run's ratio of bit to units. DNL and INL are the "
         "model's static levels and SFDR is the specification's tone played through the real-number model, "
         "whose timing comes from the no-mismatch model bench at the same corner. Every figure here is from the model.",
         "",
