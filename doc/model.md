@@ -8,17 +8,17 @@ Bit k carries the current I_k. When the clock edge captures a new value of d_k, 
 
     s_k(t) = s_new + (s_old - s_new) exp(-(t - t_edge - t_k) / tau)
 
-with tau = tau_rise,k when the bit turns on and tau_fall,k when it turns off. outp carries I_k s_k and outn carries I_k (1 - s_k), so a bit steers its current without a common-mode glitch. Both time constants move with the output difference over the transition,
+with tau = tau_rise,k when the bit turns on and tau_fall,k when it turns off. outp carries I_k s_k and outn carries I_k (1 - s_k), so a bit steers its current without a common-mode glitch. The delay depends on the direction of the transition times the output imbalance at the edge,
 
-    tau_rise,k = tau_rise0,k + a_rise,k v_mid,    tau_fall,k = tau_fall0,k + a_fall,k v_mid,
+    t_k = t0_k + c_k D v_edge,
 
-where v_mid is the mean of v(outn) - v(outp) at the edge and at the settled level of the new code. A switch cell steers into outputs that stand up to 250 mV apart at the ends of the code range, and its transition takes longer into the side that sits lower.
+where D is +1 when the bit's current moves to outp and -1 when it moves to outn, and v_edge is v(outn) - v(outp) at the clock edge. The bit line of a switch cell settles at a level that follows the output of the side that conducts, so at every transition it is recharged from the side that turns on, and the charge that this takes arrives late by an amount set by the imbalance of the two outputs.
 
 Each output node is the load and the array's output conductance, which grows with the current on that side:
 
     C dv/dt = (V_avdd - v)/R - i(t) - g(t) (v - v_ref),    g(t) = sum_k g_k i_k(t) / I_k
 
-with R = 100 ohm, C = 2 pF and v_ref the midscale output level, V_avdd - 62.5 mV. The bit currents are evaluated in closed form, so the timing of a transition inside a step is exact, and the node equation is integrated in 10 ps steps with the current taken as linear over each step. Between the settling of the last transition and the next clock edge nothing moves, and the model waits for the edge. A tone record of 132 clocks takes about 4 s of CPU.
+with R and C the load resistor and capacitor measured at the corner and v_ref = V_avdd - 62.5 mV, the output level at which the currents are measured. The bit currents are evaluated in closed form, so the timing of a transition inside a step is exact, and the node equation is integrated in 10 ps steps with the current taken as linear over each step. Between the settling of the last transition and the next clock edge nothing moves, and the model waits for the edge. A tone record of 132 clocks takes about 4 s of CPU.
 
 ## Parameters
 
@@ -26,15 +26,27 @@ with R = 100 ohm, C = 2 pF and v_ref the midscale output level, V_avdd - 62.5 mV
 |---|---|---|
 | I_k | bit | DC operating point of bias, extracted array and switch cells with every gate on one side and both outputs held at v_ref, both sides averaged (`benches/model_currents.sp`) |
 | g_k | bit | the same with the held output moved 62.5 mV either side of v_ref |
-| t_k, tau_rise0,k, tau_fall0,k, a_rise,k, a_fall,k | bit | transient of the whole DAC with a 0 V source in series with each output of each switch cell: each bit alone turns on and off from code 0, then off and on from code 1023 (`benches/model_steps.sp`) |
+| R | | operating point of the whole DAC at code 0: drop across the outn load over the current of the ten switch cells on outn (`benches/model_steps.sp`) |
+| C | | AC run of outn at 100 MHz in the same deck: a test current into outn, less the current into the switch cells, over v(outn) |
+| t0_k, c_k, tau_rise,k, tau_fall,k | bit | transient of the whole DAC with a 0 V source in series with each output of each switch cell: each bit alone turns on and off from code 0, then off and on from code 1023 (`benches/model_steps.sp`) |
 | polarity of I_k | bit | the side that gains the bit's current when d_k turns on, in the same transient |
 | unit currents | unit | the DC run above, read from each of the 1023 array units (for `make yield`) |
 
-From each transition the bench takes the bit's differential current (outp side less outn side) over the clock after the edge, normalised from 0 to 1. Its area of 1 - r is the charge that the transition moves late and equals delay plus time constant for an exponential; its 50 % time equals delay plus tau ln 2. The delay is the earliest that the four transitions give, and each time constant is the transition's area less that delay, so the model moves exactly the charge that the transistors move in each transition. The time constants at the two ends of the code range give the slopes against v_mid.
+The DC run switches device bypass off. With bypass on, as in the static circuit, a device that the solver skips keeps the current of its last evaluation, and the currents read from the devices were wrong by up to 35 nA in bit 9 at tt. That error alone made the model's DNL 0.018 LSB and INL 0.012 LSB with no mismatch at tt, against 0.006 on the transistors; without bypass the model reads 0.0061 and 0.0056, and the static bench 0.0061 and 0.0056 (`signoff sim signoff/tubsteer.toml static --corner tt --samples 0`). The currents are printed with ten digits.
+
+The steps transient gives four transitions of each bit. For each the bench takes the bit's differential current (outp side less outn side) over the clock after the edge, normalised from 0 to 1, and its area of 1 - r, the charge that the transition moves late over the step. In the model that area is t_k + tau. The four areas give c_k, t0_k + tau_rise,k and t0_k + tau_fall,k by least squares, with the imbalance taken from the model's own static levels, and t0_k is then the one value that fits the four waveforms best in charge (the running integral of the difference), with every delay kept at zero or more and every time constant at 5 ps or more. The bench prints, for every bit, the rms of the area fit (ps), the rms charge residual (ps) and the rms of the waveform residual (% of the step).
+
+The first form took each transition's delay and time constant from its area and its 50 % time, as for a single delayed exponential, and the bit's delay as the earliest of the four. The metered currents are not single exponentials: a spike of 1 to 2 uA from the switch gates at the switching instant, and a tail of about 5 % of the step with about 1 ns time constant from the bit line's recharge. The tail raises the area and leaves the 50 % time, so bit 5 read a delay of 72 ps (its turn-on from full scale) against about 265 ps for its neighbours, and the spike, 3.6 times bit 0's own step, put bit 0's 50 % time after its area, so its delay came out negative and was clipped to 0. The second form keeps every area and takes one delay per bit from the whole waveform, so neither can happen.
+
+## Load
+
+The load resistor is read from the operating point of the whole DAC at code 0, where outn carries the full-scale current of the ten switch cells through their meters, and the capacitor from an AC run of outn in the same deck. The capacitor takes only the current that does not enter the switch cells, so it is the load capacitor with its wiring. The switch cells add about 0.64 pF of their own to the node at tt (the AC run's whole-node figure, printed as c_node_pf). Each cell's share of it is in its own metered current. The model leaves the rest out, and changing C from 2.06 pF to 2.72 pF moved the model's SFDR at bins 7, 37 and 61 at tt by less than 0.01 dB. The DC run gives the resistor a second time, from the held outn level over the hold source's current (r_load_held_ohm), and the unit run of a mismatch sample takes its static figures with that value.
+
+No constant of the circuit is typed into the model's parameters. The supply is the corner's (SIGNOFF_VDD). The 62.5 mV between the supply and v_ref is the level at which the DC run holds the outputs, so the model uses the currents at the level where they were measured. The 10 ps step of the node integration, the 1 ps grid and the 5 ps least time constant of the timing fit, and the clock period, first edge and data delay of the records are settings of the model and its benches, not of the circuit.
 
 ## Model bench
 
-`benches/model.py` is one command bench of `signoff/tubsteer.toml`. It lists bias, array, switch cell, latch, input buffer and clock driver in its cells, writes its decks with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the array is the extracted layout and the other blocks are schematic, runs the two decks, writes `parameters.txt`, compiles the model and plays the specification's tone (bin 7 of the 128-clock record). It prints `model.sfdr_db`, measured by the same code as the tone bench, and fails on any failed simulation, unreadable record or missing parameter. The model reads its parameter file and stops on a missing or unknown name or on a time constant that would turn negative over the output swing.
+`benches/model.py` is one command bench of `signoff/tubsteer.toml`. It lists bias, array, switch cell, latch, input buffer and clock driver in its cells, writes its decks with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the array is the extracted layout and the other blocks are schematic, runs the two decks, writes `parameters.txt`, compiles the model and plays the specification's tone (bin 7 of the 128-clock record). It prints `model.sfdr_db`, measured by the same code as the tone bench, the load (r_load_ohm, c_load_pf), the static DNL and INL of the model's levels, and for every bit t0 (bitK_delay_ps), c_k times the full-scale imbalance R I_FS (bitK_imbalance_ps), both time constants and the three residuals of the timing fit. It fails on any failed simulation, unreadable record or missing parameter. The model reads its parameter file and stops on a missing or unknown name, on a time constant that is not positive, or on a delay that would turn negative over the output swing.
 
 | Mode | Bench | Purpose |
 |---|---|---|
@@ -46,16 +58,32 @@ The planted fault `tests/faults/dp9_wire_load_unit_slip.patch` types the wire lo
 
 ## Agreement
 
-In the clean-clone CI runs of commits 5b8203e and 23656cc, which read the same the model read these figures, against the tone bench on the transistors in the same run:
+`signoff sim signoff/tubsteer.toml model --corner tt` on the sources of commit e823061 (schematic blocks with the extracted array, no mismatch) read:
 
-| Corner | Model SFDR (dB) | Transistor SFDR (dB) | Difference (dB) | Model DNL, no mismatch (LSB) | Model INL, no mismatch (LSB) |
-|---|---|---|---|---|---|
-| tt | 67.83 | 64.96 | 2.87 | 0.018 | 0.012 |
-| ss | 66.78 | 64.81 | 1.97 | 0.006 | 0.005 |
-| ff | 66.26 | 64.52 | 1.74 | 0.006 | 0.007 |
+| Figure | tt |
+|---|---|
+| Model SFDR, 5.47 MHz (dB) | 66.63 |
+| Transistor SFDR, 5.47 MHz (dB), tone bench, band notes | 64.96 |
+| Model DNL, no mismatch (LSB) | 0.0061 |
+| Model INL, no mismatch (LSB) | 0.0056 |
+| R (ohm) | 99.97 |
+| C (pF) | 2.063 |
 
-The goal model_sfdr_error_db (3 dB at tt) is met with 0.13 dB to spare. The model bench takes about 5 minutes a corner on a lightly loaded machine, almost all of it the 445 ns transient of the whole DAC. Across the band the model and the transistors differ by more than at 5.47 MHz (band notes), and over 300 mismatch seeds the model's DNL and INL agree with the static rows as the yield notes show.
+| Bit | t0 (ps) | c_k R I_FS (ps) | tau_rise (ps) | tau_fall (ps) | Area residual (ps) | Charge residual (ps) | Waveform residual (%) |
+|---|---|---|---|---|---|---|---|
+| 0 | 378.4 | 91.4 | 91.9 | 214.0 | 62.22 | 58.81 | 9.36 |
+| 1 | 314.6 | 117.6 | 223.5 | 275.2 | 26.05 | 42.81 | 6.68 |
+| 2 | 309.8 | 75.8 | 255.0 | 270.5 | 6.72 | 25.71 | 5.06 |
+| 3 | 323.6 | 37.6 | 256.2 | 255.4 | 1.32 | 11.77 | 3.78 |
+| 4 | 323.3 | 46.3 | 245.5 | 250.7 | 1.54 | 12.04 | 3.76 |
+| 5 | 331.5 | 37.5 | 235.9 | 241.1 | 1.69 | 8.79 | 3.43 |
+| 6 | 344.3 | 30.3 | 218.4 | 222.9 | 1.23 | 6.20 | 2.96 |
+| 7 | 368.1 | 22.1 | 184.1 | 187.3 | 0.43 | 3.57 | 2.17 |
+| 8 | 379.3 | 14.3 | 166.8 | 168.7 | 0.20 | 1.67 | 1.63 |
+| 9 | 382.2 | 8.2 | 161.1 | 161.9 | 0.92 | 1.31 | 1.38 |
+
+The transistor figure is from the tone bench on the same circuit (cells, layout and benches of the circuit unchanged since the band run named in the band notes). The goal model_sfdr_error_db (3 dB at tt) is met with 1.33 dB to spare. Bits 0 to 2 carry the largest residuals in time because the spike from the switch gates is comparable to their own step. In charge (residual times weight) bit 9 leads with 470 LSB ps, against 62 LSB ps for bit 0. The model bench takes about 5 minutes a corner on a lightly loaded machine, almost all of it the 445 ns transient of the whole DAC. Across the band the model and the transistors are compared tone by tone in the band notes, which say whether the model's long records stand for the DAC.
 
 ## What the model leaves out
 
-The model takes each bit's timing with that bit switching alone. In the tone many bits switch at the same edge. A regression of the charge error of every clock of the tone record on each bit's change, on the step size and on the step size times the distance from midscale shows the same code-dependent term in the transistors and in the model (-43 and -45 LSB ps per LSB of step), but the middle bits (3 to 7) of the transistors move their charge 20 to 40 ps later than the model's, relative to bit 9. That skew raises the transistors' third harmonic, so the model's SFDR reads 2 to 3 dB high (tone at tt and the model's tone record at tt, sources of commit 71ad421 with the timing fit of the table above). A transient in which the bits switch together (the model's timing deck with the codes 0, 511, 512, 511, 1023, 0, 512, 511, run as a plain ngspice deck with the sign-off's settings at tt) shows every bit's charge 5 to 20 ps later than the model's when the other bits switch the same way, and 15 to 30 ps earlier when bit 9 switches the other way. A term per bit for the weight that switches with it in the same and in the opposite direction, measured in such a transient, is the next step. The model also has no noise, no supply or reference dependence and no disturbance of vbn or vbc shared between bits.
+The model takes each bit's timing with that bit switching alone. In the tone many bits switch at the same edge. A regression of the charge error of every clock of the tone record on each bit's change, on the step size and on the step size times the distance from midscale shows the same code-dependent term in the transistors and in the model (-43 and -45 LSB ps per LSB of step), but the middle bits (3 to 7) of the transistors move their charge 20 to 40 ps later than the model's, relative to bit 9. That skew raises the transistors' third harmonic, so the first form of the model read 2 to 3 dB high (tone at tt and the model's tone record at tt, sources of commit 71ad421). A transient in which the bits switch together (the model's timing deck with the codes 0, 511, 512, 511, 1023, 0, 512, 511, run as a plain ngspice deck with the sign-off's settings at tt) shows every bit's charge 5 to 20 ps later than the model's when the other bits switch the same way, and 15 to 30 ps earlier when bit 9 switches the other way. A term per bit for the weight that switches with it in the same and in the opposite direction, measured in such a transient, is the next step. The model also has no noise, no supply or reference dependence and no disturbance of vbn or vbc shared between bits.
