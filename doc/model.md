@@ -58,16 +58,18 @@ The planted fault `tests/faults/dp9_wire_load_unit_slip.patch` types the wire lo
 
 ## Agreement
 
-`signoff sim signoff/tubsteer.toml model --corner tt` on the sources of commit e823061 (schematic blocks with the extracted array, no mismatch) read:
+`signoff sim signoff/tubsteer.toml model --corner tt`, then `--corner ss,ff`, on the sources of commit e823061 (schematic blocks with the extracted array, no mismatch) read:
 
-| Figure | tt |
-|---|---|
-| Model SFDR, 5.47 MHz (dB) | 66.63 |
-| Transistor SFDR, 5.47 MHz (dB), tone bench, band notes | 64.96 |
-| Model DNL, no mismatch (LSB) | 0.0061 |
-| Model INL, no mismatch (LSB) | 0.0056 |
-| R (ohm) | 99.97 |
-| C (pF) | 2.063 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Model SFDR, 5.47 MHz (dB) | 66.63 | 65.93 | 65.51 |
+| Transistor SFDR, 5.47 MHz (dB), tone bench, band notes | 64.96 | not run | not run |
+| Model DNL, no mismatch (LSB) | 0.0061 | 0.0064 | 0.0057 |
+| Model INL, no mismatch (LSB) | 0.0056 | 0.0063 | 0.0062 |
+| R (ohm) | 99.97 | 109.48 | 95.12 |
+| C (pF) | 2.063 | 2.307 | 1.832 |
+
+The timing of every bit at tt:
 
 | Bit | t0 (ps) | c_k R I_FS (ps) | tau_rise (ps) | tau_fall (ps) | Area residual (ps) | Charge residual (ps) | Waveform residual (%) |
 |---|---|---|---|---|---|---|---|
