@@ -158,6 +158,13 @@ def main(mode):
         print(f"bit{bit}_charge_residual_ps = {timing['charge_residual'][bit] * 1e12:.2f}")
         print(f"bit{bit}_waveform_residual_pct = {timing['waveform_residual'][bit] * 100:.2f}")
 
+    # skew that does not depend on the code: each bit's charge moves a delay plus the
+    # mean of its two time constants after the edge, taken against bit 9
+    charge_delay = timing["delay"] + (timing["rise"] + timing["fall"]) / 2
+    for bit in range(model.BITS):
+        print(f"bit{bit}_skew_ps = {(charge_delay[bit] - charge_delay[model.BITS - 1]) * 1e12:.2f}")
+    print(f"skew_ps = {np.max(np.abs(charge_delay - charge_delay[model.BITS - 1])) * 1e12:.2f}")
+
 
 if __name__ == "__main__":
     modes = {(): "model", ("units",): "units", ("band",): "band", ("band_nocrr",): "band_nocrr"}

@@ -104,4 +104,4 @@ The first bias with bit-line cascodes generated vbl and vbc from two self-cascod
 
 ## Full-scale operating point that fell back to a transient one
 
-With the bit-line cascodes in place, the fullscale bench at ff and -40 C read +1.69 % at 1.62 V (signoff sim on the sources of commit b9cfe38), where every other point read within 0.02 %. Its operating point had failed the DC iterations, gmin stepping and source stepping, and ngspice had quietly taken the end of a 10 us transient instead, before vbn had settled. The same deck in plain ngspice converged and read -0.005 %. The DC iteration limit is now 500 (itl1 in the sign-off's spice options), with which gmin stepping completes under the sign-off's settings and the point reads -0.005 %.
+With the bit-line cascodes in place, the fullscale bench at ff and -40 C read +1.69 % at 1.62 V (signoff sim on the sources of commit b9cfe38), where every other point read within 0.02 %. Its operating point had failed the DC iterations, gmin stepping and source stepping, and ngspice had quietly taken the end of a 10 us transient instead, before vbn had settled. The same deck in plain ngspice converged and read -0.005 %. A limit of 500 DC iterations mended 1.62 V but not 1.8 V (+0.11 %, again by the transient fallback). The limit is now 1000 (itl1 in the sign-off's spice options), with which dynamic gmin stepping completes at all 27 points of tt, ss and ff and none falls back (fullscale at tt, ss and ff, signoff sim, worst point 0.018 %).
