@@ -125,7 +125,7 @@ vss-drop:
 # each block's shortest bench at the crossings of the specification's ranges, outside the sign-off
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_passives_low,ff_passives_high
 crossings: build
-	$(SIGNOFF) sim benches/crossings.toml switch_cell latch loop startup static fullscale function midscale --corner $(CROSSINGS)
+	$(SIGNOFF) sim benches/crossings.toml switch_cell latch loop startup headroom static fullscale function midscale --corner $(CROSSINGS)
 
 # tones across the band at tt, then midscale and the switch cell at every corner, each with and
 # without the CRR capacitors. signoff empties each --out folder first and the file completed is

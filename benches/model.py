@@ -89,7 +89,8 @@ def timing_run(folder, header, cells, current, conductance, supply, crr=True):
     load = {"supply": supply} | model.load_parameters(log)
     columns = ["time"] + [f"v.xdut.vmeter_{side}{bit}#branch" for bit in range(model.BITS) for side in ("p", "n")]
     table = read_table(folder / "steps.txt", required=columns)
-    return load, model.timing_parameters(table, current, conductance, load)
+    channel = read_table(folder / "channel.txt", required=["time"] + [f"channel{bit}" for bit in range(model.BITS)])
+    return load, model.timing_parameters(table, current, conductance, load), model.switching_delays(channel)
 
 
 def print_static(current, conductance, load):
@@ -133,7 +134,7 @@ def main(mode):
         return
 
     crr = mode != "band_nocrr"
-    load, timing = timing_run(folder, header, cells, current, conductance, supply, crr)
+    load, timing, switching = timing_run(folder, header, cells, current, conductance, supply, crr)
     current = current * timing["polarity"]
     parameters = folder / "parameters.txt"
     model.write_parameters(parameters, current, conductance, timing, load)
@@ -158,12 +159,13 @@ def main(mode):
         print(f"bit{bit}_charge_residual_ps = {timing['charge_residual'][bit] * 1e12:.2f}")
         print(f"bit{bit}_waveform_residual_pct = {timing['waveform_residual'][bit] * 100:.2f}")
 
-    # skew that does not depend on the code: each bit's charge moves a delay plus the
-    # mean of its two time constants after the edge, taken against bit 9
-    charge_delay = timing["delay"] + (timing["rise"] + timing["fall"]) / 2
+    # skew that does not depend on the code, from the cascodes' channel currents: the
+    # meters also carry each cell's own drain junctions, charged as the bit moves the
+    # output, which would read as a delay growing with the bit's weight
+    skew = switching - switching[model.BITS - 1]
     for bit in range(model.BITS):
-        print(f"bit{bit}_skew_ps = {(charge_delay[bit] - charge_delay[model.BITS - 1]) * 1e12:.2f}")
-    print(f"skew_ps = {np.max(np.abs(charge_delay - charge_delay[model.BITS - 1])) * 1e12:.2f}")
+        print(f"bit{bit}_skew_ps = {skew[bit] * 1e12:.2f}")
+    print(f"skew_ps = {np.max(np.abs(skew)) * 1e12:.2f}")
 
 
 if __name__ == "__main__":

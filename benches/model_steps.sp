@@ -29,9 +29,31 @@ save v.xdut.vmeter_p2#branch v.xdut.vmeter_n2#branch v.xdut.vmeter_p3#branch v.x
 save v.xdut.vmeter_p4#branch v.xdut.vmeter_n4#branch v.xdut.vmeter_p5#branch v.xdut.vmeter_n5#branch
 save v.xdut.vmeter_p6#branch v.xdut.vmeter_n6#branch v.xdut.vmeter_p7#branch v.xdut.vmeter_n7#branch
 save v.xdut.vmeter_p8#branch v.xdut.vmeter_n8#branch v.xdut.vmeter_p9#branch v.xdut.vmeter_n9#branch
+* channel currents of the cascodes, without the drain junctions that the meters also carry
+save @m.xdut.xswitch0.xcasp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xswitch0.xcasn.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xswitch1.xcasp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xswitch1.xcasn.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xswitch2.xcasp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xswitch2.xcasn.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xswitch3.xcasp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xswitch3.xcasn.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xswitch4.xcasp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xswitch4.xcasn.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xswitch5.xcasp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xswitch5.xcasn.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xswitch6.xcasp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xswitch6.xcasn.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xswitch7.xcasp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xswitch7.xcasn.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xswitch8.xcasp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xswitch8.xcasn.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xswitch9.xcasp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xswitch9.xcasn.msky130_fd_pr__nfet_01v8[id]
 tran 1n 445n
 set wr_singlescale
 set wr_vecnames
 wrdata steps.txt v.xdut.vmeter_p0#branch v.xdut.vmeter_n0#branch v.xdut.vmeter_p1#branch v.xdut.vmeter_n1#branch v.xdut.vmeter_p2#branch v.xdut.vmeter_n2#branch v.xdut.vmeter_p3#branch v.xdut.vmeter_n3#branch v.xdut.vmeter_p4#branch v.xdut.vmeter_n4#branch v.xdut.vmeter_p5#branch v.xdut.vmeter_n5#branch v.xdut.vmeter_p6#branch v.xdut.vmeter_n6#branch v.xdut.vmeter_p7#branch v.xdut.vmeter_n7#branch v.xdut.vmeter_p8#branch v.xdut.vmeter_n8#branch v.xdut.vmeter_p9#branch v.xdut.vmeter_n9#branch
+let channel0 = @m.xdut.xswitch0.xcasp.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xswitch0.xcasn.msky130_fd_pr__nfet_01v8[id]
+let channel1 = @m.xdut.xswitch1.xcasp.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xswitch1.xcasn.msky130_fd_pr__nfet_01v8[id]
+let channel2 = @m.xdut.xswitch2.xcasp.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xswitch2.xcasn.msky130_fd_pr__nfet_01v8[id]
+let channel3 = @m.xdut.xswitch3.xcasp.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xswitch3.xcasn.msky130_fd_pr__nfet_01v8[id]
+let channel4 = @m.xdut.xswitch4.xcasp.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xswitch4.xcasn.msky130_fd_pr__nfet_01v8[id]
+let channel5 = @m.xdut.xswitch5.xcasp.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xswitch5.xcasn.msky130_fd_pr__nfet_01v8[id]
+let channel6 = @m.xdut.xswitch6.xcasp.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xswitch6.xcasn.msky130_fd_pr__nfet_01v8[id]
+let channel7 = @m.xdut.xswitch7.xcasp.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xswitch7.xcasn.msky130_fd_pr__nfet_01v8[id]
+let channel8 = @m.xdut.xswitch8.xcasp.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xswitch8.xcasn.msky130_fd_pr__nfet_01v8[id]
+let channel9 = @m.xdut.xswitch9.xcasp.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xswitch9.xcasn.msky130_fd_pr__nfet_01v8[id]
+wrdata channel.txt channel0 channel1 channel2 channel3 channel4 channel5 channel6 channel7 channel8 channel9
 .endc
 .end

@@ -67,9 +67,14 @@ def test_derived_deck_refuses_a_template_without_its_anchor(tmp_path, monkeypatc
 
 
 def test_band_configuration_names_every_band_bench():
+    # the band-edge tone is a bench of the sign-off, which the band configuration includes
     text = (ROOT / "benches" / "band.toml").read_text()
+    signoff = (ROOT / "signoff" / "tubsteer.toml").read_text()
+    assert 'include = "signoff/tubsteer.toml"' in text
     for name in band.tone_benches() + ["midscale_nocrr", "switch_cell_nocrr"]:
-        assert f'name = "{name}"\ndeck = "build/band/{name}.sp"' in text
+        entry = f'name = "{name}"\ndeck = "build/band/{name}.sp"'
+        assert (entry in text) != (entry in signoff), name
+    assert 'name = "tone_bin37"\ndeck = "build/band/tone_bin37.sp"' in signoff
 
 
 # post-processing of a band tone

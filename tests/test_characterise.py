@@ -181,9 +181,9 @@ def test_derived_deck_refuses_a_template_that_moved(tmp_path, monkeypatch):
 
 def test_latch_deck_follows_a_new_switch_port_list(tmp_path, monkeypatch):
     text = (characterise.ROOT / "benches" / "latch.sp").read_text()
-    text = text.replace("vvbc vbc 0 1.1\n", "vvbc vbc 0 1.1\nvvbl vbl 0 0.6\n")
+    text = text.replace("vvbl vbl 0 1.13\n", "vvbl vbl 0 0.6\n")
     for bit in "abc":
-        text = text.replace(f"xswitch_{bit} dvdd 0 com_{bit} dp_{bit} dn_{bit} vbc ", f"xswitch_{bit} dvdd 0 line_{bit} dp_{bit} dn_{bit} vbl vbc ")
+        text = text.replace(f"xswitch_{bit} dvdd 0 com_{bit} dp_{bit} dn_{bit} vbl vbc ", f"xswitch_{bit} dvdd 0 line_{bit} dp_{bit} dn_{bit} vbl vbc ")
         text = text.replace(f"icom_{bit} com_{bit} ", f"iline_{bit} line_{bit} ")
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "latch.sp").write_text(text)

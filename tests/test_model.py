@@ -138,6 +138,36 @@ def test_timing_fit_refuses_a_bit_that_never_moves():
         fit(table)
 
 
+def channel_table(table):
+    return {"time": table["time"]} | {
+        f"channel{bit}": table[f"v.xdut.vmeter_p{bit}#branch"] - table[f"v.xdut.vmeter_n{bit}#branch"]
+        for bit in range(model.BITS)}
+
+
+def test_switching_delays_are_delay_plus_the_mean_time_constant():
+    delay = np.linspace(200e-12, 400e-12, model.BITS)
+    rise = np.linspace(50e-12, 150e-12, model.BITS)
+    fall = np.linspace(80e-12, 120e-12, model.BITS)
+    table = channel_table(steps_table(delay, rise, fall, codes.step_codes()))
+    assert np.allclose(model.switching_delays(table), delay + (rise + fall) / 2, atol=1e-12)
+
+
+def test_switching_delays_leave_out_the_imbalance_term():
+    delay = np.full(model.BITS, 250e-12)
+    slope = np.linspace(-300e-12, 300e-12, model.BITS)
+    table = channel_table(steps_table(delay, np.full(model.BITS, 90e-12), np.full(model.BITS, 110e-12),
+                                      codes.step_codes(), slope=slope))
+    assert np.allclose(model.switching_delays(table), 350e-12, atol=1e-12)
+
+
+def test_switching_delays_refuse_a_channel_that_never_moves():
+    table = channel_table(steps_table(np.full(model.BITS, 250e-12), np.full(model.BITS, 90e-12),
+                                      np.full(model.BITS, 90e-12), codes.step_codes()))
+    table["channel4"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasurementError, match="bit 4"):
+        model.switching_delays(table)
+
+
 def test_step_record_turns_each_bit_alone_at_both_ends():
     sequence = codes.step_codes()
     assert sequence[0] == 0

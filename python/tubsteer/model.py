@@ -412,3 +412,25 @@ def static_levels(current, conductance, supply, r_load):
         g_side = share @ conductance
         levels.append((supply / r_load - i_side + g_side * v_ref) / (1 / r_load + g_side))
     return levels[1] - levels[0]
+
+
+def switching_delays(table, step_codes=None):
+    """Each bit's mean switching delay from the clock edge, from its channel current.
+
+    The area of each of the four lone transitions (on and off, next to code 0 and to
+    full scale) is the delay of the charge that it moves. The areas are fitted, as in
+    timing_parameters, to an on and an off area and a term in direction times the
+    ideal level before the edge, and the mean of the on and off areas is the delay.
+    """
+    step_codes = codes.step_codes() if step_codes is None else step_codes
+    delays = np.zeros(BITS)
+    for bit in range(BITS):
+        rows, areas = [], []
+        for (kind, _), index in _bit_edges(bit, step_codes).items():
+            _, _, area, change = _transition(table["time"], table[f"channel{bit}"], edge(index), f"bit {bit} channel at edge {index}")
+            level = 2 * step_codes[index - 1] / codes.FULL_SCALE - 1
+            rows.append([kind == "on", kind == "off", np.sign(change) * level])
+            areas.append(area)
+        fit, *_ = np.linalg.lstsq(np.array(rows, dtype=float), np.array(areas), rcond=None)
+        delays[bit] = (fit[0] + fit[1]) / 2
+    return delays

@@ -105,3 +105,13 @@ The first bias with bit-line cascodes generated vbl and vbc from two self-cascod
 ## Full-scale operating point that fell back to a transient one
 
 With the bit-line cascodes in place, the fullscale bench at ff and -40 C read +1.69 % at 1.62 V (signoff sim on the sources of commit b9cfe38), where every other point read within 0.02 %. Its operating point had failed the DC iterations, gmin stepping and source stepping, and ngspice had quietly taken the end of a 10 us transient instead, before vbn had settled. The same deck in plain ngspice converged and read -0.005 %. A limit of 500 DC iterations mended 1.62 V but not 1.8 V (+0.11 %, again by the transient fallback). The limit is now 1000 (itl1 in the sign-off's spice options), with which dynamic gmin stepping completes at all 27 points of tt, ss and ff and none falls back (fullscale at tt, ss and ff, signoff sim, worst point 0.018 %).
+
+## Skew between the bits
+
+The bit-line cascodes and the skewed CRR inverters took the direction-times-imbalance term of bits 3 to 8 from 17 to 43 ps down to 7.7 to 10.7 ps at tt (model bench, coefficient times the full-scale imbalance), but the code-independent skew of each bit against bit 9 stayed above the 5 ps of the project row skew.
+
+Attempt 1, the design as built (model bench at tt, ss and ff, signoff sim on the sources of commit bbc1a46). Taken from the switch outputs' meters, every bit led bit 9, by 8 to 25 ps for bits 3 to 8 and up to 61 ps for bit 0. Most of that is not switching: the meters also carry each cell's own cascode drain junctions, which the bit's output step charges, and 2 R C_drain grows with the weight (about 20 ps for bit 9, 10 ps for bit 8). Taken from the cascodes' channel currents instead, bits 6 to 9 agree within 3.4 ps at tt, 4.1 ps at ss and 5.7 ps at ff, bits 3 to 5 lead by 4.5 to 8.3, 2.4 to 6.7 and 4.2 to 13.0 ps, and bits 0 and 1 lead by 52 and 19 ps at tt (66 and 26 ps at ff), all of it in their turn-on. The bits below 7 have CRR inverters floored at the minimum width, so their replacement and lift run fast against their capacitors, and the bits below 3 also have floored switches and CRR capacitors. The model bench now prints the skew from the channel currents.
+
+Attempt 2 stretched each floored CRR inverter device in length by its full width ratio (up to 2 um), so that its W/L scaled with the weight. Bits 5 to 9 then agreed within 3.2 ps at every corner, but the bits below 5 turned late, by 13 to 17 ps for bit 4 and up to 696 ps for bit 0 at ss (model bench at tt, ss and ff): their drains, floored at the minimum width, and the longer gates load the slowed inverters more than their capacitors do.
+
+Attempt 3 stretches each weight's floored inverter by the width ratio to a power set for that weight between attempts 1 and 2 (0.81 and 0.82 for weights 64 and 32, 0.33 for 16, 0.01 to 0.08 below). Bits 3 to 9 then agree with bit 9 within 2.5, 1.6 and 4.1 ps at tt, ss and ff. Bits 0 to 2 cannot be brought within 5 ps at every corner by one setting, because their skew moves by up to 56 ps between the corners at any setting: bit 0 reads -34.4, +3.0 and -52.7 ps and bit 1 -14.3, +9.3 and -22.0 ps at tt, ss and ff (model bench, signoff sim on the sources of this design). The row bit_skew stays open at 52.7 ps, set by bit 0 at ff. A one-LSB bit 50 ps early moves 0.01 pV s, a five-hundredth of the glitch row.
