@@ -1,6 +1,5 @@
 """Model bench: the model's parameters measured on the transistors at the corner, and the tone through the model."""
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -10,66 +9,16 @@ sys.path.insert(0, str(ROOT / "python"))
 
 import numpy as np  # noqa: E402
 
-from tubsteer import measure, model, netlist  # noqa: E402
+from tubsteer import measure, model, netlist, spice  # noqa: E402
 from tubsteer.waveform import MeasurementError, read_table  # noqa: E402
-
-CELL_INCLUDE = ".include cells/"
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"${name} is not set; the model bench runs under signoff")
-    return value
-
-
-def absolute_includes(text):
-    lines = []
-    for line in text.splitlines():
-        if line.lower().startswith(".include "):
-            target = line.split(None, 1)[1].strip().strip('"')
-            if not os.path.isabs(target):
-                line = f".include {ROOT / target}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def deck(title_and_body, header, cells, extra=""):
-    # the run's models and cells go right under the title line
-    title, body = title_and_body.split("\n", 1)
-    return f"{title}\n.include {header}\n.include {cells}\n{extra}{absolute_includes(body)}"
-
-
-def static_circuit():
-    # the sign-off's netlist holds the cells, so the circuit's own copies are left out
-    text = (ROOT / "benches" / "static_circuit.spice").read_text()
-    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(CELL_INCLUDE)) + "\n"
-
-
-def ngspice(folder, name, text):
-    # ngspice writes its notes on stderr, apart from the printed values
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    notes = folder / f"{name}.err"
-    with open(log, "w") as out, open(notes, "w") as err:
-        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err).returncode
-    output = log.read_text()
-    if status != 0:
-        raise MeasurementError(f"ngspice {name} ended with status {status} (see {log} and {notes})")
-    for marker in ("Error", "error:", "simulation(s) aborted", "Timestep too small"):
-        if marker in output or marker in notes.read_text():
-            raise MeasurementError(f"ngspice {name}: '{marker}' in {log} or {notes}")
-    return output
-
 
 def dc_run(folder, header, cells, supply):
     """Bit currents, output conductance and unit currents; writes units.txt."""
     body = (ROOT / "benches" / "model_currents.sp").read_text()
     title, rest = body.split("\n", 1)
-    rest = rest.replace(".include benches/static_circuit.spice\n", static_circuit())
+    rest = rest.replace(".include benches/static_circuit.spice\n", spice.without_cells((ROOT / "benches" / "static_circuit.spice").read_text()))
     units = model.array_units(Path(cells).read_text())
-    log = ngspice(folder, "currents", deck(f"{title}\n{rest}", header, cells) + model.current_prints(units, supply))
+    log = spice.run(folder, "currents", spice.deck(f"{title}\n{rest}", header, cells) + model.current_prints(units, supply))
     sides, unit_currents = model.read_currents(log)
     current, conductance = model.dc_parameters(sides)
     r_held = model.held_load(log, sides)
@@ -84,8 +33,8 @@ def dc_run(folder, header, cells, supply):
 def timing_run(folder, header, cells, current, conductance, supply, crr=True):
     """Load, then delay and time constants of every bit, latch driving its switch cell in the whole DAC."""
     (folder / "metered.spice").write_text(netlist.metered(crr=crr))
-    steps_deck = deck((ROOT / "benches" / "model_steps.sp").read_text(), header, cells, f".include {folder / 'metered.spice'}\n")
-    log = ngspice(folder, "steps", steps_deck)
+    steps_deck = spice.deck((ROOT / "benches" / "model_steps.sp").read_text(), header, cells, f".include {folder / 'metered.spice'}\n")
+    log = spice.run(folder, "steps", steps_deck)
     load = {"supply": supply} | model.load_parameters(log)
     columns = ["time"] + [f"v.xdut.vmeter_{side}{bit}#branch" for bit in range(model.BITS) for side in ("p", "n")]
     table = read_table(folder / "steps.txt", required=columns)
@@ -122,10 +71,10 @@ def band(image, parameters, folder):
 
 
 def main(mode):
-    folder = Path(environment("SIGNOFF_DIR"))
-    header = environment("SIGNOFF_HEADER")
-    cells = environment("SIGNOFF_NETLIST")
-    supply = float(environment("SIGNOFF_VDD"))
+    folder = Path(spice.environment("SIGNOFF_DIR"))
+    header = spice.environment("SIGNOFF_HEADER")
+    cells = spice.environment("SIGNOFF_NETLIST")
+    supply = float(spice.environment("SIGNOFF_VDD"))
 
     current, conductance, r_held = dc_run(folder, header, cells, supply)
     print(f"r_load_held_ohm = {r_held:.3f}")

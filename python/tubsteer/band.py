@@ -89,14 +89,17 @@ def git(*arguments):
     return result.stdout
 
 
-def sources():
-    # the summary may change after the run without touching a figure, so it is left out of the digest
+def sources(folders=SOURCES, summary="python/tubsteer/band.py"):
+    """Commit, changed files and a digest of the files in folders that a run was made from.
+
+    The summary may change after the run without touching a figure, so it is left out of the digest.
+    """
     commit = git("rev-parse", "--short=7", "HEAD").strip()
-    changed = sorted(line[3:] for line in git("status", "--porcelain", "--", *SOURCES).splitlines())
+    changed = sorted(line[3:] for line in git("status", "--porcelain", "--", *folders).splitlines())
     digest = hashlib.sha256()
-    for name in sorted(git("ls-files", "--cached", "--others", "--exclude-standard", "--", *SOURCES).split("\n")):
+    for name in sorted(git("ls-files", "--cached", "--others", "--exclude-standard", "--", *folders).split("\n")):
         path = ROOT / name
-        if name and name != "python/tubsteer/band.py" and path.is_file():
+        if name and name != summary and path.is_file():
             digest.update(name.encode() + b"\0" + path.read_bytes())
     return {"commit": commit, "changed": changed, "digest": digest.hexdigest()}
 

@@ -1,13 +1,11 @@
-import hashlib
 import json
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from tubsteer import codes, measure, stimulus, timing
+from tubsteer import band, codes, measure, stimulus, timing
 from tubsteer.waveform import MeasurementError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -278,23 +276,8 @@ wrdata fullscale_compliance.txt current output
     return _header(title, path) + netlist.lstrip("\n") + "\n" + control
 
 
-def git(*arguments):
-    result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RuntimeError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
-    return result.stdout
-
-
 def sources():
-    # the summary may change after the run without touching a figure, so it is left out of the digest
-    commit = git("rev-parse", "--short=7", "HEAD").strip()
-    changed = sorted(line[3:] for line in git("status", "--porcelain", "--", *SOURCES).splitlines())
-    digest = hashlib.sha256()
-    for name in sorted(git("ls-files", "--cached", "--others", "--exclude-standard", "--", *SOURCES).split("\n")):
-        path = ROOT / name
-        if name and name != "python/tubsteer/characterise.py" and path.is_file():
-            digest.update(name.encode() + b"\0" + path.read_bytes())
-    return {"commit": commit, "changed": changed, "digest": digest.hexdigest()}
+    return band.sources(SOURCES, "python/tubsteer/characterise.py")
 
 
 def write_decks(folder):

@@ -11,12 +11,14 @@ Tubsteer is a 10-bit, 100 MS/s binary-weighted current-steering DAC in SKY130, t
                                    vbc        │                         │
                         outp ◄── CASp ── Xp ── SWp ◄── dp_k ◄───────────┘
                                    vbc        │       CRR inverters lift Xp, Xn
-                                             com_k     through PMOS capacitors
+                                             com      through PMOS capacitors
                                               │
- iref ──► bias (32-unit replica, vbc) ─ vbn ─► array: 2^k units of 2.2 x 18 um on com_k
+                                       vbl ── CSB     bit-line cascode
+                                              │
+ iref ──► bias (replica, vbl, vbc) ─ vbn ─► array: 2^k units of 2.2 x 18 um on bit line b_k
 ```
 
-All blocks are hand-written SPICE in `cells/`, one block a file. The top level `cells/tubsteer.spice` adds estimated wire loads between blocks, each with the wire length it assumes. The current-source array is drawn (`layout/tubsteer_array.py`) and every sign-off bench that holds it simulates its extraction, capacitance only. The other blocks are simulated as schematics with junction areas.
+Each bit line (the track from the array's drains to the switch cell) ends on a bit-line cascode, so node com is local to the switch cell and the bit line's wire capacitance no longer follows the output imbalance. All blocks are hand-written SPICE in `cells/`, one block a file. The top level `cells/tubsteer.spice` adds estimated wire loads between blocks, each with the wire length it assumes. The current-source array is drawn (`layout/tubsteer_array.py`) and every sign-off bench that holds it simulates its extraction, capacitance only. The other blocks are simulated as schematics with junction areas.
 
 ## Results
 
@@ -80,7 +82,8 @@ The project needs the `signoff` command, ngspice, Icarus Verilog (`iverilog`, `v
 | `make yield` | runs the model over 300 mismatch seeds at tt, ss and ff and writes `doc/yield.md` and its plot |
 | `make band` | plays tones across the band on the transistors with and without the CRR capacitors, and on the model at every corner, and writes `doc/band.md` |
 | `make noise` | estimates the output noise from .noise at codes 0, 511 and 1023 and writes `doc/noise.md` |
-| `make datasheet` | writes `doc/datasheet.md` and its plots from a sign-off run (`DATASHEET_RUN`, named by `DATASHEET_LABEL`) and the documents of the three targets above |
+| `make characterise` | moves the data edge against the clock edge on the latch bench at 40, 50 and 60 % clock duty, plays a whole-DAC record of codes 0 and 1023 in turn at 50 and 100 MS/s for power by supply and latency, and sweeps iref and the output level on the fullscale bench, at tt, ss and ff, outside the sign-off, and writes `doc/characterisation.md` |
+| `make datasheet` | writes `doc/datasheet.md` from a sign-off run (`DATASHEET_RUN`, named by `DATASHEET_LABEL`; left empty, its rows read not run) and the documents of make characterise, make yield, make band and make noise |
 
 `signoff sim` extracts whatever drawing is in `build/gds`, so a bare `signoff sim` after a change to the layout script simulates the old array. Every make target that simulates draws the array first.
 
@@ -88,7 +91,7 @@ CI (`.ci/run`) installs what it uses (Icarus from the distribution's packages wh
 
 ## Model
 
-`model/tubsteer.sv` is a real-number SystemVerilog model of the whole DAC for Icarus (`iverilog -g2012`), with `model/tubsteer_tb.sv` to play a code record through it. It holds each bit's current, the output conductance that each bit adds to the side that carries it, and for each bit a delay and a turn-on and a turn-off time constant that move with the output difference, and it drives 100 ohm and 2 pF on each output. The model bench measures every parameter on the transistors at the corner and typed none in (model notes). `make yield` and `make band` run it for records too long for the sign-off.
+`model/tubsteer.sv` is a real-number SystemVerilog model of the whole DAC for Icarus (`iverilog -g2012`), with `model/tubsteer_tb.sv` to play a code record through it. It holds each bit's current and the output conductance it adds to the side that carries it. For each bit it holds a delay that moves with the direction of the transition times the output imbalance, and a turn-on and a turn-off time constant. It also holds the load resistor and capacitor of each output. The model bench measures every one of these on the transistors at the corner (the load from the operating-point drop and an AC run of the output node) and types none of the circuit's values in (model notes). `make yield` and `make band` run it for records too long for the sign-off, and the band notes say whether it agrees with the transistors over the band.
 
 ## Benches
 
@@ -98,16 +101,18 @@ Every bench is a plain ngspice deck in `benches/`, with post-processing in `benc
 |---|---|---|
 | function | whole DAC at 100 MS/s, clock and data through 1 kohm with 150 ps edges, a code sequence that holds 0 and 1023 and toggles every bit both ways | largest error at 90 % of each period, against the endpoint line of the same run |
 | tone, tone_nocrr | whole DAC, 4 warm-up and 128 analysed clocks of the 5.47 MHz full-scale sine, with and without the CRR capacitors | SFDR from the exact integral of the piecewise-linear record, power of every supply and the reference |
+| tone_bin37 | the tone bench with 37 cycles in the 128 analysed clocks (28.9 MHz, the edge of the transmit band); its deck is written into `build/band` by the build | SFDR, the ideal record's SFDR and the largest error spur |
 | midscale | whole DAC, codes 511, 512 and 511 | settling to 1 LSB from the clock edge, glitch area, common-mode excursion |
 | static | bias, array, switch cells and loads; switch gates from the rails | DNL and INL by superposition of code 0 and each single bit, additivity of codes 1023 and 511 |
 | static_sweep | the same circuit, all 1024 codes in Gray order (`make static`, outside the sign-off) | DNL and INL |
 | fullscale | bias, array, switch cells and loads at code 1023 | full-scale error against 1.25 mA |
-| switch_cell | bias, a bit-9 and a bit-0 switch cell on array stand-ins | off-side current 8 ns after turn-off, node X levels |
+| switch_cell | bias, a bit-9 and a bit-0 switch cell on array stand-ins | off-side current 8 ns after turn-off, node X levels, the CRR inverter's edges against the switch's turn-on and turn-off |
+| headroom | command bench (`benches/headroom.py`): bias, extracted array, switch cells and loads at code 1023, outputs at their full-scale low level | least vds less vdsat over every array unit, bit-line cascode, output cascode and saturated bias device; capacitance of node com per unit current, bits 3 to 9, from an AC run at 1 GHz and at 100 MHz |
 | latch | clock driver, input buffer and latch driving a bit-9 switch cell | dp/dn crossing as a share of dvdd, clock to crossing |
 | loop | bias, array, switch cells and loads, Tian injection at the tie between iref and vbn | phase margin, unity-gain frequency against gm/(2 pi C) |
 | startup | the same at code 1023, supplies and reference ramped from zero, then the reference removed and restored | time to 0.2 mV on vbn, output current 10 us and 100 us after removal, recovery time |
 | bit_weights | the static deck in the array configuration | each bit's current against its weight |
-| model | command bench (`benches/model.py`): DC of bias, array and switch cells with the outputs held, and a transient of the whole DAC with each switch output metered, in which each bit alone turns on and off next to codes 0 and 1023; then the real-number model in Icarus plays the tone | the model's SFDR with the tone bench's code, the model's DNL and INL, each bit's delay and time constants |
+| model | command bench (`benches/model.py`): DC of bias, array and switch cells with the outputs held, an operating point and an AC run of the load, and a transient of the whole DAC with each switch output metered, in which each bit alone turns on and off next to codes 0 and 1023; then the real-number model in Icarus plays the tone | the model's SFDR with the tone bench's code, the model's DNL and INL, the load, each bit's delay, imbalance term, time constants and fit residuals, and each bit's skew against bit 9 from the cascodes' channel currents |
 | model_units | the DC run of the model bench alone (`make yield`, outside the sign-off) | the current of every array unit of a mismatch sample |
 | noise | bias, array, switch cells with their gates held, loads (`make noise`, outside the sign-off) | .noise at codes 0, 511 and 1023, integrated over the first Nyquist zone |
 
@@ -118,9 +123,9 @@ The static benches drive the switch gates from the rails, because a latch in DC 
 | Subcircuit | Ports | Contents |
 |---|---|---|
 | tubsteer | avdd dvdd vss iref clk d0 ... d9 outp outn | top level, wire loads between blocks, the tie from the replica drain (iref) to vbn |
-| tubsteer_bias | avdd vss iref vbn vbc rep | replica switch and cascode (drain on iref), self-cascode vbc generator, vbc decoupling |
+| tubsteer_bias | avdd vss iref vbn vbl vbc rep | replica bit-line cascode, switch and cascode (drain on iref), vbl generator (self-cascode), vbc a resistor step above vbl, decoupling of both |
 | tubsteer_array | vss vbn b0 ... b9 rep | 1023 units on b0 to b9 and 32 replica units, each a separate instance; drawn, with 170 dummies |
-| tubsteer_switch | dvdd vss com dp dn vbc outp outn (weight) | switch and cascode pairs, two CRR inverters and PMOS capacitors, gate-load dummy |
+| tubsteer_switch | dvdd vss line dp dn vbl vbc outp outn (weight) | bit-line cascode, switch and cascode pairs, two skewed CRR inverters and PMOS capacitors, gate-load dummy |
 | tubsteer_latch | dvdd vss lclk lclkb d dp dn | master latch, rise/fall-time latch with NMOS positive feedback, feedthrough-cancelling inverters, switch-gate drivers |
 | tubsteer_input_buffer | dvdd vss din d | data input buffer |
 | tubsteer_clock_driver | dvdd vss clk lclk lclkb | clock buffer for lclk and lclkb |
@@ -160,7 +165,8 @@ The extraction holds no wire resistance, so the static drop on the vss mesh is c
 
 ## Documents
 
-- `doc/datasheet.md`: the datasheet, written by `make datasheet` from the CI run of commit 23656cc.
+- `doc/datasheet.md`: the datasheet, written by `make datasheet` from a named sign-off run.
+- `doc/characterisation.md`: setup and hold, latency, power by supply, full scale against iref, output compliance and the drawn area, written by `make characterise`.
 - `doc/model.md`: the real-number model, its equations, how its parameters are measured, and what it leaves out.
 - `doc/yield.md`: the model over 300 mismatch seeds, written by `make yield`.
 - `doc/band.md`: SFDR and the error spur across the band with and without the CRR capacitors, written by `make band`.
@@ -169,6 +175,6 @@ The extraction holds no wire resistance, so the static drop on the vss mesh is c
 - `doc/failures.md`: the design failures met while building, with cause and fix.
 - `doc/run_time.md`: CPU minutes of the sign-off by bench, the timed tone run and its tolerance check, and the agreement of the static superposition with the full sweep.
 - `doc/vss_drop.md`: the static drop on the array's vss mesh, calculated from the drawn geometry.
-- `doc/bias.md`: the bias loop and its start-up, with the bounds of their rows.
+- `doc/bias.md`: the cascode gate generators, the bias loop and its start-up, with the bounds of their rows.
 - `doc/crossings.md`: each block's shortest bench at the crossings of the specification's ranges.
 - `doc/application_notes.md`: the common-mode step at midscale and the loss of the reference current.

@@ -1,8 +1,23 @@
 # Bias loop and start-up
 
-The bias block holds a 32-unit replica of the array. Its 32 current-source units sit in tubsteer_array on net rep with their gates on vbn, and the replica switch (gate at avdd) and replica cascode (gate at vbc) sit in tubsteer_bias. The reference current I_REF = 39.10 uA flows into the replica cascode drain, which is the iref port, and the level above ties iref to vbn through rtie (res_generic_m1, w = 0.5 um, l = 20 um, about 5 ohm). The array copies the replica current with the ratio 1023/32 at the same drain voltage.
+The bias block holds a 32-unit replica of the array. Its 32 current-source units sit in tubsteer_array on net rep with their gates on vbn, and the replica bit-line cascode (gate at vbl), replica switch (gate at avdd) and replica cascode (gate at vbc) sit in tubsteer_bias. The replica's bit-line cascode holds rep at the level of the array's bit lines, so the replica and the array see the same drain voltage. The reference current I_REF = 39.10 uA flows into the replica cascode drain, which is the iref port, and the level above ties iref to vbn through rtie (res_generic_m1, w = 0.5 um, l = 20 um, about 5 ohm). The array copies the replica current with the ratio 1023/32 at the same drain voltage.
 
 The tie closes a loop. vbn sets the replica current, the replica cascode passes it to the iref node, and the iref node is vbn. There is no amplifier in the loop. The dominant pole is the vbn node with every array gate on it, and the second pole is at the replica cascode source near 1 GHz, so the loop is close to a single-pole loop whose unity-gain frequency is gm/(2 pi C). Here gm is the transconductance of the replica and C the capacitance of the vbn node.
+
+## Cascode gate generators
+
+Every switch cell stacks a bit-line cascode (gate vbl), the switch and the output cascode (gate vbc) on its bit line. The bit line must sit about 0.1 V above the current source's vdsat, and the bit-line cascode needs about 0.13 V across it (its vdsat of 60 to 85 mV and 50 mV more), so vbc must stand a fixed step above vbl.
+
+| Device | Size | Role |
+|---|---|---|
+| xcopy | 17.6 / 18 um, gate vbn | eight array units, 9.8 uA copy of the reference |
+| xmirror_in, xmirror_out | pfet, 64 / 1 um | mirror into the generator; vdsat 67 mV at ss, so xmirror_out stays saturated down to about 0.12 V across it |
+| xstep | res_high_po_0p35, 15 um | the 9.8 uA drops about 0.16 V, vbc above vbl |
+| xline_upper | 4.75 / 0.15 um, diode on vbl | a weight-8 bit-line cascode at its own current density |
+| xline_lower | 1 / 3.1 um, gate vbl, triode | sets the self-cascode node, and with it the bit lines, near vdsat + 0.1 V |
+| xdecouple, xdecouple_line | 80 / 20 um each | about 13 pF on vbc and on vbl |
+
+Two self-cascodes, one for vbl and one for vbc, were tried first. Their triode devices did not track over temperature, and the replica's cascode lost its saturation at ff (failure notes). With the resistor step the margins of the headroom bench are 120, 123 and 70 mV at ss, tt and ff, the least at ff on the replica's output cascode, whose drain is vbn (headroom bench, signoff sim on commit 7943160).
 
 ## Loop gain
 
