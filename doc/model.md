@@ -50,9 +50,11 @@ No constant of the circuit is typed into the model's parameters. The supply is t
 
 | Mode | Bench | Purpose |
 |---|---|---|
-| `python3 benches/model.py` | model | rows model_sfdr_tt, model_sfdr and goal model_sfdr_error_db |
+| `python3 benches/model.py` | model | rows model_sfdr_tt, model_sfdr and bit_skew, goal model_sfdr_error_db |
 | `python3 benches/model.py units` | model_units | the DC run alone, for the unit currents of a mismatch sample (`make yield`) |
 | `python3 benches/model.py band`, `band_nocrr` | model_band, model_band_nocrr | the band tones and a 1024-clock record at 29.0 MHz, with the timing of the DAC with or without its CRR capacitors (`make band`) |
+
+The same transient also records each cascode's channel current (its `id`, without the junction and overlap currents that the meters carry). For each bit the four lone transitions give, by the same least-squares fit as the timing, an on and an off area and a term in direction times imbalance, and the mean of the two areas is the bit's switching delay from the clock edge. The bench prints each bit's delay less bit 9's (bitK_skew_ps) and the largest of them (skew_ps, row bit_skew). The meters' areas are not used for this, because each cell's output-side junctions are charged by the bit's own output step, which reads as a delay of about 2 R C_drain, some 20 ps for bit 9 and half that for bit 8.
 
 The planted fault `tests/faults/dp9_wire_load_unit_slip.patch` types the wire load on dp9 as 3.6 pF instead of 3.6 fF. The model bench measures bit 9 switching late from the transient, and the model's SFDR at tt falls to 41.2 dB, so the row model_sfdr_tt fails.
 
