@@ -14,8 +14,8 @@ xmirror_out vbc mirror avdd avdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=1 ad=18.56 
 * self-cascodes: each upper device has its cascode's current density, so the
 * bit lines sit where xline does and node x of every switch cell where xgen does
 xline_upper vbl vbl xline vss sky130_fd_pr__nfet_01v8 w=4.75 l=0.15 nf=1 ad=1.38 as=1.38 pd=10.08 ps=10.08 $ the bit-line cascode of a weight-8 cell at its 9.8 ua
-xline_lower xline vbl vss vss sky130_fd_pr__nfet_01v8 w=1 l=3.1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, sets the bit lines near vov + 0.1 v
-xstep vbc vbl vss sky130_fd_pr__res_high_po_0p35 l=15 $ vbc above vbl
+xline_lower xline vbl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, sets the bit lines near vov + 0.1 v
+xstep vbc vbl vss sky130_fd_pr__res_high_po_0p35 l=14 $ vbc above vbl
 
 * decoupling, more than ten times the cascode gate capacitance
 xdecouple vss vbc vss vss sky130_fd_pr__nfet_01v8 w=80 l=20 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ about 13 pf in inversion; l=20 is the longest binned

@@ -22,42 +22,50 @@ Each bit line (the track from the array's drains to the switch cell) ends on a b
 
 ## Results
 
-Every figure in the first table comes from one run: `.ci/run`, which calls `make check`, on a clean clone of commit 23656cc with an empty HOME, on 8 cores. It exited 0 after 34 min 18 s and used 95.3 CPU minutes of user time and 2.6 of system time; `make band` and `make yield` shared the machine for part of it, which stretched the wall time. Both configurations end SIGNOFF PASS. The next commit only added a row to `signoff/pending` for a figure in the plan that the project can't edit; CI was not run again after it. `signoff run signoff/tubsteer.toml --release` ran once on a clean clone of commit 5b8203e (the model before its stepping fix, same figures) and ended SIGNOFF PASS with nothing stopping it. The current-source array is the extracted layout, capacitance only, and every other block is the schematic with junction areas and estimated wire loads. signoff prints such rows as "met on the schematic" because part of each bench is schematic. The model rows are the real-number model, whose parameters the model bench measures on those same transistors at the corner. Each value is the worst at its corner: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) or ff (1.98 V, 125 C, low).
+Every figure in the first table comes from one run: `.ci/run`, which calls `make check`, on a clean clone of commit 7943160 with an empty HOME, on 8 cores. It exited 0 after 24 min 5 s and used 91.5 CPU minutes of user time and 2.2 of system time, while `make band` shared the machine. signoff/array.toml ends SIGNOFF PASS. signoff/tubsteer.toml ends SIGNOFF OPEN, open only on the project row bit_skew, which `signoff/pending` lists with its best figure and reason. The current-source array is the extracted layout, capacitance only, and every other block is the schematic with junction areas and estimated wire loads. signoff prints such rows as "met on the schematic" because part of each bench is schematic. The model rows are the real-number model, whose parameters the model bench measures on those same transistors at the corner. Each value is the worst at its corner: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) or ff (1.98 V, 125 C, low).
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Function error, 100 MS/s, at 90 % of the period | 1.0 LSB | 0.043 | 0.145 | 0.036 | function |
-| SFDR, 5.47 MHz full-scale tone | 60 dB | 64.96 | 64.81 | 64.52 | tone |
-| Midscale settling to 1 LSB from the clock edge | 8 ns | 2.12 | 2.57 | 1.96 | midscale |
-| Midscale glitch, area of the differential error | 5 pV s | 2.28 | 2.66 | 2.28 | midscale |
-| Power at 100 MS/s, every supply and the reference | 7 mW at tt | 2.77 | 2.45 | 3.24 | tone |
-| Full-scale error over -40 to 125 C and 1.62 to 1.98 V | 2 % | 0.09 to 0.17 | 0.06 to 0.13 | 0.13 to 0.19 | fullscale |
-| DNL, worst of mismatch samples 1 to 8, extracted array | 0.8 LSB | 0.202 | 0.245 | 0.163 | static |
-| INL, same runs | 1.0 LSB | 0.116 | 0.139 | 0.096 | static |
-| SFDR of the real-number model at the same tone | 60 dB at tt | 67.83 | 66.78 | 66.26 | model |
-| Model SFDR less transistor SFDR at tt (goal) | 3 dB | 2.87 | | | model, tone |
-| Check codes against the superposition | 0.05 LSB | 0.0056 | 0.0073 | 0.0046 | static |
-| Bit current against its weight, extracted array, no mismatch | 0.25 LSB | 0.0036 | 0.0036 | 0.0025 | bit_weights |
-| Off side of all units 8 ns after turn-off | 0.25 LSB | 0.0018 | 0.0007 | 0.0036 | switch_cell |
-| dp/dn crossing as a share of dvdd | 0.75 or more | 0.947 | 0.979 | 0.926 | latch |
-| Bias loop phase margin | 60 deg or more | 88.7 | 88.5 | 88.7 | loop |
-| Bias loop unity-gain frequency over gm/(2 pi C) | 0.5 to 2 | 0.983 | 0.981 | 0.984 | loop |
-| vbn within 0.2 mV after power-up | 15 us | 9.90 | 9.16 | 10.70 | startup |
-| vbn within 0.2 mV after the reference returns | 12 us | 6.88 | 5.03 | 8.59 | startup |
-| Output current 10 us after the reference is removed | 90 uA | 40.4 | 34.1 | 50.2 | startup |
-| Output current 100 us after the reference is removed | 4.5 uA | 2.72 | 2.31 | 3.48 | startup |
+| Function error, 100 MS/s, at 90 % of the period | 1.0 LSB | 0.012 | 0.027 | 0.016 | function |
+| SFDR, 5.47 MHz full-scale tone | 60 dB | 69.70 | 69.74 | 69.52 | tone |
+| SFDR, 28.9 MHz full-scale tone (band edge) | 60 dB at tt | 69.53 | | | tone_bin37 |
+| Midscale settling to 1 LSB from the clock edge | 8 ns | 0.96 | 1.28 | 0.96 | midscale |
+| Midscale glitch, area of the differential error | 5 pV s | 0.71 | 0.84 | 0.65 | midscale |
+| Power at 100 MS/s, every supply and the reference | 7 mW at tt | 2.78 | 2.45 | 3.24 | tone |
+| Full-scale error over -40 to 125 C and 1.62 to 1.98 V (%) | 2 % | -0.014 to 0.006 | -0.015 to -0.001 | -0.008 to 0.018 | fullscale |
+| DNL, worst of mismatch samples 1 to 8, extracted array | 0.8 LSB | 0.254 | 0.312 | 0.204 | static |
+| INL, same runs | 1.0 LSB | 0.150 | 0.176 | 0.130 | static |
+| SFDR of the real-number model at the same tone | 60 dB at tt | 69.56 | 69.43 | 69.44 | model |
+| Model SFDR less transistor SFDR at tt (goal) | 3 dB | 0.15 | | | model, tone |
+| Headroom, least vds less vdsat in the current path | 50 mV or more | 123.3 | 120.0 | 70.1 | headroom |
+| Node com per unit current, bits 3 to 9, spread at 1 GHz | 0.3 | 0.082 | 0.092 | 0.083 | headroom |
+| Skew of a bit against bit 9, channel currents (open) | 5 ps | 34.4 | 9.3 | 52.7 | model |
+| CRR replacement ahead of the switch's turn-on | 0 ps or more | 38.5 | 43.7 | 34.1 | switch_cell |
+| CRR lift after the switch's turn-off | 0 ps or more | 417 | 600 | 354 | switch_cell |
+| Off side of all units 8 ns after turn-off | 0.25 LSB | 0.0004 | 0.0001 | 0.0008 | switch_cell |
+| Check codes against the superposition | 0.05 LSB | 0.0014 | 0.0014 | 0.0017 | static |
+| Bit current against its weight, extracted array, no mismatch | 0.25 LSB | 0.0048 | 0.0023 | 0.0077 | bit_weights |
+| dp/dn crossing as a share of dvdd | 0.75 or more | 0.949 | 0.984 | 0.922 | latch |
+| Bias loop phase margin | 60 deg or more | 87.0 | 86.3 | 87.4 | loop |
+| Bias loop unity-gain frequency over gm/(2 pi C) | 0.5 to 2 | 0.960 | 0.947 | 0.966 | loop |
+| vbn within 0.2 mV after power-up | 15 us | 11.17 | 9.99 | 12.61 | startup |
+| vbn within 0.2 mV after the reference returns | 12 us | 8.67 | 7.40 | 10.27 | startup |
+| Output current 10 us after the reference is removed | 90 uA | 38.5 | 31.9 | 48.4 | startup |
+| Output current 100 us after the reference is removed | 4.5 uA | 2.72 | 2.28 | 3.47 | startup |
 
-The rows without a limit in the specification (from the check codes down) are the project's own, with their reasons in the design review table and the bias notes. The model rows are at tt (model_sfdr_tt, the binding one) and at every corner (model_sfdr, a stretch row). The array configuration (`signoff/array.toml`) passes DRC with the kit's KLayout deck and Magic's full rules, LVS (1055 devices and 13 ports) and extraction.
+The rows without a limit in the specification (from the headroom down, and the band-edge tone) are the project's own, with their reasons in the design review table and the bias notes. The model rows are at tt (model_sfdr_tt, the binding one) and at every corner (model_sfdr, a stretch row). The array configuration (`signoff/array.toml`) passes DRC with the kit's KLayout deck and Magic's full rules, LVS (1055 devices and 13 ports) and extraction.
 
-SFDR meets the 60 dB row at every corner but misses the 66 dB stretch row. On the schematic array with estimated bit-line loads it read 69.5 dB at tt (tone, tt, sources of commit 8046ce5). On the extracted array the third harmonic sets SFDR at -65 dBc (failure notes). The same DAC with its CRR capacitors removed reads 66.91 dB at tt (tone_nocrr), so the CRR gain that the specification asks to be printed is -1.95 dB (goal crr_gain_db): on the extracted array the CRR capacitors cost SFDR at 5.47 MHz instead of gaining it. They do keep the off side of the array at 0.0036 LSB or less 8 ns after turn-off, where it reads 1.47 to 1.66 LSB without them, and lower the midscale glitch and settling (band notes).
+SFDR meets the 66 dB stretch row with 3.5 dB to spare at every corner. Before the bit-line cascodes the extracted array read 64.96 dB at tt, because each bit line was node com and its wire charge followed the output imbalance (failure notes). The cascodes cut that direction-times-imbalance term of bits 3 to 8 from 17 to 43 ps to 7.8 to 11.3 ps at tt (model bench), and node com now holds 1.21 to 1.37 fF per unit current over bits 3 to 9 at 1 GHz. At 5.47 MHz the tone reads within 0.5 dB of the 70.2 dB of an ideal 10-bit record, so the SFDR gain of the CRR capacitors that the specification asks to be printed is -0.20 dB (goal crr_gain_db, tone_nocrr 69.90 dB at tt): quantization sets this figure with or without them. Their effect shows in the error spur over the band (band notes). The skewed CRR inverters bring the charge replacement 34 to 44 ps ahead of the switch's turn-on and the lift 0.35 to 0.6 ns after its turn-off.
 
-The real-number model (model notes) agrees with the transistors within 2.87 dB at tt, inside the 3 dB of the goal but with little margin, and within 2.0 and 1.7 dB at ss and ff. It reads high because it takes each bit's timing with that bit switching alone, and in the tone the middle bits switch 20 to 40 ps later than alone. Over 300 mismatch seeds the model meets DNL, INL and SFDR at every seed and corner, and its DNL and INL of seeds 1 to 8 agree with the static rows within 0.0182 LSB (yield notes, `make yield`).
+Every bit from 3 to 9 switches within 4.1 ps of bit 9 at every corner, but bits 0 to 2, whose devices sit at the kit's minimum width, lead or trail by up to 52.7 ps, so the project row bit_skew stays open after three recorded attempts (failure notes). A one-LSB bit 50 ps early moves 0.01 pV s.
 
-Across the transmit band the DAC does not hold 60 dB. On the transistors at tt, SFDR falls to 60.44 dB at 11.72 MHz, 60.01 dB at 17.97 MHz, 57.81 dB at 24.22 MHz and 59.97 dB at 28.91 MHz, its largest line the folded third harmonic, and the CRR capacitors change the largest error line by -2.0 to +1.3 dB (band notes, `make band`). The specification's 60 dB row holds only for the 5.47 MHz tone, so no row is missed, but a user who needs 60 dB across the band must know it. The output noise is an estimate from .noise at codes 0, 511 and 1023, 17.0 to 19.6 uV rms over the first Nyquist zone, an SNR of 72.7 to 75.1 dB for a full-scale sine, and the load resistors make noise in that analysis at 4kTR within 0.3 % (`make noise` on the sources of commit f451880, noise notes).
+The real-number model (model notes) agrees with the transistors within 0.15 dB at tt at 5.47 MHz.
 
-Before the corners were counted as closed, each block's shortest bench ran at the four crossings of the specification's ranges (slow and cold at high supply, fast and hot at low supply, and each process with its passives swapped). Every row was met there (crossing notes). The tone and the model were not run at the crossings.
+BAND_NOISE_YIELD
 
-Planted faults, each caught in the run above: `tests/faults/bit8_switch_on_b7.patch` wires bit 8's switch cell to the bit-7 current line and fails function_tt (170.8 LSB); `tests/faults/dp9_wire_load_unit_slip.patch` types the wire load on the bit-9 switch gate as 3.6 pF instead of 3.6 fF, so the model bench measures bit 9 switching late and model_sfdr_tt fails (41.2 dB); `tests/faults/array_bit9_unit_on_b8.patch` wires one bit-9 unit of the layout to the b8 track, which LVS accepts because it merges parallel units within 1 %, and fails the bit-weight row (1.0 LSB); `tests/faults/bit8_half_cell.patch` gives bit 8 of the schematic too few units and fails LVS. Tubsteer has no logic, so the checks and the fault that apply to logic have nothing to judge.
+CROSSINGS
+
+Planted faults, each caught in the run above: `tests/faults/bit8_switch_on_b7.patch` wires bit 8's switch cell to the bit-7 current line and fails function_tt (170.6 LSB); `tests/faults/dp9_wire_load_unit_slip.patch` types the wire load on the bit-9 switch gate as 3.6 pF instead of 3.6 fF, so the model bench measures bit 9 switching late and model_sfdr_tt fails (41.4 dB); `tests/faults/array_bit9_unit_on_b8.patch` wires one bit-9 unit of the layout to the b8 track, which LVS accepts because it merges parallel units within 1 %, and fails the bit-weight row (1.0 LSB), and `tests/test_array_drawing.py`, which traces the drawing, also refuses it (b8 reaches 257 units); `tests/faults/bit8_half_cell.patch` gives bit 8 of the schematic too few units and fails LVS. Tubsteer has no logic, so the checks and the fault that apply to logic have nothing to judge.
 
 ## Use
 

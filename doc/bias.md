@@ -12,12 +12,12 @@ Every switch cell stacks a bit-line cascode (gate vbl), the switch and the outpu
 |---|---|---|
 | xcopy | 17.6 / 18 um, gate vbn | eight array units, 9.8 uA copy of the reference |
 | xmirror_in, xmirror_out | pfet, 64 / 1 um | mirror into the generator; vdsat 67 mV at ss, so xmirror_out stays saturated down to about 0.12 V across it |
-| xstep | res_high_po_0p35, 15 um | the 9.8 uA drops about 0.16 V, vbc above vbl |
+| xstep | res_high_po_0p35, 14 um | the 9.8 uA drops about 0.15 V, vbc above vbl |
 | xline_upper | 4.75 / 0.15 um, diode on vbl | a weight-8 bit-line cascode at its own current density |
-| xline_lower | 1 / 3.1 um, gate vbl, triode | sets the self-cascode node, and with it the bit lines, near vdsat + 0.1 V |
+| xline_lower | 1 / 2.8 um, gate vbl, triode | sets the self-cascode node, and with it the bit lines, near vdsat + 0.1 V |
 | xdecouple, xdecouple_line | 80 / 20 um each | about 13 pF on vbc and on vbl |
 
-Two self-cascodes, one for vbl and one for vbc, were tried first. Their triode devices did not track over temperature, and the replica's cascode lost its saturation at ff (failure notes). With the resistor step the margins of the headroom bench are 120, 123 and 70 mV at ss, tt and ff, the least at ff on the replica's output cascode, whose drain is vbn (headroom bench, signoff sim on commit 7943160).
+Two self-cascodes, one for vbl and one for vbc, were tried first. Their triode devices did not track over temperature, and the replica's cascode lost its saturation at ff (failure notes). With the resistor step the least margin of the headroom bench is at ff on the replica's output cascode, whose drain is vbn. The step and the triode device were shortened once after the crossings showed 30 mV there with high resistors (failure notes); the margins are in the README's results.
 
 ## Loop gain
 
