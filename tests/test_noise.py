@@ -144,6 +144,7 @@ def test_device_totals_leave_out_the_generators():
 def test_devices_fall_into_their_groups():
     drains = {"x0": "b9", "x7": "rep", "x8": "vss"}
     assert device_group(MOSFET) == "cascodes"
+    assert device_group("m.xswitch3.xbl.msky130_fd_pr__nfet_01v8") == "cascodes"
     assert device_group("m.xswitch0.xswn.msky130_fd_pr__nfet_01v8") == "switches"
     assert device_group("m.xswitch3.xcapn.msky130_fd_pr__pfet_01v8") == "crr"
     assert device_group("m.xswitch3.xdump.msky130_fd_pr__nfet_01v8") == "crr"

@@ -24,7 +24,7 @@ BAND_TOP_HZ = 50e6
 GROUPS = {
     "array": "array bit units",
     "bias": "bias block, tie and the 32 replica units",
-    "cascodes": "switch-cell cascodes",
+    "cascodes": "switch-cell output and bit-line cascodes",
     "switches": "switches",
     "crr": "CRR inverters, capacitors and gate dummies",
     "loads": "load resistors",
@@ -190,7 +190,7 @@ def device_group(device, drains=None):
         return "loads"
     if re.fullmatch(r"xswitch\d", top) and len(parts) > 1:
         cell = parts[1]
-        if cell in ("xcasp", "xcasn"):
+        if cell in ("xcasp", "xcasn", "xbl"):
             return "cascodes"
         if cell in ("xswp", "xswn"):
             return "switches"
