@@ -4,6 +4,10 @@ vdvdd dvdd 0 {vdd}
 vref_supply ref_top 0 {vdd}
 iref ref_top iref 39.10u
 
+* spice3 gmin stepping: at ff and -40 C the dynamic gmin and source stepping failed,
+* and ngspice fell back to an operating point by transient, which may not have settled
+.option gminsteps=100
+
 xbias avdd 0 iref vbn vbl vbc rep tubsteer_bias
 rtie iref vbn sky130_fd_pr__res_generic_m1 w=0.5 l=20
 xarray 0 vbn b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 rep tubsteer_array
