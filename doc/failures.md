@@ -116,8 +116,8 @@ Attempt 2 stretched each floored CRR inverter device in length by its full width
 
 Attempt 3 stretches each weight's floored inverter by the width ratio to a power set for that weight between attempts 1 and 2 (0.81 and 0.82 for weights 64 and 32, 0.33 for 16, 0.01 to 0.08 below). Bits 3 to 9 then agree with bit 9 within 2.5, 1.6 and 4.1 ps at tt, ss and ff. Bits 0 to 2 cannot be brought within 5 ps at every corner by one setting, because their skew moves by up to 56 ps between the corners at any setting: bit 0 reads -34.4, +3.0 and -52.7 ps and bit 1 -14.3, +9.3 and -22.0 ps at tt, ss and ff (model bench, signoff sim on the sources of this design). The row bit_skew stays open at 52.7 ps, set by bit 0 at ff. A one-LSB bit 50 ps early moves 0.01 pV s, a five-hundredth of the glitch row.
 
+With the bit lines lowered for headroom (the note on headroom at a crossing), the CI run of commit a3645f3 reads bits 3 to 9 within 3.6, 2.9 and 5.0 ps of bit 9 at tt, ss and ff (bit 4 at ff, 5.02 ps) and bits 0 to 2 at up to 34.3, 5.9 and 53.3 ps. That is the best figure of the row.
+
 ## Headroom at a crossing: fast transistors with high resistors
 
 `make crossings` on the sources of commit 0a2d182 met every row at the four crossings except the new headroom row at ff_passives_high (ff, 1.98 V, 125 C, resistors high): 30.1 mV against 50 mV, on the replica's output cascode. The resistor step that sets vbc above vbl was 15 um of res_high_po_0p35, so with high resistors vbc, and with it the replica's node x, rose about 16 mV, and the replica's output cascode, whose drain is vbn (0.80 V at ff), lost that much. The bit lines also sat higher at ff than the current sources need (142 mV beyond vdsat against 121 mV at ss). The triode device of the vbl generator is now 2.8 um long instead of 3.1 um and the step 14 um instead of 15 um, which lowers every bit line by about 25 mV and vbc by a further 10 mV. The headroom bench then reads 109, 100 and 90 mV at tt, ss and ff and 108, 78, 83 and 67 mV at the four crossings (signoff sim of benches/crossings.toml, headroom, at all seven corners).
-
-With the bit lines lowered for headroom (next note), the CI run of commit a3645f3 reads bits 3 to 9 within 3.6, 2.9 and 5.0 ps of bit 9 at tt, ss and ff (bit 4 at ff, 5.02 ps) and bits 0 to 2 at up to 34.3, 5.9 and 53.3 ps. That is the best figure of the row.
