@@ -4,10 +4,6 @@ vdvdd dvdd 0 {vdd}
 vref_supply ref_top 0 {vdd}
 iref ref_top iref 39.10u
 
-* spice3 gmin stepping: at ff and -40 C the dynamic gmin and source stepping failed,
-* and ngspice fell back to an operating point by transient, which may not have settled
-.option gminsteps=100
-
 xbias avdd 0 iref vbn vbl vbc rep tubsteer_bias
 rtie iref vbn sky130_fd_pr__res_generic_m1 w=0.5 l=20
 xarray 0 vbn b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 rep tubsteer_array
@@ -31,6 +27,10 @@ xrloadp loadp outp sky130_fd_pr__res_generic_po w=4 l=8.18
 xrloadn loadn outn sky130_fd_pr__res_generic_po w=4 l=8.18
 
 .control
+* spice3 gmin stepping in 100 steps: at ff and -40 C the dynamic stepping and the
+* source stepping failed, and ngspice then took the end of a 10 us transient, before
+* the bias had settled (about 12 us); a fallback now runs 100 us
+optran 1 100 1 100n 100u 0
 op
 let full_scale = i(vsensep) + i(vsensen)
 let fs_error_pct = 100 * (full_scale - 1.25e-3) / 1.25e-3

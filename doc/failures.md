@@ -104,7 +104,7 @@ The first bias with bit-line cascodes generated vbl and vbc from two self-cascod
 
 ## Full-scale operating point that fell back to a transient one
 
-With the bit-line cascodes in place, the fullscale bench at ff and -40 C read +1.69 % at 1.62 V (signoff sim on the sources of commit b9cfe38), where every other point read within 0.02 %. Its operating point had failed the DC iterations, gmin stepping and source stepping, and ngspice had quietly taken the end of a 10 us transient instead, before vbn had settled. The same deck in plain ngspice converged and read -0.005 %. A limit of 500 DC iterations mended 1.62 V but not 1.8 V (+0.11 %, again by the transient fallback). The limit is now 1000 (itl1 in the sign-off's spice options), with which dynamic gmin stepping completes at all 27 points of tt, ss and ff and none falls back (fullscale at tt, ss and ff, signoff sim, worst point 0.018 %). After the bit lines were lowered 25 mV for headroom, two points at ff and -40 C fell back again in the CI run of commit a3645f3 (signoff noted it, and they read -0.034 % and -0.046 %). The fullscale deck now asks for ngspice's spice3 gmin stepping (gminsteps = 100), which completes at all 27 points, and none falls back (signoff sim at tt, ss and ff, worst point 0.022 %).
+With the bit-line cascodes in place, the fullscale bench at ff and -40 C read +1.69 % at 1.62 V (signoff sim on the sources of commit b9cfe38), where every other point read within 0.02 %. Its operating point had failed the DC iterations, gmin stepping and source stepping, and ngspice had quietly taken the end of a 10 us transient instead, before vbn had settled. The same deck in plain ngspice converged and read -0.005 %. A limit of 500 DC iterations mended 1.62 V but not 1.8 V (+0.11 %, again by the transient fallback). The limit is now 1000 (itl1 in the sign-off's spice options), with which dynamic gmin stepping completes at all 27 points of tt, ss and ff and none falls back (fullscale at tt, ss and ff, signoff sim, worst point 0.018 %). After the bit lines were lowered 25 mV for headroom, two points at ff and -40 C fell back again in the CI run of commit a3645f3 (signoff noted it, and they read -0.034 % and -0.046 %). The fullscale deck now asks for ngspice's spice3 gmin stepping in 100 steps, which completes at all 27 points, and none falls back (signoff sim at tt, ss and ff, worst point 0.022 %). At the crossings it still fails at one point (ff_passives_high, -40 C, 1.8 V), where 300 steps failed at two others, so the deck also lengthens the transient fallback from 10 us to 100 us (optran), which lets the bias settle: that point reads 0.079 % by the fallback against 0.005 % by gmin stepping with itl1 = 5000 in a plain run with the sign-off's settings.
 
 ## Skew between the bits
 

@@ -14,17 +14,17 @@ The sweep runs from 5 Hz to 50 MHz at 20 points a decade and stands for the firs
 
 | Corner | Code | Noise estimate, uV rms | Density at 1 MHz, nV/sqrt(Hz) | Density at 10 MHz, nV/sqrt(Hz) | SNR estimate of a full-scale sine, dB |
 |---|---|---|---|---|---|
-| tt | 0 | 18.24 | 2.929 | 2.465 | 73.71 |
-| tt | 511 | 17.43 | 2.474 | 2.465 | 74.11 |
-| tt | 1023 | 18.24 | 2.929 | 2.465 | 73.71 |
-| ss | 0 | 18.04 | 3.082 | 2.397 | 74.60 |
-| ss | 511 | 16.96 | 2.411 | 2.397 | 75.13 |
-| ss | 1023 | 18.04 | 3.082 | 2.397 | 74.60 |
-| ff | 0 | 19.57 | 3.010 | 2.676 | 72.68 |
-| ff | 511 | 18.92 | 2.682 | 2.675 | 72.97 |
-| ff | 1023 | 19.57 | 3.010 | 2.676 | 72.68 |
+| tt | 0 | 18.10 | 2.911 | 2.438 | 73.77 |
+| tt | 511 | 17.36 | 2.451 | 2.446 | 74.13 |
+| tt | 1023 | 18.10 | 2.911 | 2.438 | 73.77 |
+| ss | 0 | 17.96 | 3.109 | 2.369 | 74.63 |
+| ss | 511 | 16.94 | 2.386 | 2.380 | 75.13 |
+| ss | 1023 | 17.96 | 3.109 | 2.369 | 74.63 |
+| ff | 0 | 19.39 | 2.978 | 2.647 | 72.74 |
+| ff | 511 | 18.81 | 2.658 | 2.654 | 73.01 |
+| ff | 1023 | 19.39 | 2.978 | 2.647 | 72.74 |
 
-The LSB read 244.60 uV at tt, 267.78 uV at ss and 232.84 uV at ff. At every corner and code the estimate lies 10.7 dB or more below the quantization noise of an ideal 10-bit converter (LSB / sqrt 12).
+The LSB read 244.28 uV at tt, 267.50 uV at ss and 232.49 uV at ff. At every corner and code the estimate lies 10.8 dB or more below the quantization noise of an ideal 10-bit converter (LSB / sqrt 12).
 
 ## Contributions
 
@@ -32,26 +32,26 @@ Each group's share of the output noise power over the band, in percent:
 
 | Group | tt 0 | tt 511 | tt 1023 | ss 0 | ss 511 | ss 1023 | ff 0 | ff 511 | ff 1023 |
 |---|---|---|---|---|---|---|---|---|---|
-| array bit units | 40.64 | 45.06 | 40.64 | 43.76 | 50.35 | 43.76 | 38.22 | 41.26 | 38.22 |
-| bias block, tie and the 32 replica units | 9.39 | 0.01 | 9.39 | 12.59 | 0.01 | 12.59 | 7.02 | 0.01 | 7.02 |
-| switch-cell cascodes | 0.31 | 0.51 | 0.31 | 0.44 | 0.76 | 0.44 | 0.22 | 0.38 | 0.22 |
-| switches | 0.02 | 0.05 | 0.02 | 0.04 | 0.08 | 0.04 | 0.02 | 0.04 | 0.02 |
+| array bit units | 38.83 | 43.25 | 38.83 | 41.39 | 48.06 | 41.39 | 36.58 | 39.62 | 36.58 |
+| bias block, tie and the 32 replica units | 9.69 | 0.00 | 9.69 | 13.47 | 0.00 | 13.47 | 7.14 | 0.00 | 7.14 |
+| switch-cell output and bit-line cascodes | 1.01 | 1.89 | 1.01 | 1.54 | 2.96 | 1.54 | 0.73 | 1.34 | 0.73 |
+| switches | 0.00 | 0.00 | 0.00 | 0.00 | 0.01 | 0.00 | 0.00 | 0.00 | 0.00 |
 | CRR inverters, capacitors and gate dummies | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| load resistors | 49.63 | 54.37 | 49.63 | 43.15 | 48.80 | 43.15 | 54.51 | 58.31 | 54.51 |
+| load resistors | 50.45 | 54.85 | 50.45 | 43.58 | 48.97 | 43.58 | 55.54 | 59.02 | 55.54 |
 
-The load resistors and the array bit units give 86.9 % or more of the noise power. The noise of the bias block and its replica units moves vbn and so every unit at once. At codes 0 and 1023 all of it reaches the difference (7.0 % or more of the power) and raises the density at 1 MHz, and at code 511 it splits evenly between the outputs and cancels (0.01 % or less). The largest single devices at tt:
+The load resistors and the array bit units give 85.0 % or more of the noise power. The noise of the bias block and its replica units moves vbn and so every unit at once. At codes 0 and 1023 all of it reaches the difference (7.1 % or more of the power) and raises the density at 1 MHz, and at code 511 it splits evenly between the outputs and cancels (0.00 % or less). The largest single devices at tt:
 
 | Code | Device | Noise estimate, uV rms | Share of the noise power, % |
 |---|---|---|---|
-| 0 | xrloadp | 9.096 | 24.86 |
-| 0 | xrloadn | 9.081 | 24.78 |
-| 0 | xarray.x40 (on rep) | 0.971 | 0.28 |
-| 511 | xrloadn | 9.091 | 27.19 |
-| 511 | xrloadp | 9.089 | 27.18 |
-| 511 | xswitch9.xcasn | 0.730 | 0.18 |
-| 1023 | xrloadn | 9.096 | 24.86 |
-| 1023 | xrloadp | 9.081 | 24.78 |
-| 1023 | xarray.x40 (on rep) | 0.971 | 0.28 |
+| 0 | xrloadp | 9.095 | 25.24 |
+| 0 | xrloadn | 9.089 | 25.21 |
+| 0 | xswitch9.xbl | 1.144 | 0.40 |
+| 511 | xrloadn | 9.093 | 27.42 |
+| 511 | xrloadp | 9.093 | 27.42 |
+| 511 | xswitch9.xbl | 1.524 | 0.77 |
+| 1023 | xrloadn | 9.095 | 25.24 |
+| 1023 | xrloadp | 9.089 | 25.21 |
+| 1023 | xswitch9.xbl | 1.144 | 0.40 |
 
 ## Load resistors
 
@@ -59,9 +59,9 @@ The poly load resistors make thermal noise in .noise. Their noise is checked aga
 
 | Corner | Temperature, C | Loads, ohm (outp, outn) | 4kTR of each, nV/sqrt(Hz) | 4kTR of both over the band, uV rms | Simulated, both, code 511, uV rms | Simulated over hand |
 |---|---|---|---|---|---|---|
-| tt | 27 | 99.97, 99.97 | 1.287 | 12.87 | 12.86 | 0.9987 |
-| ss | -40 | 109.48, 109.48 | 1.187 | 11.87 | 11.85 | 0.9981 |
-| ff | 125 | 95.12, 95.12 | 1.446 | 14.46 | 14.45 | 0.9989 |
+| tt | 27 | 99.97, 99.97 | 1.287 | 12.87 | 12.86 | 0.9989 |
+| ss | -40 | 109.48, 109.48 | 1.187 | 11.87 | 11.86 | 0.9985 |
+| ff | 125 | 95.12, 95.12 | 1.446 | 14.46 | 14.45 | 0.9992 |
 
 ## Limits of the estimate
 
@@ -72,4 +72,4 @@ The poly load resistors make thermal noise in .noise. Their noise is checked aga
 
 ## Run
 
-Every figure above comes from `make noise`, which runs `signoff sim signoff/tubsteer.toml noise --corner tt,ss,ff -j 2` and then this generator, on the sources of commit f451880. The array is the extracted layout, capacitance only, and the other blocks are schematics. The bench has no row in the specification and is not part of `signoff run`.
+Every figure above comes from `make noise`, which runs `signoff sim signoff/tubsteer.toml noise --corner tt,ss,ff -j 2` and then this generator, on the sources of commit 1ed4952. The array is the extracted layout, capacitance only, and the other blocks are schematics. The bench has no row in the specification and is not part of `signoff run`.
