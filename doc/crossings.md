@@ -9,28 +9,34 @@ The sign-off corners put slow transistors with low supply, cold and high resisto
 | ss_passives_low | ss | 1.62 V | -40 C | low |
 | ff_passives_high | ff | 1.98 V | 125 C | high |
 
-`make crossings` runs them through `benches/crossings.toml`, which is the sign-off configuration with these four corners added, so every bench, cell and row is the sign-off's own. The benches are switch_cell (switch cell), latch (latch, input buffer and clock driver), loop and startup (bias), static and fullscale (bias, array and switch cells), and function and midscale (whole DAC). The tone is left out: it takes about 15 CPU minutes a corner and is no block's shortest bench.
+`make crossings` runs them through `benches/crossings.toml`, which is the sign-off configuration with these four corners added, so every bench, cell and row is the sign-off's own. The benches are switch_cell (switch cell), latch (latch, input buffer and clock driver), loop and startup (bias), headroom, static and fullscale (bias, array and switch cells), and function and midscale (whole DAC). The tone is left out: it takes about 15 CPU minutes a corner and is no block's shortest bench.
 
 ## Results
 
-Every figure comes from `make crossings` on the sources of commit 094b6e6, in two runs of `signoff sim benches/crossings.toml` (the seven benches other than fullscale, then fullscale alone). The array is the extracted layout, capacitance only, and every other block is the schematic. Each value is the worst of its crossing: the largest where the row has a maximum, the smallest where it has a minimum, the range where it has both. static is the worst of mismatch samples 1 to 8, and fullscale spans -40, 27 and 125 C and 1.62, 1.8 and 1.98 V at each crossing's process and passives.
+Every figure comes from `make crossings` on the sources of commit 4988c73, one run of `signoff sim benches/crossings.toml` with the nine benches switch_cell, latch, loop, startup, headroom, static, fullscale, function and midscale, except the fullscale row. The array is the extracted layout, capacitance only, and every other block is the schematic. Each value is the worst of its crossing: the largest where the row has a maximum, the smallest where it has a minimum, the range where it has both. static is the worst of mismatch samples 1 to 8, and fullscale spans -40, 27 and 125 C and 1.62, 1.8 and 1.98 V at each crossing's process and passives.
+
+In that run the operating point of fullscale at ff_passives_high, -40 C and 1.8 V failed its gmin and source stepping and fell back to a 10 us transient before the bias had settled, and read 0.644 %. The fullscale deck was mended (failure notes) and its row comes from a second run, `signoff sim benches/crossings.toml fullscale` at the four crossings on the sources of commit 6cc0281. That point still falls back there, now to a 100 us transient, and reads -0.096 %.
 
 | Row | Limit | ss_cold_high_supply | ff_hot_low_supply | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| function (LSB) | 1.0 | 0.059 | 0.046 | 0.149 | 0.047 |
-| settling (ns) | 8 | 2.07 | 2.18 | 2.38 | 2.19 |
-| glitch (pV s) | 5 | 2.22 | 2.05 | 2.04 | 2.98 |
-| dnl (LSB) | 0.8 | 0.239 | 0.162 | 0.245 | 0.163 |
-| inl (LSB) | 1.0 | 0.137 | 0.098 | 0.139 | 0.096 |
-| static_additivity (LSB) | 0.05 | 0.0038 | 0.0070 | 0.0053 | 0.0062 |
-| fullscale (%) | -2 to 2 | 0.061 to 0.130 | 0.125 to 0.192 | 0.064 to 0.135 | 0.120 to 0.186 |
-| switch_off_current (LSB) | 0.25 | 0.00006 | 0.032 | 0.0007 | 0.0037 |
-| switch_gate_crossing (share of dvdd) | 0.75 or more | 0.947 | 0.951 | 0.978 | 0.927 |
-| bias_phase_margin (deg) | 60 or more | 88.5 | 88.7 | 88.5 | 88.7 |
-| bias_unity_gain (ratio) | 0.5 to 2 | 0.982 | 0.984 | 0.982 | 0.983 |
-| bias_startup (us) | 15 | 9.05 | 10.91 | 9.16 | 10.71 |
-| bias_recovery (us) | 12 | 5.43 | 8.50 | 5.05 | 8.59 |
-| bias_off_current_10us (uA) | 90 | 34.3 | 50.2 | 34.1 | 50.2 |
-| bias_off_current_100us (uA) | 4.5 | 2.31 | 3.48 | 2.31 | 3.48 |
+| function (LSB) | 1.0 | 0.038 | 0.012 | 0.025 | 0.019 |
+| settling (ns) | 8 | 0.93 | 1.11 | 1.23 | 1.00 |
+| glitch (pV s) | 5 | 0.49 | 0.93 | 0.56 | 0.82 |
+| dnl (LSB) | 0.8 | 0.303 | 0.214 | 0.302 | 0.207 |
+| inl (LSB) | 1.0 | 0.181 | 0.143 | 0.183 | 0.138 |
+| static_additivity (LSB) | 0.05 | 0.0030 | 0.0045 | 0.0016 | 0.0031 |
+| fullscale (%) | -2 to 2 | -0.019 to -0.001 | -0.012 to 0.022 | -0.020 to 0.001 | -0.096 to 0.019 |
+| headroom (mV) | 50 or more | 108.5 | 78.0 | 83.0 | 67.3 |
+| com_capacitance_spread | 0.3 | 0.053 | 0.087 | 0.058 | 0.086 |
+| switch_off_current (LSB) | 0.25 | 0.0000 | 0.0104 | 0.0002 | 0.0009 |
+| crr_replace_lead (ps) | 0 or more | 9.1 | 55.0 | 27.9 | 34.4 |
+| crr_lift_lag (ps) | 0 or more | 471 | 378 | 580 | 354 |
+| switch_gate_crossing (share of dvdd) | 0.75 or more | 0.946 | 0.954 | 0.984 | 0.923 |
+| bias_phase_margin (deg) | 60 or more | 85.8 | 86.7 | 85.6 | 86.9 |
+| bias_unity_gain (ratio) | 0.5 to 2 | 0.942 | 0.957 | 0.941 | 0.959 |
+| bias_startup (us) | 15 | 9.81 | 12.46 | 9.79 | 12.48 |
+| bias_recovery (us) | 12 | 7.27 | 10.19 | 7.23 | 10.23 |
+| bias_off_current_10us (uA) | 90 | 32.1 | 48.2 | 32.0 | 48.2 |
+| bias_off_current_100us (uA) | 4.5 | 2.30 | 3.48 | 2.29 | 3.48 |
 
-Every row is met at every crossing, so no block needed mending and no crossing is listed as pending. The largest move against the sign-off corners is the off-side current of the switch cell at ff_hot_low_supply, 0.032 LSB against 0.0036 LSB at ff (1.98 V): the CRR inverter swings only 1.62 V there, so node X is lifted 0.40 V against 0.47 V at ff_passives_high (1.98 V), 14.6 n Vt past the cascode's threshold against 17.0. It stays an eighth of the 0.25 LSB budget. The glitch is largest at ff_passives_high (2.98 pV s), where the load is high and the transitions are fast. The two runs took 30 and 2.5 CPU minutes on 8 cores.
+Every row is met at every crossing. The first run of the crossings, before the bit lines were lowered, missed the headroom row at ff_passives_high (30.1 mV), where high resistors raise vbc against the replica's output cascode. That was mended in the bias (failure notes), and the case stays covered by the headroom row of this table, 67.3 mV. The CRR replacement leads the switch's turn-on by only 9.1 ps at ss_cold_high_supply, where the switch gate swings 1.98 V at the slow corner's threshold. The off-side current is largest at ff_hot_low_supply, 0.010 LSB against the 0.25 LSB budget, because the CRR inverter swings only 1.62 V there.
