@@ -312,8 +312,11 @@ def agreement_text(band, columns):
 
 
 def below_text(band, columns):
-    """Every tone, on the transistors or the model, whose SFDR falls below 60 dB, said plainly."""
-    low = []
+    """Every tone, on the transistors or the model, whose SFDR falls below 60 dB, said plainly.
+
+    Only the transistors speak for the DAC; a model figure below the row is the model's.
+    """
+    low, model_low = [], []
     for tone_bin in BINS:
         for corner in TONE_CORNERS:
             for crr in (True, False):
@@ -324,12 +327,17 @@ def below_text(band, columns):
             for crr in (True, False):
                 found = columns[corner, crr]
                 if found is not None and found[f"sfdr_db_bin{tone_bin}"] < SFDR_ROW_DB:
-                    low.append(f"{tone_mhz(tone_bin):.2f} MHz on the model at {corner}{'' if crr else ' without CRR'} "
-                               f"({found[f'sfdr_db_bin{tone_bin}']:.2f} dB)")
-    if not low:
-        return f"SFDR stays at {SFDR_ROW_DB:g} dB or more at every tone of the band."
-    return (f"SFDR falls below {SFDR_ROW_DB:g} dB at {'; '.join(low)}. The {SFDR_ROW_DB:g} dB row of the specification "
-            "holds only for the 5.47 MHz tone, so these are no missed rows, but the DAC does not hold 60 dB across the band.")
+                    model_low.append(f"{tone_mhz(tone_bin):.2f} MHz at {corner}{'' if crr else ' without CRR'} "
+                                     f"({found[f'sfdr_db_bin{tone_bin}']:.2f} dB)")
+    if low:
+        text = (f"SFDR falls below {SFDR_ROW_DB:g} dB at {'; '.join(low)}. The {SFDR_ROW_DB:g} dB row of the specification "
+                "holds only for the 5.47 MHz tone, so these are no missed rows, but the DAC does not hold 60 dB across the band.")
+    else:
+        text = f"On the transistors SFDR stays at {SFDR_ROW_DB:g} dB or more at every tone of the band."
+    if model_low:
+        text += (f" The model alone falls below {SFDR_ROW_DB:g} dB at {'; '.join(model_low)}, which the transistors "
+                 "do not show where they were run.")
+    return text
 
 
 def model_table(columns, crr):

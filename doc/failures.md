@@ -121,3 +121,11 @@ With the bit lines lowered for headroom (the note on headroom at a crossing), th
 ## Headroom at a crossing: fast transistors with high resistors
 
 `make crossings` on the sources of commit 0a2d182 met every row at the four crossings except the new headroom row at ff_passives_high (ff, 1.98 V, 125 C, resistors high): 30.1 mV against 50 mV, on the replica's output cascode. The resistor step that sets vbc above vbl was 15 um of res_high_po_0p35, so with high resistors vbc, and with it the replica's node x, rose about 16 mV, and the replica's output cascode, whose drain is vbn (0.80 V at ff), lost that much. The bit lines also sat higher at ff than the current sources need (142 mV beyond vdsat against 121 mV at ss). The triode device of the vbl generator is now 2.8 um long instead of 3.1 um and the step 14 um instead of 15 um, which lowers every bit line by about 25 mV and vbc by a further 10 mV. The headroom bench then reads 109, 100 and 90 mV at tt, ss and ff and 108, 78, 83 and 67 mV at the four crossings (signoff sim of benches/crossings.toml, headroom, at all seven corners).
+
+## CRR gain over the band
+
+The CRR capacitors were expected to lower the error spur at 24 to 29 MHz once the bit lines were isolated and the CRR inverters skewed. `make band` on the sources of commit 1ed4952 shows the opposite: the error spur with them is -70.5 and -71.9 dBc at 24.2 and 28.9 MHz at tt against -73.1 and -74.3 dBc without them (gain -2.6 and -2.3 dB), and at ss -1.3 dB at both tones. With the bit lines held by their cascodes, the transition error left is small (SFDR within 1 dB of the ideal record up to 35 MHz), and the charge that the CRR capacitors lift and return is now of its size. The one attempt made is the skewed inverters (replacement 26 to 37 ps ahead of the turn-on, CI run of commit 6cc0281), which did not turn the gain positive. Without the capacitors the off side of the array still leaks 1.46 to 1.66 LSB 8 ns after turn-off, so they stay. The figure is listed in signoff/pending as crr_gain_band.
+
+## Model agreement over the band
+
+The second form of the model agrees with the transistors within 0.13 dB at 5.47 MHz at tt and within 3 dB at 12 of the 16 band tones at tt, but reads 3.3 and 3.4 dB low at 18.0 MHz (with and without the CRR capacitors), 3.1 dB low at 41.4 MHz and 4.5 dB low at 47.7 MHz (make band on the sources of commit 1ed4952). The model's third harmonic grows faster with frequency than the transistors' does: its imbalance term is fitted to each bit switching alone, while in the tone the bits switch together (model notes, what the model leaves out). Its 1024-clock records and yield SFDR are therefore marked as the model's only. The figure is listed in signoff/pending as model_band_agreement.
