@@ -60,33 +60,35 @@ The planted fault `tests/faults/dp9_wire_load_unit_slip.patch` types the wire lo
 
 ## Agreement
 
-`signoff sim signoff/tubsteer.toml model --corner tt`, then `--corner ss,ff`, on the sources of commit e823061 (schematic blocks with the extracted array, no mismatch) read:
+The model bench in the CI run of commit 6cc0281 (schematic blocks with the extracted array, no mismatch) read:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Model SFDR, 5.47 MHz (dB) | 66.63 | 65.93 | 65.51 |
-| Transistor SFDR, 5.47 MHz (dB), tone bench, band notes | 64.96 | not run | not run |
-| Model DNL, no mismatch (LSB) | 0.0061 | 0.0064 | 0.0057 |
-| Model INL, no mismatch (LSB) | 0.0056 | 0.0063 | 0.0062 |
-| R (ohm) | 99.97 | 109.48 | 95.12 |
+| Model SFDR, 5.47 MHz (dB) | 69.56 | 69.46 | 69.44 |
+| Transistor SFDR, 5.47 MHz (dB), tone bench, same run | 69.69 | 69.71 | 69.59 |
+| Model DNL, no mismatch (LSB) | 0.0137 | 0.0082 | 0.0220 |
+| Model INL, no mismatch (LSB) | 0.0143 | 0.0078 | 0.0212 |
+| R (ohm) | 99.97 | 109.47 | 95.12 |
 | C (pF) | 2.063 | 2.307 | 1.832 |
+| Largest skew against bit 9, channel currents (ps) | 34.27 | 5.87 | 53.32 |
 
 The timing of every bit at tt:
 
-| Bit | t0 (ps) | c_k R I_FS (ps) | tau_rise (ps) | tau_fall (ps) | Area residual (ps) | Charge residual (ps) | Waveform residual (%) |
-|---|---|---|---|---|---|---|---|
-| 0 | 378.4 | 91.4 | 91.9 | 214.0 | 62.22 | 58.81 | 9.36 |
-| 1 | 314.6 | 117.6 | 223.5 | 275.2 | 26.05 | 42.81 | 6.68 |
-| 2 | 309.8 | 75.8 | 255.0 | 270.5 | 6.72 | 25.71 | 5.06 |
-| 3 | 323.6 | 37.6 | 256.2 | 255.4 | 1.32 | 11.77 | 3.78 |
-| 4 | 323.3 | 46.3 | 245.5 | 250.7 | 1.54 | 12.04 | 3.76 |
-| 5 | 331.5 | 37.5 | 235.9 | 241.1 | 1.69 | 8.79 | 3.43 |
-| 6 | 344.3 | 30.3 | 218.4 | 222.9 | 1.23 | 6.20 | 2.96 |
-| 7 | 368.1 | 22.1 | 184.1 | 187.3 | 0.43 | 3.57 | 2.17 |
-| 8 | 379.3 | 14.3 | 166.8 | 168.7 | 0.20 | 1.67 | 1.63 |
-| 9 | 382.2 | 8.2 | 161.1 | 161.9 | 0.92 | 1.31 | 1.38 |
+| Bit | t0 (ps) | c_k R I_FS (ps) | tau_rise (ps) | tau_fall (ps) | Area residual (ps) | Charge residual (ps) | Waveform residual (%) | Skew against bit 9 (ps) |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 403.2 | 56.2 | 39.4 | 126.5 | 46.66 | 44.91 | 10.07 | -34.27 |
+| 1 | 404.2 | 32.2 | 77.5 | 114.9 | 18.89 | 18.60 | 5.23 | -15.27 |
+| 2 | 416.8 | 15.8 | 85.8 | 97.9 | 4.82 | 5.55 | 2.66 | -4.39 |
+| 3 | 412.0 | 8.0 | 95.5 | 98.4 | 0.05 | 2.01 | 1.89 | -3.55 |
+| 4 | 400.3 | 11.3 | 103.9 | 110.0 | 1.54 | 2.61 | 1.82 | -1.39 |
+| 5 | 390.5 | 10.5 | 115.8 | 121.8 | 1.68 | 2.42 | 1.69 | 0.57 |
+| 6 | 389.7 | 9.7 | 117.9 | 123.2 | 1.37 | 2.10 | 1.69 | 0.64 |
+| 7 | 389.8 | 8.8 | 119.1 | 123.9 | 1.16 | 1.85 | 1.71 | -0.33 |
+| 8 | 387.9 | 7.9 | 125.1 | 129.2 | 0.81 | 1.54 | 1.68 | -0.48 |
+| 9 | 382.1 | 7.1 | 139.5 | 143.0 | 0.43 | 1.32 | 1.63 | 0.00 |
 
-The transistor figure is from the tone bench on the same circuit (cells, layout and benches of the circuit unchanged since the band run named in the band notes). The goal model_sfdr_error_db (3 dB at tt) is met with 1.33 dB to spare. Bits 0 to 2 carry the largest residuals in time because the spike from the switch gates is comparable to their own step. In charge (residual times weight) bit 9 leads with 470 LSB ps, against 62 LSB ps for bit 0. The model bench takes about 5 minutes a corner on a lightly loaded machine, almost all of it the 445 ns transient of the whole DAC. Across the band the model and the transistors are compared tone by tone in the band notes, which say whether the model's long records stand for the DAC.
+
+The goal model_sfdr_error_db (3 dB at tt) is met with 0.13 dB. Without mismatch the static bench reads DNL 0.0140, 0.0082 and 0.0227 LSB at tt, ss and ff (`signoff sim signoff/tubsteer.toml static --samples 0` on the sources of commit 4988c73), within 0.0007 LSB of the model's, so the model's static levels carry no offset of their own. Bits 0 to 2 carry the largest residuals in time because the spike from the switch gates is comparable to their own step. Across the band the model and the transistors are compared tone by tone in the band notes: the model reads up to 4.5 dB low at the highest tones, so its long records are the model's only.
 
 ## What the model leaves out
 

@@ -4,54 +4,58 @@ Every simulation here is single-threaded ngspice 45, run through `signoff`, on t
 
 ## Sign-off by bench
 
-The table below is printed by `make check` (`python3 -m tubsteer.runtime`) from the run folders of the sign-off, here the CI run of `.ci/run` on a clean clone of commit 5b8203e with an empty HOME on 8 cores. Each simulation lasts from the first file that signoff writes in its folder to the last, so parsing and post-processing are included; a command bench (model) counts from its command line to its last file, both ngspice runs and the model in Icarus included. The extracted array is in every bench that holds the array. "fault" rows are the reruns of the planted faults.
+The table below is printed by `make check` (`python3 -m tubsteer.runtime`) from the run folders of the sign-off, here the CI run of `.ci/run` on a clean clone of commit 6cc0281 with an empty HOME on 8 cores. Each simulation lasts from the first file that signoff writes in its folder to the last, so parsing and post-processing are included; a command bench (model, headroom) counts from its command line to its last file. The extracted array is in every bench that holds the array. "fault" rows are the reruns of the planted faults.
 
-`make band` ran six more simulations on the same machine during this CI run, so the runs shared the cores and each one's minutes are wall time that overstates its CPU time. The simulations add up to 157.6 minutes, while the whole of `make check` used 93.6 CPU minutes of user time and 1.9 of system time by the shell's `time` around it, so the table overstates by about 1.7 on average. In the previous clean run, on commit c9b439a with the machine to itself, the same benches without the model added up to 57.8 minutes against 58.6 CPU minutes.
+`make band` ran four tone simulations at a time on the same machine during this CI run, so the runs shared the cores and each one's minutes are wall time that overstates its CPU time. The simulations add up to 106.7 minutes, while the whole of `make check` used 77.3 CPU minutes of user time and 1.5 of system time by the shell's `time` around it, and took 21 min 39 s.
 
 | Configuration | Run | Bench | Corner | Runs | Minutes |
 |---|---|---|---|---|---|
-| array | fault | bit_weights | ff | 1 | 1.2 |
-| array | fault | bit_weights | ss | 1 | 0.6 |
-| array | fault | bit_weights | tt | 1 | 0.5 |
-| array | sign-off | bit_weights | ff | 1 | 1.3 |
-| array | sign-off | bit_weights | ss | 1 | 0.6 |
-| array | sign-off | bit_weights | tt | 1 | 0.4 |
-| tubsteer | fault | function | tt | 1 | 3.2 |
-| tubsteer | fault | model | tt | 1 | 7.0 |
-| tubsteer | sign-off | fullscale | ff | 9 | 1.7 |
-| tubsteer | sign-off | fullscale | ss | 9 | 1.5 |
-| tubsteer | sign-off | fullscale | tt | 9 | 1.5 |
-| tubsteer | sign-off | function | ff | 1 | 6.4 |
-| tubsteer | sign-off | function | ss | 1 | 6.9 |
-| tubsteer | sign-off | function | tt | 1 | 6.7 |
-| tubsteer | sign-off | latch | ff | 1 | 0.3 |
+| array | fault | bit_weights | ff | 1 | 0.1 |
+| array | fault | bit_weights | ss | 1 | 0.1 |
+| array | fault | bit_weights | tt | 1 | 0.3 |
+| array | sign-off | bit_weights | ff | 1 | 0.1 |
+| array | sign-off | bit_weights | ss | 1 | 0.1 |
+| array | sign-off | bit_weights | tt | 1 | 0.3 |
+| tubsteer | fault | function | tt | 1 | 2.0 |
+| tubsteer | fault | model | tt | 1 | 4.3 |
+| tubsteer | sign-off | fullscale | ff | 9 | 1.6 |
+| tubsteer | sign-off | fullscale | ss | 9 | 1.3 |
+| tubsteer | sign-off | fullscale | tt | 9 | 1.9 |
+| tubsteer | sign-off | function | ff | 1 | 3.8 |
+| tubsteer | sign-off | function | ss | 1 | 3.8 |
+| tubsteer | sign-off | function | tt | 1 | 3.6 |
+| tubsteer | sign-off | headroom | ff | 1 | 0.5 |
+| tubsteer | sign-off | headroom | ss | 1 | 0.4 |
+| tubsteer | sign-off | headroom | tt | 1 | 1.6 |
+| tubsteer | sign-off | latch | ff | 1 | 0.1 |
 | tubsteer | sign-off | latch | ss | 1 | 0.2 |
-| tubsteer | sign-off | latch | tt | 1 | 0.3 |
+| tubsteer | sign-off | latch | tt | 1 | 0.2 |
 | tubsteer | sign-off | loop | ff | 1 | 0.3 |
-| tubsteer | sign-off | loop | ss | 1 | 0.3 |
-| tubsteer | sign-off | loop | tt | 1 | 0.3 |
-| tubsteer | sign-off | midscale | ff | 1 | 3.5 |
-| tubsteer | sign-off | midscale | ss | 1 | 5.0 |
-| tubsteer | sign-off | midscale | tt | 1 | 4.8 |
-| tubsteer | sign-off | model | ff | 1 | 9.6 |
-| tubsteer | sign-off | model | ss | 1 | 9.9 |
-| tubsteer | sign-off | model | tt | 1 | 9.9 |
-| tubsteer | sign-off | startup | ff | 1 | 1.3 |
-| tubsteer | sign-off | startup | ss | 1 | 1.4 |
-| tubsteer | sign-off | startup | tt | 1 | 1.0 |
-| tubsteer | sign-off | static | ff | 8 | 4.6 |
-| tubsteer | sign-off | static | ss | 8 | 4.7 |
-| tubsteer | sign-off | static | tt | 8 | 2.5 |
+| tubsteer | sign-off | loop | ss | 1 | 0.4 |
+| tubsteer | sign-off | loop | tt | 1 | 0.2 |
+| tubsteer | sign-off | midscale | ff | 1 | 2.1 |
+| tubsteer | sign-off | midscale | ss | 1 | 2.3 |
+| tubsteer | sign-off | midscale | tt | 1 | 2.2 |
+| tubsteer | sign-off | model | ff | 1 | 6.1 |
+| tubsteer | sign-off | model | ss | 1 | 6.4 |
+| tubsteer | sign-off | model | tt | 1 | 6.2 |
+| tubsteer | sign-off | startup | ff | 1 | 0.6 |
+| tubsteer | sign-off | startup | ss | 1 | 0.6 |
+| tubsteer | sign-off | startup | tt | 1 | 0.8 |
+| tubsteer | sign-off | static | ff | 8 | 2.3 |
+| tubsteer | sign-off | static | ss | 8 | 4.8 |
+| tubsteer | sign-off | static | tt | 8 | 2.7 |
 | tubsteer | sign-off | switch_cell | ff | 1 | 0.0 |
 | tubsteer | sign-off | switch_cell | ss | 1 | 0.0 |
 | tubsteer | sign-off | switch_cell | tt | 1 | 0.0 |
-| tubsteer | sign-off | tone | ff | 1 | 14.5 |
-| tubsteer | sign-off | tone | ss | 1 | 16.1 |
-| tubsteer | sign-off | tone | tt | 1 | 15.4 |
-| tubsteer | sign-off | tone_nocrr | tt | 1 | 12.3 |
-| all | | | | 84 | 157.6 |
+| tubsteer | sign-off | tone | ff | 1 | 8.7 |
+| tubsteer | sign-off | tone | ss | 1 | 9.2 |
+| tubsteer | sign-off | tone | tt | 1 | 9.6 |
+| tubsteer | sign-off | tone_bin37 | tt | 1 | 7.3 |
+| tubsteer | sign-off | tone_nocrr | tt | 1 | 7.4 |
+| all | | | | 88 | 106.7 |
 
-The whole of `make check` took 34 min 4 s. Its 95.5 CPU minutes include the tests, the drawing of the array, its DRC, LVS and extraction in both configurations and the four planted faults, and lie well inside the budget of 200. The CPU time rose from 60.1 minutes in the run of commit c9b439a. The new work is the model bench at three corners and its fault, about 20 CPU minutes at about 5 a run (a model run took 5 minutes at tt on a lightly loaded machine, sources of commit 71ad421); the rest is taken to be the cost of sharing the cores, since no run of this commit had the machine to itself. On a 2-core machine the work should take about 50 minutes, since a tone run of 7 to 8 CPU minutes is the longest single job; no 2-core run was made.
+The 78.8 CPU minutes include the tests, the drawing of the array, its DRC, LVS and extraction in both configurations and the four planted faults, and lie well inside the budget of 200. The band-edge tone (tone_bin37) and the headroom bench are new here; the tone runs are shorter than before (about 7 to 10 minutes of shared wall time against 12 to 16 in the run of commit 5b8203e). On a 2-core machine the work should take about 45 minutes, since a tone run of 7 to 8 CPU minutes is the longest single job; no 2-core run was made.
 
 ## Static rows
 
@@ -83,4 +87,4 @@ The review of the plan (R8) asks that dividing reltol by ten move SFDR by less t
 | 1e-3 | 64.962 | 2.774 | -0.016 | 343 s |
 | 1e-4 | 65.152 | 2.773 | -0.017 | 809 s |
 
-SFDR moved by 0.19 dB, so the tone decks keep reltol = 1e-3 on top of the configuration's 1e-4.
+SFDR moved by 0.19 dB, so the tone decks keep reltol = 1e-3 on top of the configuration's 1e-4. The check was not repeated on the circuit with bit-line cascodes.
