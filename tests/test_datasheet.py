@@ -121,9 +121,9 @@ def test_run_without_figures_fails(tmp_path):
 
 def test_committed_band_notes_are_read():
     band = datasheet.read_band(DOC / "band.md")
-    assert band["tones"][31]["sfdr"]["tt"] == pytest.approx(57.81)
+    assert band["tones"][31]["sfdr"]["tt"] == pytest.approx(70.22)
+    assert band["tones"][31]["sfdr"]["ss"] == pytest.approx(69.04)
     assert band["tones"][7]["ideal"] == pytest.approx(70.2)
-    assert "ss" not in band["tones"][7]["sfdr"]
 
 
 BAND_WITH_SS = """# SFDR over the band
@@ -168,7 +168,7 @@ def test_whole_datasheet_from_the_committed_documents(tmp_path, characterised):
     datasheet.main([str(out), str(tmp_path / "plots"), "--characterisation", str(characterised),
                     "--band", str(DOC / "band.md"), "--yields", str(DOC / "yield.md"), "--noise", str(DOC / "noise.md")])
     text = out.read_text()
-    assert "SFDR falls below 60 dB at 24.22 MHz at tt (57.81 dB)" in text
+    assert "SFDR stays at 60 dB or more at every tone and corner above." in text
     assert "| Output noise |" in text
     assert "## Appendix A. Verification rows" in text
     electrical = text.split("## Electrical characteristics")[1].split("## Timing")[0]

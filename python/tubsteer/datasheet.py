@@ -35,11 +35,11 @@ CHARACTERISTICS = {
 CORNER_TEXT = "tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 125 C, low)"
 
 BLOCKS = """```
- iref ──► bias (32-unit replica, cascode bias) ──► vbn, vbc
+ iref ──► bias (32-unit replica, cascode bias) ──► vbn, vbl, vbc
                                                    │
  clk ──► clock driver ──► lclk, lclkb              ▼
                              │          array of 1023 + 32 units (extracted)
- d0..d9 ──► input buffers ──► latches ──► dp, dn ──► CRR switch cells ──► outp, outn
+ d0..d9 ──► input buffers ──► latches ──► dp, dn ──► bit-line cascodes and CRR switch cells ──► outp, outn
                                                                             │
                                                            100 ohm to avdd, 2 pF
 ```"""
@@ -815,8 +815,9 @@ def document(arguments):
         "Tubsteer is a 10-bit, 100 MS/s binary-weighted current-steering DAC in SKY130, the transmit DAC of an "
         "industrial powerline modem. Each bit steers its current between two cascoded outputs through a switch "
         "pair whose charge is removed and replaced by a small inverter and PMOS capacitor beside it (the "
-        "charge-removal-replacement switch cell), so the node between the switches and the array stays quiet "
-        "while the bit changes side. The bit currents come from 1023 identical NMOS units of 2.2 um by 18 um, drawn "
+        "charge-removal-replacement switch cell). A bit-line cascode between each bit line and its switch pair "
+        "holds the bit line still while the bit changes side, so its wire capacitance does not move with the "
+        "output level. The bit currents come from 1023 identical NMOS units of 2.2 um by 18 um, drawn "
         "point-symmetric with a dummy ring, and the bias is a 32-unit replica of them fed by the reference current.",
         "",
         BLOCKS,
