@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - On the extracted array the small bit lines carry far more capacitance per unit current than bit 9 (about 19 fF a unit on b3, 12 on b5, 9 on b6, 6 on b7 and 1.7 on b9, against about 1 fF estimated). The bit line is node com, whose level follows the output that conducts, so every transition recharges it from the side that turns on. The switching instant of bits 3 to 8 then moves by 17 to 43 ps with the direction of the transition times the output imbalance, and the third harmonic holds SFDR at 64.96 dB at 5.47 MHz at tt.
      - serious
      - Each bit gets a bit-line cascode (gate vbl) at the switch-cell end of its bit line, so com is local to the switch cell and its capacitance per unit current is within 30 % over bits 3 to 9. The bias holds the bit line at Vov(CS) + 0.1 V, and the replica gets its own bit-line cascode.
-     - Rows headroom (least margin 70.1 mV, at ff) and com_capacitance_spread (at most 0.092) of the headroom bench; the model bench's direction-times-imbalance term, 7.8 to 11.3 ps for bits 3 to 8 at tt; the tone at 5.47 MHz (69.52 dB or more at every corner) and the band-edge row sfdr_band_edge (69.53 dB at tt). All from the CI run of commit 7943160.
+     - Rows headroom (least margin 90.1 mV, at ff) and com_capacitance_spread (at most 0.075) of the headroom bench; the model bench's direction-times-imbalance term, 7.9 to 11.3 ps for bits 3 to 8 at tt; the tone at 5.47 MHz (69.59 dB or more at every corner) and the band-edge row sfdr_band_edge (69.85 dB at tt). All from the CI run of commit 6cc0281.
    * - R16
      - With the decoder simulated as transistors in every whole-DAC bench, the DAC holds 2860 to 3270 transistors, 1.9 to 2.1 times the present 1525. A tone run then takes 17 to 28 CPU minutes, and the sign-off needs 205 to 310 CPU minutes against 200, or 155 minutes on a 2-core CI that allows 120.
      - serious
