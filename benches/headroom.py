@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from tubsteer import headroom, spice  # noqa: E402
+from tubsteer import codes, headroom, spice  # noqa: E402
 from tubsteer.waveform import MeasurementError  # noqa: E402
 
 
@@ -30,15 +30,18 @@ def main():
     for group, group_value in sorted(headroom.group_worst(margins).items()):
         print(f"margin_mv_{group.replace(' ', '_')} = {group_value * 1e3:.2f}")
 
-    # com seen by a 150 ps transition (1 GHz); at 100 MHz the bit line still
-    # shows through the bit-line cascode's output impedance, so both are printed
-    per_unit_low = {bit: low / (1 << bit) for bit, (low, _) in capacitance.items()}
-    per_unit = {bit: high / (1 << bit) for bit, (_, high) in capacitance.items()}
-    for bit in sorted(per_unit):
-        print(f"com{bit}_ff_per_unit = {per_unit[bit] * 1e15:.3f}")
-        print(f"com{bit}_ff_per_unit_100mhz = {per_unit_low[bit] * 1e15:.3f}")
-    print(f"com_spread = {headroom.spread(per_unit):.4f}")
-    print(f"com_spread_100mhz = {headroom.spread(per_unit_low):.4f}")
+    # com seen by a 150 ps transition (1 GHz), over the cell's weight; at 100 MHz the
+    # bit line still shows through the bit-line cascode's output impedance
+    for source in headroom.by_weight():
+        weight = codes.WEIGHTS[source]
+        low, high = capacitance[source]
+        print(f"com_ff_per_unit_w{weight} = {high / weight * 1e15:.3f}")
+        print(f"com_ff_per_unit_100mhz_w{weight} = {low / weight * 1e15:.3f}")
+
+    # the binary cells carry the unary cell's switch pair, so only the unary cells
+    # can match; the spread over every weight is printed beside it
+    print(f"com_spread = {headroom.spread(headroom.per_unit(capacitance, headroom.unary())):.4f}")
+    print(f"com_spread_weights = {headroom.spread(headroom.per_unit(capacitance)):.4f}")
 
 
 if __name__ == "__main__":

@@ -1,57 +1,46 @@
-.subckt tubsteer_switch dvdd vss line dp dn vbl vbc outp outn weight=1
+.subckt tubsteer_switch dvdd vss line dp dn vbl vbc outp outn weight=64
 
-* widths in um, scaled by weight and floored at the kit minimum
-.param wsw={max(0.42, weight*0.125)}
-.param wn={max(0.42, weight*0.016)}
-.param wp={max(0.42, weight*0.004)}
-.param wcap={max(0.42, weight*0.07)}
+* cascode widths in um, on the 5 nm grid
+* narrow cascodes have a higher threshold and would leave x of the small cells
+* up to 45 mv low, so every cascode gets 0.75 um on top of its 0.5 um a unit
+.param wcas={floor((weight*0.5 + 0.75)*200 + 0.5)/200}
 
-* a crr inverter floored at the minimum width runs fast against its capacitor
-* and its bit switches early. Its length is stretched by the width ratio to the
-* power stretch, set for each weight so that the bit's charge moves with bit 9's
-* (model bench at tt, ss and ff); a full stretch made the small bits late.
-.param stretch={weight == 1 ? 0.08 : weight == 2 ? 0.05 : weight == 4 ? 0.01 : weight == 8 ? 0.06 : weight == 16 ? 0.33 : weight == 32 ? 0.82 : weight == 64 ? 0.81 : 1}
-.param linv_n={0.15*pow(wn/(weight*0.016), stretch)}
-.param linv_p={0.15*pow(wp/(weight*0.004), stretch)}
+* the crr capacitor follows the x-node capacitance, which is the fixed switch
+* and inverter part (worth xfixed units of cascode) plus the cascode's share,
+* so x is lifted by the same fraction of the swing in every cell
+.param xfixed=26.5
+.param wcap_unit=0.0493
+.param wcap={floor(wcap_unit*(weight + xfixed)*200 + 0.5)/200}
 
-* narrow cascodes have a higher threshold and would leave x of the small bits
-* up to 45 mv low, so every cascode gets 0.75 um on top of its share. The
-* bit-line cascode takes the same density, so com tracks x in every bit.
-.param wcas={weight*0.5 + 0.75}
-.param wbl={weight*0.5 + 0.75}
+* vbl and vbc decoupling at the switch row, a share for each unit
+.param decouple_unit=0.5
+.param wdecouple={floor(weight*decouple_unit*200 + 0.5)/200}
 
-* every bit loads dp and dn like bit 9. A dummy with source and drain on vss
-* takes about 12 % more gate charge per um than a switch sourced at com, so
-* the missing width is scaled by 0.89. A stretched inverter counts by its gate area.
-.param wgate={512*0.125 + max(0.42, 512*0.016) + max(0.42, 512*0.004)}
-.param wdummy={0.42 + 0.89*(wgate - wsw - (wn*linv_n + wp*linv_p)/0.15)}
+* bit-line cascode
+xbl com vbl line vss sky130_fd_pr__nfet_01v8 w={wcas} l=0.15 nf=1 ad={wcas*0.29} as={wcas*0.29} pd={2*(wcas+0.29)} ps={2*(wcas+0.29)} $ output cascode's density, so com follows x in every cell
 
-* bit-line cascode: holds the array's bit line still, so its wire charge no
-* longer follows the output imbalance; com is local to the cell
-xbl com vbl line vss sky130_fd_pr__nfet_01v8 w={wbl} l=0.15 nf=1 ad={wbl*0.29} as={wbl*0.29} pd={2*(wbl+0.29)} ps={2*(wbl+0.29)} $ 2.4 ua/um like the output cascode
+* switches, those of the unary cell in every cell, so each latch sees one load
+xswp xp dp com vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ triode drop of a unary cell
+xswn xn dn com vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ triode drop of a unary cell
 
-* switches
-xswp xp dp com vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 nf=1 ad={wsw*0.29} as={wsw*0.29} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)} $ triode drop 10 to 13 mv
-xswn xn dn com vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 nf=1 ad={wsw*0.29} as={wsw*0.29} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)} $ triode drop 10 to 13 mv
-
-* cascodes
+* output cascodes
 xcasp outp vbc xp vss sky130_fd_pr__nfet_01v8 w={wcas} l=0.15 nf=1 ad={wcas*0.29} as={wcas*0.29} pd={2*(wcas+0.29)} ps={2*(wcas+0.29)} $ 2.4 ua/um, near weak inversion
 xcasn outn vbc xn vss sky130_fd_pr__nfet_01v8 w={wcas} l=0.15 nf=1 ad={wcas*0.29} as={wcas*0.29} pd={2*(wcas+0.29)} ps={2*(wcas+0.29)} $ 2.4 ua/um, near weak inversion
 
 * crr inverters, skewed: a switch turning on while its x node is still lifted
 * dumps that charge into com, so the replacement edge must lead the turn-on,
 * and the lift may trail the turn-off
-xinvpn rp dp vss vss sky130_fd_pr__nfet_01v8 w={wn} l={linv_n} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ trips near 0.5 v, replacement 35 to 45 ps ahead of the turn-on
-xinvpp rp dp dvdd dvdd sky130_fd_pr__pfet_01v8 w={wp} l={linv_p} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ weak, lift 0.35 to 0.6 ns after the turn-off
-xinvnn rn dn vss vss sky130_fd_pr__nfet_01v8 w={wn} l={linv_n} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ trips near 0.5 v, replacement 35 to 45 ps ahead of the turn-on
-xinvnp rn dn dvdd dvdd sky130_fd_pr__pfet_01v8 w={wp} l={linv_p} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ weak, lift 0.35 to 0.6 ns after the turn-off
+xinvpn rp dp vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ strong, trips low, replacement ahead of the turn-on
+xinvpp rp dp dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.225 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, lift after the turn-off
+xinvnn rn dn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ strong, trips low, replacement ahead of the turn-on
+xinvnp rn dn dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.225 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, lift after the turn-off
 
 * crr capacitors, well on the inverter output
-xcapp rp xp rp rp sky130_fd_pr__pfet_01v8 w={wcap} l=0.5 nf=1 ad={wcap*0.29} as={wcap*0.29} pd={2*(wcap+0.29)} ps={2*(wcap+0.29)} $ lifts x by 0.37 v at ss, 0.45 v at ff
-xcapn rn xn rn rn sky130_fd_pr__pfet_01v8 w={wcap} l=0.5 nf=1 ad={wcap*0.29} as={wcap*0.29} pd={2*(wcap+0.29)} ps={2*(wcap+0.29)} $ lifts x by 0.37 v at ss, 0.45 v at ff
+xcapp rp xp rp rp sky130_fd_pr__pfet_01v8 w={wcap} l=0.5 nf=1 ad={wcap*0.29} as={wcap*0.29} pd={2*(wcap+0.29)} ps={2*(wcap+0.29)} $ lift fraction of the unary cell
+xcapn rn xn rn rn sky130_fd_pr__pfet_01v8 w={wcap} l=0.5 nf=1 ad={wcap*0.29} as={wcap*0.29} pd={2*(wcap+0.29)} ps={2*(wcap+0.29)} $ lift fraction of the unary cell
 
-* gate load dummies
-xdump vss dp vss vss sky130_fd_pr__nfet_01v8 w={wdummy} l=0.15 nf=1 ad={wdummy*0.29} as={wdummy*0.29} pd={2*(wdummy+0.29)} ps={2*(wdummy+0.29)} $ matches the bit 9 load on dp
-xdumn vss dn vss vss sky130_fd_pr__nfet_01v8 w={wdummy} l=0.15 nf=1 ad={wdummy*0.29} as={wdummy*0.29} pd={2*(wdummy+0.29)} ps={2*(wdummy+0.29)} $ matches the bit 9 load on dn
+* decoupling
+xdecouple_vbc vss vbc vss vss sky130_fd_pr__nfet_01v8 w={wdecouple} l=4 nf=1 ad={wdecouple*0.29} as={wdecouple*0.29} pd={2*(wdecouple+0.29)} ps={2*(wdecouple+0.29)} $ inverted, holds vbc against the crr charge
+xdecouple_vbl vss vbl vss vss sky130_fd_pr__nfet_01v8 w={wdecouple} l=4 nf=1 ad={wdecouple*0.29} as={wdecouple*0.29} pd={2*(wdecouple+0.29)} ps={2*(wdecouple+0.29)} $ inverted, holds vbl against the com step
 
-.ends
+.ends tubsteer_switch
