@@ -4,7 +4,7 @@ CONFIG := signoff/tubsteer.toml
 SEED ?= 3
 export PYTHONPATH := $(CURDIR)/python
 
-NOCRR := build/nocrr/tubsteer_nocrr.spice
+NOCRR := build/nocrr/tubsteer_core_nocrr.spice
 SWITCH_NOCRR := build/nocrr/tubsteer_switch_nocrr.spice
 
 .PHONY: all build stimulus stimulus-check test check typ sim static static-agreement noise yield datasheet characterise layout extract bit-lines layout-png vss-drop crossings band clean
@@ -14,7 +14,7 @@ all: build
 build: $(NOCRR) $(SWITCH_NOCRR) stimulus-check layout
 	$(PYTHON) -m tubsteer.band decks
 
-$(NOCRR): cells/tubsteer.spice cells/tubsteer_switch.spice python/tubsteer/netlist.py
+$(NOCRR): cells/tubsteer_core.spice cells/tubsteer_switch.spice python/tubsteer/netlist.py
 	$(PYTHON) -m tubsteer.netlist nocrr $@
 
 $(SWITCH_NOCRR): cells/tubsteer_switch.spice python/tubsteer/netlist.py

@@ -9,19 +9,30 @@ xbias avdd 0 iref vbn vbl vbc rep tubsteer_bias
 rtie iref tie sky130_fd_pr__res_generic_m1 w=0.5 l=20
 vinject tie vbn dc 0 ac 0
 iinject 0 tie dc 0 ac 0
-xarray 0 vbn b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 rep tubsteer_array
+xarray 0 vbn line_t0 line_t1 line_t2 line_t3 line_t4 line_t5 line_t6 line_t7 line_t8 line_t9 line_t10 line_t11 line_t12 line_t13 line_t14 line_b0 line_b1 line_b2 line_b3 line_b4 line_b5 rep tubsteer_array
 
 * code 1023 from the rails
-xswitch0 dvdd 0 b0 dvdd 0 vbl vbc outp outn tubsteer_switch weight=1
-xswitch1 dvdd 0 b1 dvdd 0 vbl vbc outp outn tubsteer_switch weight=2
-xswitch2 dvdd 0 b2 dvdd 0 vbl vbc outp outn tubsteer_switch weight=4
-xswitch3 dvdd 0 b3 dvdd 0 vbl vbc outp outn tubsteer_switch weight=8
-xswitch4 dvdd 0 b4 dvdd 0 vbl vbc outp outn tubsteer_switch weight=16
-xswitch5 dvdd 0 b5 dvdd 0 vbl vbc outp outn tubsteer_switch weight=32
-xswitch6 dvdd 0 b6 dvdd 0 vbl vbc outp outn tubsteer_switch weight=64
-xswitch7 dvdd 0 b7 dvdd 0 vbl vbc outp outn tubsteer_switch weight=128
-xswitch8 dvdd 0 b8 dvdd 0 vbl vbc outp outn tubsteer_switch weight=256
-xswitch9 dvdd 0 b9 dvdd 0 vbl vbc outp outn tubsteer_switch weight=512
+xswitch_t0 dvdd 0 line_t0 dvdd 0 vbl vbc outp outn tubsteer_switch weight=64
+xswitch_t1 dvdd 0 line_t1 dvdd 0 vbl vbc outp outn tubsteer_switch weight=64
+xswitch_t2 dvdd 0 line_t2 dvdd 0 vbl vbc outp outn tubsteer_switch weight=64
+xswitch_t3 dvdd 0 line_t3 dvdd 0 vbl vbc outp outn tubsteer_switch weight=64
+xswitch_t4 dvdd 0 line_t4 dvdd 0 vbl vbc outp outn tubsteer_switch weight=64
+xswitch_t5 dvdd 0 line_t5 dvdd 0 vbl vbc outp outn tubsteer_switch weight=64
+xswitch_t6 dvdd 0 line_t6 dvdd 0 vbl vbc outp outn tubsteer_switch weight=64
+xswitch_t7 dvdd 0 line_t7 dvdd 0 vbl vbc outp outn tubsteer_switch weight=64
+xswitch_t8 dvdd 0 line_t8 dvdd 0 vbl vbc outp outn tubsteer_switch weight=64
+xswitch_t9 dvdd 0 line_t9 dvdd 0 vbl vbc outp outn tubsteer_switch weight=64
+xswitch_t10 dvdd 0 line_t10 dvdd 0 vbl vbc outp outn tubsteer_switch weight=64
+xswitch_t11 dvdd 0 line_t11 dvdd 0 vbl vbc outp outn tubsteer_switch weight=64
+xswitch_t12 dvdd 0 line_t12 dvdd 0 vbl vbc outp outn tubsteer_switch weight=64
+xswitch_t13 dvdd 0 line_t13 dvdd 0 vbl vbc outp outn tubsteer_switch weight=64
+xswitch_t14 dvdd 0 line_t14 dvdd 0 vbl vbc outp outn tubsteer_switch weight=64
+xswitch_b0 dvdd 0 line_b0 dvdd 0 vbl vbc outp outn tubsteer_switch weight=1
+xswitch_b1 dvdd 0 line_b1 dvdd 0 vbl vbc outp outn tubsteer_switch weight=2
+xswitch_b2 dvdd 0 line_b2 dvdd 0 vbl vbc outp outn tubsteer_switch weight=4
+xswitch_b3 dvdd 0 line_b3 dvdd 0 vbl vbc outp outn tubsteer_switch weight=8
+xswitch_b4 dvdd 0 line_b4 dvdd 0 vbl vbc outp outn tubsteer_switch weight=16
+xswitch_b5 dvdd 0 line_b5 dvdd 0 vbl vbc outp outn tubsteer_switch weight=32
 
 * loads
 xrloadp avdd outp sky130_fd_pr__res_generic_po w=4 l=8.18

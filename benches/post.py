@@ -8,8 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from tubsteer import bias, characterise, measure, noise, stimulus  # noqa: E402
-from tubsteer.waveform import MeasurementError, read_table  # noqa: E402
+from tubsteer import bias, characterise, codes, measure, noise, stimulus, switching  # noqa: E402
+from tubsteer.waveform import MeasurementError, read_row, read_table  # noqa: E402
 
 NS = 1e-9
 SUPPLIES = ("avdd", "dvdd", "reference")
@@ -20,25 +20,53 @@ def timing(name):
     return record, record["t0_ns"] * NS, record["period_ns"] * NS
 
 
-def function(folder):
-    table = read_table(folder / "function.txt", required=["time", "vdiff"])
-    record, t0, period = timing("function")
+def function(folder, bench="function"):
+    table = read_table(folder / f"{bench}.txt", required=["time", "vdiff"])
+    record, t0, period = timing(bench)
     error = measure.function_error(table["time"], table["vdiff"], record["codes"], t0, period)
     return {"max_error_lsb": error}
 
 
-def midscale(folder, bench="midscale"):
-    table = read_table(folder / f"{bench}.txt", required=["time", "vdiff", "vcommon"])
-    record, t0, period = timing("midscale")
-    settle, area = measure.midscale(table["time"], table["vdiff"], record["codes"], t0, period)
-    common = measure.common_mode_excursion(table["time"], table["vcommon"], record["codes"], t0, period)
-    return {"settle_ns": settle, "glitch_pvs": area, "common_mode_mv": common * 1e3}
+def midscale(folder, bench="midscale", record_name="midscale"):
+    table = read_table(folder / f"{bench}.txt", required=["time", "vdiff", "vcommon", "vbc", "vbl"])
+    record, t0, period = timing(record_name)
+    time, codes = table["time"], record["codes"]
+    settle, area = measure.midscale(time, table["vdiff"], codes, t0, period)
+    figures = {
+        "settle_ns": settle,
+        "glitch_pvs": area,
+        "common_mode_mv": measure.common_mode_excursion(time, table["vcommon"], codes, t0, period) * 1e3,
+        "vbc_dip_mv": measure.common_mode_excursion(time, table["vbc"], codes, t0, period) * 1e3,
+        "vbl_dip_mv": measure.common_mode_excursion(time, table["vbl"], codes, t0, period) * 1e3,
+        "latency_ns": switching.latency(time, table["vdiff"], codes, record["host_t0_ns"] * NS, t0, period) * 1e9,
+    }
+    return figures | cell_edges(folder, bench, record, t0, period)
+
+
+def cell_edges(folder, bench, record, t0, period):
+    names = codes.SOURCES
+    operating = read_row(folder / f"{bench}_op.txt", required=[f"{kind}_{name}" for name in names for kind in ("com", "vth")])
+    thresholds = {name: operating[f"com_{name}"] + operating[f"vth_{name}"] for name in names}
+    kinds = ("dp", "dn", "rp", "rn", "ip")
+    table = read_table(folder / f"{bench}_cells.txt", required=["time"] + [f"{kind}_{name}" for name in names for kind in kinds])
+    cells = {name: {kind: table[f"{kind}_{name}"] for kind in ("dp", "dn", "rp", "rn")} for name in names}
+    currents = {name: table[f"ip_{name}"] for name in names}
+    supply = float(spice_vdd())
+    return switching.figures(table["time"], cells, currents, thresholds, record["codes"], t0, period, supply)
+
+
+def spice_vdd():
+    value = os.environ.get("SIGNOFF_VDD")
+    if not value:
+        raise MeasurementError("SIGNOFF_VDD is not set, so the supply of the run is unknown")
+    return value
 
 
 def tone(folder, bench):
     record = stimulus.load(ROOT / "benches" / "stimulus" / "tone.json")
-    figures, _ = tone_record(folder, bench, record, 7)
-    return figures
+    figures, (time, vdiff, t0, period) = tone_record(folder, bench, record, 7)
+    spur, spur_bin = measure.error_spur(time, vdiff, record["codes"], t0, period, record["first"], record["count"], 7)
+    return figures | {"error_spur_dbc": spur, "error_spur_bin": spur_bin}
 
 
 def tone_record(folder, bench, record, tone_bin):
@@ -89,13 +117,13 @@ def supply_voltage(values, name):
 
 
 def static_steps(folder):
-    record = stimulus.load(ROOT / "benches" / "stimulus" / "static.json", required=["codes"])
+    record = stimulus.load(ROOT / "benches" / "stimulus" / "static.json", required=["masks"])
     table = read_table(folder / "static.txt", required=["v-sweep", "vdiff"])
-    steps = len(record["codes"])
+    steps = len(record["masks"])
     index = table["v-sweep"]
     if len(index) != steps or any(abs(value - wanted) > 1e-6 for value, wanted in zip(index, range(steps))):
         raise MeasurementError(f"the static bench must step its index from 0 to {steps - 1}")
-    return record["codes"], table["vdiff"]
+    return record["masks"], table["vdiff"]
 
 
 def static(folder):
@@ -114,10 +142,12 @@ def static_sweep(folder):
     if len(index) != 1024 or any(abs(value - wanted) > 1e-6 for value, wanted in zip(index, range(1024))):
         raise MeasurementError("the full static sweep must step its index from 0 to 1023")
 
-    # the deck drives code i xor (i >> 1) at sweep step i
+    order = stimulus.load(ROOT / "benches" / "stimulus" / "static_sweep.json", required=["codes"])["codes"]
+    if sorted(order) != list(range(1024)):
+        raise MeasurementError("the full static sweep must drive every code once")
     levels = [0.0] * 1024
-    for step, level in enumerate(table["vdiff"]):
-        levels[step ^ (step >> 1)] = level
+    for code, level in zip(order, table["vdiff"]):
+        levels[code] = level
     inl, dnl = measure.inl_dnl(levels)
     return {"dnl_lsb": measure.worst_abs(dnl), "inl_lsb": measure.worst_abs(inl)}
 
@@ -183,6 +213,8 @@ def main(argv):
         "tone": lambda path: tone(path, "tone"),
         "tone_nocrr": lambda path: tone(path, "tone_nocrr"),
         "midscale_nocrr": lambda path: midscale(path, "midscale_nocrr"),
+        "function_duty45": lambda path: function(path, "function_duty45"),
+        "midscale_duty45": lambda path: midscale(path, "midscale_duty45", "midscale_duty45"),
     }
     if bench in characterise.benches():
         benches[bench] = lambda path: characterise.figures_of(bench, path)

@@ -1,8 +1,8 @@
-Tubsteer static transfer by superposition of the single bits
+Tubsteer static transfer by superposition of the single sources
 .include benches/static_circuit.spice
 
-* one DC step each for code 0, every single bit and the check codes, each step
-* turning one bit on or off from the last solution; 1023 and 511 check that the bits add
+* one DC step each for all sources off, every source alone and the check codes, each
+* step turning one source on or off from the last solution; 1023, 511 and 512 check that they add
 vindex index 0 0
 .include benches/stimulus/static.sp
 
@@ -12,7 +12,7 @@ op
 let vbn_op = v(vbn)
 print vbn_op
 save outp outn
-dc vindex 0 21 1
+dc vindex 0 44 1
 let vdiff = v(outn) - v(outp)
 set wr_singlescale
 set wr_vecnames

@@ -1,10 +1,10 @@
 Tubsteer coherent tone with the CRR capacitors removed
-.include cells/tubsteer.spice
+.include cells/tubsteer_core.spice
 * the same DAC with its CRR capacitors removed, written by python/tubsteer/netlist.py
-.include build/nocrr/tubsteer_nocrr.spice
+.include build/nocrr/tubsteer_core_nocrr.spice
 .include benches/harness.spice
 .include benches/stimulus/tone.sp
-xdut avdd dvdd 0 iref clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 outp outn tubsteer_nocrr
+xdut avdd dvdd 0 iref clk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5 outp outn tubsteer_core_nocrr
 
 * reltol 1e-3 here: dividing it by ten moves SFDR by less than 0.5 dB (run-time notes),
 * and tstep 1 ns lets the error control place the points between edges
@@ -16,7 +16,7 @@ op
 let vbn_op = v(xdut.vbn)
 print vbn_op
 save outp outn xdut.vbn avdd dvdd ref_top vavdd#branch vdvdd#branch vref_supply#branch
-tran 1n 1325n
+tran 1n 1330n
 let vdiff = v(outn) - v(outp)
 let vbn = v(xdut.vbn)
 let current_avdd = i(vavdd)

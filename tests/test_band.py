@@ -49,12 +49,13 @@ def test_band_tone_decks_differ_from_the_tone_benches_only_in_their_record():
 
 def test_nocrr_decks_name_the_nocrr_netlists():
     midscale = band.midscale_nocrr_deck()
-    assert ".include build/nocrr/tubsteer_nocrr.spice" in midscale
-    assert midscale.count(" tubsteer_nocrr\n") == 1
+    assert ".include build/nocrr/tubsteer_core_nocrr.spice" in midscale
+    assert midscale.count(" tubsteer_core_nocrr\n") == 1
+    assert midscale.count("wrdata midscale_nocrr") == 3
     switch = band.switch_cell_nocrr_deck()
     assert ".include build/nocrr/tubsteer_switch_nocrr.spice" in switch
     assert "cells/tubsteer_switch.spice" not in switch
-    assert switch.count("tubsteer_switch_nocrr weight=") == 2
+    assert switch.count("tubsteer_switch_nocrr weight=") == (ROOT / "benches" / "switch_cell.sp").read_text().count(" tubsteer_switch weight=")
 
 
 def test_derived_deck_refuses_a_template_without_its_anchor(tmp_path, monkeypatch):
@@ -92,7 +93,7 @@ def write_tone_table(folder, bench, time, vdiff):
 def test_post_band_tone_prints_the_error_spur(tmp_path, bench):
     band.write_records(ROOT / band.FOLDER)
     tone_codes = codes.tone_codes(cycles=37)
-    time, vdiff = filtered_staircase(tone_codes, bit_delays={9: 20e-12})
+    time, vdiff = filtered_staircase(tone_codes, bit_delays={9: 20e-12}, t0=stimulus.launch_time(0) * 1e-9)
     write_tone_table(tmp_path, bench, time, vdiff)
     result = subprocess.run([sys.executable, str(POST), bench, str(tmp_path)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr

@@ -23,20 +23,48 @@ def level_at(points, time_ns):
     return float(np.interp(time_ns, times, levels))
 
 
-@pytest.mark.parametrize("name", ["function", "midscale", "tone"])
-def test_stimulus_drives_each_code_at_its_capture_edge(name):
+@pytest.mark.parametrize("name", ["function", "function_duty45", "midscale", "midscale_duty45", "tone"])
+def test_stimulus_drives_each_code_at_its_launching_edge(name):
     record = stimulus.records()[name]
     code_list = record["codes"]
+    duty = record.get("duty", stimulus.DUTY)
     for index, code in enumerate(code_list):
-        edge = stimulus.edge_time(index)
-        # data must be stable from 1 ns before the edge to just before the next change
-        for offset in (-0.8, 0.0, 0.9):
-            word = 0
-            for bit in range(stimulus.BITS):
-                level = level_at(stimulus.bit_points(code_list, bit), edge + offset)
-                assert level in (0.0, 1.0), (name, index, bit, offset)
-                word |= int(level) << bit
-            assert word == code, (name, index, offset)
+        launch = stimulus.launch_time(index, duty=duty)
+        # the word must reach the latch inputs before the launching (falling) edge and
+        # hold until 1 ns after the next rising edge, as the decoder's flip-flops give it
+        for time_ns in (stimulus.edge_time(index) + 1.1, launch - 0.5, launch, stimulus.edge_time(index + 1) + 0.9):
+            levels = []
+            for source in range(len(codes.SOURCES)):
+                level = level_at(stimulus.source_points(code_list, source), time_ns)
+                assert level in (0.0, 1.0), (name, index, source, time_ns)
+                levels.append(int(level))
+            assert levels == codes.source_levels(code), (name, index, time_ns)
+
+
+def test_launching_edge_is_the_falling_edge_of_clk():
+    for name, duty in (("midscale", 0.5), ("midscale_duty45", 0.45)):
+        record = json.loads((ROOT / "benches" / "stimulus" / f"{name}.json").read_text())
+        assert record["duty"] == duty
+        assert record["host_t0_ns"] == pytest.approx(stimulus.FIRST_EDGE_NS)
+        assert record["t0_ns"] == pytest.approx(stimulus.FIRST_EDGE_NS + duty * stimulus.PERIOD_NS)
+        text = (ROOT / "benches" / "stimulus" / f"{name}.sp").read_text()
+        pulse = next(line for line in text.splitlines() if line.startswith("vclk "))
+        high = float(pulse.split()[8].rstrip("n")) + stimulus.EDGE_NS
+        assert high == pytest.approx(duty * stimulus.PERIOD_NS)
+
+
+def test_thermometer_code_of_the_sources():
+    assert codes.source_levels(0) == [0] * 21
+    assert codes.source_levels(1023) == [1] * 21
+    assert codes.source_levels(511) == [1] * 7 + [0] * 8 + [1] * 6
+    assert codes.source_levels(512) == [1] * 8 + [0] * 7 + [0] * 6
+    assert codes.source_levels(64 * 3 + 5) == [1, 1, 1] + [0] * 12 + [1, 0, 1, 0, 0, 0]
+    assert sum(codes.WEIGHT_LIST) == 1023
+    for code in (0, 1, 63, 64, 511, 512, 1000, 1023):
+        assert codes.mask_code(codes.source_mask(code)) == code
+    assert codes.mask_code(1 << 3) is None
+    with pytest.raises(ValueError):
+        codes.source_levels(1024)
 
 
 def test_stimulus_files_match_the_generator(tmp_path):
@@ -51,7 +79,7 @@ def test_tone_record_is_coherent():
     assert analysed == codes.tone_codes()[4:]
     spectrum = np.abs(np.fft.rfft(np.array(analysed) - 511.5))
     assert int(np.argmax(spectrum)) == 7
-    assert record["stop_ns"] == pytest.approx(stimulus.edge_time(len(record["codes"])))
+    assert record["stop_ns"] == pytest.approx(stimulus.launch_time(len(record["codes"])))
 
 
 def test_stimulus_load_refuses_missing_and_incomplete(tmp_path):
@@ -74,8 +102,8 @@ def test_nocrr_variant_drops_only_the_crr_capacitors():
     assert len(removed) == 2
     assert not any(line.lower().startswith(netlist.CRR_PREFIX) for line in switch.splitlines())
     assert len(switch.splitlines()) == len(original.splitlines()) - 2
-    top = netlist.subcircuit(text, "tubsteer_nocrr")
-    assert top.count("tubsteer_switch_nocrr") == 10
+    top = netlist.subcircuit(text, "tubsteer_core_nocrr")
+    assert top.count("tubsteer_switch_nocrr") == 21
     assert " tubsteer_switch " not in top
 
 
@@ -87,7 +115,7 @@ def test_switch_nocrr_is_the_switch_cell_of_the_nocrr_dac():
 def test_nocrr_refuses_a_switch_without_crr(tmp_path):
     cells = tmp_path / "cells"
     cells.mkdir()
-    (cells / "tubsteer.spice").write_text((ROOT / "cells" / "tubsteer.spice").read_text())
+    (cells / "tubsteer_core.spice").write_text((ROOT / "cells" / "tubsteer_core.spice").read_text())
     switch = (ROOT / "cells" / "tubsteer_switch.spice").read_text()
     kept = [line for line in switch.splitlines() if not line.lower().startswith(netlist.CRR_PREFIX)]
     (cells / "tubsteer_switch.spice").write_text("\n".join(kept) + "\n")
@@ -95,17 +123,30 @@ def test_nocrr_refuses_a_switch_without_crr(tmp_path):
         netlist.nocrr(cells)
 
 
-def write_static(folder, levels):
+def write_static(folder, levels, sources=None):
+    """The static table of a DAC whose codes read levels, or whose sources add up to sources."""
+    masks = codes.superposition_masks()
+    if sources is None:
+        values = [levels[codes.mask_code(mask)] if codes.mask_code(mask) is not None else None for mask in masks]
+        steps = np.zeros(21)
+        for index in range(21):
+            if index < 15:
+                steps[index] = levels[64 * (index + 1)] - levels[64 * index]
+            else:
+                steps[index] = levels[1 << (index - 15)] - levels[0]
+        values = [levels[0] + sum(steps[i] for i in range(21) if mask >> i & 1) if value is None else value for mask, value in zip(masks, values)]
+    else:
+        values = [levels[0] + sum(sources[i] for i in range(21) if mask >> i & 1) for mask in masks]
     lines = [" v-sweep vdiff"]
-    for step, code in enumerate(codes.superposition_codes()):
-        lines.append(f" {step} {levels[code]:.9e}")
+    for step, value in enumerate(values):
+        lines.append(f" {step} {value:.9e}")
     (folder / "static.txt").write_text("\n".join(lines) + "\n")
 
 
 def write_static_sweep(folder, levels):
     lines = [" v-sweep vdiff"]
     for step in range(1024):
-        lines.append(f" {step} {levels[step ^ (step >> 1)]:.9e}")
+        lines.append(f" {step} {levels[stimulus.gray_order()[step]]:.9e}")
     (folder / "static_sweep.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -114,19 +155,31 @@ def figures_of(result):
     return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
 
 
-def test_post_static_superposes_the_single_bits(tmp_path):
-    # bit 9 short by half an LSB: DNL -0.5 at midscale, INL 0.25 at either end of the halves
+def test_post_static_superposes_the_single_sources(tmp_path):
+    # unary source t7 short by half an LSB: DNL -0.5 at the step from 511 to 512
     lsb = 0.2444e-3
-    weights = [1 << bit for bit in range(10)]
-    weights[9] -= 0.5
-    every = np.arange(1024)
-    levels = -0.125 + lsb * np.array([sum(w for bit, w in enumerate(weights) if code >> bit & 1) for code in every])
-    write_static(tmp_path, levels)
+    weights = np.array(codes.WEIGHT_LIST, dtype=float)
+    weights[7] -= 0.5
+    on = np.array([codes.source_levels(code) for code in range(1024)])
+    levels = -0.125 + lsb * (on @ weights)
+    write_static(tmp_path, levels, sources=lsb * weights)
     figures = figures_of(run_post("static", tmp_path))
     lsb_fit = (levels[1023] - levels[0]) / 1023
-    assert figures["dnl_lsb"] == pytest.approx(0.5 * lsb / lsb_fit, abs=1e-3)
-    assert figures["inl_lsb"] == pytest.approx(0.25, abs=2e-3)
+    assert figures["dnl_lsb"] == pytest.approx(1 - (64 - 0.5 - 63) * lsb / lsb_fit, abs=2e-3)
     assert figures["additivity_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_post_static_finds_the_worst_source_in_either_order(tmp_path):
+    lsb = 0.2444e-3
+    for short in (2, 12):
+        weights = np.array(codes.WEIGHT_LIST, dtype=float)
+        weights[short] -= 0.3
+        weights[16] += 0.1
+        on = np.array([codes.source_levels(code) for code in range(1024)])
+        write_static(tmp_path, -0.125 + lsb * (on @ weights), sources=lsb * weights)
+        result = run_post("bit_weights", tmp_path)
+        unit = weights.sum() / 1023
+        assert figures_of(result)["weight_error_lsb"] == pytest.approx(64 - (64 - 0.3) / unit, abs=1e-4)
 
 
 def test_post_static_reports_codes_that_do_not_add(tmp_path):
@@ -163,16 +216,26 @@ def test_post_static_sweep_reads_the_gray_ordered_sweep(tmp_path):
     assert figures["inl_lsb"] == pytest.approx(0.5, abs=1e-3)
 
 
-def test_static_gates_follow_the_code_list():
+def test_static_gates_follow_the_mask_list():
     text = (ROOT / "benches" / "stimulus" / "static.sp").read_text()
-    sequence = codes.superposition_codes()
-    for bit in range(stimulus.BITS):
-        line = next(line for line in text.splitlines() if line.startswith(f"bdp{bit} "))
+    sequence = codes.superposition_masks()
+    for index, source in enumerate(codes.SOURCES):
+        line = next(line for line in text.splitlines() if line.startswith(f"bdp_{source} "))
         pairs = line[line.index("v(index),") + len("v(index),"):line.rindex(")")].split(",")
         values = [int(value) for value in pairs[1::2]]
         steps = [int(value) for value in pairs[0::2]]
         assert steps == list(range(len(sequence)))
-        assert values == [code >> bit & 1 for code in sequence]
+        assert values == [mask >> index & 1 for mask in sequence]
+
+
+def test_static_sweep_drives_every_code_in_gray_order():
+    order = stimulus.gray_order()
+    assert sorted(order) == list(range(1024))
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(order, order[1:]))
+    text = (ROOT / "benches" / "stimulus" / "static_sweep.sp").read_text().replace("\n+", "")
+    line = next(line for line in text.splitlines() if line.startswith("bdp_t3 "))
+    pairs = line[line.index("v(index),") + len("v(index),"):line.rindex(")")].split(",")
+    assert [int(value) for value in pairs[1::2]] == [int(code >> 6 > 3) for code in order]
 
 
 @pytest.mark.parametrize("bench", ["function", "midscale", "midscale_nocrr", "static", "static_sweep", "bit_weights", "tone", "tone_nocrr", "loop", "startup"])
@@ -190,6 +253,6 @@ def test_post_refuses_an_unknown_bench(tmp_path):
 def test_slave_latches_start_at_the_first_code(name):
     first = stimulus.records()[name]["codes"][0]
     text = (ROOT / "benches" / "stimulus" / f"{name}.sp").read_text()
-    for bit in range(stimulus.BITS):
-        high, low = ("{vdd}", "0") if (first >> bit) & 1 else ("0", "{vdd}")
-        assert f".nodeset v(xdut.xlatch{bit}.q)={high} v(xdut.xlatch{bit}.qb)={low}" in text
+    for source, level in zip(codes.SOURCES, codes.source_levels(first)):
+        high, low = ("{vdd}", "0") if level else ("0", "{vdd}")
+        assert f".nodeset v(xdut.xlatch_{source}.q)={high} v(xdut.xlatch_{source}.qb)={low}" in text

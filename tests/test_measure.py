@@ -39,7 +39,7 @@ def irregular_grid(start, stop, rng, shortest=5e-12, longest=80e-12):
     return np.append(grid[grid < stop], stop)
 
 
-def filtered_staircase(codes, bit_delays=None, delay=0.3e-9, tau=TAU, seed=1):
+def filtered_staircase(codes, bit_delays=None, delay=0.3e-9, tau=TAU, seed=1, t0=T0):
     # exact single-pole response to held bit steps, each bit with its own delay
     bit_delays = bit_delays or {}
     codes = np.asarray(codes)
@@ -47,11 +47,11 @@ def filtered_staircase(codes, bit_delays=None, delay=0.3e-9, tau=TAU, seed=1):
     for bit in range(10):
         level = (codes >> bit) & 1
         for index in np.flatnonzero(np.diff(level)) + 1:
-            when = T0 + index * PERIOD + delay + bit_delays.get(bit, 0.0)
+            when = t0 + index * PERIOD + delay + bit_delays.get(bit, 0.0)
             steps.append((when, (level[index] - level[index - 1]) * 2**bit * LSB))
 
     rng = np.random.default_rng(seed)
-    stop = T0 + len(codes) * PERIOD
+    stop = t0 + len(codes) * PERIOD
     near = tau * 12 * np.linspace(0.0, 1.0, 60) ** 2
     points = [irregular_grid(0.0, stop, rng, 0.2e-9, 0.6e-9)]
     for when, _ in steps:
@@ -534,7 +534,7 @@ def test_code_lists():
     assert codes[4] == 512 and codes[:4] == codes[128:132]
     assert min(codes) == 0 and max(codes) == 1023
     assert function_codes() == [0, 0, 0, 1023, 1023, 0, 1023, 341, 682, 341, 682, 511, 512, 511, 1023, 0, 0, 1023, 1023]
-    assert midscale_codes() == [0, 0, 1023, 1023, 511, 511, 512, 511, 512, 512]
+    assert midscale_codes() == [0, 0, 1023, 1023, 0, 511, 511, 512, 511, 512, 512]
 
 
 def test_sfdr_of_transition_impulses_does_not_depend_on_their_phase():
@@ -577,50 +577,64 @@ def resampled_sfdr(time, vdiff, points=32):
     return 10 * np.log10(power[6] / np.max(np.delete(power, 6)))
 
 
-# superposition of the single bits
+# superposition of the single sources
+
+IDEAL = list(codes.WEIGHT_LIST)
+
 
 def superposition_record(weights, offset=-0.125, lsb=0.2444e-3):
-    sequence = codes.superposition_codes()
-    levels = [offset + lsb * sum(weight for bit, weight in enumerate(weights) if code >> bit & 1) for code in sequence]
+    sequence = codes.superposition_masks()
+    levels = [offset + lsb * sum(weight for index, weight in enumerate(weights) if mask >> index & 1) for mask in sequence]
     return sequence, np.array(levels)
 
 
+def levels_of(weights, offset=-0.125, lsb=0.2444e-3):
+    on = np.array([codes.source_levels(code) for code in range(1024)])
+    return offset + lsb * (on @ np.asarray(weights, dtype=float))
+
+
 def test_superposition_rebuilds_every_code():
-    weights = [1.02, 1.97, 4.01, 8.0, 15.9, 32.1, 63.8, 128.3, 255.6, 512.4]
+    weights = [64.3, 63.8, 64.1, 63.9, 64.0, 64.2, 63.7, 64.4, 63.6, 64.0, 64.1, 63.9, 64.05, 63.95, 64.0,
+               1.02, 1.97, 4.01, 8.0, 15.9, 32.1]
     sequence, levels = superposition_record(weights)
     rebuilt, additivity = measure.superposed_levels(sequence, levels)
-    every = np.arange(1024)
-    wanted = -0.125 + 0.2444e-3 * np.array([sum(w for bit, w in enumerate(weights) if code >> bit & 1) for code in every])
-    assert np.max(np.abs(rebuilt - wanted)) < 1e-12
+    assert np.max(np.abs(rebuilt - levels_of(weights))) < 1e-12
     assert additivity < 1e-9
 
 
-def test_superposition_uses_the_zero_before_each_bit():
-    # a common drift of code 0 between steps cancels bit by bit
-    sequence, levels = superposition_record([1 << bit for bit in range(10)])
+def test_superposition_uses_the_zero_before_each_source():
+    # a common drift of the all-off level between steps cancels source by source
+    sequence, levels = superposition_record(IDEAL)
     levels = levels + 0.0005 * 0.2444e-3 * np.arange(levels.size)
     rebuilt, _ = measure.superposed_levels(sequence, levels)
     inl, dnl = measure.inl_dnl(rebuilt)
-    assert measure.worst_abs(dnl) < 0.02
+    assert measure.worst_abs(dnl) < 0.03
 
 
 def test_superposition_refuses_disagreeing_zeros():
-    sequence, levels = superposition_record([1 << bit for bit in range(10)])
+    sequence, levels = superposition_record(IDEAL)
     levels[4] += 0.1 * 0.2444e-3
     with pytest.raises(MeasurementError, match="did not settle"):
         measure.superposed_levels(sequence, levels)
 
 
-def test_superposition_refuses_a_missing_bit_and_a_short_record():
-    sequence, levels = superposition_record([1 << bit for bit in range(10)])
+def test_superposition_refuses_a_missing_source_and_a_short_record():
+    sequence, levels = superposition_record(IDEAL)
     broken = list(sequence)
     broken[7] = 0
-    with pytest.raises(MeasurementError, match="code 8"):
+    with pytest.raises(MeasurementError, match="source 3"):
         measure.superposed_levels(broken, levels)
     with pytest.raises(MeasurementError):
         measure.superposed_levels(sequence, levels[:-1])
     with pytest.raises(MeasurementError):
-        measure.superposed_levels(sequence[:-2], levels[:-2])
+        measure.superposed_levels(sequence[:-3], levels[:-3])
+
+
+def test_superposition_reports_a_check_code_that_does_not_add():
+    sequence, levels = superposition_record(IDEAL)
+    levels[-1] += 0.4 * 0.2444e-3
+    _, additivity = measure.superposed_levels(sequence, levels)
+    assert additivity == pytest.approx(0.4, abs=1e-3)
 
 
 # common mode of a midscale transition
@@ -657,31 +671,31 @@ def test_common_mode_needs_a_major_transition():
         measure.common_mode_excursion(time, values, [0, 0, 1023, 1023, 0, 0, 0, 0, 0, 0], T0, PERIOD)
 
 
-def test_weight_error_of_ideal_bits_is_zero():
-    sequence, levels = superposition_record([1 << bit for bit in range(10)])
+def test_weight_error_of_ideal_sources_is_zero():
+    sequence, levels = superposition_record(IDEAL)
     assert measure.weight_error(sequence, levels) == pytest.approx(0.0, abs=1e-9)
 
 
-def test_weight_error_of_a_bit9_unit_moved_to_bit8():
-    weights = [1 << bit for bit in range(10)]
-    weights[8] += 1
+def test_weight_error_of_a_unit_moved_between_unary_sources():
+    weights = list(IDEAL)
+    weights[4] += 1
     weights[9] -= 1
     sequence, levels = superposition_record(weights)
     assert measure.weight_error(sequence, levels) == pytest.approx(1.0, abs=1e-9)
 
 
-@pytest.mark.parametrize("errors", [{3: 0.3, 5: -0.6}, {3: -0.6, 5: 0.3}])
-def test_weight_error_picks_the_worst_bit_in_either_order(errors):
-    # the unit is the mean step, so the other bits absorb the net error of -0.3 LSB
-    weights = [(1 << bit) + errors.get(bit, 0.0) for bit in range(10)]
+@pytest.mark.parametrize("errors", [{17: 0.3, 20: -0.6}, {17: -0.6, 20: 0.3}])
+def test_weight_error_picks_the_worst_source_in_either_order(errors):
+    # the unit is the mean step, so the other sources absorb the net error of -0.3 LSB
+    weights = [weight + errors.get(index, 0.0) for index, weight in enumerate(IDEAL)]
     sequence, levels = superposition_record(weights)
     unit = sum(weights) / 1023
-    expected = max(abs(weight / unit - (1 << bit)) for bit, weight in enumerate(weights))
+    expected = max(abs(weight / unit - ideal) for weight, ideal in zip(weights, IDEAL))
     assert measure.weight_error(sequence, levels) == pytest.approx(expected, abs=1e-9)
     assert 0.55 < expected < 0.65
 
 
 def test_weight_error_refuses_swapped_outputs():
-    sequence, levels = superposition_record([1 << bit for bit in range(10)])
+    sequence, levels = superposition_record(IDEAL)
     with pytest.raises(MeasurementError, match="swapped"):
         measure.weight_error(sequence, -levels)

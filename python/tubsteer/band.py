@@ -50,8 +50,8 @@ def derived(template, title, replacements):
     _, _, body = text.partition("\n")
     for old, new, count in replacements:
         found = body.count(old)
-        if found != count:
-            raise ValueError(f"{template}: expected {count} of {old.strip()!r}, found {found}")
+        if found != count and not (count is None and found > 0):
+            raise ValueError(f"{template}: expected {count or 'some'} of {old.strip()!r}, found {found}")
         body = body.replace(old, new)
     return f"{title}\n* written by python/tubsteer/band.py from {template}; edit those, not this file\n{body}"
 
@@ -69,16 +69,27 @@ def tone_deck(tone_bin, crr):
 
 def midscale_nocrr_deck():
     return derived("benches/midscale.sp", "Tubsteer midscale transitions with the CRR capacitors removed", [
-        (".include cells/tubsteer.spice\n", ".include cells/tubsteer.spice\n.include build/nocrr/tubsteer_nocrr.spice\n", 1),
-        (" outp outn tubsteer\n", " outp outn tubsteer_nocrr\n", 1),
-        ("wrdata midscale.txt ", "wrdata midscale_nocrr.txt ", 1),
+        (".include cells/tubsteer_core.spice\n", ".include cells/tubsteer_core.spice\n.include build/nocrr/tubsteer_core_nocrr.spice\n", 1),
+        (" outp outn tubsteer_core\n", " outp outn tubsteer_core_nocrr\n", 1),
+        ("wrdata midscale", "wrdata midscale_nocrr", 3),
+    ])
+
+
+def duty_deck(name, duty=45):
+    """The function or midscale deck on its record with clk held high for duty % of the period."""
+    bench = f"{name}_duty{duty}"
+    title = f"Tubsteer {name} bench, whole DAC at 100 MS/s, clk {duty} % high"
+    outputs = 1 if name == "function" else 3
+    return derived(f"benches/{name}.sp", title, [
+        (f".include benches/stimulus/{name}.sp\n", f".include benches/stimulus/{bench}.sp\n", 1),
+        (f"wrdata {name}", f"wrdata {bench}", outputs),
     ])
 
 
 def switch_cell_nocrr_deck():
     return derived("benches/switch_cell.sp", "tubsteer switch cell with the CRR capacitors removed, off-side leakage", [
         (".include cells/tubsteer_switch.spice\n", ".include build/nocrr/tubsteer_switch_nocrr.spice\n", 1),
-        (" tubsteer_switch weight=", " tubsteer_switch_nocrr weight=", 2),
+        (" tubsteer_switch weight=", " tubsteer_switch_nocrr weight=", None),
     ])
 
 
@@ -120,6 +131,8 @@ def write_decks(folder):
         for crr in (True, False):
             (folder / f"{tone_bench(tone_bin, crr)}.sp").write_text(tone_deck(tone_bin, crr))
     (folder / "midscale_nocrr.sp").write_text(midscale_nocrr_deck())
+    for name in ("function", "midscale"):
+        (folder / f"{name}_duty45.sp").write_text(duty_deck(name))
     (folder / "switch_cell_nocrr.sp").write_text(switch_cell_nocrr_deck())
 
     # the summary names the sources that the decks were written from

@@ -1,6 +1,6 @@
 import numpy as np
 
-from .codes import BITS, FULL_SCALE
+from .codes import FULL_SCALE, WEIGHT_LIST, mask_code, source_levels
 from .waveform import MeasurementError, mean, sample, trace, window
 
 
@@ -53,58 +53,71 @@ def inl_dnl(levels):
     return inl, dnl
 
 
-def bit_steps(codes, levels):
-    """Step of each bit from the code-0 level just before it, and the codes and levels checked."""
-    codes = _codes(codes)
+def _masks(masks, sources):
+    array = np.asarray(masks)
+    if array.ndim != 1 or array.size < 2:
+        raise MeasurementError("a step list needs at least two steps")
+    if np.any(array != np.round(array)) or array.min() < 0 or array.max() >= 1 << sources:
+        raise MeasurementError(f"steps must be masks of {sources} sources")
+    return array.astype(np.int64)
+
+
+def source_steps(masks, levels, weights=WEIGHT_LIST):
+    """Step of each source from the all-off level just before it, with the masks and levels checked."""
+    masks = _masks(masks, len(weights))
     levels = np.asarray(levels, dtype=float)
-    if levels.shape != codes.shape:
-        raise MeasurementError(f"{levels.size} levels for {codes.size} codes")
+    if levels.shape != masks.shape:
+        raise MeasurementError(f"{levels.size} levels for {masks.size} steps")
     if not np.all(np.isfinite(levels)):
         raise MeasurementError("non-finite level")
 
-    steps = np.zeros(BITS)
-    for bit in range(BITS):
-        where = np.flatnonzero(codes == 1 << bit)
+    steps = np.zeros(len(weights))
+    for index in range(len(weights)):
+        where = np.flatnonzero(masks == 1 << index)
         if where.size != 1:
-            raise MeasurementError(f"code {1 << bit} must appear exactly once")
-        index = int(where[0])
-        if index == 0 or codes[index - 1] != 0:
-            raise MeasurementError(f"code {1 << bit} must follow a code-0 step")
-        steps[bit] = levels[index] - levels[index - 1]
-    return steps, codes, levels
+            raise MeasurementError(f"source {index} must be on alone in exactly one step")
+        step = int(where[0])
+        if step == 0 or masks[step - 1] != 0:
+            raise MeasurementError(f"source {index} alone must follow an all-off step")
+        steps[index] = levels[step] - levels[step - 1]
+    return steps, masks, levels
 
 
-def weight_error(codes, levels):
-    """Worst distance, in LSB, of a bit's step from its weight times the mean unit step."""
-    steps, _, _ = bit_steps(codes, levels)
-    unit = _positive_lsb(float(np.sum(steps)) / FULL_SCALE)
-    weights = 2.0 ** np.arange(BITS)
+def weight_error(masks, levels, weights=WEIGHT_LIST):
+    """Worst distance, in LSB, of a source's step from its weight times the mean unit step."""
+    steps, _, _ = source_steps(masks, levels, weights)
+    weights = np.asarray(weights, dtype=float)
+    unit = _positive_lsb(float(np.sum(steps)) / float(np.sum(weights)))
     return worst_abs(steps / unit - weights)
 
 
-def superposed_levels(codes, levels, zero_spread_lsb=0.02):
-    """All 1024 levels from the DC steps of code 0, each single bit and some check codes.
+def superposed_levels(masks, levels, weights=WEIGHT_LIST, zero_spread_lsb=0.02):
+    """All 1024 levels from the DC steps of all sources off, each source alone and some check codes.
 
-    Returns the levels and the worst distance, in LSB, between a check code as simulated
+    Returns the levels and the worst distance, in LSB, between a check step as simulated
     and as superposed.
     """
-    steps, codes, levels = bit_steps(codes, levels)
-    weights = np.array([1 << bit for bit in range(BITS)])
-    lsb = _positive_lsb(float(np.sum(steps)) / FULL_SCALE)
-    zeros = levels[codes == 0]
+    steps, masks, levels = source_steps(masks, levels, weights)
+    lsb = _positive_lsb(float(np.sum(steps)) / float(np.sum(weights)))
+    zeros = levels[masks == 0]
     if np.ptp(zeros) > zero_spread_lsb * lsb:
         raise MeasurementError(
-            f"code 0 reads {np.ptp(zeros) / lsb:.4f} LSB apart across the steps, so a step did not settle"
+            f"all sources off reads {np.ptp(zeros) / lsb:.4f} LSB apart across the steps, so a step did not settle"
         )
 
-    every = np.arange(FULL_SCALE + 1)
-    bits = (every[:, None] >> np.arange(BITS)) & 1
-    superposed = float(np.mean(zeros)) + bits @ steps
+    on = np.array([source_levels(code) for code in range(FULL_SCALE + 1)])
+    superposed = float(np.mean(zeros)) + on @ steps
 
-    checks = [index for index, code in enumerate(codes) if code != 0 and code not in weights]
+    singles = {1 << index for index in range(len(weights))}
+    checks = [index for index, mask in enumerate(masks) if mask != 0 and int(mask) not in singles]
     if not checks:
-        raise MeasurementError("no check code beside code 0 and the single bits")
-    additivity = max(abs(levels[index] - superposed[codes[index]]) / lsb for index in checks)
+        raise MeasurementError("no check step beside all off and the single sources")
+    additivity = 0.0
+    for index in checks:
+        code = mask_code(int(masks[index]))
+        if code is None:
+            raise MeasurementError(f"check step {index} is not a code")
+        additivity = max(additivity, abs(levels[index] - superposed[code]) / lsb)
     return superposed, float(additivity)
 
 

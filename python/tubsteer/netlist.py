@@ -1,7 +1,7 @@
 """Netlist variants derived from the hand-written cells.
 
 `python3 -m tubsteer.netlist nocrr OUT` writes the whole DAC with the CRR
-capacitors of every switch cell removed (subcircuits tubsteer_nocrr and
+capacitors of every switch cell removed (subcircuits tubsteer_core_nocrr and
 tubsteer_switch_nocrr), for the comparison tone run, and `switch_nocrr OUT`
 writes tubsteer_switch_nocrr alone, for the switch-cell bench. The devices removed are
 the switch cell's instances whose names start with CRR_PREFIX; the variant is
@@ -15,6 +15,8 @@ so a transient gives every bit's current on both sides.
 import re
 import sys
 from pathlib import Path
+
+from tubsteer.codes import SOURCES
 
 CELLS = Path(__file__).resolve().parent.parent.parent / "cells"
 CRR_PREFIX = "xcap"
@@ -44,14 +46,14 @@ def without_crr(switch_text):
 
 def nocrr(cells=CELLS):
     switch = subcircuit((cells / "tubsteer_switch.spice").read_text(), "tubsteer_switch")
-    top = subcircuit((cells / "tubsteer.spice").read_text(), "tubsteer")
+    top = subcircuit((cells / "tubsteer_core.spice").read_text(), "tubsteer_core")
     instances = len(re.findall(r"\btubsteer_switch\b", top))
-    if instances != 10:
-        raise ValueError(f"expected ten switch cells in tubsteer, found {instances}")
+    if instances != len(SOURCES):
+        raise ValueError(f"expected {len(SOURCES)} switch cells in tubsteer_core, found {instances}")
     top = re.sub(r"\btubsteer_switch\b", "tubsteer_switch_nocrr", top)
-    top = re.sub(r"^(\.subckt\s+)tubsteer\b", r"\1tubsteer_nocrr", top, flags=re.M)
-    top = re.sub(r"^(\.ends\s+)tubsteer\b", r"\1tubsteer_nocrr", top, flags=re.M)
-    header = "* Tubsteer with the CRR capacitors removed; written by python/tubsteer/netlist.py\n\n"
+    top = re.sub(r"^(\.subckt\s+)tubsteer_core\b", r"\1tubsteer_core_nocrr", top, flags=re.M)
+    top = re.sub(r"^(\.ends\s+)tubsteer_core\b", r"\1tubsteer_core_nocrr", top, flags=re.M)
+    header = "* Tubsteer core with the CRR capacitors removed; written by python/tubsteer/netlist.py\n\n"
     return header + without_crr(switch) + "\n" + top
 
 

@@ -78,6 +78,23 @@ def read_table(path, required=()):
     return dict(zip(names, cleaned))
 
 
+def read_row(path, required=()):
+    """One row of named values, as wrdata writes the vectors of an operating point."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 2:
+        raise MeasurementError(f"{path}: expected a header and one row, found {len(lines)} lines")
+    names, fields = lines
+    if len(set(names)) != len(names) or len(fields) != len(names):
+        raise MeasurementError(f"{path}: {len(fields)} values for {len(names)} distinct columns")
+    missing = [name for name in required if name not in names]
+    if missing:
+        raise MeasurementError(f"{path}: missing column {', '.join(missing)}")
+    return {name: finite_number(token, str(path)) for name, token in zip(names, fields)}
+
+
 def require_span(time, start, stop, what="record"):
     # wrdata prints nine significant digits, so a window that ends exactly at tstop can miss
     # the last row by a few femtoseconds
