@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)/python
 NOCRR := build/nocrr/tubsteer_core_nocrr.spice
 SWITCH_NOCRR := build/nocrr/tubsteer_switch_nocrr.spice
 
-.PHONY: all build stimulus stimulus-check test check typ sim static static-agreement noise yield datasheet characterise layout extract bit-lines layout-png vss-drop crossings band clean
+.PHONY: all build stimulus stimulus-check test check typ sim static static-agreement noise yield datasheet characterise layout extract bit-lines layout-png vss-drop crossings band crr-sweep clean
 
 all: build
 
@@ -125,7 +125,7 @@ vss-drop:
 	$(PYTHON) layout/vss_drop.py
 
 # each block's shortest bench at the crossings of the specification's ranges, outside the sign-off
-CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_passives_low,ff_passives_high
+CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_passives_low,ff_passives_high,ss_hot_low_supply,ff_cold_high_supply
 crossings: build
 	$(SIGNOFF) sim benches/crossings.toml switch_cell latch loop startup headroom static fullscale function midscale --corner $(CROSSINGS)
 
@@ -140,13 +140,21 @@ BAND_MODEL ?= build/signoff/band_model
 JOBS ?= 2
 band: build
 	$(PYTHON) -m tubsteer.band decks
-	$(SIGNOFF) sim $(BAND) $$($(PYTHON) -m tubsteer.band benches tones) --corner tt,ss -j $(JOBS) --out $(BAND_TONES) \
+	$(SIGNOFF) sim $(BAND) $$($(PYTHON) -m tubsteer.band benches tones) --corner tt,ss,ff -j $(JOBS) --out $(BAND_TONES) \
 		&& touch $(BAND_TONES)/completed
 	$(SIGNOFF) sim $(BAND) $$($(PYTHON) -m tubsteer.band benches compare) --corner tt,ss,ff -j $(JOBS) --out $(BAND_COMPARE) \
 		&& touch $(BAND_COMPARE)/completed
 	$(SIGNOFF) sim $(BAND) model_band model_band_nocrr --corner tt,ss,ff -j $(JOBS) --out $(BAND_MODEL) \
 		&& touch $(BAND_MODEL)/completed
 	$(PYTHON) -m tubsteer.band summary $(BAND_TONES) $(BAND_COMPARE) $(BAND_MODEL) doc/band.md doc/plots/band.png
+
+# the CRR capacitors at 0, 0.5, 1 and 2 times their size, tones at 24.2 and 28.9 MHz at tt,
+# outside the sign-off; the file completed is written only after a clean exit
+CRR_SWEEP := build/signoff/crr_sweep
+crr-sweep: build
+	$(SIGNOFF) sim $(BAND) $$($(PYTHON) -m tubsteer.band benches sweep) --corner tt -j $(JOBS) --out $(CRR_SWEEP) \
+		&& touch $(CRR_SWEEP)/completed
+	$(PYTHON) -m tubsteer.band sweep-summary $(CRR_SWEEP) doc/crr_sweep.md
 
 clean:
 	rm -rf build

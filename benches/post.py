@@ -93,7 +93,7 @@ def tone_record(folder, bench, record, tone_bin):
 
 
 def band_tone(folder, bench):
-    name = re.sub(r"_nocrr$", "", bench)
+    name = re.sub(r"_(nocrr|crr\w+)$", "", bench)
     tone_bin = int(name.removeprefix("tone_bin"))
     path = ROOT / "build" / "band" / "stimulus" / f"{name}.json"
     record = stimulus.load(path, required=("period_ns", "t0_ns", "first", "count", "codes", "tone_bin"))
@@ -218,7 +218,7 @@ def main(argv):
     }
     if bench in characterise.benches():
         benches[bench] = lambda path: characterise.figures_of(bench, path)
-    if re.fullmatch(r"tone_bin\d+(_nocrr)?", bench):
+    if re.fullmatch(r"tone_bin\d+(_nocrr|_crr\w+)?", bench):
         benches[bench] = lambda path: band_tone(path, bench)
     if bench not in benches:
         sys.exit(f"post.py: unknown bench {bench}")

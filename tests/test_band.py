@@ -172,7 +172,7 @@ def test_summary_without_the_model_reads_not_run(tmp_path):
     assert "did not run at tt" in text
     assert "## 1024-clock record, the model's only" in text
     assert "commit 0000000" in text
-    assert "--corner tt,ss`" in text
+    assert "--corner tt,ss,ff`" in text
 
 
 def test_summary_sets_the_model_beside_the_transistors(tmp_path):

@@ -121,3 +121,27 @@ def test_latency_is_taken_from_the_host_edge():
         level = new
     found = switching.latency(time, vdiff, code_list, T0 - PERIOD / 2, T0, PERIOD)
     assert found == pytest.approx(PERIOD / 2 + 0.8e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("name", ["midscale", "midscale_duty45"])
+def test_settling_counts_from_the_launching_edge(name):
+    # a glitch of ten LSB starts 0.5 ns after each falling edge of clk and is gone 0.4 ns later,
+    # so settling from the launching edge reads under 1 ns whatever the duty cycle; from the
+    # rising edge it would read 4.5 to 5 ns more
+    from tubsteer import measure, stimulus
+    record = stimulus.load(stimulus.Path(__file__).resolve().parent.parent / "benches" / "stimulus" / f"{name}.json")
+    t0, period = record["t0_ns"] * 1e-9, record["period_ns"] * 1e-9
+    code_list = record["codes"]
+    lsb = 0.2444e-3
+    time = np.linspace(0, t0 + len(code_list) * period, 50001)
+    vdiff = np.full(time.size, (code_list[0] - 511.5) * 2 * lsb)
+    level = vdiff[0]
+    for clock in range(1, len(code_list)):
+        begin = t0 + clock * period + 0.5e-9
+        new = (code_list[clock] - 511.5) * 2 * lsb
+        peak = level + 20 * lsb
+        shape = np.interp(time, [begin, begin + 0.1e-9, begin + 0.4e-9], [level, peak, new])
+        vdiff = np.where(time >= begin, shape, vdiff)
+        level = new
+    settle, _ = measure.midscale(time, vdiff, code_list, t0, period)
+    assert 0.8 < settle < 0.9

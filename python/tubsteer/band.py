@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from tubsteer import codes, stimulus
+from tubsteer import codes, netlist, stimulus
 from tubsteer.waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -17,9 +17,10 @@ CONFIG = "benches/band.toml"
 BINS = (7, 15, 23, 31, 37, 45, 53, 61)
 COUNT = 128
 CORNERS = ("tt", "ss", "ff")
-TONE_CORNERS = ("tt", "ss")
+TONE_CORNERS = ("tt", "ss", "ff")
 AGREEMENT_DB = 3
-USAGE = "usage: python3 -m tubsteer.band decks | benches tones|compare | summary TONES COMPARE MODEL OUT PLOT"
+USAGE = ("usage: python3 -m tubsteer.band decks | benches tones|compare|sweep | summary TONES COMPARE MODEL OUT PLOT"
+         " | sweep-summary RESULTS OUT")
 COMPARED = ("midscale", "switch_cell")
 SOURCES = ("Makefile", "benches", "cells", "layout", "model", "python", "signoff")
 CLOCK_MHZ = 1e3 / stimulus.PERIOD_NS
@@ -93,6 +94,64 @@ def switch_cell_nocrr_deck():
     ])
 
 
+# the CRR capacitor sweep: its size against the size taken, at the tones of 24.2 and 28.9 MHz;
+# size 0 is the DAC without CRR capacitors and size 1 the DAC as drawn
+SWEEP_BINS = (31, 37)
+SWEEP_SCALES = (0, 0.5, 1, 2)
+
+
+def scale_tag(scale):
+    return f"{scale:g}".replace(".", "p")
+
+
+def sweep_bench(tone_bin, scale):
+    if scale == 0:
+        return tone_bench(tone_bin, crr=False)
+    if scale == 1:
+        return tone_bench(tone_bin)
+    return f"{tone_bench(tone_bin)}_crr{scale_tag(scale)}"
+
+
+def sweep_benches():
+    return [sweep_bench(tone_bin, scale) for tone_bin in SWEEP_BINS for scale in SWEEP_SCALES]
+
+
+def scaled_crr(scale, cells=ROOT / "cells"):
+    """The core with every CRR capacitor's width scaled, as subcircuits tubsteer_core_crrTAG and tubsteer_switch_crrTAG."""
+    tag = scale_tag(scale)
+    switch = netlist.subcircuit((cells / "tubsteer_switch.spice").read_text(), "tubsteer_switch")
+    lines, scaled = [], 0
+    for line in switch.splitlines():
+        if line.lower().startswith(netlist.CRR_PREFIX):
+            line, found = re.subn(r"\bw=(\{[^}]*\}|\S+)", lambda match: f"w={{{scale}*{match.group(1).strip('{}')}}}", line, count=1)
+            scaled += found
+        lines.append(line)
+    if scaled != 2:
+        raise ValueError(f"expected two CRR capacitors ({netlist.CRR_PREFIX}*) with a width in tubsteer_switch, found {scaled}")
+    switch = "\n".join(lines) + "\n"
+    switch = re.sub(r"^(\.subckt\s+)tubsteer_switch\b", rf"\1tubsteer_switch_crr{tag}", switch, flags=re.M | re.I)
+    switch = re.sub(r"^(\.ends\s+)tubsteer_switch\b", rf"\1tubsteer_switch_crr{tag}", switch, flags=re.M | re.I)
+    top = netlist.subcircuit((cells / "tubsteer_core.spice").read_text(), "tubsteer_core")
+    top = re.sub(r"\btubsteer_switch\b", f"tubsteer_switch_crr{tag}", top)
+    top = re.sub(r"^(\.subckt\s+)tubsteer_core\b", rf"\1tubsteer_core_crr{tag}", top, flags=re.M)
+    top = re.sub(r"^(\.ends\s+)tubsteer_core\b", rf"\1tubsteer_core_crr{tag}", top, flags=re.M)
+    header = f"* Tubsteer core with its CRR capacitors {scale:g} times as wide; written by python/tubsteer/band.py\n\n"
+    return header + switch + "\n" + top
+
+
+def sweep_deck(tone_bin, scale):
+    name = tone_bench(tone_bin)
+    bench = sweep_bench(tone_bin, scale)
+    tag = scale_tag(scale)
+    title = f"Tubsteer coherent tone in bin {tone_bin}, CRR capacitors {scale:g} times their size"
+    return derived("benches/tone.sp", title, [
+        (".include cells/tubsteer_core.spice\n", f".include cells/tubsteer_core.spice\n.include {FOLDER}/tubsteer_core_crr{tag}.spice\n", 1),
+        (" outp outn tubsteer_core\n", f" outp outn tubsteer_core_crr{tag}\n", 1),
+        (".include benches/stimulus/tone.sp\n", f".include {FOLDER}/stimulus/{name}.sp\n", 1),
+        ("wrdata tone.txt ", f"wrdata {bench}.txt ", 1),
+    ])
+
+
 def git(*arguments):
     result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
@@ -133,6 +192,12 @@ def write_decks(folder):
     (folder / "midscale_nocrr.sp").write_text(midscale_nocrr_deck())
     for name in ("function", "midscale"):
         (folder / f"{name}_duty45.sp").write_text(duty_deck(name))
+    for scale in SWEEP_SCALES:
+        if scale in (0, 1):
+            continue
+        (folder / f"tubsteer_core_crr{scale_tag(scale)}.spice").write_text(scaled_crr(scale))
+        for tone_bin in SWEEP_BINS:
+            (folder / f"{sweep_bench(tone_bin, scale)}.sp").write_text(sweep_deck(tone_bin, scale))
     (folder / "switch_cell_nocrr.sp").write_text(switch_cell_nocrr_deck())
 
     # the summary names the sources that the decks were written from
@@ -522,6 +587,56 @@ def report(tones, compare, model_results, run, plot_path=None, plot_link=None):
     return text
 
 
+def sweep_document(results, run):
+    completed(results)
+    rows = ["| CRR capacitor | " + " | ".join(f"Error spur at {tone_mhz(b):.1f} MHz (dBc) | SFDR at {tone_mhz(b):.1f} MHz (dB)" for b in SWEEP_BINS) + " |",
+            "|---" * (2 * len(SWEEP_BINS) + 1) + "|"]
+    spurs = {}
+    for scale in SWEEP_SCALES:
+        cells = []
+        for tone_bin in SWEEP_BINS:
+            found = transistor(results, sweep_bench(tone_bin, scale), "tt", ["sfdr_db", "error_spur_dbc", "error_spur_bin"])
+            spurs[scale, tone_bin] = found["error_spur_dbc"]
+            cells += [spur_text(found), f"{found['sfdr_db']:.2f}"]
+        label = "removed" if scale == 0 else f"{scale:g} times its X-node size" + (" (as drawn)" if scale == 1 else "")
+        rows.append(f"| {label} | " + " | ".join(cells) + " |")
+    gains = {scale: [spurs[0, b] - spurs[scale, b] for b in SWEEP_BINS] for scale in SWEEP_SCALES if scale}
+    gain_rows = ["| CRR capacitor | " + " | ".join(f"CRR gain at {tone_mhz(b):.1f} MHz (dB)" for b in SWEEP_BINS) + " |",
+                 "|---" * (len(SWEEP_BINS) + 1) + "|"]
+    for scale, values in gains.items():
+        gain_rows.append(f"| {scale:g} times | " + " | ".join(f"{value:+.1f}" for value in values) + " |")
+    return "\n".join([
+        "<!-- generated by python/tubsteer/band.py (make crr-sweep); rerun it rather than editing this file -->",
+        "# CRR capacitor sweep",
+        "",
+        "Each switch cell's CRR capacitor is sized to its X-node capacitance, so that the lift of X is the same "
+        "fraction of the inverter swing in every cell. This sweep scales every CRR capacitor's width by the same "
+        "factor and plays the full-scale tones at 24.2 and 28.9 MHz (bins 31 and 37 of the 128-clock record) on the "
+        "whole DAC at tt. The error spur is the largest line after the fitted ideal held record is subtracted, and "
+        "the CRR gain is the error spur without the capacitors less the error spur with them.",
+        "",
+        f"Every figure comes from one run of `make crr-sweep` on {run_text(run)}, schematic blocks with the "
+        "extracted array.",
+        "",
+        *rows,
+        "",
+        *gain_rows,
+        "",
+    ])
+
+
+def sweep_summary(results, out):
+    path = ROOT / FOLDER / "sources.json"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no record of the sources, run make crr-sweep")
+    run = json.loads(path.read_text())
+    if sources()["digest"] != run["digest"]:
+        raise MeasurementError(f"the sources changed since the decks were written from commit {run['commit']}")
+    text = sweep_document(results, run)
+    print("\n".join(line for line in text.splitlines() if line.startswith("|")))
+    Path(out).write_text(text)
+
+
 def summary(tones, compare, model_results, out, plot_path):
     path = ROOT / FOLDER / "sources.json"
     if not path.is_file():
@@ -546,6 +661,10 @@ if __name__ == "__main__":
             print(" ".join(tone_benches()))
         elif arguments == ["benches", "compare"]:
             print(" ".join(compare_benches()))
+        elif arguments == ["benches", "sweep"]:
+            print(" ".join(sweep_benches()))
+        elif len(arguments) == 3 and arguments[0] == "sweep-summary":
+            sweep_summary(*arguments[1:])
         elif len(arguments) == 6 and arguments[0] == "summary":
             summary(*arguments[1:])
         else:
