@@ -35,27 +35,25 @@ xa vss vbn drain tubsteer_array_cell5
 xb vss vbn drain tubsteer_array_cell5
 .ends tubsteer_array_cell6
 
-.subckt tubsteer_array_cell7 vss vbn drain
-xa vss vbn drain tubsteer_array_cell6
-xb vss vbn drain tubsteer_array_cell6
-.ends tubsteer_array_cell7
+.subckt tubsteer_array vss vbn u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b0 b1 b2 b3 b4 b5 rep
+* unary sources of 64 units
+xunary0 vss vbn u0 tubsteer_array_cell6
+xunary1 vss vbn u1 tubsteer_array_cell6
+xunary2 vss vbn u2 tubsteer_array_cell6
+xunary3 vss vbn u3 tubsteer_array_cell6
+xunary4 vss vbn u4 tubsteer_array_cell6
+xunary5 vss vbn u5 tubsteer_array_cell6
+xunary6 vss vbn u6 tubsteer_array_cell6
+xunary7 vss vbn u7 tubsteer_array_cell6
+xunary8 vss vbn u8 tubsteer_array_cell6
+xunary9 vss vbn u9 tubsteer_array_cell6
+xunary10 vss vbn u10 tubsteer_array_cell6
+xunary11 vss vbn u11 tubsteer_array_cell6
+xunary12 vss vbn u12 tubsteer_array_cell6
+xunary13 vss vbn u13 tubsteer_array_cell6
+xunary14 vss vbn u14 tubsteer_array_cell6
 
-.subckt tubsteer_array_cell8 vss vbn drain
-xa vss vbn drain tubsteer_array_cell7
-xb vss vbn drain tubsteer_array_cell7
-.ends tubsteer_array_cell8
-
-.subckt tubsteer_array_cell9 vss vbn drain
-xa vss vbn drain tubsteer_array_cell8
-xb vss vbn drain tubsteer_array_cell8
-.ends tubsteer_array_cell9
-
-.subckt tubsteer_array vss vbn b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 rep
-* bit k holds 2^k units
-xbit9 vss vbn b9 tubsteer_array_cell9
-xbit8 vss vbn b8 tubsteer_array_cell8
-xbit7 vss vbn b7 tubsteer_array_cell7
-xbit6 vss vbn b6 tubsteer_array_cell6
+* bit j holds 2^j units
 xbit5 vss vbn b5 tubsteer_array_cell5
 xbit4 vss vbn b4 tubsteer_array_cell4
 xbit3 vss vbn b3 tubsteer_array_cell3

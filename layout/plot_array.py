@@ -7,10 +7,12 @@ import klayout.lay as lay
 
 import tubsteer_array as array
 
+UNARY_COLOURS = [0x1f77b4, 0xaec7e8, 0xff7f0e, 0xffbb78, 0x2ca02c, 0x98df8a, 0xd62728, 0xff9896, 0x9467bd, 0xc5b0d5,
+                 0x8c564b, 0xc49c94, 0xe377c2, 0xf7b6d2, 0xbcbd22]
 COLOURS = {
-    "b0": 0x000000, "b1": 0x8c564b, "b2": 0xe377c2, "b3": 0x7f7f7f, "b4": 0xbcbd22,
-    "b5": 0x17becf, "b6": 0x9467bd, "b7": 0xd62728, "b8": 0x2ca02c, "b9": 0x1f77b4,
-    "rep": 0xff7f0e, array.DUMMY: 0xd9d9d9,
+    **dict(zip(array.UNARY_NETS, UNARY_COLOURS)),
+    "b0": 0x000000, "b1": 0xdbdb8d, "b2": 0x17becf, "b3": 0x9edae5, "b4": 0x7f7f7f, "b5": 0x393b79,
+    "rep": 0x843c39, array.DUMMY: 0xd9d9d9,
 }
 GAP = 400
 WIDTH_PX, HEIGHT_PX = 1400, 420

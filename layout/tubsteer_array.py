@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import itertools
 import sys
 from pathlib import Path
 
@@ -7,23 +8,34 @@ import klayout.db as db
 CELL = "tubsteer_array"
 COLUMNS = ROWS = 35
 CENTRE = 17
-BITS = 10
+UNARY = 15
+UNARY_UNITS = 64
+BITS = 6
 REPLICA_UNITS = 32
 INNER_DUMMIES = 34
+RADIUS_TOLERANCE = 0.04
+BOWL = 0.01
+RUN_PAIRS = 8
 
 # lengths in nm, the database unit
 SITE_WIDTH = 20000
 SITE_HEIGHT = 4000
 
-NETS = [f"b{bit}" for bit in range(BITS)] + ["rep"]
+UNARY_NETS = [f"u{source}" for source in range(UNARY)]
+BINARY_NETS = [f"b{bit}" for bit in range(BITS)]
+NETS = UNARY_NETS + BINARY_NETS + ["rep"]
+UNITS = {**dict.fromkeys(UNARY_NETS, UNARY_UNITS), **{f"b{bit}": 2 ** bit for bit in range(BITS)}, "rep": REPLICA_UNITS}
 DUMMY = "dummy"
 
-# nearest the drain first, heavy and light nets taking turns so that no two long
-# tracks run side by side. The trunks follow the same order outward from the array.
-SLOTS = ["b9", "b0", "b8", "b1", "b7", "b2", "b6", "b3", "b5", "b4", "rep"]
-TRACK_FIRST = 18300
-TRACK_PITCH = 1250
-TRACK_WIDTH = 300
+# nearest the drain first. Each pair of unary neighbours holds no column in
+# common, so no two unary tracks run side by side, and a lighter net follows each
+# pair. The trunks follow the same order outward from the array.
+SLOTS = ["u0", "u14", "b5", "u1", "u10", "b2", "u3", "u9", "b4", "u4", "u7", "b0", "u5", "u13", "b3",
+         "u6", "u11", "rep", "u8", "u12", "b1", "u2"]
+TRACK_FIRST = 18400
+TRACK_PITCH = 715
+TRACK_WIDTH = 200
+PAD_WIDTH = 260
 TRUNK_FIRST = -1500
 TRUNK_PITCH = 1600
 TRUNK_WIDTH = 1000
@@ -37,10 +49,11 @@ VBN_LINE = (3190, 3480)
 JOG = (1750, 2110)
 STRAP_COLUMNS = list(range(0, COLUMNS, 2))
 STRAP_X = (800, 3600)
+# odd columns, which hold no vss stack, so the tracks can reach down to x = 3.4 um
 VBN_COLUMNS = [11, 23]
-VBN_X = (4000, 5000)
+VBN_X = (1640, 2640)
 BUS_WIDTH = 5000
-BUS_BOTTOM = -19000
+BUS_BOTTOM = -37000
 BUS_TOP = ROWS * SITE_HEIGHT + 1000
 
 LAYERS = {
@@ -73,8 +86,7 @@ def offset_um(site):
 
 
 def pair_counts():
-    counts = {f"b{bit}": 2 ** (bit - 1) for bit in range(1, BITS)}
-    counts["rep"] = REPLICA_UNITS // 2
+    counts = {net: units // 2 for net, units in UNITS.items() if net != "b0"}
     counts[DUMMY] = INNER_DUMMIES // 2
     return counts
 
@@ -95,20 +107,23 @@ def groups_of_sites():
     return [sites for *_, sites in sorted(groups)]
 
 
-def placement():
-    """Site (column, row) to net: b0 to b9, rep or dummy."""
-    counts = pair_counts()
-    groups = groups_of_sites()
+def moments(sites):
+    return sum(offset_um(site)[0] ** 2 for site in sites), sum(offset_um(site)[1] ** 2 for site in sites)
+
+
+def deal(groups, counts):
+    """The net of each group, by error diffusion: each group of sites goes to the net
+    furthest behind its share.
+
+    A net with an odd number of pairs left needs one of the two-site groups on the
+    axes, so a deal that would leave too few of those is skipped.
+    """
     total = sum(len(sites) // 2 for sites in groups)
     if sum(counts.values()) != total:
         raise PlacementError(f"{sum(counts.values())} pairs dealt to {total} pair sites")
-
-    # error diffusion: each group of sites goes to the net furthest behind its
-    # share. A net with an odd number of pairs left needs one of the two-site
-    # groups on the axes, so a deal that would leave too few of those is skipped.
     dealt = dict.fromkeys(counts, 0)
     on_axes = sum(1 for sites in groups if len(sites) == 2)
-    assignment = {(CENTRE, CENTRE): "b0"}
+    owners = []
     step = 0
     for sites in groups:
         size = len(sites) // 2
@@ -121,9 +136,96 @@ def placement():
 
         name = max(filter(feasible, counts), key=lambda other: (counts[other] * step / total - dealt[other], counts[other]))
         dealt[name] += size
+        owners.append(name)
+    return owners
+
+
+def unary_runs(groups):
+    """The unary sources' groups in runs of RUN_PAIRS pairs, column pair by column
+    pair outward and rows outward within a column pair.
+
+    A run that a group of four would overfill takes the next two-site group instead.
+    """
+    def across_up(sites):
+        column, row = max(sites)
+        return column - CENTRE, row - CENTRE
+
+    waiting = sorted(groups, key=across_up)
+    runs = []
+    while waiting:
+        run, pairs = [], 0
+        while pairs < RUN_PAIRS:
+            index = 0 if pairs + len(waiting[0]) // 2 <= RUN_PAIRS else \
+                next(index for index, sites in enumerate(waiting) if len(sites) == 2)
+            sites = waiting.pop(index)
+            run += sites
+            pairs += len(sites) // 2
+        runs.append(run)
+    return runs
+
+
+def split_unary(runs):
+    """The unary source of each run, so that the sources' sums of x2 and of y2 agree.
+
+    Runs are dealt largest x2 first to the source with the least x2 so far. Then one
+    or two runs of a source are exchanged for as many of another while that narrows
+    the spread, each axis taken relative to its mean.
+    """
+    moment = [moments(run) for run in runs]
+    scale = [sum(values[axis] for values in moment) / UNARY for axis in (0, 1)]
+    moment = [(x2 / scale[0], y2 / scale[1]) for x2, y2 in moment]
+    share = len(runs) // UNARY
+    held = [[] for _ in range(UNARY)]
+    for index in sorted(range(len(runs)), key=lambda index: (-moment[index][0], index)):
+        source = min((source for source in range(UNARY) if len(held[source]) < share),
+                     key=lambda source: (sum(moment[run][0] for run in held[source]), source))
+        held[source].append(index)
+
+    def cost(runs_held):
+        return sum((sum(moment[run][axis] for run in runs_held) - 1) ** 2 for axis in (0, 1))
+
+    while True:
+        best, move = 1e-12, None
+        for one in range(UNARY):
+            for two in range(one + 1, UNARY):
+                before = cost(held[one]) + cost(held[two])
+                for size in (1, 2):
+                    for given in itertools.combinations(held[one], size):
+                        for taken in itertools.combinations(held[two], size):
+                            kept_one = [run for run in held[one] if run not in given] + list(taken)
+                            kept_two = [run for run in held[two] if run not in taken] + list(given)
+                            gain = before - cost(kept_one) - cost(kept_two)
+                            if gain > best:
+                                best, move = gain, (one, two, kept_one, kept_two)
+        if move is None:
+            break
+        one, two, held[one], held[two] = move
+
+    sources = [None] * len(runs)
+    for source, runs_held in enumerate(held):
+        for run in runs_held:
+            sources[run] = UNARY_NETS[source]
+    return sources
+
+
+def placement():
+    """Site (column, row) to net: u0 to u14, b0 to b5, rep or dummy.
+
+    The deal spreads every net over every radius. The unary sources then share out
+    the sites that they were dealt again, in runs that keep each source to a few
+    columns, which shortens their bit lines.
+    """
+    groups = groups_of_sites()
+    owners = deal(groups, pair_counts())
+    assignment = {(CENTRE, CENTRE): "b0"}
+    for sites, name in zip(groups, owners):
         for site in sites:
             assignment[site] = name
 
+    runs = unary_runs([sites for sites, name in zip(groups, owners) if name in UNARY_NETS])
+    for run, net in zip(runs, split_unary(runs)):
+        for site in run:
+            assignment[site] = net
     for column in range(COLUMNS):
         for row in range(ROWS):
             if not core(column, row):
@@ -136,16 +238,14 @@ def units(assignment, net):
 
 
 def check_placement(assignment):
-    """Raise PlacementError unless every count, centroid and mirror pair is right."""
+    """Raise PlacementError unless every count, centroid, mirror pair and unary radius is right."""
     every = {(column, row) for column in range(COLUMNS) for row in range(ROWS)}
     if set(assignment) != every:
         raise PlacementError(f"{len(every - set(assignment))} sites empty, {len(set(assignment) - every)} off the grid")
     if assignment[(CENTRE, CENTRE)] != "b0":
         raise PlacementError("the centre site does not hold bit 0")
 
-    expected = {f"b{bit}": 2 ** bit for bit in range(BITS)}
-    expected["rep"] = REPLICA_UNITS
-    for net, count in expected.items():
+    for net, count in UNITS.items():
         if len(units(assignment, net)) != count:
             raise PlacementError(f"{net} has {len(units(assignment, net))} units, not {count}")
     ring = [site for site in every if not core(*site)]
@@ -166,6 +266,31 @@ def check_placement(assignment):
         x, y = statistics(assignment, net)[1:3]
         if abs(x) > 1e-9 or abs(y) > 1e-9:
             raise PlacementError(f"the centroid of {net} is off the centre by ({x}, {y}) um")
+    whole = mean_radius2(assignment)
+    for net in UNARY_NETS:
+        radius2 = statistics(assignment, net)[3]
+        if abs(radius2 / whole - 1) > RADIUS_TOLERANCE:
+            raise PlacementError(f"the mean squared radius of {net} is {radius2:.0f} um2, against {whole:.0f} um2 for all units")
+
+
+def bowl_errors(assignment, net):
+    """Error of a net in LSB, (x, y), under a quadratic bowl that changes the unit
+    current by BOWL at the core's edge along x, or along y, against the mean unit of
+    the 1023 array units."""
+    array_units = [offset_um(site) for site, name in assignment.items() if name in UNARY_NETS + BINARY_NETS]
+    offsets = [offset_um(site) for site in units(assignment, net)]
+    edges = ((CENTRE - 1) * SITE_WIDTH / 1000, (CENTRE - 1) * SITE_HEIGHT / 1000)
+    errors = []
+    for axis, edge in enumerate(edges):
+        mean = sum(offset[axis] ** 2 for offset in array_units) / len(array_units)
+        errors.append(sum(BOWL * (offset[axis] ** 2 - mean) / edge ** 2 for offset in offsets))
+    return tuple(errors)
+
+
+def mean_radius2(assignment):
+    """Mean squared radius (um2) of every unit that is not a dummy."""
+    offsets = [offset_um(site) for site, net in assignment.items() if net != DUMMY]
+    return sum(x * x + y * y for x, y in offsets) / len(offsets)
 
 
 def statistics(assignment, net):
@@ -258,10 +383,10 @@ def draw_vss_stack(drawing, x, y):
 
 def draw_vbn_stack(drawing, x, y):
     middle = (VBN_LINE[0] + VBN_LINE[1]) // 2
-    for via_x in (4200, 4800):
-        drawing.square("via1", x + via_x, y + middle, 150)
-    for via_x in (4300, 4700):
-        drawing.square("via2", x + via_x, y + middle, 200)
+    for via_x in (200, 800):
+        drawing.square("via1", x + VBN_X[0] + via_x, y + middle, 150)
+    for via_x in (300, 700):
+        drawing.square("via2", x + VBN_X[0] + via_x, y + middle, 200)
     drawing.box("met2", x + VBN_X[0], y + VBN_LINE[0], x + VBN_X[1], y + VBN_LINE[1])
 
 
@@ -269,6 +394,7 @@ def draw_drain(drawing, site, net):
     x, y = site[0] * SITE_WIDTH, site[1] * SITE_HEIGHT
     across = x + track_x(net)
     drawing.box("met1", across - 160, y + JOG[0], x + 19285, y + JOG[1])
+    drawing.box("met2", across - PAD_WIDTH // 2, y + JOG[0], across + PAD_WIDTH // 2, y + JOG[1])
     drawing.square("via1", across, y + (JOG[0] + JOG[1]) // 2, 150)
 
 
@@ -331,10 +457,13 @@ def draw(assignment):
 
 
 def report(assignment):
-    print(f"{'net':5} {'units':>5} {'x um':>9} {'y um':>9} {'mean r2 um2':>12}")
+    print(f"{'net':5} {'units':>5} {'columns':>7} {'x um':>9} {'y um':>9} {'mean r2 um2':>12} {'bowl x LSB':>10} {'bowl y LSB':>10}")
     for net in NETS + [DUMMY]:
         count, x, y, radius2 = statistics(assignment, net)
-        print(f"{net:5} {count:5d} {x:9.4f} {y:9.4f} {radius2:12.1f}")
+        columns = len({column for column, _ in units(assignment, net)})
+        bowls = "".join(f" {error:10.4f}" for error in bowl_errors(assignment, net)) if net != DUMMY else ""
+        print(f"{net:5} {count:5d} {columns:7d} {x:9.4f} {y:9.4f} {radius2:12.1f}{bowls}")
+    print(f"mean squared radius of all units but the dummies {mean_radius2(assignment):.1f} um2")
 
 
 def main():

@@ -110,10 +110,10 @@ def source_voltages(assignment, feed="both ends", corner="nominal"):
     return {site: voltages[("rail", *site)] for site in assignment}
 
 
-def bit_errors(assignment, voltages):
-    """{net: (dV in volts, error in LSB)}; dV is from the mean of the 1023 bit units."""
-    bits = [f"b{bit}" for bit in range(array.BITS)]
-    every = [voltages[site] for site, net in assignment.items() if net in bits]
+def source_errors(assignment, voltages):
+    """{net: (dV in volts, error in LSB)}; dV is from the mean of the 1023 array units."""
+    array_nets = array.UNARY_NETS + array.BINARY_NETS
+    every = [voltages[site] for site, net in assignment.items() if net in array_nets]
     mean = sum(every) / len(every)
     errors = {}
     for net in array.NETS:
@@ -132,11 +132,11 @@ def main():
             units = [voltages[site] for site, net in assignment.items() if net != array.DUMMY]
             print(f"{corner} resistance, {description}: source voltage {min(units) * 1e6:.1f} to {max(units) * 1e6:.1f} uV")
             print(f"{'net':5} {'dV uV':>9} {'error LSB':>10}")
-            for net, (shift, error) in bit_errors(assignment, voltages).items():
+            for net, (shift, error) in source_errors(assignment, voltages).items():
                 print(f"{net:5} {shift * 1e6:9.3f} {error:10.5f}")
                 if net != "rep":
                     worst = max(worst, abs(error))
-    print(f"worst bit error {worst:.5f} LSB against {LIMIT_LSB} LSB")
+    print(f"worst source error {worst:.5f} LSB against {LIMIT_LSB} LSB")
     return 0 if worst < LIMIT_LSB else 1
 
 

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import tubsteer_array as array  # noqa: E402
 
-EXPECTED = {**{f"b{bit}": 2 ** bit for bit in range(array.BITS)}, "rep": array.REPLICA_UNITS}
+EXPECTED = dict(array.UNITS)
 DUMMIES = array.COLUMNS * array.ROWS - sum(EXPECTED.values())
 CONDUCTORS = ["licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4"]
 
@@ -116,18 +116,18 @@ def test_drawn_array_holds_every_net_on_the_centre(tmp_path):
 
 
 def swapped_drains(placed):
-    """A b9 and a b8 unit in one column whose drains can reach each other's tracks."""
+    """A u0 and a u1 unit in one column whose drains can reach each other's tracks."""
     def top(net, column):
         return max(row for (other, row), name in placed.items() if name == net and other == column)
 
     for (column, row), net in sorted(placed.items()):
-        if net != "b9":
+        if net != "u0":
             continue
-        for (other, eight_row), name in sorted(placed.items()):
-            if other == column and name == "b8" and eight_row != row \
-                    and row <= top("b8", column) and eight_row <= top("b9", column):
-                return {(column, row): "b8", (column, eight_row): "b9"}
-    raise AssertionError("no column holds a b9 and a b8 unit to swap")
+        for (other, other_row), name in sorted(placed.items()):
+            if other == column and name == "u1" and other_row != row \
+                    and row <= top("u1", column) and other_row <= top("u0", column):
+                return {(column, row): "u1", (column, other_row): "u0"}
+    raise AssertionError("no column holds a u0 and a u1 unit to swap")
 
 
 def slipped_drawing(monkeypatch, path, placed, slips):
@@ -144,17 +144,17 @@ def slipped_drawing(monkeypatch, path, placed, slips):
     return trace(path)
 
 
-def test_check_refuses_drain_jogs_swapped_between_b9_and_b8(tmp_path, monkeypatch, placed):
+def test_check_refuses_drain_jogs_swapped_between_u0_and_u1(tmp_path, monkeypatch, placed):
     units = slipped_drawing(monkeypatch, tmp_path / "swapped.gds", placed, swapped_drains(placed))
     assert {net: len(units[net]) for net in EXPECTED} == EXPECTED
-    with pytest.raises(DrawingError, match="centroid of b8"):
+    with pytest.raises(DrawingError, match="centroid of u0"):
         check_drawing(units)
 
 
-def test_check_refuses_a_b9_drain_on_the_b8_track(tmp_path, monkeypatch, placed):
+def test_check_refuses_a_u0_drain_on_the_u1_track(tmp_path, monkeypatch, placed):
     site = next(iter(swapped_drains(placed)))
-    units = slipped_drawing(monkeypatch, tmp_path / "moved.gds", placed, {site: "b8"})
-    with pytest.raises(DrawingError, match="b8 reaches 257 units"):
+    units = slipped_drawing(monkeypatch, tmp_path / "moved.gds", placed, {site: "u1"})
+    with pytest.raises(DrawingError, match="u0 reaches 63 units"):
         check_drawing(units)
 
 

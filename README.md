@@ -146,32 +146,33 @@ Code bit d_k = 1 raises dp_k and steers its current into outp, so v(outn) - v(ou
 
 ![Site map of tubsteer_array, each site coloured by its net](doc/array.png)
 
-tubsteer_array is drawn by a klayout.db script, `layout/tubsteer_array.py`, and judged by `signoff/array.toml` (DRC with the kit's KLayout deck and Magic's full rules, LVS, extraction). It is a grid of 35 by 35 sites of 20 um by 4 um (700 um by 140 um), each one nfet_01v8 of W 2.2 um and L 18 um with its own source, drain and gate contacts. With the bit-line trunks below and the vss buses the cell is 700 um by 170 um. A 33 by 33 core holds the 1023 bit units, the 32 replica units and 34 dummies, and a ring of 136 dummies surrounds it. Dummies have gate, drain and source on vss, and LVS drops them.
+tubsteer_array is drawn by a klayout.db script, `layout/tubsteer_array.py`, and judged by `signoff/array.toml` (DRC with the kit's KLayout deck and Magic's full rules, LVS, extraction). It is a grid of 35 by 35 sites of 20 um by 4 um (700 um by 140 um), each one nfet_01v8 of W 2.2 um and L 18 um with its own source, drain and gate contacts. With the bit-line trunks below and the vss buses the cell is 700 um by 188 um. A 33 by 33 core holds the 1023 array units (the unary sources u0 to u14 of 64 units each and the binary bits b0 to b5 of 1 to 32 units), the 32 replica units and 34 dummies, and a ring of 136 dummies surrounds it. Dummies have gate, drain and source on vss, and LVS drops them.
 
-Bit 0 takes the centre site. The other core sites are taken in groups of four mirrored about both axes (two on an axis), nearest the centre first, and each group goes to the net that is furthest behind its share (error diffusion). Every centroid therefore lies on the centre, the xy term of a gradient cancels in every net, and the nets from bit 6 up sample every radius (mean squared radius within 1 % of the core's, as printed by `make layout` on commit c9b439a).
+Bit 0 takes the centre site. The other core sites are taken in groups of four mirrored about both axes (two on an axis), nearest the centre first, and each group goes to the net that is furthest behind its share (error diffusion), with every unary source dealt as a net of its own. Every centroid therefore lies on the centre and the xy term of a gradient cancels in every net. The binary bits and the replica keep the sites of this deal. The unary sources then share out the sites dealt to them again, in runs of eight pairs (four groups) taken column pair by column pair outward, so that each source holds 7 to 14 columns instead of the 27 to 31 of the deal, and its bit line is shorter. The runs are assigned so that the sources' sums of x² and of y² agree as closely as runs of this size allow. The mean squared radius of every unary source lies within -1.7 % and +3.6 % of that of all 1055 units (37679 um²), and a quadratic bowl that changes the unit current by 1 % at the edge of the core moves no unary source by more than 0.0081 LSB along x or 0.0115 LSB along y. `make layout` prints these figures for every net (on the sources of the helper branch), and `tests/test_layout.py` holds the counts, centroids, mirror pairs, radii and bowl errors.
 
 | Net | Drawing |
 |---|---|
 | vss | tap and li1 under a met1 rail on every row, via stacks to met4 straps in every second column, met4 buses above and below the array (label on the upper bus) |
-| vbn | poly gates contacted through li1 to a met1 line on every row, two met3 straps in columns 11 and 23 (label on the strap) |
-| b0 to b9, rep | drain through li1 to a short met1 jog, one met2 track a net in each column that holds the net, one met3 trunk a net below the array (label on the trunk) |
+| vbn | poly gates contacted through li1 to a met1 line on every row, two met3 straps in columns 11 and 23, which hold no vss stack (label on the strap) |
+| u0 to u14, b0 to b5, rep | drain through li1 to a short met1 jog, one met2 track a net in each column that holds the net, one met3 trunk a net below the array (label on the trunk) |
 
-The tracks run along the columns, in the order b9, b0, b8, b1, b7, b2, b6, b3, b5, b4, rep from the drains at a 1.25 um pitch. Heavy and light nets take turns, so the heavy tracks, which run in most columns, lie two pitches apart wherever the light nets are absent, and bit 9 lies nearest the drains. The metal-3 trunks below the array follow the same order at a 1.6 um pitch (1 um wide, 0.6 um apart), so there long trunks do lie side by side, over up to 604 um. The extracted coupling between nets whose trunks are neighbours is 41 to 58 fF, 0.076 to 0.097 fF for each micrometre side by side. Each figure also holds the coupling of the two nets' tracks in the columns that they share. b1 has tracks in two columns only, so its figures are nearly all trunk. The coupling makes up most of the capacitance of the small bit lines, 73 % of b1 (to b7 and b8) and 68 % of b2 (to b6 and b7), and it couples each small bit line to a larger one rather than to a rail.
-
-| Trunks | b8, b1 | b1, b7 | b7, b2 | b2, b6 | b6, b3 | b3, b5 | b5, b4 | b4, rep |
-|---|---|---|---|---|---|---|---|---|
-| Side by side, um | 564 | 564 | 604 | 604 | 444 | 444 | 564 | 564 |
-| Coupling, fF | 48.2 | 51.8 | 58.1 | 54.4 | 40.9 | 43.1 | 42.9 | 43.4 |
+The tracks run along the columns, 0.2 um wide at a 0.715 um pitch, in the order u0, u14, b5, u1, u10, b2, u3, u9, b4, u4, u7, b0, u5, u13, b3, u6, u11, rep, u8, u12, b1, u2 from the drains. The unary sources stand in pairs that hold no column in common, with a lighter net after each pair, so no two unary tracks run side by side anywhere in the array. The metal-3 trunks below the array follow the same order at a 1.6 um pitch (1 um wide, 0.6 um apart), so there long trunks do lie side by side, over up to 604 um. The extracted coupling between nets whose trunks are neighbours is 0.3 to 75.5 fF, about 0.075 fF for each micrometre side by side where only the trunks meet and up to 0.134 fF/um (u11 and rep) where the two nets' tracks also share columns.
 
 The extracted capacitance of each bit line, all capacitors on the net, is below the 1 pF budget, which `tests/test_bit_lines.py` holds on every run of the tests:
 
-| Net | b0 | b1 | b2 | b3 | b4 | b5 | b6 | b7 | b8 | b9 | rep |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| fF | 12.5 | 137 | 166 | 151 | 266 | 398 | 601 | 797 | 840 | 851 | 415 |
+| Net | u0 | u1 | u2 | u3 | u4 | u5 | u6 | u7 | u8 | u9 | u10 | u11 | u12 | u13 | u14 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| fF | 258 | 315 | 462 | 321 | 330 | 342 | 394 | 384 | 401 | 362 | 305 | 363 | 392 | 341 | 278 |
 
-Both tables come from the extracted layout, capacitance only (`make bit-lines` on the sources of commit b961623, whose drawing is that of commit 094b6e6). `tests/test_array_drawing.py` traces the drawn connectivity with klayout.db from every transistor's drain to the labelled trunk, and holds each net's units and centroid from the drawing alone. It refuses a drawing in which the drain jogs of a b9 unit and a b8 unit are swapped while the placement stays the same.
+| Net | b0 | b1 | b2 | b3 | b4 | b5 | rep |
+|---|---|---|---|---|---|---|---|
+| fF | 13.1 | 102 | 70.6 | 152 | 256 | 368 | 466 |
 
-The extraction holds no wire resistance, so the static drop on the vss mesh is calculated by hand in `doc/vss_drop.md`. Feeding the vss buses from one end gives the largest drop, up to 1.47 mV at nominal and 1.74 mV at maximum resistance, 3.4 times that with the buses fed at both ends. The added drop runs nearly linearly along the buses and cancels in every bit, so the worst bit is off by 0.0019 LSB against a 0.05 LSB rule in both cases (`make vss-drop` on the sources of commit 7041d4f, a hand calculation on the drawn geometry, not a simulation).
+In a trial in which the unary sources kept sites spread over 25 to 30 columns each, on tracks of the same width and pitch, the unary bit lines carried 582 to 941 fF. Both tables come from the extracted layout, capacitance only (`make bit-lines` on the sources of the helper branch). `tests/test_array_drawing.py` traces the drawn connectivity with klayout.db from every transistor's drain to the labelled trunk, and holds each net's units and centroid from the drawing alone. It refuses a drawing in which the drain jogs of a u0 unit and a u1 unit are swapped while the placement stays the same.
+
+LVS merges the parallel units of a source and accepts a total width within 1 %. A unit of one unary source wired to another's track leaves 63 and 65 units (1.6 %), which LVS refuses, but a unit drawn 1.0 um wide instead of 2.2 um leaves 139.6 against 140.8 um (-0.85 %), which it accepts. Such a unit carries 0.44 of a unit's current, so its source is 0.56 LSB low on the extracted array at tt (an operating point outside the sign-off, with the replica diode-connected at 39.1 uA and every bit line at 0.4 V). Only a simulation of the extracted array catches this slip, which is why the planted layout fault is this slip, aimed at the bit-weight row.
+
+The extraction holds no wire resistance, so the static drop on the vss mesh is calculated by hand in `doc/vss_drop.md`. Feeding the vss buses from one end gives the largest drop, up to 1.47 mV at nominal and 1.75 mV at maximum resistance, 3.3 to 3.4 times that with the buses fed at both ends. The added drop runs nearly linearly along the buses and cancels in every source, so the worst source is off by 0.0031 LSB against a 0.05 LSB rule in both cases (`make vss-drop` on the sources of the helper branch, a hand calculation on the drawn geometry, not a simulation).
 
 ## Documents
 
