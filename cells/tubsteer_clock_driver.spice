@@ -11,8 +11,8 @@ xa4p lclk a3 dvdd dvdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=1 ad=17.4 as=17.4 
 xa4n lclk a3 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ drives the tree and 21 latches
 
 * lclkb branch, three inverters
-xb1p b1 clk dvdd dvdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ small load on the 1 kohm source
-xb1n b1 clk vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ small load on the 1 kohm source
+xb1p b1 clk dvdd dvdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a fifth wider than xa1p, so lclkb meets lclk
+xb1n b1 clk vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ a fifth wider than xa1n, so lclkb meets lclk
 xb2p b2 b1 dvdd dvdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ delay of two lclk-branch stages
 xb2n b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ delay of two lclk-branch stages
 xb3p lclkb b2 dvdd dvdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ same as the lclk branch

@@ -35,11 +35,11 @@ xfqbp qb q dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 xfqbn qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the low level
 
 * switch-gate drivers
-* pull-up is three times the pull-down so the rising gate leads and the pair crosses high
-xdpp dp qb dvdd dvdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ fast rise into the switch gate
-xdpn dp qb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ slow fall, late turn-off
-xdnp dn q dvdd dvdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ fast rise into the switch gate
-xdnn dn q vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ slow fall, late turn-off
+* pull-up 2.4 times the pull-down so the rising gate leads and the pair crosses high
+xdpp dp qb dvdd dvdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fast rise into the unary switch gate, a quarter of bit 9's load
+xdpn dp qb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ slower fall, late turn-off
+xdnp dn q dvdd dvdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fast rise into the unary switch gate, a quarter of bit 9's load
+xdnn dn q vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ slower fall, late turn-off
 
 * lclkb load matching the slave pass gates on lclk
 xdum1 vss lclkb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ sets lclkb load equal to lclk load

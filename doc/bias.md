@@ -6,18 +6,31 @@ The tie closes a loop. vbn sets the replica current, the replica cascode passes 
 
 ## Cascode gate generators
 
-Every switch cell stacks a bit-line cascode (gate vbl), the switch and the output cascode (gate vbc) on its bit line. The bit line must sit about 0.1 V above the current source's vdsat, and the bit-line cascode needs about 0.13 V across it (its vdsat of 60 to 85 mV and 50 mV more), so vbc must stand a fixed step above vbl.
+Every switch cell stacks a bit-line cascode (gate vbl), the switch and the output cascode (gate vbc) on its bit line. The bit line must sit about 0.1 V above the current source's vdsat, and the bit-line cascode needs its own vdsat (52 mV at ss, 77 mV at ff) and 50 mV more across it. vbc must therefore stand above the bit line by that drop, the switch's triode drop and the output cascode's gate-source voltage with body effect.
+
+Both generators run on a copy of the reference built of eight array units (xcopy0 to xcopy7, each 2.2 / 18 um), never of one wide device: SKY130 bins a 17.6 um device apart from a 2.2 um one, and such a device carried 11 to 20 % more than eight units over the corners. A PMOS mirror gives each generator the same 9.8 uA.
+
+vbl comes from a self-cascode. Its diode (xline_upper) has the density of the bit-line cascodes, and the triode device below it (xline_lower, gate on vbl) sets the node xline, so the bit lines sit where xline does.
+
+vbc comes from a replica of the unary cell's stack at one eighth of its current. From vbc down it holds a diode-connected output cascode and a switch (gate on avdd), both at the unary cell's density, then a res_high_po step, then a copy of xline_lower with its gate on vbl. That copy carries the same current as xline_lower, so the stack stands on the bit-line level. vbc is then the bit-line level plus the step, the unary switch's drop and the cascode's gate-source voltage at its own source level, so the threshold, the body effect and the switch drop are all replicated and only the bit-line cascode's drain-source voltage is a resistor drop. A step current taken from a resistor of the step's type was the other choice. It cancels the sheet resistance, but it gives a fixed voltage, which cannot follow the cascode's threshold over temperature or its body effect. The unary density is used because the unary cells carry 960 of the 1023 units and have the largest switch drop (18 mV at ss, against 0.3 mV in b0), so com of every other cell sits a little higher.
 
 | Device | Size | Role |
 |---|---|---|
-| xcopy | 17.6 / 18 um, gate vbn | eight array units, 9.8 uA copy of the reference |
-| xmirror_in, xmirror_out | pfet, 64 / 1 um | mirror into the generator; vdsat 67 mV at ss, so xmirror_out stays saturated down to about 0.12 V across it |
-| xstep | res_high_po_0p35, 14 um | the 9.8 uA drops about 0.15 V, vbc above vbl |
+| xcopy0 to xcopy7 | 2.2 / 18 um each, gate vbn | eight array units, 9.86 uA at ss |
+| xmirror_in, xmirror_line, xmirror_cascode | pfet, 64 / 1 um each | mirror into the two generators; vdsat 67 mV at ss with 0.31 V across xmirror_cascode |
 | xline_upper | 4.75 / 0.15 um, diode on vbl | a weight-8 bit-line cascode at its own current density |
-| xline_lower | 1 / 2.8 um, gate vbl, triode | sets the self-cascode node, and with it the bit lines, near vdsat + 0.1 V |
-| xdecouple, xdecouple_line | 80 / 20 um each | about 13 pF on vbc and on vbl |
+| xline_lower | 1 / 3 um, gate vbl, triode | sets the self-cascode node, and with it the bit lines, near vdsat + 0.1 V |
+| xstack_cascode | 4.095 / 0.15 um, diode on vbc | the unary output cascode at an eighth of its current |
+| xstack_switch | 1 / 0.15 um, gate avdd | the unary switch at an eighth of its current |
+| xstack_step | res_high_po_0p35, 14 um | the bit-line cascodes' drain-source voltage, 188 mV at ss and 214 mV at ff in a unary cell |
+| xstack_line | 1 / 3 um, gate vbl, triode | copy of xline_lower, the bit-line level |
+| xdecouple, xdecouple_line | 80 / 20 um each | 12.4 pF on vbc and 12.3 pF on vbl at ss |
 
-Two self-cascodes, one for vbl and one for vbc, were tried first. Their triode devices did not track over temperature, and the replica's cascode lost its saturation at ff (failure notes). With the resistor step the least margin of the headroom bench is at ff on the replica's output cascode, whose drain is vbn. The step and the triode device were shortened once after the crossings showed 30 mV there with high resistors (failure notes); the margins are in the README's results.
+The figures are from the headroom bench's operating point at ss and ff. Its least margins are 98.7, 83.0 and 98.0 mV at tt, ss and ff, on an array unit of b2 or b3 at tt and ss and on the replica's output cascode at ff (signoff sim of headroom on the schematic array).
+
+## Decoupling at the switch row
+
+Each lift and replacement of a CRR capacitor pulls charge through the output cascodes' gate capacitance from vbc, and each com step through the bit-line cascodes' from vbl. Every switch cell therefore holds its own share of decoupling, an nfet in inversion on vbc and another on vbl, each 0.5 um wide a unit and 4 um long (32 by 4 um in a unary cell, 0.5 by 4 um in b0). A unary cell adds 0.99 pF at ss and 0.97 pF at ff to each net, and the 21 cells together about 15.8 pF, beside the bias block's 12.4 pF. The core needs no separate decoupling block. The midscale bench of the whole DAC reads a vbc dip of 0.40 mV and a vbl dip of 0.06 mV at tt.
 
 ## Loop gain
 
