@@ -255,4 +255,6 @@ def test_slave_latches_start_at_the_first_code(name):
     text = (ROOT / "benches" / "stimulus" / f"{name}.sp").read_text()
     for source, level in zip(codes.SOURCES, codes.source_levels(first)):
         high, low = ("{vdd}", "0") if level else ("0", "{vdd}")
-        assert f".nodeset v(xdut.xlatch_{source}.q)={high} v(xdut.xlatch_{source}.qb)={low}" in text
+        latch = f"xdut.xlatch_{source}"
+        assert (f".nodeset v({latch}.x)={high} v({latch}.m)={high} v({latch}.mb)={low} "
+                f"v({latch}.q)={high} v({latch}.qb)={low}") in text

@@ -94,11 +94,14 @@ def deck_text(name, record, period_ns=PERIOD_NS):
     for index, source in enumerate(SOURCES):
         lines.append(pwl_line(f"v{source}", f"{source}_src", source_points(code_list, index, period_ns)))
     lines.append("")
-    lines.append("* slave latches start holding the first code, because an arbitrary word at the")
-    lines.append("* operating point would step the output at the first edge and kick vbn")
+    lines.append("* the latches start holding the first code, because an arbitrary word at the operating")
+    lines.append("* point would step the output at the first edge and kick vbn. clk starts low, when each")
+    lines.append("* master holds and its slave follows it, so the master's nodes are set as well")
     for source, level in zip(SOURCES, codes.source_levels(code_list[0])):
         high_node, low_node = ("{vdd}", "0") if level else ("0", "{vdd}")
-        lines.append(f".nodeset v(xdut.xlatch_{source}.q)={high_node} v(xdut.xlatch_{source}.qb)={low_node}")
+        latch = f"xdut.xlatch_{source}"
+        lines.append(f".nodeset v({latch}.x)={high_node} v({latch}.m)={high_node} v({latch}.mb)={low_node} "
+                     f"v({latch}.q)={high_node} v({latch}.qb)={low_node}")
     return "\n".join(lines) + "\n"
 
 

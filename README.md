@@ -1,24 +1,26 @@
 # Tubsteer
 
-Tubsteer is a 10-bit, 100 MS/s binary-weighted current-steering DAC in SKY130, the transmit DAC of an industrial powerline modem. It sinks 1.25 mA full scale from two outputs, each loaded by 100 ohm of res_generic_po to avdd and 2 pF, from one 1.8 V supply (1.62 V to 1.98 V) over -40 C to 125 C. Every bit is a cascoded-switch cell with charge-removal-replacement (CRR): when a switch turns off, an inverter lifts node X through a PMOS capacitor so that the cascode stops conducting without a slow subthreshold tail, and when it turns on the charge is returned. The technique is from "Design of a 1-V 10-bit 120-MS/s Current-Steering DAC with Transient-Improved Technique" (section IV), carried here to nfet_01v8 and pfet_01v8.
+Tubsteer is a 10-bit, 100 MS/s current-steering DAC in SKY130, the transmit DAC of an industrial powerline modem. It sinks 1.25 mA full scale from two outputs, each loaded by 100 ohm of res_generic_po to avdd and 2 pF, from one 1.8 V supply (1.62 V to 1.98 V) over -40 C to 125 C. The four MSBs drive fifteen unary sources of 64 units and the six LSBs stay binary, so at the midscale transition one unary source and the six binary bits switch instead of all ten bits. Every source is a cascoded-switch cell with charge-removal-replacement (CRR): when a switch turns off, an inverter lifts node X through a PMOS capacitor so that the cascode stops conducting without a slow subthreshold tail, and when it turns on the charge is returned. The technique is from "Design of a 1-V 10-bit 120-MS/s Current-Steering DAC with Transient-Improved Technique" (section IV), carried here to nfet_01v8 and pfet_01v8.
 
 ```
- clk ───► clock driver ──► lclk, lclkb ──────────────┐  (matched tree to ten latches)
+ clk ───► clock driver ──► lclk, lclkb ──────────────┐  (matched tree to 21 latches)
                                                      ▼
- d_k ───► input buffer ──► master latch ──► rise/fall-time latch ──► dp_k, dn_k
-                                                                        │
-                        outn ◄── CASn ── Xn ── SWn ◄── dn_k             │
-                                   vbc        │                         │
-                        outp ◄── CASp ── Xp ── SWp ◄── dp_k ◄───────────┘
+ t0..t14, b0..b5 ─► input buffer ─► master latch ─► rise/fall-time latch ─► dp, dn
+ (21 latch inputs)                  (open while clk is high)                 │
+                        outn ◄── CASn ── Xn ── SWn ◄── dn                    │
+                                   vbc        │                              │
+                        outp ◄── CASp ── Xp ── SWp ◄── dp ◄──────────────────┘
                                    vbc        │       CRR inverters lift Xp, Xn
                                              com      through PMOS capacitors
                                               │
                                        vbl ── CSB     bit-line cascode
                                               │
- iref ──► bias (replica, vbl, vbc) ─ vbn ─► array: 2^k units of 2.2 x 18 um on bit line b_k
+ iref ──► bias (replica, vbl, vbc) ─ vbn ─► array: 64 units on u0..u14, 2^j units on b0..b5
 ```
 
-Each bit line (the track from the array's drains to the switch cell) ends on a bit-line cascode, so node com is local to the switch cell and the bit line's wire capacitance no longer follows the output imbalance. All blocks are hand-written SPICE in `cells/`, one block a file. The top level `cells/tubsteer.spice` adds estimated wire loads between blocks, each with the wire length it assumes. The current-source array is drawn (`layout/tubsteer_array.py`) and every sign-off bench that holds it simulates its extraction, capacitance only. The other blocks are simulated as schematics with junction areas.
+tubsteer_core is the analog DAC with 21 latch inputs: t0 to t14 drive the unary sources (t_k is on for codes of 64 (k + 1) and more) and b0 to b5 the binary bits. The thermometer decoder that will stand in front of it, with reset and the full-scale trim, is not built yet (`signoff/pending`), so every bench drives the 21 latch inputs from sources, as the decoder's flip-flops will: through 1 kohm with 150 ps edges, changing 1 ns after the rising edge of clk. The analog master latches are transparent while clk is high and take their inputs at the falling edge, which launches the switches.
+
+Every one of the 21 switch cells has the same switch pair and the same CRR inverter pair, those of the unary cell, so every latch sees one load and every switch moves at one instant by construction. Only the bit-line cascode and the output cascodes (current density) and the CRR capacitor (the X-node capacitance) scale with the cell's weight. Each bit line (the track from the array's drains to the switch cell) ends on a bit-line cascode, so node com is local to the switch cell. All blocks are hand-written SPICE in `cells/`, one block a file. The top level `cells/tubsteer_core.spice` adds estimated wire loads between blocks, each with the wire length it assumes. The current-source array is drawn (`layout/tubsteer_array.py`) and every sign-off bench that holds it simulates its extraction, capacitance only. The other blocks are simulated as schematics with junction areas.
 
 ## Results
 
@@ -109,38 +111,40 @@ Every bench is a plain ngspice deck in `benches/`, with post-processing in `benc
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| function | whole DAC at 100 MS/s, clock and data through 1 kohm with 150 ps edges, a code sequence that holds 0 and 1023 and toggles every bit both ways | largest error at 90 % of each period, against the endpoint line of the same run |
-| tone, tone_nocrr | whole DAC, 4 warm-up and 128 analysed clocks of the 5.47 MHz full-scale sine, with and without the CRR capacitors | SFDR from the exact integral of the piecewise-linear record, power of every supply and the reference |
+| function | whole DAC at 100 MS/s, clock and the 21 latch inputs through 1 kohm with 150 ps edges, a code sequence that holds 0 and 1023 and toggles every source both ways | largest error at 90 % of each period from the launching edge, against the endpoint line of the same run |
+| function_duty45 | the function bench with clk 45 % high, at ss | the same |
+| tone, tone_nocrr | whole DAC, 4 warm-up and 128 analysed clocks of the 5.47 MHz full-scale sine, with and without the CRR capacitors | SFDR from the exact integral of the piecewise-linear record, the largest error spur, power of every supply and the reference |
 | tone_bin37 | the tone bench with 37 cycles in the 128 analysed clocks (28.9 MHz, the edge of the transmit band); its deck is written into `build/band` by the build | SFDR, the ideal record's SFDR and the largest error spur |
-| midscale | whole DAC, codes 511, 512 and 511 | settling to 1 LSB from the clock edge, glitch area, common-mode excursion |
-| static | bias, array, switch cells and loads; switch gates from the rails | DNL and INL by superposition of code 0 and each single bit, additivity of codes 1023 and 511 |
+| midscale | whole DAC, codes 0, 1023, 0, then 511, 512 and 511 twice | settling to 1 LSB and glitch area from the launching edge, latency from the rising edge, common-mode excursion, the dip of vbc and vbl, and for every cell the CRR replacement against its switch's turn-on, the lift against its turn-off and the skew of its outp cascode current against unary cell t7 |
+| midscale_duty45 | the midscale bench with clk 45 % high, at ss | the same |
+| static | bias, array, switch cells and loads; switch gates from the rails | DNL and INL by superposition of all sources off and each source alone, additivity of codes 1023, 511 and 512 |
 | static_sweep | the same circuit, all 1024 codes in Gray order (`make static`, outside the sign-off) | DNL and INL |
 | fullscale | bias, array, switch cells and loads at code 1023 | full-scale error against 1.25 mA |
-| switch_cell | bias, a bit-9 and a bit-0 switch cell on array stand-ins | off-side current 8 ns after turn-off, node X levels, the CRR inverter's edges against the switch's turn-on and turn-off |
-| headroom | command bench (`benches/headroom.py`): bias, extracted array, switch cells and loads at code 1023, outputs at their full-scale low level | least vds less vdsat over every array unit, bit-line cascode, output cascode and saturated bias device; capacitance of node com per unit current, bits 3 to 9, from an AC run at 1 GHz and at 100 MHz |
-| latch | clock driver, input buffer and latch driving a bit-9 switch cell | dp/dn crossing as a share of dvdd, clock to crossing |
+| switch_cell | bias and a switch cell of every weight on array stand-ins | off-side current 8 ns after turn-off, lift of node X as a share of the swing for each weight and its spread |
+| headroom | command bench (`benches/headroom.py`): bias, extracted array, switch cells and loads at code 1023, outputs at their full-scale low level | least vds less vdsat over every array unit, bit-line cascode, output cascode and saturated bias device; capacitance of node com per unit current from an AC run |
+| latch | clock driver, input buffer and latch driving a unary switch cell | dp/dn crossing as a share of dvdd, its margin over (com + Vth(SW)) / dvdd + 0.05 from the operating point, clock to crossing |
 | loop | bias, array, switch cells and loads, Tian injection at the tie between iref and vbn | phase margin, unity-gain frequency against gm/(2 pi C) |
 | startup | the same at code 1023, supplies and reference ramped from zero, then the reference removed and restored | time to 0.2 mV on vbn, output current 10 us and 100 us after removal, recovery time |
-| bit_weights | the static deck in the array configuration | each bit's current against its weight |
-| model | command bench (`benches/model.py`): DC of bias, array and switch cells with the outputs held, an operating point and an AC run of the load, and a transient of the whole DAC with each switch output metered, in which each bit alone turns on and off next to codes 0 and 1023; then the real-number model in Icarus plays the tone | the model's SFDR with the tone bench's code, the model's DNL and INL, the load, each bit's delay, imbalance term, time constants and fit residuals, and each bit's skew against bit 9 from the cascodes' channel currents |
+| bit_weights | the static deck in the array configuration | each source's current against its weight |
+| model | command bench (`benches/model.py`): DC of bias, array and switch cells with the outputs held, an operating point and an AC run of the load, and a transient of the whole DAC in which each source switches alone; then the real-number model in Icarus plays the tone and the band-edge tone | the model's SFDR with the tone bench's code, its error spurs at bins 7 and 37, DNL and INL, the load, and each cell's delay, imbalance term, time constants and fit residuals from the cascodes' channel currents |
 | model_units | the DC run of the model bench alone (`make yield`, outside the sign-off) | the current of every array unit of a mismatch sample |
 | noise | bias, array, switch cells with their gates held, loads (`make noise`, outside the sign-off) | .noise at codes 0, 511 and 1023, integrated over the first Nyquist zone |
 
-The static benches drive the switch gates from the rails, because a latch in DC is bistable and has no defined state. The latches, input buffers and clock driver are carried by the function, tone and midscale benches, which play real clock and data edges through the whole DAC. The static rows take each mismatch sample's 1024 levels by superposition of 22 DC steps (code 0 and each single bit in turn, then codes 1023 and 511). The row static_additivity holds codes 1023 and 511 within 0.05 LSB of the superposition, and `make static-agreement` compares the superposition with the full sweep (run-time notes).
+The static benches drive the switch gates from the rails, because a latch in DC is bistable and has no defined state. The latches, input buffers and clock driver are carried by the function, tone and midscale benches, which play real clock and data edges through the whole DAC. The static rows take each mismatch sample's 1024 levels by superposition of 45 DC steps (all sources off and each source alone in turn, then codes 1023, 511 and 512). The row static_additivity holds the three check codes within 0.05 LSB of the superposition, and `make static-agreement` compares the superposition with the full sweep (run-time notes).
 
 ## Blocks
 
 | Subcircuit | Ports | Contents |
 |---|---|---|
-| tubsteer | avdd dvdd vss iref clk d0 ... d9 outp outn | top level, wire loads between blocks, the tie from the replica drain (iref) to vbn |
-| tubsteer_bias | avdd vss iref vbn vbl vbc rep | replica bit-line cascode, switch and cascode (drain on iref), vbl generator (self-cascode), vbc a resistor step above vbl, decoupling of both |
-| tubsteer_array | vss vbn b0 ... b9 rep | 1023 units on b0 to b9 and 32 replica units, each a separate instance; drawn, with 170 dummies |
-| tubsteer_switch | dvdd vss line dp dn vbl vbc outp outn (weight) | bit-line cascode, switch and cascode pairs, two skewed CRR inverters and PMOS capacitors, gate-load dummy |
+| tubsteer_core | avdd dvdd vss iref clk t0 ... t14 b0 ... b5 outp outn | top level of the analog DAC, wire loads between blocks, the tie from the replica drain (iref) to vbn |
+| tubsteer_bias | avdd vss iref vbn vbl vbc rep | replica bit-line cascode, switch and cascode (drain on iref), vbl generator (self-cascode), vbc from a replica of the unary stack, copies of the unit built of unit instances, decoupling of both |
+| tubsteer_array | vss vbn u0 ... u14 b0 ... b5 rep | 960 unary and 63 binary units and 32 replica units, each a separate instance; drawn, with dummies |
+| tubsteer_switch | dvdd vss line dp dn vbl vbc outp outn (weight) | bit-line cascode, switch and cascode pairs, two skewed CRR inverters and PMOS capacitors, vbc and vbl decoupling; the switches and inverters are those of the unary cell in every cell |
 | tubsteer_latch | dvdd vss lclk lclkb d dp dn | master latch, rise/fall-time latch with NMOS positive feedback, feedthrough-cancelling inverters, switch-gate drivers |
-| tubsteer_input_buffer | dvdd vss din d | data input buffer |
+| tubsteer_input_buffer | dvdd vss din d | latch input buffer |
 | tubsteer_clock_driver | dvdd vss clk lclk lclkb | clock buffer for lclk and lclkb |
 
-Code bit d_k = 1 raises dp_k and steers its current into outp, so v(outn) - v(outp) rises with the code, from about -125 mV at code 0 to +125 mV at code 1023. Data is taken at the rising edge of clk. The interface needs reference current I_REF = 39.10 uA (32 LSB currents) into iref.
+Latch input t_k or b_j high raises that cell's dp and steers its current into outp, so v(outn) - v(outp) rises with the code, from about -125 mV at code 0 to +125 mV at code 1023. The word is taken at the falling edge of clk and reaches the output about half a period after the rising edge at which the decoder will register it (the latency of the midscale bench). The interface needs reference current I_REF = 39.10 uA (32 LSB currents) into iref.
 
 ## Array layout
 
