@@ -1,36 +1,44 @@
-// real-number model of the tubsteer DAC with its two output loads
+// real-number model of the tubsteer core with its two output loads
 
 `timescale 1ps / 1fs
 
 module tubsteer_model #(
-    parameter int BITS = 10
+    parameter int UNARY = 15,
+    parameter int BINARY = 6,
+    parameter int CELLS = UNARY + BINARY
 ) (
-    input  logic            clk,
-    input  logic [BITS-1:0] d,
-    output real             outp,
-    output real             outn
+    input  logic              clk,
+    input  logic [UNARY-1:0]  t,
+    input  logic [BINARY-1:0] b,
+    output real               outp,
+    output real               outn
 );
 
+  // cell i is unary source t[i] for i below UNARY, then binary bit b[i - UNARY]; each
+  // latch takes its input at the falling edge of clk
+  logic [CELLS-1:0] d;
+  assign d = {b, t};
+
   // measured on the transistors at the corner; loaded by load_parameters
-  real current     [BITS];  // A, to outp while the bit is one (negative: to outn)
-  real conductance [BITS];  // S, output conductance of the side that carries the bit
-  real delay       [BITS];  // s, clock edge to the start of the transition, at vdiff = 0
-  real delay_slope [BITS];  // s/V, on direction (+1 to outp, -1 to outn) times vdiff = outn - outp at the edge
-  real rise        [BITS];  // s, time constant of the bit turning on
-  real fall        [BITS];  // s, time constant of the bit turning off
-  real conductance_per_amp[BITS];
+  real current     [CELLS];  // A, to outp while the cell_index is on (negative: to outn)
+  real conductance [CELLS];  // S, output conductance of the side that carries the cell_index
+  real delay       [CELLS];  // s, clock edge to the start of the transition, at vdiff = 0
+  real delay_slope [CELLS];  // s/V, on direction (+1 to outp, -1 to outn) times vdiff = outn - outp at the edge
+  real rise        [CELLS];  // s, time constant of the cell_index turning on
+  real fall        [CELLS];  // s, time constant of the cell_index turning off
+  real conductance_per_amp[CELLS];
   real supply;              // V, top of the load resistors
   real v_ref;               // V, output voltage at which the currents were measured
   real r_load;              // ohm
   real c_load;              // F
   real step;                // s, integration step of the output nodes
 
-  // per bit and side: start time, start and final current, time constant
-  real start_time [2][BITS];
-  real start_value[2][BITS];
-  real final_value[2][BITS];
-  real tau        [2][BITS];
-  logic [BITS-1:0] state;
+  // per cell_index and side: start time, start and final current, time constant
+  real start_time [2][CELLS];
+  real start_value[2][CELLS];
+  real final_value[2][CELLS];
+  real tau        [2][CELLS];
+  logic [CELLS-1:0] state;
   logic loaded = 0;
 
   real v_side[2];
@@ -39,7 +47,7 @@ module tubsteer_model #(
 
   // scratch of the edge and step processes
   real vdiff_edge, direction, remaining;
-  real t_start, target, t_now, i_now, g_now, b, a_last, a_now, time_constant, e;
+  real t_start, target, t_now, i_now, g_now, g_total, a_last, a_now, time_constant, e;
 
   // a node within quiet_volts of its final value, with every current settled, is at rest;
   // past SETTLED_TAUS time constants a transition is taken as complete
@@ -51,29 +59,29 @@ module tubsteer_model #(
   logic moved = 0;
   event sampled;
 
-  // current of one side of one bit at time t, in closed form
-  function automatic real side_current(int side, int bit_index, real t);
+  // current of one side of one cell_index at time at, in closed form
+  function automatic real side_current(int side, int cell_index, real at);
     real elapsed;
-    elapsed = t - start_time[side][bit_index];
-    if (elapsed <= 0.0) return start_value[side][bit_index];
-    if (elapsed > SETTLED_TAUS * tau[side][bit_index]) return final_value[side][bit_index];
-    return final_value[side][bit_index] + (start_value[side][bit_index] - final_value[side][bit_index]) * $exp(-elapsed / tau[side][bit_index]);
+    elapsed = at - start_time[side][cell_index];
+    if (elapsed <= 0.0) return start_value[side][cell_index];
+    if (elapsed > SETTLED_TAUS * tau[side][cell_index]) return final_value[side][cell_index];
+    return final_value[side][cell_index] + (start_value[side][cell_index] - final_value[side][cell_index]) * $exp(-elapsed / tau[side][cell_index]);
   endfunction
 
-  // side 0 is outp, side 1 is outn. Each bit adds its conductance in proportion to the
+  // side 0 is outp, side 1 is outn. Each cell_index adds its conductance in proportion to the
   // share of its current on the side.
   real side_i[2];
   real side_g[2];
 
-  task automatic side_totals(input real t);
+  task automatic side_totals(input real at);
     real part;
     side_i[0] = 0.0;
     side_i[1] = 0.0;
     side_g[0] = 0.0;
     side_g[1] = 0.0;
-    for (int k = 0; k < BITS; k++) begin
+    for (int k = 0; k < CELLS; k++) begin
       for (int side = 0; side < 2; side++) begin
-        part = side_current(side, k, t);
+        part = side_current(side, k, at);
         side_i[side] += part;
         side_g[side] += conductance_per_amp[k] * part;
       end
@@ -84,7 +92,7 @@ module tubsteer_model #(
     int fd, count, index;
     logic [8*16-1:0] name;
     real value;
-    logic [BITS-1:0] seen_current, seen_conductance, seen_delay, seen_delay_slope, seen_rise, seen_fall;
+    logic [CELLS-1:0] seen_current, seen_conductance, seen_delay, seen_delay_slope, seen_rise, seen_fall;
     real swing, full_scale;
     logic [4:0] seen_scalar;
     seen_current = 0;
@@ -100,7 +108,7 @@ module tubsteer_model #(
       count = $fscanf(fd, "%s %d %f\n", name, index, value);
       if (count == -1) break;
       if (count != 3) $fatal(1, "model: unreadable line in %s", path);
-      if (index < -1 || index >= BITS) $fatal(1, "model: bit index %0d out of range", index);
+      if (index < -1 || index >= CELLS) $fatal(1, "model: cell_index index %0d out of range", index);
       case (name)
         "current": begin current[index] = value; seen_current[index] = 1; end
         "conductance": begin conductance[index] = value; seen_conductance[index] = 1; end
@@ -121,23 +129,23 @@ module tubsteer_model #(
       $fatal(1, "model: %s does not set every parameter", path);
     if (r_load <= 0.0 || c_load <= 0.0 || step <= 0.0) $fatal(1, "model: load and step must be positive");
     full_scale = 0.0;
-    for (int k = 0; k < BITS; k++) full_scale += current[k] < 0.0 ? -current[k] : current[k];
+    for (int k = 0; k < CELLS; k++) full_scale += current[k] < 0.0 ? -current[k] : current[k];
     swing = r_load * full_scale;
-    for (int k = 0; k < BITS; k++) begin
-      if (current[k] == 0.0) $fatal(1, "model: bit %0d carries no current", k);
-      // 0.1 ps of slack, because the fit bounds the delay with the levels, not with R times full scale
+    for (int k = 0; k < CELLS; k++) begin
+      if (current[k] == 0.0) $fatal(1, "model: cell_index %0d carries no current", k);
+      // 0.1 ps of slack for the rounding of the parameter file
       if (delay[k] - swing * (delay_slope[k] < 0.0 ? -delay_slope[k] : delay_slope[k]) < -1e-13)
-        $fatal(1, "model: bit %0d delay must not turn negative over the output swing", k);
-      if (rise[k] <= 0.0 || fall[k] <= 0.0) $fatal(1, "model: bit %0d time constants must be positive", k);
+        $fatal(1, "model: cell_index %0d delay must not turn negative over the output swing", k);
+      if (rise[k] <= 0.0 || fall[k] <= 0.0) $fatal(1, "model: cell_index %0d time constants must be positive", k);
     end
-    for (int k = 0; k < BITS; k++)
+    for (int k = 0; k < CELLS; k++)
       conductance_per_amp[k] = conductance[k] / (current[k] < 0.0 ? -current[k] : current[k]);
   endtask
 
-  // settled state at the data word present at time zero, then the node voltages it gives
-  task automatic start(input logic [BITS-1:0] word);
+  // settled state at the latch word present at time zero, then the node voltages it gives
+  task automatic start(input logic [CELLS-1:0] word);
     state = word;
-    for (int k = 0; k < BITS; k++) begin
+    for (int k = 0; k < CELLS; k++) begin
       for (int side = 0; side < 2; side++) begin
         start_time[side][k] = 0.0;
         tau[side][k] = rise[k];
@@ -155,19 +163,19 @@ module tubsteer_model #(
     loaded = 1;
   endtask
 
-  function automatic real side_share(int side, int bit_index, logic bit_value);
+  function automatic real side_share(int side, int cell_index, logic on);
     logic to_p;
     real magnitude;
-    magnitude = current[bit_index] < 0.0 ? -current[bit_index] : current[bit_index];
-    to_p = (current[bit_index] > 0.0) ? bit_value : ~bit_value;
+    magnitude = current[cell_index] < 0.0 ? -current[cell_index] : current[cell_index];
+    to_p = (current[cell_index] > 0.0) ? on : ~on;
     return (side == 0) == to_p ? magnitude : 0.0;
   endfunction
 
-  // a captured bit starts moving its delay after the edge
-  always @(posedge clk) begin
+  // a captured cell_index starts moving its delay after the falling edge
+  always @(negedge clk) begin
     if (loaded) begin
       vdiff_edge = v_side[1] - v_side[0];
-      for (int k = 0; k < BITS; k++) begin
+      for (int k = 0; k < CELLS; k++) begin
         if (d[k] !== state[k]) begin
           moved = 1;
           direction = side_share(0, k, d[k]) > 0.0 ? 1.0 : -1.0;
@@ -192,7 +200,7 @@ module tubsteer_model #(
   end
 
   // output nodes: C dv/dt = (supply - v)/R - i(t) - g(t) (v - v_ref). Between the
-  // settling of the last transition and the next edge that moves a bit nothing moves,
+  // settling of the last transition and the next edge that moves a cell_index nothing moves,
   // so the stepping waits there; every new node value raises sampled. The wait is on
   // the level of moved, not on the clock edge, because a step can land on the edge
   // itself, and an edge event in the same time slot would then be missed.
@@ -212,16 +220,16 @@ module tubsteer_model #(
       for (int side = 0; side < 2; side++) begin
         i_now = side_i[side];
         g_now = side_g[side];
-        b = 1.0 / r_load + 0.5 * (g_last[side] + g_now);
+        g_total = 1.0 / r_load + 0.5 * (g_last[side] + g_now);
         a_last = supply / r_load - i_last[side] + g_last[side] * v_ref;
         a_now = supply / r_load - i_now + g_now * v_ref;
-        time_constant = c_load / b;
+        time_constant = c_load / g_total;
         e = $exp(-step / time_constant);
-        v_side[side] = e * v_side[side] + (1.0 - e) * a_last / b
-                     + (a_now - a_last) / b * (1.0 - time_constant / step * (1.0 - e));
+        v_side[side] = e * v_side[side] + (1.0 - e) * a_last / g_total
+                     + (a_now - a_last) / g_total * (1.0 - time_constant / step * (1.0 - e));
         i_last[side] = i_now;
         g_last[side] = g_now;
-        if ((v_side[side] - a_now / b) ** 2 > quiet_volts ** 2) quiet = 0;
+        if ((v_side[side] - a_now / g_total) ** 2 > quiet_volts ** 2) quiet = 0;
       end
       -> sampled;
     end

@@ -4,16 +4,29 @@
 
 module tubsteer_tb;
 
-  localparam int BITS = 10;
+  localparam int UNARY = 15;
+  localparam int BINARY = 6;
+  localparam int CODES = 1 << 10;
 
   logic clk = 0;
-  logic [BITS-1:0] d = 0;
+  logic [UNARY-1:0] t = 0;
+  logic [BINARY-1:0] b = 0;
   real outp, outn;
 
-  tubsteer_model #(.BITS(BITS)) dut (.clk(clk), .d(d), .outp(outp), .outn(outn));
+  tubsteer_model #(.UNARY(UNARY), .BINARY(BINARY)) dut (.clk(clk), .t(t), .b(b), .outp(outp), .outn(outn));
 
   real period, first_edge, data_delay, window_start, window_stop;
   int codes[$];
+
+  // the decoder's outputs for a code: thermometer of the top four bits, the rest binary
+  function automatic logic [UNARY-1:0] thermometer(int code);
+    return (1 << (code >> BINARY)) - 1;
+  endfunction
+
+  task automatic drive(int code);
+    t = thermometer(code);
+    b = code[BINARY-1:0];
+  endtask
 
   task automatic read_record(input string path);
     int fd, count, code;
@@ -24,15 +37,15 @@ module tubsteer_tb;
     while (!$feof(fd)) begin
       count = $fscanf(fd, "%d\n", code);
       if (count == -1) break;
-      if (count != 1 || code < 0 || code >= (1 << BITS)) $fatal(1, "tb: bad code in %s", path);
+      if (count != 1 || code < 0 || code >= CODES) $fatal(1, "tb: bad code in %s", path);
       codes.push_back(code);
     end
     $fclose(fd);
     if (codes.size() < 2) $fatal(1, "tb: %s holds fewer than two codes", path);
-    if (data_delay <= 0.0 || data_delay >= period) $fatal(1, "tb: data must change between edges");
+    if (data_delay <= 0.0 || data_delay >= period / 2) $fatal(1, "tb: the latch inputs must change while clk is high");
   endtask
 
-  // clock: rising edges at first_edge + i period
+  // clock: rising edges at first_edge + i period, the latches take their inputs at the falling edges
   initial begin
     string parameters, record, out;
     int fd;
@@ -41,8 +54,8 @@ module tubsteer_tb;
     if (!$value$plusargs("out=%s", out)) $fatal(1, "tb: +out= is missing");
     read_record(record);
     dut.load_parameters(parameters);
-    d = codes[0];
-    dut.start(codes[0]);
+    drive(codes[0]);
+    dut.start({b, t});
 
     fork
       begin
@@ -50,9 +63,9 @@ module tubsteer_tb;
         forever #(period / 2 * 1e12) clk = ~clk;
       end
       begin
-        // code i is captured at edge i and driven from data_delay after edge i - 1
+        // code i reaches the latch inputs data_delay after rising edge i
         for (int i = 1; i < codes.size(); i++) begin
-          #((first_edge + (i - 1) * period + data_delay - $realtime * 1e-12) * 1e12) d = codes[i];
+          #((first_edge + i * period + data_delay - $realtime * 1e-12) * 1e12) drive(codes[i]);
         end
       end
       begin

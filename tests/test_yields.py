@@ -8,15 +8,15 @@ UNIT = 1.2219e-6
 
 
 def nominal_units():
-    return {bit: np.full(1 << bit, UNIT) for bit in range(model.BITS)}
+    return {name: np.full(weight, UNIT) for name, weight in zip(model.CELLS, model.WEIGHTS)}
 
 
 def test_drawn_units_repeat_for_a_seed_and_differ_between_seeds():
     first = yields.drawn_units(nominal_units(), 0.01, 9)
     again = yields.drawn_units(nominal_units(), 0.01, 9)
     other = yields.drawn_units(nominal_units(), 0.01, 10)
-    assert all(np.array_equal(first[bit], again[bit]) for bit in range(model.BITS))
-    assert not np.array_equal(first[9], other[9])
+    assert all(np.array_equal(first[name], again[name]) for name in model.CELLS)
+    assert not np.array_equal(first["t14"], other["t14"])
 
 
 def test_relative_sigma_returns_the_drawn_sigma():
@@ -25,19 +25,20 @@ def test_relative_sigma_returns_the_drawn_sigma():
     assert yields.relative_sigma(nominal, samples) == pytest.approx(0.004, rel=0.03)
 
 
-def test_bit_currents_sum_the_units_through_the_switch():
+def test_source_currents_sum_the_units_through_the_switch():
     units = nominal_units()
-    transfer = np.full(model.BITS, 0.999)
-    current = yields.bit_currents(units, transfer)
-    assert current[9] == pytest.approx(0.999 * 512 * UNIT)
+    transfer = np.full(model.COUNT, 0.999)
+    current = yields.source_currents(units, transfer)
+    assert current[model.CELLS.index("t3")] == pytest.approx(0.999 * 64 * UNIT)
+    assert current[model.CELLS.index("b5")] == pytest.approx(0.999 * 32 * UNIT)
 
 
 def test_unit_mismatch_gives_dnl_that_grows_with_sigma():
-    conductance = np.zeros(model.BITS)
-    transfer = np.ones(model.BITS)
+    conductance = np.zeros(model.COUNT)
+    transfer = np.ones(model.COUNT)
     load = {"supply": 1.8, "r_load": 100.0}
-    small = [yields.static_figures(yields.bit_currents(yields.drawn_units(nominal_units(), 0.001, seed), transfer), conductance, load)[0] for seed in range(20)]
-    large = [yields.static_figures(yields.bit_currents(yields.drawn_units(nominal_units(), 0.01, seed), transfer), conductance, load)[0] for seed in range(20)]
+    small = [yields.static_figures(yields.source_currents(yields.drawn_units(nominal_units(), 0.001, seed), transfer), conductance, load)[0] for seed in range(20)]
+    large = [yields.static_figures(yields.source_currents(yields.drawn_units(nominal_units(), 0.01, seed), transfer), conductance, load)[0] for seed in range(20)]
     assert np.mean(large) > 5 * np.mean(small)
 
 
@@ -57,10 +58,26 @@ def test_limits_come_from_the_locked_rows():
     assert bounds["sfdr_db"] == ("min", 60)
 
 
+def units_lines():
+    return [f"{name} x{name}_{index} {UNIT}" for name, weight in zip(model.CELLS, model.WEIGHTS) for index in range(weight)]
+
+
+def test_units_file_gives_every_source_its_units(tmp_path):
+    (tmp_path / "units.txt").write_text("\n".join(units_lines()) + "\n")
+    units = yields.read_units(tmp_path)
+    assert [units[name].size for name in model.CELLS] == list(model.WEIGHTS)
+
+
 def test_units_file_with_a_missing_unit_is_refused(tmp_path):
-    lines = [f"{bit} x{bit}_{index} {UNIT}" for bit in range(model.BITS) for index in range(1 << bit)]
-    (tmp_path / "units.txt").write_text("\n".join(lines[:-1]) + "\n")
-    with pytest.raises(MeasurementError, match="bit 9 has 511"):
+    (tmp_path / "units.txt").write_text("\n".join(units_lines()[:-1]) + "\n")
+    with pytest.raises(MeasurementError, match="source b5 has 31"):
+        yields.read_units(tmp_path)
+
+
+@pytest.mark.parametrize("garble", [("t3 xt3_5", "d3 xt3_5"), ("b2 xb2_1 1.2219e-06", "b2 xb2_1 1.2e-6x")])
+def test_units_file_with_a_garbled_line_is_refused(tmp_path, garble):
+    (tmp_path / "units.txt").write_text("\n".join(units_lines()).replace(*garble) + "\n")
+    with pytest.raises(MeasurementError, match="unreadable"):
         yields.read_units(tmp_path)
 
 
@@ -69,22 +86,23 @@ def test_missing_units_file_is_refused(tmp_path):
         yields.read_units(tmp_path)
 
 
-def test_a_sample_takes_its_own_bit_currents(tmp_path):
-    current = UNIT * 2.0 ** np.arange(model.BITS) * (1 + 0.001 * np.arange(model.BITS))
-    conductance = 1e-9 * 2.0 ** np.arange(model.BITS)
-    np.savetxt(tmp_path / "bits.txt", np.column_stack([current, conductance]), header="current_a conductance_s")
-    read_current, read_conductance = yields.read_bits(tmp_path)
+def test_a_sample_takes_its_own_source_currents(tmp_path):
+    current = UNIT * model.WEIGHTS * (1 + 0.001 * np.arange(model.COUNT))
+    conductance = 1e-9 * model.WEIGHTS
+    np.savetxt(tmp_path / "sources.txt", np.column_stack([current, conductance]), header="current_a conductance_s")
+    read_current, read_conductance = yields.read_sources(tmp_path)
     assert np.allclose(read_current, current, rtol=1e-12)
     assert np.allclose(read_conductance, conductance, rtol=1e-12)
 
 
-@pytest.mark.parametrize("text", ["", "1e-6 1e-9\n" * 9, "1e-6 1e-9\n" * 9 + "1e-6 x\n", "1e-6 1e-9\n" * 9 + "nan 1e-9\n"])
-def test_garbled_or_short_bit_currents_are_refused(tmp_path, text):
-    (tmp_path / "bits.txt").write_text(text)
+@pytest.mark.parametrize("text", ["", "1e-6 1e-9\n" * 20, "1e-6 1e-9\n" * 20 + "1e-6 x\n", "1e-6 1e-9\n" * 20 + "nan 1e-9\n",
+                                  "1e-6 1e-9\n" * 10])
+def test_garbled_or_short_source_currents_are_refused(tmp_path, text):
+    (tmp_path / "sources.txt").write_text(text)
     with pytest.raises(MeasurementError):
-        yields.read_bits(tmp_path)
+        yields.read_sources(tmp_path)
 
 
-def test_missing_bit_currents_are_refused(tmp_path):
-    with pytest.raises(MeasurementError, match="no bit currents"):
-        yields.read_bits(tmp_path)
+def test_missing_source_currents_are_refused(tmp_path):
+    with pytest.raises(MeasurementError, match="no source currents"):
+        yields.read_sources(tmp_path)

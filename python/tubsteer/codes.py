@@ -64,12 +64,17 @@ def superposition_masks():
 
 
 def step_codes():
-    # each bit alone turns on and off again from code 0, then off and on again from full
-    # scale, so the model sees every bit's timing with the outputs at both ends of their swing
+    # every source switches alone in both directions: each binary bit on and off again next to
+    # code 0 and off and on again next to full scale, and unary source k between codes 64 k and
+    # 64 (k + 1) on the way up and again on the way down, the only place the decoder switches it
+    # alone. The steps from 960 to full scale and back move all six binary bits and are not used.
+    top = UNARY * UNARY_WEIGHT
     sequence = [0, 0]
-    for bit in range(BITS):
+    for bit in range(BINARY):
         sequence += [1 << bit, 0]
-    sequence += [FULL_SCALE, FULL_SCALE]
-    for bit in range(BITS):
+    sequence += [UNARY_WEIGHT * (index + 1) for index in range(UNARY)]
+    sequence += [FULL_SCALE]
+    for bit in range(BINARY):
         sequence += [FULL_SCALE - (1 << bit), FULL_SCALE]
+    sequence += [top - UNARY_WEIGHT * index for index in range(UNARY + 1)]
     return sequence

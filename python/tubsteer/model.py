@@ -9,11 +9,16 @@ from pathlib import Path
 import numpy as np
 
 from tubsteer import codes, measure
-from tubsteer.waveform import MeasurementError, read_table, window
+from tubsteer.waveform import MeasurementError, window
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 SOURCES = [ROOT / "model" / "tubsteer.sv", ROOT / "model" / "tubsteer_tb.sv"]
-BITS = codes.BITS
+CELLS = list(codes.SOURCES)
+COUNT = len(CELLS)
+WEIGHTS = np.array([codes.WEIGHTS[name] for name in CELLS])
+UNARY = [index for index, name in enumerate(CELLS) if name.startswith("t")]
+BINARY = [index for index, name in enumerate(CELLS) if name.startswith("b")]
+ON = np.array([codes.source_levels(code) for code in range(codes.FULL_SCALE + 1)], dtype=float)
 
 STEP = 10e-12
 GRID = 1e-12
@@ -22,31 +27,86 @@ HALF_SWING = 0.0625
 PERIOD = 10e-9
 FIRST_EDGE = 5e-9
 DATA_DELAY = 1e-9
+LAUNCH = FIRST_EDGE + PERIOD / 2
+CASCODES = {"p": "xcasp", "n": "xcasn"}
+DEVICE = "msky130_fd_pr__nfet_01v8"
+NFET = "sky130_fd_pr__nfet_01v8"
 
 
-# units of the array, by bit
+# units of the array, by source
 
-UNIT_LINE = re.compile(r"^(x\S+)\s+(\S+)\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__nfet_01v8\b", re.I)
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def _subcircuits(text):
+    found = {}
+    current = None
+    for line in _logical_lines(text):
+        fields = line.lower().split()
+        if fields[0] == ".subckt":
+            current = ([field for field in fields[2:] if "=" not in field], [])
+            found[fields[1]] = current
+        elif fields[0] == ".ends":
+            current = None
+        elif current is not None and fields[0].startswith("x"):
+            positional = [field for field in fields if "=" not in field]
+            current[1].append((positional[0], positional[1:-1], positional[-1]))
+    return found
+
+
+def _port_source(net):
+    # the array's bit lines are u0 to u14 for the unary sources and b0 to b5 for the binary bits
+    match = re.fullmatch(r"([ub])(\d+)", net)
+    if not match:
+        return None
+    name = ("t" if match.group(1) == "u" else "b") + match.group(2)
+    return name if name in CELLS else None
 
 
 def array_units(netlist_text):
-    """Instance names of the array's units, by the bit line on their drains."""
-    match = re.search(r"^\.subckt\s+tubsteer_array\b.*?^\.ends\b", netlist_text, re.M | re.S | re.I)
-    if not match:
+    """Instance paths of the array's units under xarray, by the source on their drains.
+
+    The array may be the flat extraction or the hierarchical schematic, so every
+    subcircuit below tubsteer_array is expanded down to its transistors.
+    """
+    subcircuits = _subcircuits(netlist_text)
+    if "tubsteer_array" not in subcircuits:
         raise MeasurementError("no tubsteer_array subcircuit in the netlist")
-    units = {bit: [] for bit in range(BITS)}
-    for line in match.group(0).splitlines():
-        found = UNIT_LINE.match(line.strip())
-        if not found:
-            continue
-        name, drain = found.group(1).lower(), found.group(2).lower()
-        if drain.startswith("b") and drain[1:].isdigit() and int(drain[1:]) < BITS:
-            units[int(drain[1:])].append(name)
-    for bit, names in units.items():
-        if len(names) != 1 << bit:
-            raise MeasurementError(f"bit {bit} has {len(names)} units in the array, not {1 << bit}")
+    units = {name: [] for name in CELLS}
+
+    def expand(name, path, nets, depth):
+        if depth > 20:
+            raise MeasurementError(f"the array's subcircuits nest deeper than 20 levels at {path}")
+        ports, instances = subcircuits[name]
+        for instance, nodes, model in instances:
+            mapped = [nets.get(node, f"{path}{node}") for node in nodes]
+            if model in subcircuits:
+                inner_ports = subcircuits[model][0]
+                if len(inner_ports) != len(mapped):
+                    raise MeasurementError(f"{path}{instance}: {len(mapped)} nodes for the {len(inner_ports)} ports of {model}")
+                expand(model, f"{path}{instance}.", dict(zip(inner_ports, mapped)), depth + 1)
+            elif model == NFET:
+                source = _port_source(mapped[0])
+                if source is not None:
+                    units[source].append(f"{path}{instance}")
+
+    ports = subcircuits["tubsteer_array"][0]
+    expand("tubsteer_array", "", {port: port for port in ports}, 0)
+    for name, weight in zip(CELLS, WEIGHTS):
+        if len(units[name]) != weight:
+            raise MeasurementError(f"source {name} has {len(units[name])} units in the array, not {weight}")
     return units
 
+
+# the DC run: currents, output conductance and units
 
 def current_prints(units, supply):
     """Control lines of the DC deck: both sides, both output levels, and every unit.
@@ -58,16 +118,16 @@ def current_prints(units, supply):
     lines = []
 
     def cascodes(tag):
-        for bit in range(BITS):
-            for side in ("p", "n"):
-                lines.append(f"let current_{tag}_{side}{bit} = @m.xswitch{bit}.xcas{side}.msky130_fd_pr__nfet_01v8[id]")
-                lines.append(f"print current_{tag}_{side}{bit}")
+        for name in CELLS:
+            for side, instance in CASCODES.items():
+                lines.append(f"let current_{tag}_{side}_{name} = @m.xswitch_{name}.{instance}.{DEVICE}[id]")
+                lines.append(f"print current_{tag}_{side}_{name}")
 
     def unit_currents(tag):
-        for bit in range(BITS):
-            for index, name in enumerate(units[bit]):
-                lines.append(f"let unit_{tag}_{bit}_{index} = @m.xarray.{name}.msky130_fd_pr__nfet_01v8[id]")
-                lines.append(f"print unit_{tag}_{bit}_{index}")
+        for name in CELLS:
+            for index, path in enumerate(units[name]):
+                lines.append(f"let unit_{tag}_{name}_{index} = @m.xarray.{path}.{DEVICE}[id]")
+                lines.append(f"print unit_{tag}_{name}_{index}")
 
     lines += ["op", "let vbn_op = v(vbn)", "print vbn_op", "let hold_n = i(vhold_n)", "print hold_n"]
     cascodes("p_mid")
@@ -89,16 +149,17 @@ def current_prints(units, supply):
     return "\n".join(lines) + "\n"
 
 
-CURRENT_LINE = re.compile(r"^current_([pn]_(?:mid|low|high))_([pn])(\d+) = (\S+)$")
-UNIT_LINE_PRINTED = re.compile(r"^unit_([pn])_(\d+)_(\d+) = (\S+)$")
+CURRENT_LINE = re.compile(r"^current_([pn]_(?:mid|low|high))_([pn])_([tb]\d+) = (\S+)$")
+UNIT_LINE_PRINTED = re.compile(r"^unit_([pn])_([tb]\d+)_(\d+) = (\S+)$")
+TAGS = ("p_mid", "p_low", "p_high", "n_mid", "n_low", "n_high")
 
 
 def read_currents(text):
-    """Bit currents and unit currents printed by the DC deck.
+    """Cascode currents and unit currents printed by the DC deck.
 
     Each unit's current is the mean of the two operating points in which every
-    bit is on outp and on outn, because the switch pair's mismatch moves the bit
-    line, and with it the units, between the two.
+    source is on outp and on outn, because the switch pair's mismatch moves the
+    bit line, and with it the units, between the two.
     """
     def value(token, line):
         try:
@@ -112,26 +173,25 @@ def read_currents(text):
         line = line.strip()
         found = CURRENT_LINE.match(line)
         if found:
-            sides[(found.group(1), found.group(2), int(found.group(3)))] = value(found.group(4), line)
+            sides[(found.group(1), found.group(2), found.group(3))] = value(found.group(4), line)
             continue
         found = UNIT_LINE_PRINTED.match(line)
         if found:
-            units.setdefault((found.group(1), int(found.group(2))), {})[int(found.group(3))] = value(found.group(4), line)
-    tags = ("p_mid", "p_low", "p_high", "n_mid", "n_low", "n_high")
-    for tag in tags:
+            units.setdefault((found.group(1), found.group(2)), {})[int(found.group(3))] = value(found.group(4), line)
+    for tag in TAGS:
         for side in ("p", "n"):
-            for bit in range(BITS):
-                if (tag, side, bit) not in sides:
-                    raise MeasurementError(f"no current for {tag} side {side} bit {bit} in the DC log")
+            for name in CELLS:
+                if (tag, side, name) not in sides:
+                    raise MeasurementError(f"no current for {tag} side {side} source {name} in the DC log")
     unit_lists = {}
-    for bit in range(BITS):
+    for name, weight in zip(CELLS, WEIGHTS):
         both = []
         for side in ("p", "n"):
-            found = units.get((side, bit), {})
-            if len(found) != 1 << bit:
-                raise MeasurementError(f"bit {bit}: {len(found)} unit currents with every bit on {side} in the DC log")
-            both.append(np.array([found[index] for index in range(1 << bit)]))
-        unit_lists[bit] = (both[0] + both[1]) / 2
+            found = units.get((side, name), {})
+            if sorted(found) != list(range(weight)):
+                raise MeasurementError(f"source {name}: {len(found)} unit currents with every source on {side} in the DC log")
+            both.append(np.array([found[index] for index in range(weight)]))
+        unit_lists[name] = (both[0] + both[1]) / 2
     return sides, unit_lists
 
 
@@ -154,64 +214,116 @@ def printed(text, names):
     return found
 
 
-def load_parameters(text):
-    """Load resistor and capacitor from the steps log: the drop at code 0 and the AC run."""
-    found = printed(text, ("load_drop", "load_current", "load_c", "node_c"))
-    if not (found["load_drop"] > 0 and found["load_current"] > 0 and found["load_c"] > 0):
-        raise MeasurementError(f"the load reads no positive drop, current or capacitance: {found}")
-    return {"r_load": found["load_drop"] / found["load_current"], "c_load": found["load_c"], "node_c": found["node_c"]}
-
-
 def held_load(text, sides):
-    """Load resistor of the DC run: outn held at v_ref with every bit on outp.
+    """Load resistor of the DC run: outn held at v_ref with every source on outp.
 
     The resistor carries the hold source's current and the off side's leakage.
     """
-    current = printed(text, ("hold_n",))["hold_n"] + sum(sides[("p_mid", "n", bit)] for bit in range(BITS))
+    current = printed(text, ("hold_n",))["hold_n"] + sum(sides[("p_mid", "n", name)] for name in CELLS)
     if not current > 0:
         raise MeasurementError(f"the held load carries no current ({current} A)")
     return HALF_SWING / current
 
 
 def dc_parameters(sides):
-    """Each bit's current at the midscale output level and its output conductance.
+    """Each source's current at the midscale output level and its output conductance.
 
-    The on side carries the bit, less what still leaks through the off side, which
-    counts against it in vdiff; both sides' measures are averaged. The conductance
-    is the slope of the on side over a half swing either side of midscale.
+    The on side carries the source, less what still leaks through the off side,
+    which counts against it in vdiff; both sides' measures are averaged. The
+    conductance is the slope of the on side over a half swing either side of midscale.
     """
-    current = np.zeros(BITS)
-    conductance = np.zeros(BITS)
-    for bit in range(BITS):
-        on_p = sides[("p_mid", "p", bit)] - sides[("p_mid", "n", bit)]
-        on_n = sides[("n_mid", "n", bit)] - sides[("n_mid", "p", bit)]
+    current = np.zeros(COUNT)
+    conductance = np.zeros(COUNT)
+    for index, name in enumerate(CELLS):
+        on_p = sides[("p_mid", "p", name)] - sides[("p_mid", "n", name)]
+        on_n = sides[("n_mid", "n", name)] - sides[("n_mid", "p", name)]
         if not (on_p > 0 and on_n > 0):
-            raise MeasurementError(f"bit {bit} carries no current on its on side")
-        current[bit] = (on_p + on_n) / 2
-        slope_p = (sides[("p_high", "p", bit)] - sides[("p_low", "p", bit)]) / (2 * HALF_SWING)
-        slope_n = (sides[("n_high", "n", bit)] - sides[("n_low", "n", bit)]) / (2 * HALF_SWING)
-        conductance[bit] = (slope_p + slope_n) / 2
+            raise MeasurementError(f"source {name} carries no current on its on side")
+        current[index] = (on_p + on_n) / 2
+        slope_p = (sides[("p_high", "p", name)] - sides[("p_low", "p", name)]) / (2 * HALF_SWING)
+        slope_n = (sides[("n_high", "n", name)] - sides[("n_low", "n", name)]) / (2 * HALF_SWING)
+        conductance[index] = (slope_p + slope_n) / 2
     return current, conductance
 
 
-# timing of each bit from the steps transient
+# the steps transient: load and the timing of every cell
 
-def edge(index):
-    return FIRST_EDGE + index * PERIOD
+def steps_control(stop):
+    """Control lines of the steps deck: operating point, load, then the transient."""
+    def meters(side):
+        return " + ".join(f"i(v.xdut.vmeter_{side}_{name})" for name in CELLS)
+
+    lines = [
+        "op",
+        "* a failed operating point leaves no vector, and the error voids the run",
+        "let vbn_op = v(xdut.vbn)",
+        "print vbn_op",
+        "",
+        "* load resistor from the drop at code 0, where outn carries every source through the meters",
+        "let load_drop = v(avdd) - v(outn)",
+        f"let load_current = {meters('n')}",
+        "print load_drop load_current",
+        "",
+        "* the whole node, and the part of it outside the switch cells: the test current,",
+        "* less what enters the cells, over v(outn)",
+        "ac lin 1 100meg 100meg",
+        f"let cell_current = {meters('n')}",
+        "let node_c = imag(1 / v(outn)) / (2 * pi * real(frequency))",
+        "let outside_c = imag((1 - cell_current) / v(outn)) / (2 * pi * real(frequency))",
+        "print node_c outside_c",
+        "",
+        "* channel currents of the cascodes, without the drain junctions and overlaps that a",
+        "* meter also carries",
+    ]
+    for name in CELLS:
+        lines.append("save " + " ".join(f"@m.xdut.xswitch_{name}.{instance}.{DEVICE}[id]" for instance in CASCODES.values()))
+    lines.append(f"tran 1n {stop * 1e9:.4f}n")
+    lines += ["set wr_singlescale", "set wr_vecnames"]
+    for name in CELLS:
+        p, n = (f"@m.xdut.xswitch_{name}.{CASCODES[side]}.{DEVICE}[id]" for side in ("p", "n"))
+        lines.append(f"let channel_{name} = {p} - {n}")
+    lines.append("wrdata channel.txt " + " ".join(f"channel_{name}" for name in CELLS))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def _transition(time, values, start, what):
-    """Normalised change of a bit's differential current over the clock after an edge.
+def load_parameters(text):
+    """Load of the steps log: the resistor from the drop at code 0, the whole node's capacitance from the AC run."""
+    found = printed(text, ("load_drop", "load_current", "node_c", "outside_c"))
+    if not (found["load_drop"] > 0 and found["load_current"] > 0 and found["node_c"] > 0 and found["outside_c"] > 0):
+        raise MeasurementError(f"the load reads no positive drop, current or capacitance: {found}")
+    return {"r_load": found["load_drop"] / found["load_current"], "c_load": found["node_c"], "outside_c": found["outside_c"]}
+
+
+def lone_transitions(step_codes):
+    """The edges at which each source switches alone, as (edge index, on) by source index."""
+    found = {index: [] for index in range(COUNT)}
+    for edge in range(1, len(step_codes)):
+        before, after = ON[step_codes[edge - 1]], ON[step_codes[edge]]
+        changed = np.flatnonzero(before != after)
+        if changed.size == 1:
+            found[int(changed[0])].append((edge, bool(after[changed[0]])))
+    for index, edges in found.items():
+        turns = [on for _, on in edges]
+        least = 1 if index in UNARY else 2
+        if turns.count(True) < least or turns.count(False) < least:
+            where = "between 64 k and 64 (k + 1)" if index in UNARY else "next to code 0 and to full scale"
+            raise MeasurementError(f"source {CELLS[index]} must turn on and off alone {where}")
+    return found
+
+
+def _transition(time, values, start, period, what):
+    """Normalised change of a cell's channel current over the clock after an edge.
 
     Returns the uniform time grid from the edge, the ratio r on it, the area of 1 - r
     (the charge that the transition moves late, over the step) and the change.
     """
-    t, v = window(time, values, start, start + PERIOD, what)
+    t, v = window(time, values, start, start + period, what)
     before = float(v[0])
-    after = float(np.interp(start + 0.9 * PERIOD, t, v))
+    after = float(np.interp(start + 0.9 * period, t, v))
     if abs(after - before) < 1e-12:
         raise MeasurementError(f"{what}: the current does not move")
-    grid = np.arange(0.0, 0.9 * PERIOD, GRID)
+    grid = np.arange(0.0, 0.9 * period, GRID)
     ratio = (np.interp(start + grid, t, v) - before) / (after - before)
     remaining = 1 - ratio
     area = float(np.sum(np.diff(grid) * (remaining[1:] + remaining[:-1])) / 2)
@@ -223,100 +335,114 @@ def exponential(grid, delay, tau):
     return 1 - np.exp(-shifted / tau)
 
 
-def _split(transitions, on_area, off_area, slope):
-    """Common delay t0 that leaves each transition's area and fits the waveforms best.
+def _charge_error(transitions, shift):
+    """rms charge and waveform residuals of transitions (delay base, time constant base, grid, ratio)."""
+    charge, waveform = 0.0, 0.0
+    for delay, tau, grid, ratio in transitions:
+        miss = ratio - exponential(grid, delay + shift, tau - shift)
+        charge += float(np.mean((np.cumsum(miss) * GRID) ** 2))
+        waveform += float(np.mean(miss ** 2))
+    return np.sqrt(charge / len(transitions)), np.sqrt(waveform / len(transitions))
 
-    Every transition i has the delay t0 + slope p_i and the time constant of its kind
-    (on_area or off_area less t0), so t0 is the one value left free. It runs over every
-    value that keeps each delay at zero or more and each time constant at TAU_MIN or more.
+
+def _split(transitions, lowest, what):
+    """The one shift, common to a group, that moves time from every time constant to every delay.
+
+    The areas fix delay plus time constant of each transition, so the shift is what
+    is left free. It runs over every value that keeps each time constant at TAU_MIN or
+    more and each delay at lowest or more, and the best fit in charge is kept.
     """
-    lowest = max(0.0, max(-slope * p for p, _, _, _ in transitions))
-    highest = min(on_area, off_area) - TAU_MIN
+    highest = min(tau for _, tau, _, _ in transitions) - TAU_MIN
     if highest < lowest:
-        raise MeasurementError(f"no delay leaves every time constant above {TAU_MIN * 1e12:g} ps "
-                               f"(areas {on_area * 1e12:.1f} and {off_area * 1e12:.1f} ps)")
-
-    def error(t0, charge):
-        total = 0.0
-        for p, on, grid, ratio in transitions:
-            tau = (on_area if on else off_area) - t0
-            miss = ratio - exponential(grid, t0 + slope * p, tau)
-            total += float(np.mean((np.cumsum(miss) * GRID if charge else miss) ** 2))
-        return np.sqrt(total / len(transitions))
-
+        raise MeasurementError(f"{what}: no delay leaves every time constant above {TAU_MIN * 1e12:g} ps")
     candidates = np.arange(lowest, highest + GRID / 2, GRID)
-    best = float(candidates[int(np.argmin([error(t0, True) for t0 in candidates]))])
-    return best, error(best, True), error(best, False)
+    errors = [_charge_error(transitions, shift)[0] for shift in candidates]
+    return float(candidates[int(np.argmin(errors))])
 
 
-def _bit_edges(bit, step_codes):
-    weight = 1 << bit
-    edges = {}
-    for index in range(1, len(step_codes)):
-        before, after = step_codes[index - 1], step_codes[index]
-        if before == 0 and after == weight:
-            edges[("on", 0)] = index
-        elif before == weight and after == 0:
-            edges[("off", 0)] = index
-        elif before == codes.FULL_SCALE and after == codes.FULL_SCALE - weight:
-            edges[("off", 1)] = index
-        elif before == codes.FULL_SCALE - weight and after == codes.FULL_SCALE:
-            edges[("on", 1)] = index
-    if len(edges) != 4:
-        raise MeasurementError(f"bit {bit} must turn on and off alone from code 0 and from full scale")
-    return edges
+def timing_parameters(table, current, conductance, load, step_codes, launch, period):
+    """Delay, its slope on direction times imbalance, time constants and polarity of every cell.
 
+    Each cell's channel current (outp cascode less outn cascode) is taken over the
+    clock after each launching edge that switches it alone. The direction is +1 when
+    the current moves to outp and -1 when it moves to outn, and the imbalance is the
+    model's settled vdiff before the edge. A transition's delay is t0 + slope direction
+    imbalance and its time constant is that of turning on or off, so its area is delay
+    plus time constant.
 
-def timing_parameters(table, current, conductance, load, step_codes=None):
-    """Delay, its slope on direction times imbalance, time constants and polarity of every bit.
+    A binary bit switches alone next to code 0 and next to full scale, so its own four
+    areas give its on and off sums and its slope by least squares. A unary source
+    switches alone once each way, between 64 k and 64 (k + 1), so the fifteen share one
+    slope and one pair of time constants, each with its own delay, fitted over their
+    thirty areas together. The waveforms then give the split between delay and time
+    constant, one value for each binary bit and one for the unary group.
 
-    Each bit's differential current (outp side less outn side) is taken over the clock
-    after each edge that turns it on or off alone, next to code 0 and next to full scale.
-    The direction is +1 when the bit's current moves to outp and -1 when it moves to
-    outn, and the imbalance is the model's settled vdiff before the edge. The delay of
-    a transition is t0 + slope direction imbalance and its time constant is that of
-    turning on or off, so that delay plus time constant is its area. The areas give the
-    slope and the two sums by least squares, and the waveforms give t0.
-
-    Returns a dict of per-bit arrays: delay (t0), delay_slope (s/V), rise, fall,
-    polarity, area_residual (rms, s) and waveform_residual (rms, share of the step).
+    Returns a dict of arrays in the order of codes.SOURCES: delay (t0), delay_slope
+    (s/V), rise, fall, polarity, area_residual (rms, s), charge_residual (rms, s) and
+    waveform_residual (rms, share of the step).
     """
-    step_codes = codes.step_codes() if step_codes is None else step_codes
-    time = table["time"]
     names = ("delay", "delay_slope", "rise", "fall", "polarity", "area_residual", "charge_residual", "waveform_residual")
-    result = {name: np.zeros(BITS) for name in names}
+    result = {name: np.zeros(COUNT) for name in names}
+    time = table["time"]
 
     measured = {}
-    for bit in range(BITS):
-        edges = _bit_edges(bit, step_codes)
-        difference = table[f"v.xdut.vmeter_p{bit}#branch"] - table[f"v.xdut.vmeter_n{bit}#branch"]
-        measured[bit] = {key: (index,) + _transition(time, difference, edge(index), f"bit {bit} turning {key[0]} at edge {index}")
-                         for key, index in edges.items()}
-        on_changes = [measured[bit][("on", end)][4] for end in (0, 1)]
-        off_changes = [-measured[bit][("off", end)][4] for end in (0, 1)]
-        if not (all(change > 0 for change in on_changes + off_changes) or all(change < 0 for change in on_changes + off_changes)):
-            raise MeasurementError(f"bit {bit}: turning on and off move its current the same way")
-        result["polarity"][bit] = 1.0 if on_changes[0] > 0 else -1.0
-    levels = static_levels(np.abs(current) * result["polarity"], conductance, load["supply"], load["r_load"])
+    for index, edges in lone_transitions(step_codes).items():
+        name = CELLS[index]
+        measured[index] = []
+        for edge, on in edges:
+            start = launch + edge * period
+            grid, ratio, area, change = _transition(time, table[f"channel_{name}"], start, period,
+                                                    f"source {name} turning {'on' if on else 'off'} at edge {edge}")
+            measured[index].append({"edge": edge, "on": on, "grid": grid, "ratio": ratio, "area": area, "change": change})
+        signs = {np.sign(item["change"]) * (1 if item["on"] else -1) for item in measured[index]}
+        if len(signs) != 1:
+            raise MeasurementError(f"source {name}: turning on and off move its current the same way")
+        result["polarity"][index] = signs.pop()
 
-    for bit in range(BITS):
-        rows, areas, transitions = [], [], []
-        for (kind, _), (index, grid, ratio, area, change) in measured[bit].items():
-            imbalance = np.sign(change) * levels[step_codes[index - 1]]
-            rows.append([kind == "on", kind == "off", imbalance])
-            areas.append(area)
-            transitions.append((imbalance, kind == "on", grid, ratio))
-        rows, areas = np.array(rows, dtype=float), np.array(areas)
+    levels = static_levels(np.abs(current) * result["polarity"], conductance, load["supply"], load["r_load"])
+    swing = load["r_load"] * np.sum(np.abs(current))
+    for items in measured.values():
+        for item in items:
+            item["imbalance"] = np.sign(item["change"]) * levels[step_codes[item["edge"] - 1]]
+
+    groups = [[index] for index in BINARY] + [UNARY]
+    for group in groups:
+        items = [(index, item) for index in group for item in measured[index]]
+        columns = len(group) + 2
+        rows = np.zeros((len(items), columns))
+        areas = np.array([item["area"] for _, item in items])
+        for row, (index, item) in enumerate(items):
+            if len(group) == 1:
+                rows[row, 0 if item["on"] else 1] = 1
+            else:
+                rows[row, group.index(index)] = 1
+                rows[row, len(group)] = not item["on"]
+            rows[row, -1] = item["imbalance"]
         fit, *_ = np.linalg.lstsq(rows, areas, rcond=None)
-        on_area, off_area, slope = fit
-        t0, charge_rms, waveform_rms = _split(transitions, on_area, off_area, slope)
-        result["delay"][bit] = t0
-        result["delay_slope"][bit] = slope
-        result["rise"][bit] = on_area - t0
-        result["fall"][bit] = off_area - t0
-        result["area_residual"][bit] = float(np.sqrt(np.mean((rows @ fit - areas) ** 2)))
-        result["charge_residual"][bit] = charge_rms
-        result["waveform_residual"][bit] = waveform_rms
+        residual = rows @ fit - areas
+        slope = fit[-1]
+        if len(group) == 1:
+            base = {group[0]: 0.0}
+            sums = {True: fit[0], False: fit[1]}
+        else:
+            reference = float(np.min(fit[:len(group)]))
+            base = {index: fit[position] - reference for position, index in enumerate(group)}
+            sums = {True: reference, False: reference + fit[len(group)]}
+
+        # the shift is the delay of the earliest source, kept at zero or more over the whole swing
+        transitions = [(base[index] + slope * item["imbalance"], sums[item["on"]], item["grid"], item["ratio"]) for index, item in items]
+        lowest = max(swing * abs(slope) - base[index] for index in group)
+        shift = _split(transitions, max(lowest, 0.0), "source " + ", ".join(CELLS[index] for index in group))
+        for index in group:
+            mine = [row for row, (owner, _) in enumerate(items) if owner == index]
+            result["delay"][index] = base[index] + shift
+            result["delay_slope"][index] = slope
+            result["rise"][index] = sums[True] - shift
+            result["fall"][index] = sums[False] - shift
+            result["area_residual"][index] = float(np.sqrt(np.mean(residual[mine] ** 2)))
+            charge, waveform = _charge_error([transitions[row] for row in mine], shift)
+            result["charge_residual"][index] = charge
+            result["waveform_residual"][index] = waveform
     return result
 
 
@@ -327,13 +453,13 @@ LOAD = ("supply", "r_load", "c_load")
 
 
 def write_parameters(path, current, conductance, timing, load):
-    """timing: per-bit arrays by the names of TIMING; load: supply, r_load and c_load."""
+    """timing: per-cell arrays by the names of TIMING; load: supply, r_load and c_load."""
     lines = []
-    for bit in range(BITS):
-        lines.append(f"current {bit} {current[bit]:.9e}")
-        lines.append(f"conductance {bit} {conductance[bit]:.9e}")
+    for index in range(COUNT):
+        lines.append(f"current {index} {current[index]:.9e}")
+        lines.append(f"conductance {index} {conductance[index]:.9e}")
         for name in TIMING:
-            lines.append(f"{name} {bit} {timing[name][bit]:.9e}")
+            lines.append(f"{name} {index} {timing[name][index]:.9e}")
     values = [(name, load[name]) for name in LOAD] + [("v_ref", load["supply"] - HALF_SWING), ("step", STEP)]
     for name, value in values:
         lines.append(f"{name} -1 {value:.9e}")
@@ -346,23 +472,26 @@ def read_parameters(path):
         fields = line.split()
         if len(fields) != 3:
             raise MeasurementError(f"{path}: unreadable line {line!r}")
-        values[(fields[0], int(fields[1]))] = float(fields[2])
+        try:
+            values[(fields[0], int(fields[1]))] = float(fields[2])
+        except ValueError as error:
+            raise MeasurementError(f"{path}: unreadable line {line!r}") from error
     return values
 
 
 def parameter_arrays(values):
-    """Per-bit arrays and the load of a parameter file read by read_parameters."""
-    def per_bit(name):
+    """Per-cell arrays and the load of a parameter file read by read_parameters."""
+    def per_cell(name):
         try:
-            return np.array([values[(name, bit)] for bit in range(BITS)])
+            return np.array([values[(name, index)] for index in range(COUNT)])
         except KeyError as missing:
-            raise MeasurementError(f"no {name} for every bit in the parameters") from missing
+            raise MeasurementError(f"no {name} for every cell in the parameters") from missing
 
     try:
         load = {name: values[(name, -1)] for name in LOAD}
     except KeyError as missing:
         raise MeasurementError(f"no {missing.args[0][0]} in the parameters") from missing
-    return per_bit("current"), per_bit("conductance"), {name: per_bit(name) for name in TIMING}, load
+    return per_cell("current"), per_cell("conductance"), {name: per_cell(name) for name in TIMING}, load
 
 
 def compile_model(folder):
@@ -374,11 +503,15 @@ def compile_model(folder):
 
 
 def play(image, parameters, code_list, first, count, folder, name="record"):
-    """Plays a code record through the model; returns the time and vdiff of the window."""
+    """Plays a code record through the model; returns the time and vdiff of the window.
+
+    Code i reaches the latch inputs DATA_DELAY after rising edge i of clk and is taken
+    at the falling edge that follows, at LAUNCH + i PERIOD.
+    """
     folder = Path(folder)
     record = folder / f"{name}_codes.txt"
     out = folder / f"{name}_vdiff.txt"
-    start = FIRST_EDGE + first * PERIOD
+    start = LAUNCH + first * PERIOD
     stop = start + count * PERIOD
     record.write_text(f"{PERIOD:.6e} {FIRST_EDGE:.6e} {DATA_DELAY:.6e} {start:.6e} {stop:.6e}\n" + "\n".join(str(code) for code in code_list) + "\n")
     result = subprocess.run(["vvp", "-n", str(image), f"+parameters={parameters}", f"+record={record}", f"+out={out}"],
@@ -394,17 +527,20 @@ def play(image, parameters, code_list, first, count, folder, name="record"):
 def tone_sfdr(image, parameters, folder, code_list=None, tone_bin=7, count=128, warmup=4):
     code_list = codes.tone_codes(count=count, cycles=tone_bin, warmup=warmup) if code_list is None else code_list
     time, vdiff = play(image, parameters, code_list, warmup, count, folder, f"tone_bin{tone_bin}_{count}")
-    return measure.sfdr(time, vdiff, code_list, FIRST_EDGE, PERIOD, warmup, count, tone_bin), (time, vdiff, code_list)
+    return measure.sfdr(time, vdiff, code_list, LAUNCH, PERIOD, warmup, count, tone_bin), (time, vdiff, code_list)
+
+
+def tone_error_spur(record, tone_bin=7, count=128, warmup=4):
+    time, vdiff, code_list = record
+    return measure.error_spur(time, vdiff, code_list, LAUNCH, PERIOD, warmup, count, tone_bin)
 
 
 # static transfer of the model's equations, for DNL and INL
 
 def static_levels(current, conductance, supply, r_load):
-    """Settled vdiff of every code: each side is its load against the bits it carries."""
-    every = np.arange(codes.FULL_SCALE + 1)
-    bits = ((every[:, None] >> np.arange(BITS)) & 1).astype(float)
+    """Settled vdiff of every code: each side is its load against the sources it carries."""
     magnitude = np.abs(current)
-    to_p = np.where(current > 0, bits, 1 - bits)
+    to_p = np.where(current > 0, ON, 1 - ON)
     v_ref = supply - HALF_SWING
     levels = []
     for share in (to_p, 1 - to_p):
@@ -412,25 +548,3 @@ def static_levels(current, conductance, supply, r_load):
         g_side = share @ conductance
         levels.append((supply / r_load - i_side + g_side * v_ref) / (1 / r_load + g_side))
     return levels[1] - levels[0]
-
-
-def switching_delays(table, step_codes=None):
-    """Each bit's mean switching delay from the clock edge, from its channel current.
-
-    The area of each of the four lone transitions (on and off, next to code 0 and to
-    full scale) is the delay of the charge that it moves. The areas are fitted, as in
-    timing_parameters, to an on and an off area and a term in direction times the
-    ideal level before the edge, and the mean of the on and off areas is the delay.
-    """
-    step_codes = codes.step_codes() if step_codes is None else step_codes
-    delays = np.zeros(BITS)
-    for bit in range(BITS):
-        rows, areas = [], []
-        for (kind, _), index in _bit_edges(bit, step_codes).items():
-            _, _, area, change = _transition(table["time"], table[f"channel{bit}"], edge(index), f"bit {bit} channel at edge {index}")
-            level = 2 * step_codes[index - 1] / codes.FULL_SCALE - 1
-            rows.append([kind == "on", kind == "off", np.sign(change) * level])
-            areas.append(area)
-        fit, *_ = np.linalg.lstsq(np.array(rows, dtype=float), np.array(areas), rcond=None)
-        delays[bit] = (fit[0] + fit[1]) / 2
-    return delays

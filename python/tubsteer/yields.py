@@ -21,17 +21,23 @@ AGREEMENT_LSB = 0.02
 
 
 def read_units(folder):
+    """Unit currents of a DC run by source, in the order of codes.SOURCES."""
     path = Path(folder) / "units.txt"
     if not path.is_file():
         raise MeasurementError(f"{path}: no unit currents")
-    units = {bit: [] for bit in range(model.BITS)}
-    for line in path.read_text().splitlines():
-        bit, _, value = line.split()
-        units[int(bit)].append(float(value))
-    for bit in range(model.BITS):
-        if len(units[bit]) != 1 << bit:
-            raise MeasurementError(f"{path}: bit {bit} has {len(units[bit])} units")
-    return {bit: np.array(values) for bit, values in units.items()}
+    units = {name: [] for name in model.CELLS}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != 3 or fields[0] not in units:
+            raise MeasurementError(f"{path}:{number}: unreadable line {line!r}")
+        try:
+            units[fields[0]].append(float(fields[2]))
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: unreadable current {fields[2]!r}") from error
+    for name, weight in zip(model.CELLS, model.WEIGHTS):
+        if len(units[name]) != weight:
+            raise MeasurementError(f"{path}: source {name} has {len(units[name])} units, not {weight}")
+    return {name: np.array(values) for name, values in units.items()}
 
 
 def limits():
@@ -41,30 +47,30 @@ def limits():
 
 
 def relative_sigma(nominal, samples):
-    deviations = [units[bit] / nominal[bit] - 1 for units in samples for bit in range(model.BITS)]
+    deviations = [units[name] / nominal[name] - 1 for units in samples for name in model.CELLS]
     return float(np.std(np.concatenate(deviations), ddof=1))
 
 
 def drawn_units(nominal, sigma, seed):
     generator = np.random.default_rng(seed)
-    return {bit: nominal[bit] * (1 + sigma * generator.standard_normal(nominal[bit].size)) for bit in range(model.BITS)}
+    return {name: nominal[name] * (1 + sigma * generator.standard_normal(nominal[name].size)) for name in model.CELLS}
 
 
-def bit_currents(units, transfer):
-    return np.array([transfer[bit] * np.sum(units[bit]) for bit in range(model.BITS)])
+def source_currents(units, transfer):
+    return np.array([transfer[index] * np.sum(units[name]) for index, name in enumerate(model.CELLS)])
 
 
-def read_bits(folder):
-    """A sample's own bit currents and output conductances, as its DC run measured them."""
-    path = Path(folder) / "bits.txt"
+def read_sources(folder):
+    """A sample's own source currents and output conductances, as its DC run measured them."""
+    path = Path(folder) / "sources.txt"
     if not path.is_file():
-        raise MeasurementError(f"{path}: no bit currents")
+        raise MeasurementError(f"{path}: no source currents")
     try:
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasurementError(f"{path}: {error}") from error
-    if table.shape != (model.BITS, 2) or not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: expected a current and a conductance for each of {model.BITS} bits")
+    if table.shape != (model.COUNT, 2) or not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: expected a current and a conductance for each of {model.COUNT} sources")
     return table[:, 0], table[:, 1]
 
 
@@ -93,17 +99,17 @@ def corner_results(runs, corner, image, jobs):
     nominal_current, conductance, _, load = model.parameter_arrays(model.read_parameters(parameters))
     polarity = np.sign(nominal_current)
     nominal_units = read_units(nominal_folder)
-    transfer = np.abs(nominal_current) / np.array([np.sum(nominal_units[bit]) for bit in range(model.BITS)])
+    transfer = np.abs(nominal_current) / np.array([np.sum(nominal_units[name]) for name in model.CELLS])
 
     measured = []
-    sample_bits = []
+    sample_sources = []
     agreement = []
     for sample in range(1, MEASURED + 1):
         folder = runs / "samples" / "spec" / "model_units" / f"{corner}_sample_{sample}"
         measured.append(read_units(folder))
-        current, sample_conductance = read_bits(folder)
-        sample_bits.append((polarity * current, sample_conductance))
-        dnl, inl = static_figures(*sample_bits[-1], load)
+        current, sample_conductance = read_sources(folder)
+        sample_sources.append((polarity * current, sample_conductance))
+        dnl, inl = static_figures(*sample_sources[-1], load)
         static = band.figures(runs / "samples" / "spec" / "static" / f"{corner}_sample_{sample}")
         if "dnl_lsb" not in static or "inl_lsb" not in static:
             raise MeasurementError(f"{corner} sample {sample}: the static run printed no DNL or INL")
@@ -115,9 +121,9 @@ def corner_results(runs, corner, image, jobs):
     sfdr_jobs = []
     for seed in range(1, SEEDS + 1):
         if seed <= MEASURED:
-            current, seed_conductance = sample_bits[seed - 1]
+            current, seed_conductance = sample_sources[seed - 1]
         else:
-            current, seed_conductance = polarity * bit_currents(drawn_units(nominal_units, sigma, seed), transfer), conductance
+            current, seed_conductance = polarity * source_currents(drawn_units(nominal_units, sigma, seed), transfer), conductance
         dnl, inl = static_figures(current, seed_conductance, load)
         seeds.append({"seed": seed, "measured": seed <= MEASURED, "dnl_lsb": dnl, "inl_lsb": inl})
         sfdr_jobs.append((str(image), str(parameters), current, seed_conductance, str(runs / "seeds" / corner / f"seed_{seed}")))
@@ -177,10 +183,10 @@ def markdown(results, plot_name):
         "",
         "# Yield over 300 mismatch seeds",
         "",
-        f"Run: `make yield` on the sources of {results['commit']}. Seeds 1 to {MEASURED} take their own bit currents "
+        f"Run: `make yield` on the sources of {results['commit']}. Seeds 1 to {MEASURED} take their own source currents "
         "and output conductances from a DC run of the extracted array with mismatch (bench model_units); seeds "
         f"{MEASURED + 1} to {SEEDS} draw all 1023 unit currents with the relative sigma of those eight runs, and "
-        "each bit carries its units' sum times the no-mismatch run's ratio of bit to units. DNL and INL are the "
+        "each source carries its units' sum times the no-mismatch run's ratio of source to units. DNL and INL are the "
         "model's static levels and SFDR is the specification's tone played through the real-number model, "
         "whose timing comes from the no-mismatch model bench at the same corner. Every figure here is from the model.",
         "",
