@@ -103,14 +103,12 @@ def fit(table):
     return model.timing_parameters(table, ideal_currents(), np.zeros(model.COUNT), LOAD, codes.step_codes(), LAUNCH, PERIOD)
 
 
-def unary_shared(values):
-    return np.where(np.isin(np.arange(model.COUNT), model.UNARY), values[model.UNARY[0]], values)
-
-
 def test_timing_fit_recovers_delay_and_time_constants():
+    # the unary sources share the difference of their time constants, and only that
     delay = np.linspace(200e-12, 400e-12, model.COUNT)
-    rise = unary_shared(np.linspace(50e-12, 150e-12, model.COUNT))
-    fall = unary_shared(np.linspace(80e-12, 120e-12, model.COUNT)[::-1])
+    rise = np.linspace(50e-12, 150e-12, model.COUNT)
+    fall = np.linspace(80e-12, 120e-12, model.COUNT)[::-1]
+    fall[model.UNARY] = rise[model.UNARY] + 15e-12
     result = fit(steps_table(delay, rise, fall))
     assert np.allclose(result["delay"], delay, atol=1.5e-12)
     assert np.allclose(result["rise"], rise, atol=1.5e-12)
@@ -125,7 +123,7 @@ def test_timing_fit_shares_the_unary_slope_and_keeps_each_binary_slope():
     delay = np.full(model.COUNT, 250e-12)
     rise = np.full(model.COUNT, 100e-12)
     fall = np.full(model.COUNT, 140e-12)
-    slope = unary_shared(np.linspace(-300e-12, 300e-12, model.COUNT))  # s/V, up to 39 ps at either end
+    slope = np.linspace(-300e-12, 300e-12, model.COUNT)  # s/V, up to 39 ps at either end
     slope[model.UNARY] = 150e-12
     result = fit(steps_table(delay, rise, fall, slope=slope))
     assert np.allclose(result["delay_slope"], slope, atol=8e-12)
@@ -135,15 +133,18 @@ def test_timing_fit_shares_the_unary_slope_and_keeps_each_binary_slope():
     assert np.all(result["area_residual"] < 0.3e-12)
 
 
-def test_timing_fit_gives_each_unary_source_its_own_delay():
+def test_timing_fit_gives_each_unary_source_its_own_delay_and_time_constants():
     delay = np.full(model.COUNT, 300e-12)
     delay[index("t3")] += 12e-12
     delay[index("t11")] -= 7e-12
     ones = np.ones(model.COUNT)
-    result = fit(steps_table(delay, 90e-12 * ones, 110e-12 * ones))
+    rise = 90e-12 * ones
+    rise[index("t5")] = 180e-12
+    result = fit(steps_table(delay, rise, rise + 20e-12))
     assert result["delay"][index("t3")] - result["delay"][index("t0")] == pytest.approx(12e-12, abs=1e-12)
     assert result["delay"][index("t11")] - result["delay"][index("t0")] == pytest.approx(-7e-12, abs=1e-12)
-    assert np.allclose(result["rise"][model.UNARY], 90e-12, atol=1.5e-12)
+    assert np.allclose(result["rise"][model.UNARY], rise[model.UNARY], atol=1.5e-12)
+    assert np.allclose(result["fall"][model.UNARY], rise[model.UNARY] + 20e-12, atol=1.5e-12)
 
 
 def test_timing_fit_keeps_the_charge_of_a_slow_tail_without_clipping_the_delay():

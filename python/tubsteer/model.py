@@ -336,7 +336,7 @@ def exponential(grid, delay, tau):
 
 
 def _charge_error(transitions, shift):
-    """rms charge and waveform residuals of transitions (delay base, time constant base, grid, ratio)."""
+    """rms charge and waveform residuals of transitions (slope term, area, grid, ratio) at delay shift."""
     charge, waveform = 0.0, 0.0
     for delay, tau, grid, ratio in transitions:
         miss = ratio - exponential(grid, delay + shift, tau - shift)
@@ -346,11 +346,11 @@ def _charge_error(transitions, shift):
 
 
 def _split(transitions, lowest, what):
-    """The one shift, common to a group, that moves time from every time constant to every delay.
+    """A cell's delay t0, given the slope term and the area of each of its transitions.
 
-    The areas fix delay plus time constant of each transition, so the shift is what
-    is left free. It runs over every value that keeps each time constant at TAU_MIN or
-    more and each delay at lowest or more, and the best fit in charge is kept.
+    The areas fix delay plus time constant of each transition, so t0 is what is left
+    free. It runs over every value that keeps each time constant at TAU_MIN or more and
+    t0 at lowest or more, and the best fit in charge is kept.
     """
     highest = min(tau for _, tau, _, _ in transitions) - TAU_MIN
     if highest < lowest:
@@ -372,10 +372,10 @@ def timing_parameters(table, current, conductance, load, step_codes, launch, per
 
     A binary bit switches alone next to code 0 and next to full scale, so its own four
     areas give its on and off sums and its slope by least squares. A unary source
-    switches alone once each way, between 64 k and 64 (k + 1), so the fifteen share one
-    slope and one pair of time constants, each with its own delay, fitted over their
-    thirty areas together. The waveforms then give the split between delay and time
-    constant, one value for each binary bit and one for the unary group.
+    switches alone once each way, between 64 k and 64 (k + 1), so the fifteen are fitted
+    together over their thirty areas: one slope and one difference of the off and on
+    areas for all, and an on area for each. Each cell's own waveforms then give its
+    split between delay and time constant.
 
     Returns a dict of arrays in the order of codes.SOURCES: delay (t0), delay_slope
     (s/V), rise, fall, polarity, area_residual (rms, s), charge_residual (rms, s) and
@@ -421,26 +421,21 @@ def timing_parameters(table, current, conductance, load, step_codes, launch, per
         fit, *_ = np.linalg.lstsq(rows, areas, rcond=None)
         residual = rows @ fit - areas
         slope = fit[-1]
-        if len(group) == 1:
-            base = {group[0]: 0.0}
-            sums = {True: fit[0], False: fit[1]}
-        else:
-            reference = float(np.min(fit[:len(group)]))
-            base = {index: fit[position] - reference for position, index in enumerate(group)}
-            sums = {True: reference, False: reference + fit[len(group)]}
-
-        # the shift is the delay of the earliest source, kept at zero or more over the whole swing
-        transitions = [(base[index] + slope * item["imbalance"], sums[item["on"]], item["grid"], item["ratio"]) for index, item in items]
-        lowest = max(swing * abs(slope) - base[index] for index in group)
-        shift = _split(transitions, max(lowest, 0.0), "source " + ", ".join(CELLS[index] for index in group))
-        for index in group:
+        for position, index in enumerate(group):
+            if len(group) == 1:
+                sums = {True: fit[0], False: fit[1]}
+            else:
+                sums = {True: fit[position], False: fit[position] + fit[len(group)]}
             mine = [row for row, (owner, _) in enumerate(items) if owner == index]
-            result["delay"][index] = base[index] + shift
+            transitions = [(slope * item["imbalance"], sums[item["on"]], item["grid"], item["ratio"])
+                           for owner, item in items if owner == index]
+            delay = _split(transitions, swing * abs(slope), f"source {CELLS[index]}")
+            result["delay"][index] = delay
             result["delay_slope"][index] = slope
-            result["rise"][index] = sums[True] - shift
-            result["fall"][index] = sums[False] - shift
+            result["rise"][index] = sums[True] - delay
+            result["fall"][index] = sums[False] - delay
             result["area_residual"][index] = float(np.sqrt(np.mean(residual[mine] ** 2)))
-            charge, waveform = _charge_error([transitions[row] for row in mine], shift)
+            charge, waveform = _charge_error(transitions, delay)
             result["charge_residual"][index] = charge
             result["waveform_residual"][index] = waveform
     return result
