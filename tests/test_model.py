@@ -193,7 +193,9 @@ def test_steps_control_saves_every_channel_and_runs_to_the_stop():
     text = model.steps_control(590e-9)
     for name in model.CELLS:
         assert f"let channel_{name} = @m.xdut.xswitch_{name}.xcasp.msky130_fd_pr__nfet_01v8[id]" in text
-        assert f"i(v.xdut.vmeter_n_{name})" in text
+        assert f"i(v.xdut.vmeter_n_{name})" in text and f"i(v.xdut.vmeter_p_{name})" in text
+    assert text.count("ac lin 1 100meg 100meg") == 2
+    assert text.index("alter iloadp acmag = 1") < text.index("print node_c_p")
     assert "tran 1n 590.0000n" in text
     assert text.rstrip().endswith(".end")
 
@@ -228,22 +230,24 @@ def test_held_load_reads_the_resistor_of_the_dc_run():
 STEPS_LOG = """vbn_op = 8.31e-01
 load_drop = 1.3687500000e-01
 load_current = 1.2500000000e-03
-node_c = 2.9000000000e-12
-outside_c = 2.2500000000e-12
+node_c_n = 2.9000000000e-12
+outside_c_n = 2.2500000000e-12
+node_c_p = 2.8000000000e-12
+outside_c_p = 2.2300000000e-12
 """
 
 
 def test_load_is_the_drop_and_the_whole_node():
     load = model.load_parameters(STEPS_LOG)
     assert load["r_load"] == pytest.approx(109.5)
-    assert load["c_load"] == pytest.approx(2.9e-12)
-    assert load["outside_c"] == pytest.approx(2.25e-12)
+    assert load["c_load"] == pytest.approx(2.85e-12)
+    assert load["outside_c"] == pytest.approx(2.24e-12)
 
 
 @pytest.mark.parametrize("garble", [
-    ("node_c = 2.9000000000e-12\n", ""),
-    ("node_c = 2.9000000000e-12", "node_c = nan"),
-    ("node_c = 2.9000000000e-12", "node_c = 2.9e-12pF"),
+    ("node_c_p = 2.8000000000e-12\n", ""),
+    ("node_c_n = 2.9000000000e-12", "node_c_n = nan"),
+    ("node_c_n = 2.9000000000e-12", "node_c_n = 2.9e-12pF"),
     ("load_current = 1.2500000000e-03", "load_current = -1.25e-03"),
 ])
 def test_load_refuses_a_missing_or_garbled_figure(garble):

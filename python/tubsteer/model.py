@@ -259,18 +259,26 @@ def steps_control(stop):
         "let vbn_op = v(xdut.vbn)",
         "print vbn_op",
         "",
-        "* load resistor from the drop at code 0, where outn carries every source through the meters",
-        "let load_drop = v(avdd) - v(outn)",
-        f"let load_current = {meters('n')}",
+        "* load resistor from the drops of both loads over the current of every cell, which",
+        "* holds whichever side the latches took at the operating point",
+        "let load_drop = 2 * v(avdd) - v(outp) - v(outn)",
+        f"let load_current = {meters('p')} + {meters('n')}",
         "print load_drop load_current",
         "",
-        "* the whole node, and the part of it outside the switch cells: the test current,",
-        "* less what enters the cells, over v(outn)",
-        "ac lin 1 100meg 100meg",
-        f"let cell_current = {meters('n')}",
-        "let node_c = imag(1 / v(outn)) / (2 * pi * real(frequency))",
-        "let outside_c = imag((1 - cell_current) / v(outn)) / (2 * pi * real(frequency))",
-        "print node_c outside_c",
+        "* each whole node, and the part of it outside the switch cells: a test current,",
+        "* less what enters the cells, over the node voltage",
+    ]
+    for side, other in (("n", "p"), ("p", "n")):
+        if side == "p":
+            lines += [f"alter iload{other} acmag = 0", f"alter iload{side} acmag = 1"]
+        lines += [
+            "ac lin 1 100meg 100meg",
+            f"let cell_current = {meters(side)}",
+            f"let node_c_{side} = imag(1 / v(out{side})) / (2 * pi * real(frequency))",
+            f"let outside_c_{side} = imag((1 - cell_current) / v(out{side})) / (2 * pi * real(frequency))",
+            f"print node_c_{side} outside_c_{side}",
+        ]
+    lines += [
         "",
         "* channel currents of the cascodes, without the drain junctions and overlaps that a",
         "* meter also carries",
@@ -288,11 +296,18 @@ def steps_control(stop):
 
 
 def load_parameters(text):
-    """Load of the steps log: the resistor from the drop at code 0, the whole node's capacitance from the AC run."""
-    found = printed(text, ("load_drop", "load_current", "node_c", "outside_c"))
-    if not (found["load_drop"] > 0 and found["load_current"] > 0 and found["node_c"] > 0 and found["outside_c"] > 0):
+    """Load of the steps log: the resistor from the operating point, the whole node's capacitance from the AC runs.
+
+    Each node carries the cells that are on and those that are off at the operating
+    point, so the capacitance is the mean of the two nodes.
+    """
+    names = ("load_drop", "load_current", "node_c_p", "node_c_n", "outside_c_p", "outside_c_n")
+    found = printed(text, names)
+    if not all(found[name] > 0 for name in names):
         raise MeasurementError(f"the load reads no positive drop, current or capacitance: {found}")
-    return {"r_load": found["load_drop"] / found["load_current"], "c_load": found["node_c"], "outside_c": found["outside_c"]}
+    return {"r_load": found["load_drop"] / found["load_current"],
+            "c_load": (found["node_c_p"] + found["node_c_n"]) / 2,
+            "outside_c": (found["outside_c_p"] + found["outside_c_n"]) / 2}
 
 
 def lone_transitions(step_codes):

@@ -9,7 +9,7 @@ The model (`model/tubsteer.sv`, module `tubsteer_model`) is real-number SystemVe
 | b[5:0] | in | binary bits b0 to b5, 1 to 32 LSB |
 | outp, outn | out, real | output voltages (V) |
 
-A source that is on steers its current into outp, so v(outn) - v(outp) rises with the code. The ports are those of the decoder's outputs, so the integrator's next step puts the synthesised decoder in front of the model, and its self-checking bench compares the model's levels with the codes it sends. Until then the testbench `model/tubsteer_tb.sv` decodes each code itself and drives t and b 1 ns after the rising edge of clk, as the decoder's flip-flops will.
+A source that is on steers its current into outp, so v(outn) - v(outp) rises with the code. The ports are those of the decoder's outputs, and the next step puts the synthesised decoder (tubsteer_decoder) in front of the model, whose levels its self-checking bench then compares with the codes it sends. Until then the testbench `model/tubsteer_tb.sv` decodes each code itself and drives t and b 1 ns after the rising edge of clk, as the decoder's flip-flops will.
 
 ## Equations
 
@@ -49,9 +49,9 @@ The step record (`codes.step_codes`, 58 clocks) switches every cell alone in bot
 For each lone transition the bench takes the cell's channel current (the outp cascode's `id` less the outn cascode's) over the clock after the launching edge, normalised from 0 to 1, and its area of 1 - r, the charge that the transition moves late over the step. In the model that area is t_i + tau, with the imbalance taken from the model's own static levels.
 
 - A binary bit has four areas, which give c_i, t0_i + tau_rise,i and t0_i + tau_fall,i by least squares.
-- A unary source has one area each way, so the fifteen sources are fitted together over their thirty areas: one slope c and one difference tau_fall - tau_rise for the group, and one on-area for each source. Their time constants are shared and each source keeps its own delay.
+- A unary source has one area each way, so the fifteen sources are fitted together over their thirty areas: one slope c and one difference tau_fall - tau_rise for the group, and t0 + tau_rise for each source.
 
-The split between delay and time constant is then the one value (for each binary bit, and one for the unary group) that fits the waveforms best in charge (the running integral of the difference), with every delay kept at zero or more over the whole output swing and every time constant at 5 ps or more. The bench prints, for every cell, the rms of the area fit (ps), the rms charge residual (ps) and the rms of the waveform residual (% of the step).
+The split of each cell's sums between delay and time constant is then the one t0 that fits its own waveforms best in charge (the running integral of the difference), with the delay kept at zero or more over the whole output swing and every time constant at 5 ps or more. The split lies on a 1 ps grid, and the sums, which carry the charge, are kept exactly. The bench prints, for every cell, the rms of the area fit (ps), the rms charge residual (ps) and the rms of the waveform residual (% of the step).
 
 ## Load
 
