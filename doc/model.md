@@ -33,8 +33,8 @@ with R the load resistor and C the capacitance of the whole node, both measured 
 |---|---|---|
 | I_i | cell | DC operating point of bias, array and switch cells with every gate on one side and both outputs held at v_ref, both sides averaged (`benches/model_currents.sp`) |
 | g_i | cell | the same with the held output moved 62.5 mV either side of v_ref |
-| R | | operating point of the whole core at code 0: drop across the outn load over the current of the 21 switch cells on outn, through a 0 V meter at each cell's output (`benches/model_steps.sp`) |
-| C | | AC run of outn at 100 MHz in the same deck: a test current into outn over v(outn), the whole node |
+| R | | operating point of the whole core at code 0: the drops across both loads over the current of the 21 switch cells, through a 0 V meter at each cell's output (`benches/model_steps.sp`) |
+| C | | AC runs of outp and outn at 100 MHz in the same deck: a test current into the node over its voltage, the whole node, both nodes averaged |
 | t0_i, tau_rise,i, tau_fall,i | cell | transient of the whole core, every cell switching alone in both directions, from the channel currents of its two output cascodes (`benches/model_steps.sp`) |
 | c_i | binary bit, or shared by the fifteen unary sources | the same transient |
 | polarity of I_i | cell | the side that gains the cell's current when its input turns on, in the same transient |
@@ -55,7 +55,7 @@ The split of each cell's sums between delay and time constant is then the one t0
 
 ## Load
 
-The load resistor is read from the operating point of the whole core at code 0, where outn carries the full-scale current of the 21 switch cells through their meters. The capacitor is the whole output node: the imaginary part of a 1 A test current into outn over v(outn) at 100 MHz, which counts the load capacitor, its wiring and the output capacitance of all 21 switch cells. The bench prints it as c_load_pf, and beside it the part outside the switch cells (c_outside_pf), the test current less what enters the cells through their meters.
+The load resistor is read from the operating point of the whole core at code 0: the drops across both loads over the current that all 21 switch cells draw through their meters. Summed over both sides, the figure holds whichever side the latches take at the operating point, which a nodeset only suggests. The capacitor is the whole output node: the imaginary part of a 1 A test current into the node over its voltage at 100 MHz, which counts the load capacitor, its wiring and the output capacitance of all 21 switch cells. One node carries the cells that are on and the other those that are off, so the two nodes are averaged. The bench prints the result as c_load_pf, and beside it the part outside the switch cells (c_outside_pf), the test current less what enters the cells through their meters.
 
 The timing comes from the cascodes' channel currents and not from the meters, because a meter also carries the charge of its own cell's output capacitance. The first model took its timing from the meters and C from the outside part, so each cell's share of the node was counted in its own waveform, and the largest bit of the binary design lagged by its own R C (15.8 ps) in the model and not in the transistors. A channel current carries none of the node's charge, so the whole node is counted once, in C.
 
@@ -110,4 +110,5 @@ The timing of every cell at tt is to be filled from the same run (delay, imbalan
 - Each cell's timing is measured with that cell switching alone. In the tone several cells switch at one edge (one unary source and up to six binary bits at a major transition, and several unary sources on a large step), and the charge that they share through com, vbc and vbl is not modelled. In the binary design this moved each bit's charge by 5 to 20 ps when the others switched the same way and 15 to 30 ps when the largest bit switched the other way.
 - The fifteen unary sources share one imbalance slope and one pair of time constants, because each switches alone only once each way. A spread of the slope between unary sources is not measured.
 - The imbalance term of a binary bit is measured next to codes 0 and 1023 only and taken as linear between.
+- Each output node has one capacitance, the mean of the node with every cell on and with every cell off, and one resistor.
 - The model has no decoder, no noise, no supply or reference dependence, and no timing mismatch; `make yield` draws the unit currents only.
