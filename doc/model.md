@@ -110,5 +110,6 @@ The timing of every cell at tt is to be filled from the same run (delay, imbalan
 - Each cell's timing is measured with that cell switching alone. In the tone several cells switch at one edge (one unary source and up to six binary bits at a major transition, and several unary sources on a large step), and the charge that they share through com, vbc and vbl is not modelled. In the binary design this moved each bit's charge by 5 to 20 ps when the others switched the same way and 15 to 30 ps when the largest bit switched the other way.
 - The fifteen unary sources share one imbalance slope and one pair of time constants, because each switches alone only once each way. A spread of the slope between unary sources is not measured.
 - The imbalance term of a binary bit is measured next to codes 0 and 1023 only and taken as linear between.
+- The difference of the time constants (tau_fall - tau_rise) comes from lone steps, where it is 7 ps for the unary sources at tt, and it sets the model's second harmonic. In the tone, where cells switch together, the transistors' second harmonic lies 4 to 5 dB lower: at 28.9 MHz the model's largest error line is that harmonic (bin 54, -71.4 dBc) against -75.5 dBc in the transistors, whose largest line is the third (bin 17, -72.8 dBc against the model's -72.1). With the difference set to zero the model's largest line moves to bin 17 at -72.1 dBc. These figures are from the model bench and the tone_bin37 bench at tt on the sources of commit 8231ea0, with the array as its schematic (`signoff sim` with the array's layout key left out).
 - Each output node has one capacitance, the mean of the node with every cell on and with every cell off, and one resistor.
 - The model has no decoder, no noise, no supply or reference dependence, and no timing mismatch; `make yield` draws the unit currents only.
