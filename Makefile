@@ -76,8 +76,8 @@ static-agreement: build
 # the model over 300 mismatch seeds at tt, ss and ff, outside the sign-off: the model
 # bench without mismatch, then the unit currents and the static rows of samples 1 to 8
 YIELD := build/yield
-# The open row bit_skew ends the model run non-zero, so its status is not taken; the
-# yield script refuses any corner whose parameters the model bench did not write.
+# A missed row ends the model run non-zero, so its status is not taken; the yield
+# script refuses any corner whose parameters the model bench did not write.
 yield: build
 	rm -rf $(YIELD)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff --out $(YIELD)/model || true

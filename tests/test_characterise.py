@@ -189,5 +189,5 @@ def test_latch_deck_follows_a_new_switch_port_list(tmp_path, monkeypatch):
     (tmp_path / "benches" / "latch.sp").write_text(text)
     monkeypatch.setattr(characterise, "ROOT", tmp_path)
     deck = characterise.latch_sweep_deck(50)
-    assert "xswitch_7 dvdd 0 line_7 dp_7 dn_7 vbl vbc out out tubsteer_switch weight=512" in deck
+    assert "xswitch_7 dvdd 0 line_7 dp_7 dn_7 vbl vbc out out tubsteer_switch weight=64" in deck
     assert "iline_7 line_7 0 " in deck and "\nvvbl vbl 0 0.6\n" in deck

@@ -17,9 +17,9 @@ SOURCES = ("Makefile", "benches", "cells", "layout", "python", "signoff")
 NS = 1e-9
 USAGE = "usage: python3 -m tubsteer.characterise decks | benches | post BENCH FOLDER | summary RESULTS OUT"
 
-# setup and hold: ten latches on the clock, as in the DAC, each taking one data edge
+# setup and hold: 21 latches on the clock, as in the DAC, each taking one data edge
 # every second clock, with a clock edge between events that captures a settled word
-LATCHES = 10
+LATCHES = 21
 DUTIES = (40, 50, 60)
 OFFSETS_PS = tuple(range(-1000, -300, 100)) + tuple(range(-300, 201, 10)) + tuple(range(300, 1001, 100))
 SETTLE_NS = 1.5
