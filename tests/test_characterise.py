@@ -179,15 +179,12 @@ def test_derived_deck_refuses_a_template_that_moved(tmp_path, monkeypatch):
         characterise.power_deck(50)
 
 
-def test_latch_deck_follows_a_new_switch_port_list(tmp_path, monkeypatch):
+def test_latch_deck_copies_the_switch_cells_of_the_latch_bench(tmp_path, monkeypatch):
     text = (characterise.ROOT / "benches" / "latch.sp").read_text()
-    text = text.replace("vvbl vbl 0 1.13\n", "vvbl vbl 0 0.6\n")
-    for bit in "abc":
-        text = text.replace(f"xswitch_{bit} dvdd 0 com_{bit} dp_{bit} dn_{bit} vbl vbc ", f"xswitch_{bit} dvdd 0 line_{bit} dp_{bit} dn_{bit} vbl vbc ")
-        text = text.replace(f"icom_{bit} com_{bit} ", f"iline_{bit} line_{bit} ")
+    text = text.replace("tubsteer_switch weight=64", "tubsteer_switch weight=32")
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "latch.sp").write_text(text)
     monkeypatch.setattr(characterise, "ROOT", tmp_path)
     deck = characterise.latch_sweep_deck(50)
-    assert "xswitch_7 dvdd 0 line_7 dp_7 dn_7 vbl vbc out out tubsteer_switch weight=64" in deck
-    assert "iline_7 line_7 0 " in deck and "\nvvbl vbl 0 0.6\n" in deck
+    assert "xswitch_7 dvdd 0 line_7 dp_7 dn_7 vbl vbc out out tubsteer_switch weight=32" in deck
+    assert "xline_7 line_7 vbn 0 bench_units64" in deck
