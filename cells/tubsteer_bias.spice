@@ -28,7 +28,7 @@ xline_lower xline vbl vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.
 * of the bit-line level; only the bit-line cascode's drop is a resistor
 xstack_cascode vbc vbc xstack vss sky130_fd_pr__nfet_01v8 w=4.095 l=0.15 nf=1 ad=1.188 as=1.188 pd=8.77 ps=8.77 $ unary output cascode's density, diode
 xstack_switch xstack avdd xstack_com vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unary switch's density, so x carries its drop
-xstack_step xstack_com xstack_line vss sky130_fd_pr__res_high_po_0p35 l=14 $ vds of the bit-line cascodes
+xstack_step xstack_com xstack_line vss sky130_fd_pr__res_high_po_0p35 l=12 $ vds of the bit-line cascodes
 xstack_line xstack_line vbl vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xline_lower at the same current, so the stack stands on the bit-line level
 
 * decoupling, more than ten times the cascode gate capacitance

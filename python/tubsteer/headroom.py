@@ -121,7 +121,10 @@ def devices(netlist_text):
 
 
 def control_lines(listed):
-    lines = ["op"]
+    # at ff, 1.98 V and -40 C dynamic and true gmin stepping ended on a false point
+    # (outputs at 0.07 V, 73 mA from avdd); spice3 stepping and a 100 us transient
+    # fallback, as in the fullscale bench, give the settled bias
+    lines = ["optran 0 100 1 100n 100u 0", "op"]
     for index, (label, path) in enumerate(listed):
         lines.append(f"let margin = {path}[vds] - {path}[vdsat]")
         lines.append(f'echo "margin {index} $&margin"')

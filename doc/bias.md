@@ -12,21 +12,21 @@ Both generators run on a copy of the reference built of eight array units (xcopy
 
 vbl comes from a self-cascode. Its diode (xline_upper) has the density of the bit-line cascodes, and the triode device below it (xline_lower, gate on vbl) sets the node xline, so the bit lines sit where xline does.
 
-vbc comes from a replica of the unary cell's stack at one eighth of its current. From vbc down it holds a diode-connected output cascode and a switch (gate on avdd), both at the unary cell's density, then a res_high_po step, then a copy of xline_lower with its gate on vbl. That copy carries the same current as xline_lower, so the stack stands on the bit-line level. vbc is then the bit-line level plus the step, the unary switch's drop and the cascode's gate-source voltage at its own source level, so the threshold, the body effect and the switch drop are all replicated and only the bit-line cascode's drain-source voltage is a resistor drop. A step current taken from a resistor of the step's type was the other choice. It cancels the sheet resistance, but it gives a fixed voltage, which cannot follow the cascode's threshold over temperature or its body effect. The unary density is used because the unary cells carry 960 of the 1023 units and have the largest switch drop (18 mV at ss, against 0.3 mV in b0), so com of every other cell sits a little higher.
+vbc comes from a replica of the unary cell's stack at one eighth of its current. From vbc down it holds a diode-connected output cascode and a switch (gate on avdd), both at the unary cell's density, then a res_high_po step, then a copy of xline_lower with its gate on vbl. That copy carries the same current as xline_lower, so the stack stands on the bit-line level. vbc is then the bit-line level plus the step, the unary switch's drop and the cascode's gate-source voltage at its own source level, so the threshold, the body effect and the switch drop are all replicated and only the bit-line cascode's drain-source voltage is a resistor drop. A step current taken from a resistor of the step's type was the other choice. It cancels the sheet resistance, but it gives a fixed voltage, which cannot follow the cascode's threshold over temperature or its body effect. The unary density is used because the unary cells carry 960 of the 1023 units and have the largest switch drop (17 mV at ss, against 0.3 mV in b0), so com of every other cell sits a little higher.
 
 | Device | Size | Role |
 |---|---|---|
 | xcopy0 to xcopy7 | 2.2 / 18 um each, gate vbn | eight array units, 9.86 uA at ss |
-| xmirror_in, xmirror_line, xmirror_cascode | pfet, 64 / 1 um each | mirror into the two generators; vdsat 67 mV at ss with 0.31 V across xmirror_cascode |
+| xmirror_in, xmirror_line, xmirror_cascode | pfet, 64 / 1 um each | mirror into the two generators; vdsat 67 mV at ss with 0.33 V across xmirror_cascode |
 | xline_upper | 4.75 / 0.15 um, diode on vbl | a weight-8 bit-line cascode at its own current density |
 | xline_lower | 1 / 3 um, gate vbl, triode | sets the self-cascode node, and with it the bit lines, near vdsat + 0.1 V |
 | xstack_cascode | 4.095 / 0.15 um, diode on vbc | the unary output cascode at an eighth of its current |
 | xstack_switch | 1 / 0.15 um, gate avdd | the unary switch at an eighth of its current |
-| xstack_step | res_high_po_0p35, 14 um | the bit-line cascodes' drain-source voltage, 188 mV at ss and 214 mV at ff in a unary cell |
+| xstack_step | res_high_po_0p35, 12 um | the bit-line cascodes' drain-source voltage, 171 mV at ss and 199 mV at ff in a unary cell |
 | xstack_line | 1 / 3 um, gate vbl, triode | copy of xline_lower, the bit-line level |
 | xdecouple, xdecouple_line | 80 / 20 um each | 12.4 pF on vbc and 12.3 pF on vbl at ss |
 
-The figures are from the headroom bench's operating point at ss and ff. Its least margins are 98.7, 83.0 and 98.0 mV at tt, ss and ff, on an array unit of b2 or b3 at tt and ss and on the replica's output cascode at ff (signoff sim of headroom on the schematic array).
+The figures are from the headroom bench's operating point at ss and ff. Its least margins are 97.2, 81.6 and 85.7 mV at tt, ss and ff, on an array unit of b2 or b3 at tt and ss and on the replica's bit-line cascode at ff, and 79.3 to 87.2 mV at the six crossings of benches/crossings.toml (signoff sim of headroom on the schematic array). The step is 12 um rather than 14 um because at 14 um the replica's output cascode, whose drain is vbn, kept only 60.8 mV at ff with high resistors.
 
 ## Decoupling at the switch row
 
