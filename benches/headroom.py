@@ -38,9 +38,11 @@ def main():
         print(f"com_ff_per_unit_w{weight} = {high / weight * 1e15:.3f}")
         print(f"com_ff_per_unit_100mhz_w{weight} = {low / weight * 1e15:.3f}")
 
-    # the binary cells carry the unary cell's switch pair, so only the unary cells
-    # can match; the spread over every weight is printed beside it
-    print(f"com_spread = {headroom.spread(headroom.per_unit(capacitance, headroom.unary())):.4f}")
+    # the row holds the cells of weight 8 and up, as it held bits 3 to 9 of the binary
+    # design; the unary cells alone and every weight are printed beside it
+    heavy = [source for source in headroom.COM_SOURCES if codes.WEIGHTS[source] >= 8]
+    print(f"com_spread = {headroom.spread(headroom.per_unit(capacitance, heavy)):.4f}")
+    print(f"com_spread_unary = {headroom.spread(headroom.per_unit(capacitance, headroom.unary())):.4f}")
     print(f"com_spread_weights = {headroom.spread(headroom.per_unit(capacitance)):.4f}")
 
 
