@@ -129,3 +129,39 @@ The CRR capacitors were expected to lower the error spur at 24 to 29 MHz once th
 ## Model agreement over the band
 
 The second form of the model agrees with the transistors within 0.13 dB at 5.47 MHz at tt and within 3 dB at 12 of the 16 band tones at tt, but reads 3.3 and 3.4 dB low at 18.0 MHz (with and without the CRR capacitors), 3.1 dB low at 41.4 MHz and 4.5 dB low at 47.7 MHz (make band on the sources of commit 1ed4952). The model's third harmonic grows faster with frequency than the transistors' does: its imbalance term is fitted to each bit switching alone, while in the tone the bits switch together (model notes, what the model leaves out). Its 1024-clock records and yield SFDR are therefore marked as the model's only. The figure is listed in signoff/pending as model_band_agreement.
+
+## Segmented core: CRR capacitor fitted to the lift fraction
+
+The first CRR capacitor of the one-geometry switch cell was 0.055 um wide for each unit of (weight + 17.5), where 17.5 counted the switch pair's capacitance in units of cascode width. It lifted X by 0.225 of the swing in the unary cell and 0.153 in b0 at tt (switch_cell, tt, schematic). The capacitor's effective width is about 0.4 um short of its drawn width, which matters in the narrow capacitors of the small cells. The width is now fitted on the bench's lift fractions, 0.0499 um for each unit of (weight + 25.4), and the lift of every cell lies within 2.4, 6.3 and 3.1 % of the unary cell's at tt, ss and ff (switch_cell, signoff sim on the sources of the merge of the segmented cells).
+
+## Segmented core: replacement behind the switch threshold
+
+With a 2.5 um NMOS in the CRR inverter and the latch's 12 um pull-up, the switch-cell bench read the replacement about 20 ps ahead of the switch's turn-on, but the midscale bench of the whole DAC read the unary cell's replacement 3.0 ps behind its gate's crossing of com + Vth(SW) at tt (schematic array). The pull-up had been sized for bit 9's gate, four times the unary cell's load, and drove a unary gate that much faster. The inverter's NMOS is now 4 um and the pull-up 6 um, and the worst lead is 4.1, 10.2 and 3.2 ps at tt, ss and ff (midscale, schematic array).
+
+## Segmented core: bit lines lowered by the unit copy
+
+Built of eight unit instances, the bias copy carries 9.9 uA at ss, where the 17.6 um device of the binary design carried 11.7 uA. The bit lines fell about 15 mV and the array's margin at ss fell to 70 mV (headroom, ss). The vbl triode device and its copy went from 2.8 to 3 um, which gives 83 mV.
+
+## Segmented core: vbc step and the replica cascode
+
+With a 14 um resistor step in the vbc replica, the bias replica's output cascode, whose drain is vbn, kept only 60.8 mV beyond its vdsat at ff with high resistors (headroom at ff_passives_high). With 12 um it keeps 80.7 mV there, while the bit-line cascodes keep 118 to 121 mV at ss and ff.
+
+## Segmented core: headroom operating point at ff and -40 C
+
+At ff, 1.98 V and -40 C the headroom bench's operating point ended on a false solution that read -159 mV of margin. It now uses ngspice's spice3 gmin stepping with a 100 us transient fallback (optran), as the fullscale bench does.
+
+## Segmented core: latches started in the wrong state
+
+With the latch clocks swapped for the decoder's timing, clk starts low, when each master holds and its slave is transparent. The nodesets of the first code sat on the slaves only, so the operating point took the masters' arbitrary states: in the model's step record at ss every source started on outp (12 nA through outn). The stimulus writer now sets the masters' nodes as well.
+
+## Segmented core: skew of the binary cells
+
+Every one of the 21 cells has the unary cell's switch pair and CRR inverter pair, and their gates cross the switch threshold within 2 ps of each other, but the current of the binary cells does not follow their gates as the unary cell's does. The row bit_skew takes each cell's outp cascode current halfway between its settled levels on the steps from code 0 to 1023 and back, and holds the mean of the two against unary cell t7 to 5 ps.
+
+Attempt 1 had the CRR inverter's NMOS at 2.5 um and the latch's 12 um pull-up: 25.0 ps at tt (midscale, schematic array).
+
+Attempt 2, the design as built, has the inverter's NMOS at 4 um and the pull-up at 6 um (the note on the replacement behind the switch threshold): 11.2, 31.2 and 52.5 ps at tt, ss and ff (midscale, schematic array). At tt b4 is worst, at ss b0 is 31 ps late, and at ff every binary cell is 42 to 51 ps early.
+
+Attempt 3 tried two changes that keep the one-geometry rule. A switch of two fingers, with its X-side junction halved and the CRR capacitor refitted (lift spread 0.031 at tt), moved b0 at ff from -46 to -20 ps but left b4 at -51 ps (midscale at ff: 51.4 ps). A fixed capacitor on com (accumulation pfet, 6 by 3 um) read 55.6, 60.6 and 32.9 ps at tt, ss and ff, better at ff and much worse at tt and ss, with the glitch up to 2.66 pV s. Neither was kept.
+
+The waveforms of the design as built at ff show the mechanism. On the step from 1023 to 0 the current of b3 falls from 9.7 to 5.2 uA while its dn gate is still rising, before the n switch conducts: the rising gate couples through the off switch's overlap into com, lifts com and the p side's X node and cuts off the small cell's cascode. When dp then falls, X is pulled down through the p switch's gate-drain capacitance and the current spikes to 38 uA before the lift cuts it off. A cell of 1 to 32 units therefore crosses half its current at the other switch's rising edge, 100 to 160 ps before the unary cell on the turn-off, and 10 to 60 ps after it on the turn-on. The skew follows the gap between the rising and the falling switch gate at 0.9 V (88, 114 and 204 ps at ff, tt and ss), not the capacitance at X, and whether a cell's dip reaches half its current flips its turn-off by more than 100 ps. A further attempt would narrow that gap in the latch's drivers while keeping the crossing margin. The charge involved is small: the midscale glitch reads 1.06 to 1.48 pV s against 5.
