@@ -129,7 +129,7 @@ CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_passives_low,ff_passives_h
 crossings: build
 	$(SIGNOFF) sim benches/crossings.toml switch_cell latch loop startup headroom static fullscale function midscale --corner $(CROSSINGS)
 
-# tones across the band at tt, then midscale and the switch cell at every corner, each with and
+# tones across the band at the corners of BAND_CORNERS, then midscale and the switch cell at every corner, each with and
 # without the CRR capacitors. signoff empties each --out folder first and the file completed is
 # written only after a clean exit, so the summary never reads a failed or earlier run. The model
 # then plays the same records and a 1024-clock one at 29.0 MHz at every corner.
@@ -138,9 +138,10 @@ BAND_TONES := build/signoff/band_tones
 BAND_COMPARE := build/signoff/band_compare
 BAND_MODEL ?= build/signoff/band_model
 JOBS ?= 2
+BAND_CORNERS ?= tt,ss,ff
 band: build
 	$(PYTHON) -m tubsteer.band decks
-	$(SIGNOFF) sim $(BAND) $$($(PYTHON) -m tubsteer.band benches tones) --corner tt,ss,ff -j $(JOBS) --out $(BAND_TONES) \
+	$(SIGNOFF) sim $(BAND) $$($(PYTHON) -m tubsteer.band benches tones) --corner $(BAND_CORNERS) -j $(JOBS) --out $(BAND_TONES) \
 		&& touch $(BAND_TONES)/completed
 	$(SIGNOFF) sim $(BAND) $$($(PYTHON) -m tubsteer.band benches compare) --corner tt,ss,ff -j $(JOBS) --out $(BAND_COMPARE) \
 		&& touch $(BAND_COMPARE)/completed

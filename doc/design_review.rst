@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand and in short Python models. A second review of the plan added S1 and S2, a review of the array layout, bias loop, run time and band sections added R10 to R15, and a review of the bit-line cascodes, the CRR timing, the segmented MSBs with their decoder and the full-scale trim added R16 to R22. C1 is the measurement on the extracted array that started that last revision. Each row gives the failing case, its severity, the fix and the test or run that covers it. No limit of the specification was eased for any of them.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand and in short Python models. A second review of the plan added S1 and S2, a review of the array layout, bias loop, run time and band sections added R10 to R15, a review of the bit-line cascodes, the CRR timing, the segmented MSBs with their decoder and the full-scale trim added R16 to R22, and a review of the built bit-line cascode design, its model and its datasheet added R23 to R31. C1 is the measurement on the extracted array that started that last revision. Each row gives the failing case, its severity, the fix and the test or run that covers it. No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -106,17 +106,17 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - With the decoder simulated as transistors in every whole-DAC bench, the DAC holds 2860 to 3270 transistors, 1.9 to 2.1 times the present 1525. A tone run then takes 17 to 28 CPU minutes, and the sign-off needs 205 to 310 CPU minutes against 200, or 155 minutes on a 2-core CI that allows 120.
      - serious
      - The extracted decoder is simulated in the function bench at every corner, in the midscale bench and in the reset case. Tone, tone_nocrr and the model's step record drive the 21 latch inputs from sources through 1 kohm with 150 ps edges and state so. One segmented tone run is timed before the bench list is fixed.
-     - Not built yet. Planned: the CPU minutes by bench of the sign-off's own run, 200 or fewer in all.
+     - Partly built. Tone, tone_nocrr, the band tones and the model's step record drive the 21 latch inputs from sources through 1 kohm with 150 ps edges, as the README's bench table says. One segmented tone was timed before the bench list was fixed (7.4 CPU minutes at tt, run-time notes), and the CPU minutes by bench of the sign-off's own run are in the run-time notes. The decoder is not built yet, so no bench holds it (``signoff/pending``).
    * - R17
      - Behind the decoder the switches move after the falling edge of clk, while settling, glitch and the function samples are still timed from the rising edge. Settling at ss reads 7.57 ns with a 50 % duty cycle and 8.07 ns, over the 8 ns limit, with the clock 55 % high, and the 1-LSB step before the switches move adds 1.58 pV s of glitch instead of 0.24.
      - moderate
      - Settling, glitch and the samples are measured from the launching (falling) edge, and the latency is a figure of its own. The function and midscale benches also run a 45/55 clock at ss.
-     - Not built yet. Planned: measurement tests timed from the launching edge, and the 45/55 cases at ss.
+     - ``midscale`` and ``function`` measure from the launching (falling) edge, and the midscale bench prints the latency from the rising edge (row ``latency``). ``function_duty45``, ``settling_duty45`` and ``glitch_duty45`` run clk 45 % high at ss. ``test_settling_counts_from_the_launching_edge``, ``test_launching_edge_is_the_falling_edge_of_clk`` and ``test_stimulus_drives_each_code_at_its_launching_edge``.
    * - R18
      - With com near 0.55 V at ss and -40 C, the switch threshold with body effect is about 0.73 V, so a switch conducts only above 1.28 V, 79 % of dvdd. A latch crossing at 0.76 of dvdd passes the 0.75 bound with both switches nearly off, and a com node of 45 fF then falls by about 1.7 mV/ps.
      - moderate
      - The crossing bound becomes (com + Vth(SW)) / dvdd + 0.05 at every corner, about 0.85 at ss, with com and the threshold taken from the operating point.
-     - Not built yet. Row ``switch_gate_crossing`` still holds the 0.75 bound.
+     - Row ``switch_gate_crossing`` holds the latch bench's crossing less (com + Vth(SW)) / dvdd + 0.05, both taken from the operating point, at 0 or more at every corner.
    * - R19
      - At the top trim code the array's overdrive rises by 18.7 mV and vbc by about 26 mV at ss, to 1.476 V. That leaves 0.144 V below avdd where the vbc generator needs 0.15 V, or 0.140 V if the trim is a replica ratio (+17.6 %).
      - moderate
@@ -136,4 +136,49 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Behind the thermometer decoder a unary source switches alone only between codes 64k and 64(k + 1), so timing each bit next to codes 0 and 1023 measures the model's imbalance coefficient for the first and last unary sources only.
      - moderate
      - The 15 identical unary cells share one coefficient, fitted over their 15 levels.
-     - Not built yet. Planned: the model's agreement with the transistors at every band tone at tt.
+     - The model's unary sources share one imbalance slope fitted over their 30 lone steps (model notes); the model's error spurs against the transistors' at bins 7 and 37 (goal rows), and ``make band`` at tt, ss and ff.
+   * - R23
+     - The gate-load dummies equal bit 9's gate charge, not its switching instant: a dummy inverts near 0.7 V and a switch near 1.36 V, so at ss the gates of bits 0 to 6 cross the switch threshold 5 to 19 ps after bit 9's when rising and 3 to 9 ps before it when falling.
+     - serious
+     - One switch pair and CRR inverter pair, the unary cell's, in all 21 cells of the segmented core; only the cascodes, the CRR capacitor and the decoupling scale with weight; no dummies and no per-weight table.
+     - Row ``bit_skew`` on every cell against unary cell t7, from the whole-DAC midscale bench at every corner. It is missed (``signoff/pending``): the gates cross within 2 ps of each other, but the binary cells' currents do not follow them (failure notes, three attempts).
+   * - R24
+     - The CRR lift is 0.69 V in bit 0, 0.33 V in bit 3 and 0.44 V in bits 5 to 9 at ss, and vbc dips 4.2 to 4.6 mV on every major transition, a plausible cause of the CRR capacitors' cost of 1 to 6 dB in the band's error spur.
+     - serious
+     - The CRR capacitor is sized to its cell's X-node capacitance; vbc and vbl are decoupled in every switch cell; the capacitor's size is taken from the error spur at 24.2 and 28.9 MHz for 0, 0.5, 1 and 2 times that size.
+     - Rows ``crr_lift_match`` (switch_cell), ``vbc_dip`` and ``vbl_dip`` (midscale) at every corner; ``make crr-sweep`` (CRR sweep notes).
+   * - R25
+     - The per-weight stretch table gives inverter lengths of 0.1528 and 0.175 um, off the 5 nm grid, lengthens only the lift PMOS at weights 32 and 64, and leaves bits 0 to 2 moving by up to 56 ps between corners.
+     - moderate
+     - Removed with R23; every length and width is rounded onto the 5 nm grid in the cell's parameters.
+     - The switch cell netlist (``cells/tubsteer_switch.spice``). A drawn switch row, whose LVS would hold it, is not built yet.
+   * - R26
+     - The bias copies eight units with one 17.6/18 um device, which carries 11 to 20 % more than eight units, so the vbc step read 179 mV at ss and followed only poly resistance and a width ratio; several comments disagreed with the ss operating point.
+     - moderate
+     - Copies of the unit are built of unit instances; vbc comes from a replica of the unary stack (diode cascode, switch, the bit-line cascode's drop and a copy of the vbl generator's triode device); the device comments come from the headroom bench at ss and ff.
+     - Row ``headroom`` at every corner, and at the six crossings by ``make crossings``; bias notes.
+   * - R27
+     - The CRR edge rows judge bit 9 alone in a switch-cell bench with PWL gates, while in the whole DAC at ss bit 9 leads by 136 to 139 ps and bit 5's replacement trails its switch threshold by 5 ps; process and temperature are paired one way only.
+     - moderate
+     - The lead and lag of every cell come from the whole-DAC midscale bench at every corner; the crossings add slow-hot and fast-cold.
+     - Rows ``crr_replace_lead`` and ``crr_lift_lag`` on the worst of the 21 cells; ``make crossings`` at ss_hot_low_supply and ff_cold_high_supply (crossing notes).
+   * - R28
+     - The model's timing is fitted on each cell's metered output current, which carries the charge of that cell's own output capacitance, so the model gave bit 9 a lag of 15.8 ps that the transistors do not have and read 61.40 dB at 47.7 MHz against 65.92.
+     - serious
+     - Each cell's timing is fitted on its cascodes' channel currents, with the whole output node as the load.
+     - The model bench (model notes); ``make band`` at tt, ss and ff (band notes).
+   * - R29
+     - Agreement was judged on SFDR at 5.47 MHz, where quantization sets both figures; the model's error spur there was -71.7 dBc against -75.6, and at 28.9 MHz it lay in bin 57 against the transistors' bin 17.
+     - moderate
+     - The model's error spurs at bins 7 and 37 at tt lie within 3 dB of the transistors' and in the same bin.
+     - Goal rows ``model_spur_error_bin7_db``, ``model_spur_bin7_offset``, ``model_spur_error_bin37_db`` and ``model_spur_bin37_offset``.
+   * - R30
+     - The datasheet's power maximum is the tt figure, its SNR is thermal noise alone, some extracted figures are labelled schematic, and a yield run on uncommitted sources is shown as a commit's.
+     - serious
+     - Min/typ/max over the corners with the worst data pattern, SNR with quantization, a source for every figure, figures only from committed sources.
+     - Not built yet: the datasheet of the segmented DAC comes with the decoder (``signoff/pending``).
+   * - R31
+     - The common-mode step on the midscale transition is documented at 5.7 mV and measures 10.9 mV; the datasheet lacks absolute maximum ratings, input capacitance, output impedance, PSRR, a timing diagram and the power-up order, and gives the compliance sweep's top as a limit.
+     - moderate
+     - A common-mode row at every corner, AC runs for input capacitance, output impedance and PSRR, a supply bench with a package, compliance stated as no limit found.
+     - Not built yet (``signoff/pending``). The midscale bench prints the common-mode excursion at every corner.

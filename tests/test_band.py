@@ -267,3 +267,12 @@ def test_summary_says_where_sfdr_falls_below_the_row(tmp_path):
         "sfdr_db = 57.8\nideal_sfdr_db = 69.7\nerror_spur_dbc = -57.8\nerror_spur_bin = 35\n")
     text = band.report(tones, compare, tmp_path / "model", RUN)
     assert "SFDR falls below 60 dB at 24.22 MHz on the transistors at tt (57.80 dB)." in text
+
+
+def test_tone_corners_are_those_the_run_holds(tmp_path):
+    (tmp_path / "spec" / band.tone_bench(7) / "tt").mkdir(parents=True)
+    assert band.tone_corners(tmp_path) == ["tt"]
+    (tmp_path / "spec" / band.tone_bench(37, False) / "ff").mkdir(parents=True)
+    assert band.tone_corners(tmp_path) == ["tt", "ff"]
+    with pytest.raises(MeasurementError, match="no band tone at tt"):
+        band.tone_corners(tmp_path / "none")

@@ -275,12 +275,21 @@ def model(results):
     return columns
 
 
+def tone_corners(tones):
+    """The corners that the tone run holds: tt always, ss and ff when it ran them, whole."""
+    ran = [corner for corner in TONE_CORNERS if any((Path(tones) / "spec" / tone_bench(tone_bin, crr) / corner).is_dir()
+                                                    for tone_bin in BINS for crr in (True, False))]
+    if "tt" not in ran:
+        raise MeasurementError(f"{tones}: no band tone at tt")
+    return ran
+
+
 def collect(tones, compare, model_results):
     completed(tones)
     completed(compare)
     band = {}
     names = ["sfdr_db", "ideal_sfdr_db", "error_spur_dbc", "error_spur_bin"]
-    for corner in TONE_CORNERS:
+    for corner in tone_corners(tones):
         band[corner] = {tone_bin: {crr: transistor(tones, tone_bench(tone_bin, crr), corner, names) for crr in (True, False)}
                         for tone_bin in BINS}
 
@@ -396,7 +405,7 @@ def below_text(band, columns):
     """
     low, model_low = [], []
     for tone_bin in BINS:
-        for corner in TONE_CORNERS:
+        for corner in band:
             for crr in (True, False):
                 figure = band[corner][tone_bin][crr]["sfdr_db"]
                 if figure < SFDR_ROW_DB:
@@ -458,7 +467,7 @@ def plot(band, columns, path):
 
     frequency = [tone_mhz(tone_bin) for tone_bin in BINS]
     figure, (left, right) = pyplot.subplots(1, 2, figsize=(8.0, 3.4), dpi=100)
-    for corner in TONE_CORNERS:
+    for corner in band:
         for crr, style, label in ((True, "-o", "with CRR"), (False, "--s", "without CRR")):
             left.plot(frequency, [band[corner][b][crr]["sfdr_db"] for b in BINS], style, label=f"transistors {corner} {label}")
             right.plot(frequency, [band[corner][b][crr]["error_spur_dbc"] for b in BINS], style, label=f"transistors {corner} {label}")
@@ -519,7 +528,7 @@ def document(band, others, columns, run, model_folder):
         "so a positive gain means that the CRR capacitors lower the largest error line.",
         "",
         f"Every figure comes from one run of `make band` on {run_text(run)}. It ran "
-        f"`signoff sim {CONFIG} {tones} --corner {','.join(TONE_CORNERS)}`, then "
+        f"`signoff sim {CONFIG} {tones} --corner {','.join(band)}`, then "
         f"`signoff sim {CONFIG} {compared} --corner {','.join(CORNERS)}`, then "
         f"`signoff sim {CONFIG} model_band model_band_nocrr --corner {','.join(CORNERS)}` into {model_folder}. "
         "The whole-DAC benches (the tones and midscale) simulate the schematic blocks with the extracted array, "
@@ -534,7 +543,11 @@ def document(band, others, columns, run, model_folder):
         ),
         "",
     ]
-    for corner in TONE_CORNERS:
+    missing = [corner for corner in TONE_CORNERS if corner not in band]
+    if missing:
+        lines += [f"The tones were not run at {' and '.join(missing)} in this recording, so the transistors' band there is "
+                  "not shown and the model's columns at that corner stand alone.", ""]
+    for corner in band:
         lines += [
             f"## Tones at {corner}",
             "",
