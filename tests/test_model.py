@@ -46,17 +46,29 @@ def test_step_record_switches_every_source_alone_both_ways():
     transitions = model.lone_transitions(sequence)
     for position in model.UNARY:
         k = position
-        edges = {(sequence[edge - 1], sequence[edge]) for edge, _ in transitions[position]}
-        assert edges == {(64 * k, 64 * (k + 1)), (64 * (k + 1), 64 * k)}
+        edges = [(sequence[edge - 1], sequence[edge]) for edge, _ in transitions[position]]
+        assert edges == [(64 * k, 64 * (k + 1)), (64 * (k + 1), 64 * k), (64 * k, 64 * (k + 1))]
     for position in model.BINARY:
         weight = int(model.WEIGHTS[position])
         edges = {(sequence[edge - 1], sequence[edge]) for edge, _ in transitions[position]}
         assert edges == {(0, weight), (weight, 0), (1023, 1023 - weight), (1023 - weight, 1023)}
 
 
+def test_unary_turn_on_is_taken_after_a_turn_off():
+    # a turn-on soon after a turn-off is slower than one in a climb of turn-ons alone
+    sequence = codes.step_codes()
+    for position, edges in model.lone_transitions(sequence).items():
+        if position not in model.UNARY:
+            continue
+        for edge, on in edges:
+            recent = [sequence[index] - sequence[index - 1] for index in range(max(1, edge - 2), edge)]
+            if on:
+                assert min(recent) < 0
+
+
 def test_step_record_stays_short():
-    # the transient of the model bench grows with the record, about 6 CPU minutes a corner
-    assert len(codes.step_codes()) <= 60
+    # the transient of the model bench grows with the record, about 7 CPU minutes a corner
+    assert len(codes.step_codes()) <= 75
     assert codes.step_codes()[:2] == [0, 0]
 
 

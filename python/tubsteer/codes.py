@@ -66,15 +66,15 @@ def superposition_masks():
 def step_codes():
     # every source switches alone in both directions: each binary bit on and off again next to
     # code 0 and off and on again next to full scale, and unary source k between codes 64 k and
-    # 64 (k + 1) on the way up and again on the way down, the only place the decoder switches it
-    # alone. The steps from 960 to full scale and back move all six binary bits and are not used.
-    top = UNARY * UNARY_WEIGHT
+    # 64 (k + 1), the only place the decoder switches it alone. Each unary source turns on, off
+    # and on again: a turn-on within a few clocks of a turn-off is about 9 ps slower at tt than
+    # one in a climb of turn-ons alone, and a tone always has one there.
     sequence = [0, 0]
     for bit in range(BINARY):
         sequence += [1 << bit, 0]
-    sequence += [UNARY_WEIGHT * (index + 1) for index in range(UNARY)]
+    for index in range(UNARY):
+        sequence += [UNARY_WEIGHT * (index + 1), UNARY_WEIGHT * index, UNARY_WEIGHT * (index + 1)]
     sequence += [FULL_SCALE]
     for bit in range(BINARY):
         sequence += [FULL_SCALE - (1 << bit), FULL_SCALE]
-    sequence += [top - UNARY_WEIGHT * index for index in range(UNARY + 1)]
     return sequence

@@ -44,7 +44,7 @@ The DC run switches device bypass off. With bypass on, as in the static circuit,
 
 ## Timing
 
-The step record (`codes.step_codes`, 58 clocks) switches every cell alone in both directions. Each binary bit turns on and off again next to code 0 and off and on again next to code 1023. Behind the decoder a unary source switches alone only between codes 64k and 64(k + 1), so the record climbs from 0 to 960 in steps of 64 and comes down again, and t_k turns on at 64k and off at 64(k + 1). The steps from 960 to 1023 and back move six bits together and are not used.
+The step record (`codes.step_codes`, 72 clocks) switches every cell alone in both directions. Each binary bit turns on and off again next to code 0 and off and on again next to code 1023. Behind the decoder a unary source switches alone only between codes 64k and 64(k + 1), so the record climbs from 0 to 960 and t_k turns on, off and on again there (64k, 64(k + 1), 64k, 64(k + 1)). A unary turn-on within a few clocks of a turn-off is slower than one in a run of turn-ons alone, and in a tone there is always a turn-off close by, so every unary turn-on of the record but t0's first follows a turn-off one or two clocks earlier; t0's first follows b5 turning off. The step from 960 to 1023 moves six bits together and is not used.
 
 For each lone transition the bench takes the cell's channel current (the outp cascode's `id` less the outn cascode's) over the clock after the launching edge, normalised from 0 to 1, and its area of 1 - r, the charge that the transition moves late over the step. In the model that area is t_i + tau, with the imbalance taken from the model's own static levels.
 
