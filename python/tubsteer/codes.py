@@ -67,7 +67,7 @@ def step_codes():
     # every source switches alone in both directions: each binary bit on and off again next to
     # code 0 and off and on again next to full scale, and unary source k between codes 64 k and
     # 64 (k + 1), the only place the decoder switches it alone. Each unary source turns on, off
-    # and on again: a turn-on within a few clocks of a turn-off is about 9 ps slower at tt than
+    # and on again: a turn-on one clock after a turn-off is about 8 ps slower at tt than
     # one in a climb of turn-ons alone, and a tone always has one there.
     sequence = [0, 0]
     for bit in range(BINARY):

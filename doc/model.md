@@ -108,8 +108,9 @@ The timing of every cell at tt is to be filled from the same run (delay, imbalan
 ## What the model leaves out
 
 - Each cell's timing is measured with that cell switching alone. In the tone several cells switch at one edge (one unary source and up to six binary bits at a major transition, and several unary sources on a large step), and the charge that they share through com, vbc and vbl is not modelled. In the binary design this moved each bit's charge by 5 to 20 ps when the others switched the same way and 15 to 30 ps when the largest bit switched the other way.
-- The fifteen unary sources share one imbalance slope and one pair of time constants, because each switches alone only once each way. A spread of the slope between unary sources is not measured.
+- The fifteen unary sources share one imbalance slope and one difference of the time constants, because each switches alone only between 64k and 64(k + 1). A spread of the slope between unary sources is not measured.
 - The imbalance term of a binary bit is measured next to codes 0 and 1023 only and taken as linear between.
-- The difference of the time constants (tau_fall - tau_rise) comes from lone steps, where it is 7 ps for the unary sources at tt, and it sets the model's second harmonic. In the tone, where cells switch together, the transistors' second harmonic lies 4 to 5 dB lower: at 28.9 MHz the model's largest error line is that harmonic (bin 54, -71.4 dBc) against -75.5 dBc in the transistors, whose largest line is the third (bin 17, -72.8 dBc against the model's -72.1). With the difference set to zero the model's largest line moves to bin 17 at -72.1 dBc. These figures are from the model bench and the tone_bin37 bench at tt on the sources of commit 8231ea0, with the array as its schematic (`signoff sim` with the array's layout key left out).
+- A unary turn-on is about 8 ps slower at tt one clock after a turn-off than in a run of turn-ons alone (438.0 ps of area against 430.3 ps, turn-offs 441.5 ps, model bench at tt). The record takes each kind once per source, so the model's difference tau_fall - tau_rise is their mean, 6.3 ps. In the tones every unary turn-on has a turn-off close by: the channel currents of the core in the 5.47 MHz and 28.9 MHz records give unary turn-ons of 437.9 and 439.1 ps and turn-offs of 441.6 and 441.4 ps (the model's steps deck run on the tone records, plain ngspice with the sign-off's settings at tt). The record of the first form, whose unary turn-ons all followed turn-ons, gave a difference of 10.6 ps, and the model's largest line at 28.9 MHz was then its second harmonic (bin 54, -67.8 dBc) against the transistors' third (bin 17, -72.3 dBc).
+- Every cell's charge moves later when many unary sources switch at one edge, by 0.5 ps for one source to 6 ps for fifteen turning off and 9 to 14 ps turning on (a record of 1 to 15 sources switching together about midscale, the same deck and settings at tt). The model times each cell as if it switched alone, so this term is left out.
 - Each output node has one capacitance, the mean of the node with every cell on and with every cell off, and one resistor.
 - The model has no decoder, no noise, no supply or reference dependence, and no timing mismatch; `make yield` draws the unit currents only.
