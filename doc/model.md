@@ -44,7 +44,7 @@ The DC run switches device bypass off. With bypass on, as in the static circuit,
 
 ## Timing
 
-The step record (`codes.step_codes`, 58 clocks) switches every cell alone in both directions. Each binary bit turns on and off again next to code 0 and off and on again next to code 1023. Behind the decoder a unary source switches alone only between codes 64k and 64(k + 1), so the record climbs from 0 to 960 in steps of 64 and comes down again, and t_k turns on at 64k and off at 64(k + 1). The steps from 960 to 1023 and back move six bits together and are not used.
+The step record (`codes.step_codes`, 72 clocks) switches every cell alone in both directions. Each binary bit turns on and off again next to code 0 and off and on again next to code 1023. Behind the decoder a unary source switches alone only between codes 64k and 64(k + 1), so the record climbs from 0 to 960 and t_k turns on, off and on again there (64k, 64(k + 1), 64k, 64(k + 1)). A unary turn-on within a few clocks of a turn-off is slower than one in a run of turn-ons alone, and in a tone there is always a turn-off close by, so every unary turn-on of the record but t0's first follows a turn-off one or two clocks earlier; t0's first follows b5 turning off. The step from 960 to 1023 moves six bits together and is not used.
 
 For each lone transition the bench takes the cell's channel current (the outp cascode's `id` less the outn cascode's) over the clock after the launching edge, normalised from 0 to 1, and its area of 1 - r, the charge that the transition moves late over the step. In the model that area is t_i + tau, with the imbalance taken from the model's own static levels.
 
@@ -108,8 +108,9 @@ The timing of every cell at tt is to be filled from the same run (delay, imbalan
 ## What the model leaves out
 
 - Each cell's timing is measured with that cell switching alone. In the tone several cells switch at one edge (one unary source and up to six binary bits at a major transition, and several unary sources on a large step), and the charge that they share through com, vbc and vbl is not modelled. In the binary design this moved each bit's charge by 5 to 20 ps when the others switched the same way and 15 to 30 ps when the largest bit switched the other way.
-- The fifteen unary sources share one imbalance slope and one pair of time constants, because each switches alone only once each way. A spread of the slope between unary sources is not measured.
+- The fifteen unary sources share one imbalance slope and one difference of the time constants, because each switches alone only between 64k and 64(k + 1). A spread of the slope between unary sources is not measured.
 - The imbalance term of a binary bit is measured next to codes 0 and 1023 only and taken as linear between.
-- The difference of the time constants (tau_fall - tau_rise) comes from lone steps, where it is 7 ps for the unary sources at tt, and it sets the model's second harmonic. In the tone, where cells switch together, the transistors' second harmonic lies 4 to 5 dB lower: at 28.9 MHz the model's largest error line is that harmonic (bin 54, -71.4 dBc) against -75.5 dBc in the transistors, whose largest line is the third (bin 17, -72.8 dBc against the model's -72.1). With the difference set to zero the model's largest line moves to bin 17 at -72.1 dBc. These figures are from the model bench and the tone_bin37 bench at tt on the sources of commit 8231ea0, with the array as its schematic (`signoff sim` with the array's layout key left out).
+- A unary turn-on is about 8 ps slower at tt one clock after a turn-off than in a run of turn-ons alone (438.0 ps of area against 430.3 ps, turn-offs 441.5 ps, model bench at tt). The record takes each kind once per source, so the model's difference tau_fall - tau_rise is their mean, 6.3 ps. In the tones every unary turn-on has a turn-off close by: the channel currents of the core in the 5.47 MHz and 28.9 MHz records give unary turn-ons of 437.9 and 439.1 ps and turn-offs of 441.6 and 441.4 ps (the model's steps deck run on the tone records, plain ngspice with the sign-off's settings at tt). The record of the first form, whose unary turn-ons all followed turn-ons, gave a difference of 10.6 ps, and the model's largest line at 28.9 MHz was then its second harmonic (bin 54, -67.8 dBc) against the transistors' third (bin 17, -72.3 dBc).
+- Every cell's charge moves later when many unary sources switch at one edge, by 0.5 ps for one source to 6 ps for fifteen turning off and 9 to 14 ps turning on (a record of 1 to 15 sources switching together about midscale, the same deck and settings at tt). The model times each cell as if it switched alone, so this term is left out.
 - Each output node has one capacitance, the mean of the node with every cell on and with every cell off, and one resistor.
 - The model has no decoder, no noise, no supply or reference dependence, and no timing mismatch; `make yield` draws the unit currents only.
