@@ -83,7 +83,7 @@ The project needs the `signoff` command, ngspice, Icarus Verilog (`iverilog`, `v
 | `make sim BENCH="tone midscale" CORNERS=tt,ss` | draws the array, then runs the named benches of `signoff/tubsteer.toml` at the named corners (tt if none is given) with `signoff sim`, and `SAMPLES=N` sets the mismatch samples. Results land in `build/signoff/tubsteer.sim.BENCH/` |
 | `make static SEED=3` | sweeps all 1024 codes at typical under mismatch samples 1 to 3 and prints INL and DNL of sample 3 |
 | `make static-agreement` | runs the superposition and the full sweep for samples 1 and 2 at tt, ss and ff and prints DNL and INL of each |
-| `make crossings` | runs each block's shortest bench at the four crossings of the specification's ranges (`benches/crossings.toml`) |
+| `make crossings` | runs each block's shortest bench at the six crossings of the specification's ranges (`benches/crossings.toml`) |
 | `make stimulus` | rewrites the committed clock and data sources in `benches/stimulus/`, the ngspice sources (NAME.sp) and the timing and codes that the post-processing reads back (NAME.json). The build fails when the committed files differ from what the generator writes |
 | `python3 benches/post.py BENCH FOLDER` | prints the figures of one bench from the tables of a finished run in FOLDER (`$SIGNOFF_DIR` when FOLDER is left out), as `name = value` lines, and exits non-zero when a record is missing, garbled or fails a check. The band tones (tone_binN, tone_binN_nocrr) read their records from `build/band` |
 | `make layout` | draws the unit array into `build/gds/tubsteer_array.gds` and prints each net's units, centroid and mean squared radius |
@@ -92,7 +92,8 @@ The project needs the `signoff` command, ngspice, Icarus Verilog (`iverilog`, `v
 | `make layout-png` | redraws the site map `doc/array.png` |
 | `make vss-drop` | calculates the static drop on the array's vss mesh and each bit's error from it, with the buses fed at one end, at both ends and along their length |
 | `make yield` | runs the model over 300 mismatch seeds at tt, ss and ff and writes `doc/yield.md` and its plot |
-| `make band` | plays tones across the band on the transistors with and without the CRR capacitors, and on the model at every corner, and writes `doc/band.md` |
+| `make band` | plays tones across the band on the transistors with and without the CRR capacitors at the corners of `BAND_CORNERS` (tt, ss and ff unless set), and on the model at every corner, and writes `doc/band.md` |
+| `make crr-sweep` | plays the tones at 24.2 and 28.9 MHz at tt with every CRR capacitor at 0, 0.5, 1 and 2 times its size and writes `doc/crr_sweep.md` |
 | `make noise` | estimates the output noise from .noise at codes 0, 511 and 1023 and writes `doc/noise.md` |
 | `make characterise` | moves the data edge against the clock edge on the latch bench at 40, 50 and 60 % clock duty, plays a whole-DAC record of codes 0 and 1023 in turn at 50 and 100 MS/s for power by supply and latency, and sweeps iref and the output level on the fullscale bench, at tt, ss and ff, outside the sign-off, and writes `doc/characterisation.md` |
 | `make datasheet` | writes `doc/datasheet.md` from a sign-off run (`DATASHEET_RUN`, named by `DATASHEET_LABEL`; left empty, its rows read not run) and the documents of make characterise, make yield, make band and make noise |
@@ -185,6 +186,7 @@ The extraction holds no wire resistance, so the static drop on the vss mesh is c
 - `doc/model.md`: the real-number model, its equations, how its parameters are measured, and what it leaves out.
 - `doc/yield.md`: the model over 300 mismatch seeds, written by `make yield`.
 - `doc/band.md`: SFDR and the error spur across the band with and without the CRR capacitors, written by `make band`.
+- `doc/crr_sweep.md`: the error spur at 24.2 and 28.9 MHz against the CRR capacitor's size, written by `make crr-sweep`.
 - `doc/noise.md`: the output noise estimate, written by `make noise`.
 - `doc/design_review.rst`: the failing cases of the design review and what covers each.
 - `doc/failures.md`: the design failures met while building, with cause and fix.

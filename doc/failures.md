@@ -165,3 +165,11 @@ Attempt 2, the design as built, has the inverter's NMOS at 4 um and the pull-up 
 Attempt 3 tried two changes that keep the one-geometry rule. A switch of two fingers, with its X-side junction halved and the CRR capacitor refitted (lift spread 0.031 at tt), moved b0 at ff from -46 to -20 ps but left b4 at -51 ps (midscale at ff: 51.4 ps). A fixed capacitor on com (accumulation pfet, 6 by 3 um) read 55.6, 60.6 and 32.9 ps at tt, ss and ff, better at ff and much worse at tt and ss, with the glitch up to 2.66 pV s. Neither was kept.
 
 The waveforms of the design as built at ff show the mechanism. On the step from 1023 to 0 the current of b3 falls from 9.7 to 5.2 uA while its dn gate is still rising, before the n switch conducts: the rising gate couples through the off switch's overlap into com, lifts com and the p side's X node and cuts off the small cell's cascode. When dp then falls, X is pulled down through the p switch's gate-drain capacitance and the current spikes to 38 uA before the lift cuts it off. A cell of 1 to 32 units therefore crosses half its current at the other switch's rising edge, 100 to 160 ps before the unary cell on the turn-off, and 10 to 60 ps after it on the turn-on. The skew follows the gap between the rising and the falling switch gate at 0.9 V (88, 114 and 204 ps at ff, tt and ss), not the capacitance at X, and whether a cell's dip reaches half its current flips its turn-off by more than 100 ps. A further attempt would narrow that gap in the latch's drivers while keeping the crossing margin. The charge involved is small: the midscale glitch reads 1.06 to 1.48 pV s against 5.
+
+## Segmented core: model's second harmonic at the band edge
+
+The first model of the segmented core read its error spur at 28.9 MHz at tt in bin 54 (-67.82 dBc), its second harmonic, where the transistors' largest error line is the third harmonic (bin 17, -72.27 dBc), and at 5.47 MHz 1.2 dB above the transistors (model and tone_bin37 at tt, extracted array, signoff sim on the sources of the merge of the segmented cells).
+
+Replaying the model bench's parameters in Icarus one term at a time showed the cause: with the unary cells' difference between turn-off and turn-on time removed, the line at 28.9 MHz moves to bin 17 at -70.84 dBc, while the imbalance slope and the output conductance each move neither spur by more than 0.1 dB. The model's steps deck run on the tone records with the cascodes' channel currents saved (plain ngspice with the sign-off's initialisation, tt) showed that in the tones the unary turn-ons are 8 to 13 ps later than the step record's, and the turn-offs 1 to 4 ps later. A record of 1 to 15 unary sources switching together about midscale then showed that a turn-on one clock after a turn-off is 9.2 to 9.5 ps late even for a single source, while a turn-on after turn-ons from rest matches the lone steps within 0.4 ps; every edge also gets later as more sources switch (turn-offs by 0.5 to 6 ps, turn-ons by 9 to 14 ps, from 1 to 15 sources).
+
+In the old step record every unary turn-on came in a climb of turn-ons alone. The step record now turns each unary source on, off and on again between 64k and 64(k + 1), so every turn-on follows a turn-off within two clocks, as in a tone. The fitted difference falls from 10.6 to 6.3 ps, and the model reads -74.66 dBc in bin 63 at 5.47 MHz (transistors -75.49, bin 63) and -70.90 dBc in bin 17 at 28.9 MHz (transistors -72.27, bin 17) at tt. Fitting the turn-on time on turn-ons after a turn-off alone gave a difference of 2.1 ps but moved the band-edge spur 0.2 dB further from the transistors, and was not kept. The delay that grows with the number of sources switching together is not in the model (model notes).

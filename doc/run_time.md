@@ -76,6 +76,10 @@ The two methods agree within 0.0005 LSB in DNL and 0.001 LSB in INL. The full sw
 
 The static decks set device bypass, which skips a device whose terminal voltages have not moved, and gmin = 1e-10, which keeps the cold corner out of gmin stepping at most steps. Bypass is not used in transient, because it misplaced the slowly settling vbn in an earlier tone run.
 
+## Timed tone run of the segmented core
+
+Before the bench list of the segmented core was fixed, one tone ran alone at tt with `signoff sim signoff/tubsteer.toml tone --corner tt --schematic` on the sources of commit 883a290 (the 21 latch inputs driven from sources, the schematic array and the switch cells of the binary design at weight 64): 7 min 23 s of CPU. The segmented core holds 21 latches and 21 switch cells, about 1900 transistors against 1525, and the tone stays the longest single job, so the bench list of the binary design was kept and only the two 45/55 benches at ss were added. The sign-off's own minutes by bench are in the table above.
+
 ## Timed tone run and tolerance check
 
 The tone is the longest bench. Run alone with `signoff sim signoff/tubsteer.toml tone --corner CORNER` on the sources of commit 094b6e6, with the extracted array, it took 343 s of CPU at tt, 411 s at ss and 383 s at ff, with reltol = 1e-3 and tstep = 1 ns in the deck.
