@@ -173,3 +173,7 @@ The first model of the segmented core read its error spur at 28.9 MHz at tt in b
 Replaying the model bench's parameters in Icarus one term at a time showed the cause: with the unary cells' difference between turn-off and turn-on time removed, the line at 28.9 MHz moves to bin 17 at -70.84 dBc, while the imbalance slope and the output conductance each move neither spur by more than 0.1 dB. The model's steps deck run on the tone records with the cascodes' channel currents saved (plain ngspice with the sign-off's initialisation, tt) showed that in the tones the unary turn-ons are 8 to 13 ps later than the step record's, and the turn-offs 1 to 4 ps later. A record of 1 to 15 unary sources switching together about midscale then showed that a turn-on one clock after a turn-off is 9.2 to 9.5 ps late even for a single source, while a turn-on after turn-ons from rest matches the lone steps within 0.4 ps; every edge also gets later as more sources switch (turn-offs by 0.5 to 6 ps, turn-ons by 9 to 14 ps, from 1 to 15 sources).
 
 In the old step record every unary turn-on came in a climb of turn-ons alone. The step record now turns each unary source on, off and on again between 64k and 64(k + 1), so every turn-on follows a turn-off within two clocks, as in a tone. The fitted difference falls from 10.6 to 6.3 ps, and the model reads -74.66 dBc in bin 63 at 5.47 MHz (transistors -75.49, bin 63) and -70.90 dBc in bin 17 at 28.9 MHz (transistors -72.27, bin 17) at tt. Fitting the turn-on time on turn-ons after a turn-off alone gave a difference of 2.1 ps but moved the band-edge spur 0.2 dB further from the transistors, and was not kept. The delay that grows with the number of sources switching together is not in the model (model notes).
+
+## Segmented core: model fault no longer caught
+
+The planted model fault of the segmented core first typed the wire load on dp_t7 as 3.6 pF instead of 3.6 fF. With the first step record the model read 59.52 dB, only 0.48 dB under the row, and with the present record, in which each unary turn-on follows a turn-off, it read 60.12 dB (`signoff run signoff/tubsteer.toml --only faults` on the sources of commit 303b11e), so the row model_sfdr_tt no longer failed. A slip that swapped t7's outputs was tried next, but the model's metered netlist refuses a switch cell off outp and outn, so the model bench stopped without a figure instead of moving one. The fault now types the weight of t7's switch cell as 4 instead of 64.
