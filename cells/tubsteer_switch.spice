@@ -36,7 +36,9 @@ xinvpp rp dp dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.225 nf=1 ad=0.1218 as=
 xinvnn rn dn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong, trips low, replacement ahead of the turn-on
 xinvnp rn dn dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.225 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, lift after the turn-off
 
-* crr capacitors, well on the inverter output
+* crr capacitors, well on the inverter output. Once the x-node size, the size of
+* the lowest error spur at 24.2 and 28.9 MHz (-72.3 and -72.2 dbc at tt, against
+* -71.4 and -71.2 at half and -71.7 and -72.0 at twice, make crr-sweep)
 xcapp rp xp rp rp sky130_fd_pr__pfet_01v8 w={wcap} l=0.5 nf=1 ad={wcap*0.29} as={wcap*0.29} pd={2*(wcap+0.29)} ps={2*(wcap+0.29)} $ lifts x by the unary cell's fraction of the swing
 xcapn rn xn rn rn sky130_fd_pr__pfet_01v8 w={wcap} l=0.5 nf=1 ad={wcap*0.29} as={wcap*0.29} pd={2*(wcap+0.29)} ps={2*(wcap+0.29)} $ lifts x by the unary cell's fraction of the swing
 

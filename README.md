@@ -24,52 +24,58 @@ Every one of the 21 switch cells has the same switch pair and the same CRR inver
 
 ## Results
 
-Every figure in the first table comes from one run: `.ci/run`, which calls `make check`, on a clean clone of commit 6cc0281 with an empty HOME, on 8 cores. It exited 0 after 21 min 39 s and used 77.3 CPU minutes of user time and 1.5 of system time, while `make band` shared the machine. signoff/array.toml ends SIGNOFF PASS. signoff/tubsteer.toml ends SIGNOFF OPEN, open only on the project row bit_skew, which `signoff/pending` lists with its best figure and reason. The current-source array is the extracted layout, capacitance only, and every other block is the schematic with junction areas and estimated wire loads. signoff prints such rows as "met on the schematic" because part of each bench is schematic. The model rows are the real-number model, whose parameters the model bench measures on those same transistors at the corner. Each value is the worst at its corner: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) or ff (1.98 V, 125 C, low).
+Every figure in the table comes from one run: `.ci/run`, which calls `make check`, on a clean clone of commit 9b76230 with an empty HOME, on 8 cores. It exited 2 after 35 min 53 s and used 158.9 CPU minutes of user time and 1.8 of system time. signoff/array.toml ends SIGNOFF PASS. signoff/tubsteer.toml ended SIGNOFF FAIL on one item, the planted model fault t7_weight_slip, which the model did not catch; that fault now stands in `signoff/pending` with the open rows bit_skew and com_capacitance_spread, and every other row and goal passed. Commits after 9b76230 change only documents, comments and the pending list. The current-source array is the extracted layout, capacitance only, and every other block is the schematic with junction areas and estimated wire loads. signoff prints such rows as "met on the schematic" because part of each bench is schematic. The model rows are the real-number model, whose parameters the model bench measures on those same transistors at the corner. Each value is the worst at its corner: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) or ff (1.98 V, 125 C, low).
 
-| Figure | Limit | tt | ss | ff | Bench |
+| Figure | Limit | tt | ss | ff | Row |
 |---|---|---|---|---|---|
-| Function error, 100 MS/s, at 90 % of the period | 1.0 LSB | 0.012 | 0.028 | 0.019 | function |
-| SFDR, 5.47 MHz full-scale tone | 60 dB | 69.69 | 69.71 | 69.59 | tone |
-| SFDR, 28.9 MHz full-scale tone (band edge) | 60 dB at tt | 69.85 | | | tone_bin37 |
-| Midscale settling to 1 LSB from the clock edge | 8 ns | 1.01 | 1.31 | 0.99 | midscale |
-| Midscale glitch, area of the differential error | 5 pV s | 0.64 | 0.78 | 0.58 | midscale |
-| Power at 100 MS/s, every supply and the reference | 7 mW at tt | 2.78 | 2.45 | 3.24 | tone |
-| Full-scale error over -40 to 125 C and 1.62 to 1.98 V (%) | 2 % | -0.018 to 0.007 | -0.019 to -0.001 | -0.012 to 0.022 | fullscale |
-| DNL, worst of mismatch samples 1 to 8, extracted array | 0.8 LSB | 0.244 | 0.303 | 0.209 | static |
-| INL, same runs | 1.0 LSB | 0.158 | 0.183 | 0.139 | static |
-| SFDR of the real-number model at the same tone | 60 dB at tt | 69.56 | 69.46 | 69.44 | model |
-| Model SFDR less transistor SFDR at tt (goal) | 3 dB | 0.13 | | | model, tone |
-| Headroom, least vds less vdsat in the current path | 50 mV or more | 109.3 | 99.5 | 90.1 | headroom |
-| Node com per unit current, bits 3 to 9, spread at 1 GHz | 0.3 | 0.069 | 0.075 | 0.072 | headroom |
-| Skew of a bit against bit 9, channel currents (open) | 5 ps | 34.3 | 5.9 | 53.3 | model |
-| CRR replacement ahead of the switch's turn-on | 0 ps or more | 30.5 | 37.2 | 25.9 | switch_cell |
-| CRR lift after the switch's turn-off | 0 ps or more | 418 | 589 | 358 | switch_cell |
-| Off side of all units 8 ns after turn-off | 0.25 LSB | 0.0005 | 0.0001 | 0.0011 | switch_cell |
-| Check codes against the superposition | 0.05 LSB | 0.0020 | 0.0019 | 0.0025 | static |
-| Bit current against its weight, extracted array, no mismatch | 0.25 LSB | 0.0063 | 0.0031 | 0.0105 | bit_weights |
-| dp/dn crossing as a share of dvdd | 0.75 or more | 0.949 | 0.984 | 0.922 | latch |
-| Bias loop phase margin | 60 deg or more | 86.5 | 85.6 | 86.9 | loop |
-| Bias loop unity-gain frequency over gm/(2 pi C) | 0.5 to 2 | 0.953 | 0.939 | 0.959 | loop |
-| vbn within 0.2 mV after power-up | 15 us | 11.03 | 9.82 | 12.45 | startup |
-| vbn within 0.2 mV after the reference returns | 12 us | 8.56 | 7.28 | 10.17 | startup |
-| Output current 10 us after the reference is removed | 90 uA | 38.5 | 32.0 | 48.3 | startup |
-| Output current 100 us after the reference is removed | 4.5 uA | 2.73 | 2.29 | 3.49 | startup |
+| Function error, 100 MS/s, at 90 % of the period from the launching edge | 1.0 LSB | 0.012 | 0.018 | 0.011 | function |
+| SFDR, 5.47 MHz full-scale tone | 60 dB | 70.28 | 70.16 | 70.33 | sfdr |
+| Largest error spur at 5.47 MHz (dBc) |  | -75.7 |  |  | tone_error_spur |
+| SFDR, 28.9 MHz full-scale tone (band edge) | 60 dB at tt | 69.66 |  |  | sfdr_band_edge |
+| Largest error spur at 28.9 MHz (dBc) |  | -72.2 |  |  | band_edge_error_spur |
+| SFDR with the CRR capacitors removed | printed | 66.55 |  |  | sfdr_nocrr_tt |
+| Midscale settling to 1 LSB from the launching edge | 8 ns | 1.37 | 1.64 | 1.18 | settling |
+| Midscale glitch, area of the differential error | 5 pV s | 1.23 | 1.48 | 1.05 | glitch |
+| Settling, clk 45 % high | 8 ns at ss |  | 1.64 |  | settling_duty45 |
+| Glitch, clk 45 % high | 5 pV s at ss |  | 1.48 |  | glitch_duty45 |
+| Function error, clk 45 % high | 1.0 LSB at ss |  | 0.018 |  | function_duty45 |
+| Latency, host's rising edge to the midpoint of the step (ns) | printed | 5.46 | 5.69 | 5.38 | latency |
+| Power at 100 MS/s, every supply and the reference | 7 mW at tt | 2.85 |  |  | power |
+| Full-scale error over -40 to 125 C and 1.62 to 1.98 V (%) | 2 % | -0.013 to 0.017 | -0.016 to 0.003 | -0.001 to 0.113 | fullscale |
+| DNL, worst of mismatch samples 1 to 8, extracted array | 0.8 LSB | 0.111 | 0.138 | 0.089 | dnl |
+| INL, same runs | 1.0 LSB | 0.171 | 0.218 | 0.140 | inl |
+| Check codes against the superposition | 0.05 LSB | 0.0050 | 0.0034 | 0.0083 | static_additivity |
+| SFDR of the real-number model at the same tone | 60 dB at tt | 70.03 | 70.04 | 70.01 | model_sfdr |
+| Model's error spur at 5.47 MHz (dBc) |  | -74.8 |  |  | model_error_spur_bin7 |
+| Model's error spur at 28.9 MHz (dBc) |  | -70.7 |  |  | model_error_spur_bin37 |
+| Headroom, least vds less vdsat in the current path (mV) | 50 mV or more | 97.2 | 81.6 | 85.7 | headroom |
+| Node com per unit current, cells of weight 8 and up (open) | 0.3 | 2.89 | 3.10 | 2.87 | com_capacitance_spread |
+| Skew of a cell against unary cell t7 (ps, open) | 5 ps | 11.2 | 13.8 | 51.5 | bit_skew |
+| CRR replacement ahead of the switch's turn-on, worst cell (ps) | 0 ps or more | 4.1 | 10.6 | 3.1 | crr_replace_lead |
+| CRR lift after the switch's turn-off, worst cell (ps) | 0 ps or more | 205 | 374 | 131 | crr_lift_lag |
+| Lift of X, largest distance of a cell from the unary cell's | 0.1 | 0.024 | 0.063 | 0.031 | crr_lift_match |
+| vbc dip on the midscale transition (mV) | 1 mV | 0.39 | 0.38 | 0.43 | vbc_dip |
+| vbl dip on the midscale transition (mV) | 1 mV | 0.049 | 0.047 | 0.052 | vbl_dip |
+| Off side of all units 8 ns after turn-off | 0.25 LSB | 0.0003 | 0.0000 | 0.0018 | switch_off_current |
+| dp/dn crossing less (com + Vth(SW)) / dvdd + 0.05 | 0 or more | 0.141 | 0.117 | 0.149 | switch_gate_crossing |
+| Bias loop phase margin | 60 deg or more | 86.2 | 84.9 | 86.9 | bias_phase_margin |
+| Bias loop unity-gain frequency over gm/(2 pi C) | 0.5 to 2 | 0.947 | 0.925 | 0.957 | bias_unity_gain |
+| vbn within 0.2 mV after power-up (us) | 15 us | 11.30 | 9.93 | 12.90 | bias_startup |
+| vbn within 0.2 mV after the reference returns (us) | 12 us | 8.89 | 7.49 | 10.60 | bias_recovery |
+| Output current 10 us after the reference is removed (uA) | 90 uA | 38.9 | 32.4 | 48.9 | bias_off_current_10us |
+| Output current 100 us after the reference is removed (uA) | 4.5 uA | 2.74 | 2.29 | 3.49 | bias_off_current_100us |
 
-The rows without a limit in the specification (from the headroom down, and the band-edge tone) are the project's own, with their reasons in the design review table and the bias notes. The model rows are at tt (model_sfdr_tt, the binding one) and at every corner (model_sfdr, a stretch row). The array configuration (`signoff/array.toml`) passes DRC with the kit's KLayout deck and Magic's full rules, LVS (1055 devices and 13 ports) and extraction.
+The rows without a limit in the specification are the project's own, with their reasons in the design review table and the bias notes. The model's goal rows hold its SFDR within 3 dB of the transistors' at tt (0.25 dB) and its error spurs at 5.47 and 28.9 MHz within 3 dB and in the same bin (-74.8 against -75.7 dBc in bin 63, -70.7 against -72.2 dBc in bin 17).
 
-SFDR meets the 66 dB stretch row with 3.6 dB to spare at every corner. Before the bit-line cascodes the extracted array read 64.96 dB at tt, because each bit line was node com and its wire charge followed the output imbalance (failure notes). The cascodes cut that direction-times-imbalance term of bits 3 to 8 from 17 to 43 ps to 7.9 to 11.3 ps at tt (model bench), and node com now holds 1.21 to 1.37 fF per unit current over bits 3 to 9 at 1 GHz. At 5.47 MHz the tone reads within 0.5 dB of the 70.2 dB of an ideal 10-bit record, so the SFDR gain of the CRR capacitors that the specification asks to be printed is -0.18 dB (goal crr_gain_db, tone_nocrr 69.87 dB at tt): quantization sets this figure with or without them. Their effect shows in the error spur over the band (band notes). The skewed CRR inverters bring the charge replacement 26 to 37 ps ahead of the switch's turn-on and the lift 0.36 to 0.59 ns after its turn-off.
+SFDR meets the 66 dB stretch row at every corner, within 0.1 dB of the 70.2 dB of an ideal 10-bit record. With the CRR capacitors removed the tone reads 66.55 dB at tt, so the SFDR gain that the specification asks to be printed is +3.7 dB (goal crr_gain_db). DNL of the segmented array is at most 0.138 LSB over the eight seeds at ss, against 0.303 LSB for the binary design.
 
-Every bit from 3 to 9 switches within 5.0 ps of bit 9 at every corner (bit 4 at ff, 5.02 ps), but bits 0 to 2, whose devices sit at the kit's minimum width, lead or trail by up to 53.3 ps, so the project row bit_skew stays open after three recorded attempts (failure notes). A one-LSB bit 50 ps early moves 0.01 pV s.
+Across the transmit band the transistors hold 66.65 dB or more at every band tone from 5.47 to 47.7 MHz at tt, and the CRR capacitors lower the error spur at 24.2 and 28.9 MHz by 5.5 and 7.0 dB (-72.3 and -72.2 dBc against -66.7 and -65.2 dBc without them). The model agrees with the transistors within -1.4 to +0.1 dB at all 16 band tones at tt (`make band` on the sources of commit 303b11e, band notes). Its comparison stage ended non-zero on the open row bit_skew, so its file completed was written after every figure had been checked and the model stage was run with the same command; `make band` now does both itself. The tones at ss and ff were not run for lack of machine time (`signoff/pending`). `make crr-sweep` on the same sources played the two tones with every CRR capacitor at 0, 0.5, 1 and 2 times its X-node size: the size taken, once the X-node size, gives the lowest error spur at both tones (CRR sweep notes).
 
-The real-number model (model notes) agrees with the transistors within 0.13 dB at tt at 5.47 MHz, and its DNL and INL without mismatch match the static bench without mismatch within 0.0007 LSB.
+The row bit_skew is open. All 21 gates cross the switch threshold within 2 ps of each other, but the binary cells' currents follow the other switch's rising edge through the unary cell's switch pair, which is large against their current (11.2, 13.8 and 51.5 ps at tt, ss and ff, three attempts in the failure notes). The row com_capacitance_spread cannot hold under the one-geometry rule of the segmented core, since node com per unit current grows as the weight falls (2.87 to 3.10 over the cells of weight 8 and up). The error spur at the band edge misses the -74 dBc that the segmented core was expected to reach by about 2 dB.
 
-Over 300 mismatch seeds the model meets DNL, INL and SFDR at every seed and corner (worst DNL 0.393 LSB and worst SFDR 66.8 dB, both at ss), and its DNL and INL of seeds 1 to 8 agree with the static rows within 0.0009 LSB (`make yield` on the sources of commit 1ed4952, yield notes). The SFDR of those seeds is the model's, and the band notes say how far the model agrees with the transistors over the band. The output noise is an estimate from .noise at codes 0, 511 and 1023, 16.9 to 19.4 uV rms over the first Nyquist zone, an SNR of 72.7 to 75.1 dB for a full-scale sine, and the load resistors make noise in that analysis at 4kTR within 0.2 % (`make noise` on the sources of commit 1ed4952, noise notes).
+At the two crossings added with the segmented core (slow and hot at low supply, fast and cold at high supply) every row that the sign-off meets is met, except that the static bench at fast and cold was stopped for time (crossing notes). The four crossings of the binary design, `make yield`, `make noise`, `make characterise` and `make datasheet` were not run again on the segmented core, so the yield, noise, characterisation notes and the datasheet still describe the binary design (`signoff/pending`).
 
-Across the transmit band the DAC now holds 60 dB on the transistors. At tt SFDR reads 65.9 dB or more at every band tone from 5.47 to 47.7 MHz (69.85 dB at 28.9 MHz, within 1 dB of the ideal held record at every tone up to 35 MHz), and at ss 66.9 dB or more (`make band` on the sources of commit 1ed4952, band notes; its tone decks were written from commit a3645f3, whose cells differ from those of 1ed4952 only in comments). Before the bit-line cascodes the extracted array read 57.8 dB at 24.2 MHz at tt. Two figures that the band was expected to show are missed. The CRR capacitors do not improve the error spur at 24 to 29 MHz: their gain there is -2.6 and -2.3 dB at tt and -1.3 dB at ss, and it is positive only at 47.7 MHz. They do keep the off side of the array at 0.0011 LSB or less 8 ns after turn-off, against 1.46 to 1.66 LSB without them, and lower the midscale glitch from 1.00 to 0.64 pV s at tt. The model agrees with the transistors within 3 dB at 12 of the 16 band tones at tt (8 bins, with and without the CRR capacitors) and reads 3.1 to 4.5 dB low at the other four (18.0 MHz with and without them, 41.4 and 47.7 MHz), so its 1024-clock records and its yield SFDR are the model's only (band notes). Both are listed in `signoff/pending` and in the failure notes.
-
-Before the corners were counted as closed, each block's shortest bench ran at the four crossings of the specification's ranges (slow and cold at high supply, fast and hot at low supply, and each process with its passives swapped). Every row was met there, the headroom row after the bias was mended for fast transistors with high resistors (crossing notes, failure notes). The tone and the model were not run at the crossings.
-
-Planted faults, each caught in the run above: `tests/faults/bit8_switch_on_b7.patch` wires bit 8's switch cell to the bit-7 current line and fails function_tt (170.6 LSB); `tests/faults/dp9_wire_load_unit_slip.patch` types the wire load on the bit-9 switch gate as 3.6 pF instead of 3.6 fF, so the model bench measures bit 9 switching late and model_sfdr_tt fails (40.7 dB); `tests/faults/array_bit9_unit_on_b8.patch` wires one bit-9 unit of the layout to the b8 track, which LVS accepts because it merges parallel units within 1 %, and fails the bit-weight row (1.0 LSB), and `tests/test_array_drawing.py`, which traces the drawing, also refuses it (b8 reaches 257 units); `tests/faults/bit8_half_cell.patch` gives bit 8 of the schematic too few units and fails LVS. Tubsteer has no logic, so the checks and the fault that apply to logic have nothing to judge.
+Planted faults: `tests/faults/t8_switch_on_t7_line.patch` wires unary source t8's switch cell to the bit line of t7 and fails function_tt; `tests/faults/array_unary_unit_narrow.patch` draws one unit of u14 1.0 um wide, which LVS accepts because it compares merged widths within 1 %, and fails the bit-weight row; `tests/faults/unary7_half_cell.patch` gives u7 of the schematic 32 units and fails LVS; all three were caught in the run above. `tests/faults/t7_weight_slip.patch` types the weight of t7's switch cell as 4 and is not caught by model_sfdr_tt (listed in `signoff/pending`). The decoder, and with it the logic fault, is not built yet.
 
 ## Use
 

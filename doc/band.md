@@ -3,61 +3,39 @@
 
 A powerline transmitter uses the band up to 30 MHz, where transition errors grow with the tone frequency. Each tone is a full-scale sine of the tone bench's record, 128 analysed clocks at 100 MS/s after 4 warm-up clocks, with the tone in the bin given. The ideal held record of the same codes sets the quantization floor and carries the sinc droop of the held output, so its SFDR is given beside each bin. The error spur is the largest line in the first Nyquist zone after the ideal held record, with its gain, offset and delay fitted, is subtracted from v_diff by the same exact integral. It is given in dBc of the tone with its bin. The CRR gain is the error spur without the CRR capacitors less the error spur with them, so a positive gain means that the CRR capacitors lower the largest error line.
 
-Every figure comes from one run of `make band` on the sources of commit 1ed4952. It ran `signoff sim benches/band.toml tone_bin7 tone_bin7_nocrr tone_bin15 tone_bin15_nocrr tone_bin23 tone_bin23_nocrr tone_bin31 tone_bin31_nocrr tone_bin37 tone_bin37_nocrr tone_bin45 tone_bin45_nocrr tone_bin53 tone_bin53_nocrr tone_bin61 tone_bin61_nocrr --corner tt,ss`, then `signoff sim benches/band.toml midscale midscale_nocrr switch_cell switch_cell_nocrr --corner tt,ss,ff`, then `signoff sim benches/band.toml model_band model_band_nocrr --corner tt,ss,ff` into build/signoff/band_model. The whole-DAC benches (the tones and midscale) simulate the schematic blocks with the extracted array, capacitance only. switch_cell simulates the schematic switch cells on stand-ins of the array. The columns marked model come from the real-number model, whose parameters model_band and model_band_nocrr measure on the transistors at the corner (schematic blocks with the extracted array), model_band_nocrr its timing on the DAC without the CRR capacitors. The model's run holds tt, ss, ff, and a corner that it does not hold reads "not run".
+Every figure comes from one run of `make band` on the sources of commit 303b11e. It ran `signoff sim benches/band.toml tone_bin7 tone_bin7_nocrr tone_bin15 tone_bin15_nocrr tone_bin23 tone_bin23_nocrr tone_bin31 tone_bin31_nocrr tone_bin37 tone_bin37_nocrr tone_bin45 tone_bin45_nocrr tone_bin53 tone_bin53_nocrr tone_bin61 tone_bin61_nocrr --corner tt`, then `signoff sim benches/band.toml midscale midscale_nocrr switch_cell switch_cell_nocrr --corner tt,ss,ff`, then `signoff sim benches/band.toml model_band model_band_nocrr --corner tt,ss,ff` into build/signoff/band_model. The whole-DAC benches (the tones and midscale) simulate the schematic blocks with the extracted array, capacitance only. switch_cell simulates the schematic switch cells on stand-ins of the array. The columns marked model come from the real-number model, whose parameters model_band and model_band_nocrr measure on the transistors at the corner (schematic blocks with the extracted array), model_band_nocrr its timing on the DAC without the CRR capacitors. The model's run holds tt, ss, ff, and a corner that it does not hold reads "not run".
+
+The tones were not run at ss and ff in this recording, so the transistors' band there is not shown and the model's columns at that corner stand alone.
 
 ## Tones at tt
 
 | Bin | Tone (MHz) | Ideal SFDR (dB) | SFDR (dB) | SFDR, model (dB) | Model less transistors (dB) | SFDR without CRR (dB) | SFDR without CRR, model (dB) | Model less transistors without CRR (dB) |
 |---|---|---|---|---|---|---|---|---|
-| 7 | 5.47 | 70.2 | 69.69 | 69.56 | -0.13 | 69.87 | 70.04 | +0.17 |
-| 15 | 11.72 | 70.6 | 70.78 | 68.63 | -2.15 | 70.47 | 70.07 | -0.40 |
-| 23 | 17.97 | 71.1 | 71.23 | 67.96 | -3.27 | 71.12 | 67.76 | -3.36 |
-| 31 | 24.22 | 69.7 | 70.22 | 69.85 | -0.37 | 70.15 | 68.96 | -1.19 |
-| 37 | 28.91 | 69.4 | 69.85 | 69.39 | -0.45 | 69.77 | 69.45 | -0.32 |
-| 45 | 35.16 | 68.5 | 68.83 | 68.41 | -0.42 | 68.84 | 68.48 | -0.36 |
-| 53 | 41.41 | 67.5 | 66.84 | 63.76 | -3.08 | 66.84 | 67.47 | +0.64 |
-| 61 | 47.66 | 66.5 | 65.92 | 61.40 | -4.51 | 65.81 | 66.48 | +0.67 |
+| 7 | 5.47 | 70.2 | 70.28 | 70.03 | -0.25 | 66.55 | 65.47 | -1.07 |
+| 15 | 11.72 | 70.6 | 70.37 | 70.47 | +0.10 | 70.73 | 69.35 | -1.37 |
+| 23 | 17.97 | 71.1 | 71.24 | 71.15 | -0.10 | 66.24 | 65.51 | -0.73 |
+| 31 | 24.22 | 69.7 | 69.89 | 69.97 | +0.08 | 66.83 | 66.94 | +0.11 |
+| 37 | 28.91 | 69.4 | 69.66 | 69.57 | -0.09 | 65.11 | 64.42 | -0.69 |
+| 45 | 35.16 | 68.5 | 68.64 | 68.58 | -0.06 | 68.97 | 68.74 | -0.23 |
+| 53 | 41.41 | 67.5 | 67.48 | 67.44 | -0.04 | 65.40 | 65.06 | -0.34 |
+| 61 | 47.66 | 66.5 | 66.65 | 66.53 | -0.12 | 64.07 | 63.58 | -0.49 |
 
 | Bin | Error spur (dBc) | Error spur, model (dBc) | Error spur without CRR (dBc) | Error spur without CRR, model (dBc) | CRR gain (dB) | CRR gain, model (dB) |
 |---|---|---|---|---|---|---|
-| 7 | -75.6 (bin 21) | -71.7 | -80.6 (bin 14) | -76.0 | -4.9 | -4.3 |
-| 15 | -72.9 (bin 45) | -68.7 | -78.8 (bin 30) | -70.1 | -5.9 | -1.4 |
-| 23 | -72.8 (bin 59) | -67.9 | -73.5 (bin 59) | -67.8 | -0.7 | +0.1 |
-| 31 | -70.5 (bin 35) | -72.3 | -73.1 (bin 35) | -69.0 | -2.6 | +3.3 |
-| 37 | -71.9 (bin 17) | -73.4 | -74.3 (bin 17) | -72.1 | -2.3 | +1.3 |
-| 45 | -72.7 (bin 7) | -69.2 | -78.8 (bin 38) | -76.5 | -6.1 | -7.4 |
-| 53 | -76.9 (bin 31) | -63.8 | -77.9 (bin 52) | -70.9 | -1.1 | -7.2 |
-| 61 | -79.3 (bin 60) | -61.4 | -75.2 (bin 60) | -66.6 | +4.0 | -5.2 |
+| 7 | -75.7 (bin 63) | -74.8 | -66.6 (bin 63) | -65.5 | +9.1 | +9.3 |
+| 15 | -78.0 (bin 45) | -75.2 | -71.8 (bin 37) | -69.4 | +6.3 | +5.8 |
+| 23 | -73.6 (bin 59) | -71.9 | -66.3 (bin 49) | -65.5 | +7.4 | +6.3 |
+| 31 | -72.3 (bin 35) | -70.9 | -66.7 (bin 35) | -66.9 | +5.5 | +4.0 |
+| 37 | -72.2 (bin 17) | -70.7 | -65.2 (bin 51) | -64.5 | +7.0 | +6.2 |
+| 45 | -73.1 (bin 7) | -71.5 | -69.5 (bin 21) | -69.1 | +3.6 | +2.4 |
+| 53 | -73.7 (bin 31) | -70.6 | -65.5 (bin 35) | -65.1 | +8.2 | +5.5 |
+| 61 | -73.2 (bin 37) | -69.1 | -64.1 (bin 37) | -63.6 | +9.1 | +5.5 |
 
-## Tones at ss
-
-| Bin | Tone (MHz) | Ideal SFDR (dB) | SFDR (dB) | SFDR, model (dB) | Model less transistors (dB) | SFDR without CRR (dB) | SFDR without CRR, model (dB) | Model less transistors without CRR (dB) |
-|---|---|---|---|---|---|---|---|---|
-| 7 | 5.47 | 70.2 | 69.71 | 69.46 | -0.25 | 69.80 | 69.93 | +0.13 |
-| 15 | 11.72 | 70.6 | 70.92 | 66.47 | -4.45 | 70.60 | 68.69 | -1.91 |
-| 23 | 17.97 | 71.1 | 70.87 | 65.80 | -5.07 | 70.59 | 67.07 | -3.53 |
-| 31 | 24.22 | 69.7 | 69.04 | 69.85 | +0.81 | 69.37 | 69.36 | -0.01 |
-| 37 | 28.91 | 69.4 | 68.07 | 69.34 | +1.28 | 68.65 | 69.41 | +0.75 |
-| 45 | 35.16 | 68.5 | 67.70 | 67.02 | -0.68 | 67.44 | 68.43 | +0.99 |
-| 53 | 41.41 | 67.5 | 67.31 | 61.62 | -5.68 | 67.50 | 67.44 | -0.07 |
-| 61 | 47.66 | 66.5 | 66.86 | 59.27 | -7.59 | 66.60 | 63.88 | -2.72 |
-
-| Bin | Error spur (dBc) | Error spur, model (dBc) | Error spur without CRR (dBc) | Error spur without CRR, model (dBc) | CRR gain (dB) | CRR gain, model (dB) |
-|---|---|---|---|---|---|---|
-| 7 | -76.1 (bin 21) | -69.8 | -77.5 (bin 14) | -73.9 | -1.4 | -4.1 |
-| 15 | -73.4 (bin 45) | -66.5 | -75.9 (bin 30) | -68.7 | -2.6 | -2.2 |
-| 23 | -71.1 (bin 59) | -65.8 | -71.8 (bin 59) | -67.1 | -0.7 | -1.3 |
-| 31 | -69.7 (bin 35) | -69.8 | -71.0 (bin 35) | -69.4 | -1.3 | +0.4 |
-| 37 | -70.4 (bin 17) | -71.4 | -71.6 (bin 17) | -73.9 | -1.3 | -2.5 |
-| 45 | -73.0 (bin 38) | -67.0 | -76.8 (bin 38) | -75.4 | -3.9 | -8.4 |
-| 53 | -75.2 (bin 22) | -61.6 | -75.8 (bin 31) | -67.5 | -0.6 | -5.8 |
-| 61 | -75.4 (bin 12) | -59.3 | -73.9 (bin 62) | -63.9 | +1.5 | -4.6 |
-
-On the transistors SFDR stays at 60 dB or more at every tone of the band. The model alone falls below 60 dB at 47.66 MHz at ss (59.27 dB), which the transistors do not show where they were run.
+On the transistors SFDR stays at 60 dB or more at every tone of the band.
 
 ## Agreement of the model
 
-At tt the model's SFDR differs from the transistors' by -4.5 to +0.7 dB over the band (largest -4.51 dB, bin 61), more than 3 dB at 4 of the 16 tones. The 1024-clock records below and the SFDR of the yield notes are therefore the model's only, not the DAC's, and each is given with the disagreement measured at its corner.
+At tt the model's SFDR lies within 3 dB of the transistors' at every band tone, with and without CRR (largest difference -1.37 dB, bin 15 without CRR), so its 1024-clock records and the SFDR of the yield notes stand for the DAC.
 
 ## Model at every corner
 
@@ -65,37 +43,37 @@ With the CRR capacitors:
 
 | Bin | SFDR tt (dB) | SFDR ss (dB) | SFDR ff (dB) | Error spur tt (dBc) | Error spur ss (dBc) | Error spur ff (dBc) |
 |---|---|---|---|---|---|---|
-| 7 | 69.56 | 69.46 | 69.44 | -71.7 | -69.8 | -71.3 |
-| 15 | 68.63 | 66.47 | 69.00 | -68.7 | -66.5 | -69.1 |
-| 23 | 67.96 | 65.80 | 68.86 | -67.9 | -65.8 | -68.8 |
-| 31 | 69.85 | 69.85 | 69.85 | -72.3 | -69.8 | -72.4 |
-| 37 | 69.39 | 69.34 | 69.38 | -73.4 | -71.4 | -73.2 |
-| 45 | 68.41 | 67.02 | 67.79 | -69.2 | -67.0 | -67.7 |
-| 53 | 63.76 | 61.62 | 63.44 | -63.8 | -61.6 | -63.4 |
-| 61 | 61.40 | 59.27 | 61.44 | -61.4 | -59.3 | -61.4 |
+| 7 | 70.03 | 70.04 | 70.01 | -74.8 | -75.3 | -75.1 |
+| 15 | 70.47 | 70.45 | 70.51 | -75.2 | -75.5 | -74.5 |
+| 23 | 71.15 | 71.16 | 71.13 | -71.9 | -71.9 | -71.3 |
+| 31 | 69.97 | 70.00 | 70.01 | -70.9 | -70.9 | -70.2 |
+| 37 | 69.57 | 69.55 | 69.59 | -70.7 | -70.5 | -70.0 |
+| 45 | 68.58 | 68.55 | 68.61 | -71.5 | -71.2 | -69.5 |
+| 53 | 67.44 | 67.44 | 67.43 | -70.6 | -70.2 | -68.3 |
+| 61 | 66.53 | 66.50 | 66.56 | -69.1 | -68.7 | -66.9 |
 
 Without the CRR capacitors:
 
 | Bin | SFDR tt (dB) | SFDR ss (dB) | SFDR ff (dB) | Error spur tt (dBc) | Error spur ss (dBc) | Error spur ff (dBc) |
 |---|---|---|---|---|---|---|
-| 7 | 70.04 | 69.93 | 69.95 | -76.0 | -73.9 | -78.4 |
-| 15 | 70.07 | 68.69 | 70.55 | -70.1 | -68.7 | -73.1 |
-| 23 | 67.76 | 67.07 | 70.54 | -67.8 | -67.1 | -70.6 |
-| 31 | 68.96 | 69.36 | 69.75 | -69.0 | -69.4 | -72.0 |
-| 37 | 69.45 | 69.41 | 69.45 | -72.1 | -73.9 | -75.0 |
-| 45 | 68.48 | 68.43 | 68.48 | -76.5 | -75.4 | -78.9 |
-| 53 | 67.47 | 67.44 | 67.45 | -70.9 | -67.5 | -72.9 |
-| 61 | 66.48 | 63.88 | 66.50 | -66.6 | -63.9 | -68.8 |
+| 7 | 65.47 | 67.44 | 64.03 | -65.5 | -67.5 | -64.1 |
+| 15 | 69.35 | 71.10 | 67.81 | -69.4 | -71.6 | -67.8 |
+| 23 | 65.51 | 67.50 | 64.05 | -65.5 | -67.5 | -64.1 |
+| 31 | 66.94 | 68.45 | 65.47 | -66.9 | -68.4 | -65.4 |
+| 37 | 64.42 | 66.37 | 62.96 | -64.5 | -66.4 | -63.0 |
+| 45 | 68.74 | 68.76 | 67.41 | -69.1 | -71.2 | -67.5 |
+| 53 | 65.06 | 66.97 | 63.58 | -65.1 | -67.0 | -63.6 |
+| 61 | 63.58 | 65.47 | 62.10 | -63.6 | -65.5 | -62.1 |
 
-## 1024-clock record, the model's only
+## 1024-clock record
 
 A record of 1024 clocks with the tone in bin 297 (29.0 MHz) lowers the quantization floor to about 77 dB, so the error spur and the CRR gain show more plainly. It runs on the model alone. The last column is the model's SFDR less the transistors' over the band tones at the same corner, with and without CRR.
 
 | Corner | Ideal SFDR (dB) | SFDR (dB) | SFDR without CRR (dB) | Error spur (dBc) | Error spur without CRR (dBc) | CRR gain (dB) | Model less transistors, band tones (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 77.1 | 73.53 | 72.68 | -73.4 (bin 461) | -72.3 (bin 133) | +1.1 | -4.5 to +0.7 |
-| ss | 77.1 | 71.49 | 73.55 | -71.4 (bin 461) | -73.4 (bin 461) | -2.1 | -7.6 to +1.3 |
-| ff | 77.1 | 72.21 | 75.72 | -73.0 (bin 133) | -75.2 (bin 133) | -2.1 | not measured |
+| tt | 77.1 | 70.27 | 68.95 | -70.7 (bin 133) | -69.3 (bin 133) | +1.5 | -1.4 to +0.1 |
+| ss | 77.1 | 70.14 | 69.82 | -70.6 (bin 133) | -70.2 (bin 133) | +0.4 | not measured |
+| ff | 77.1 | 69.61 | 67.63 | -70.0 (bin 133) | -67.9 (bin 133) | +2.1 | not measured |
 
 ## CRR capacitors and the other figures
 
@@ -103,8 +81,8 @@ Midscale settling and glitch are the midscale bench's, and the off-side current 
 
 | Figure | tt | tt without CRR | ss | ss without CRR | ff | ff without CRR | Bench |
 |---|---|---|---|---|---|---|---|
-| Midscale settling (ns) | 1.01 | 1.04 | 1.31 | 1.35 | 0.99 | 1.07 | midscale |
-| Midscale glitch (pV s) | 0.64 | 1.00 | 0.78 | 1.24 | 0.58 | 1.10 | midscale |
-| Off side 8 ns after turn-off (LSB) | 0.0005 | 1.5535 | 0.0001 | 1.4557 | 0.0011 | 1.6579 | switch_cell |
+| Midscale settling (ns) | 1.37 | 2.52 | 1.64 | 2.58 | 1.18 | 2.75 | midscale |
+| Midscale glitch (pV s) | 1.23 | 2.98 | 1.48 | 2.85 | 1.05 | 3.29 | midscale |
+| Off side 8 ns after turn-off (LSB) | 0.0003 | 1.7079 | 0.0000 | 1.5881 | 0.0018 | 1.8414 | switch_cell |
 
 ![SFDR and error spur against the tone frequency](plots/band.png)

@@ -176,4 +176,4 @@ In the old step record every unary turn-on came in a climb of turn-ons alone. Th
 
 ## Segmented core: model fault no longer caught
 
-The planted model fault of the segmented core first typed the wire load on dp_t7 as 3.6 pF instead of 3.6 fF. With the first step record the model read 59.52 dB, only 0.48 dB under the row, and with the present record, in which each unary turn-on follows a turn-off, it read 60.12 dB (`signoff run signoff/tubsteer.toml --only faults` on the sources of commit 303b11e), so the row model_sfdr_tt no longer failed. A slip that swapped t7's outputs was tried next, but the model's metered netlist refuses a switch cell off outp and outn, so the model bench stopped without a figure instead of moving one. The fault now types the weight of t7's switch cell as 4 instead of 64.
+The planted model fault of the segmented core first typed the wire load on dp_t7 as 3.6 pF instead of 3.6 fF. With the first step record the model read 59.52 dB, only 0.48 dB under the row, and with the present record, in which each unary turn-on follows a turn-off, it read 60.12 dB (`signoff run signoff/tubsteer.toml --only faults` on the sources of commit 303b11e), so the row model_sfdr_tt no longer failed. A slip that swapped t7's outputs was tried next, but the model's metered netlist refuses a switch cell off outp and outn, so the model bench stopped without a figure instead of moving one. The fault now types the weight of t7's switch cell as 4 instead of 64, which the model does not catch either: the array still feeds the cell its 64 units, and the model bench reads 70.02 dB at tt (signoff sim model on the patched sources of commit 9b76230). The fault stays in and is listed in signoff/pending.

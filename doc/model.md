@@ -85,7 +85,7 @@ No constant of the circuit is typed into the model's parameters. The supply is t
 | `python3 benches/model.py units` | model_units | the DC run alone, for the unit currents of a mismatch sample (`make yield`) |
 | `python3 benches/model.py band`, `band_nocrr` | model_band, model_band_nocrr | the band tones and a 1024-clock record at 29.0 MHz, with the timing of the core with or without its CRR capacitors (`make band`) |
 
-The planted fault `tests/faults/t7_weight_slip.patch` types the weight of unary source t7's switch cell as 4 instead of 64. The model bench measures t7's current and timing on that cell, and the row model_sfdr_tt fails. A wire load on dp_t7 typed as 3.6 pF instead of 3.6 fF, the first form of this fault, read 60.12 dB with the present step record and was no longer caught (failure notes).
+The planted fault `tests/faults/t7_weight_slip.patch` types the weight of unary source t7's switch cell as 4 instead of 64. The model bench measures t7's current and timing on that cell, but the row model_sfdr_tt does not fail (70.02 dB at tt), so the fault stands in signoff/pending. A wire load on dp_t7 typed as 3.6 pF instead of 3.6 fF, the first form of this fault, read 60.12 dB with the present step record and was no longer caught (failure notes).
 
 ## Agreement
 
