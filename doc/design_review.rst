@@ -160,7 +160,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R27
      - The CRR edge rows judge bit 9 alone in a switch-cell bench with PWL gates, while in the whole DAC at ss bit 9 leads by 136 to 139 ps and bit 5's replacement trails its switch threshold by 5 ps; process and temperature are paired one way only.
      - moderate
-     - The lead and lag of every cell come from the whole-DAC midscale bench at every corner; the crossings add slow-hot and fast-cold.
+     - Every cell's replacement lead and lift lag come from the whole-DAC midscale bench at every corner; the crossings add slow-hot and fast-cold.
      - Rows ``crr_replace_lead`` and ``crr_lift_lag`` on the worst of the 21 cells; ``make crossings`` at ss_hot_low_supply and ff_cold_high_supply (crossing notes).
    * - R28
      - The model's timing is fitted on each cell's metered output current, which carries the charge of that cell's own output capacitance, so the model gave bit 9 a lag of 15.8 ps that the transistors do not have and read 61.40 dB at 47.7 MHz against 65.92.
