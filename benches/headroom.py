@@ -22,8 +22,11 @@ def main():
     listed = headroom.devices(Path(cells).read_text())
     rest = rest.replace(".control\n", headroom.probes() + ".control\n", 1)
     text = spice.deck(f"{title}\n{rest}", header, cells) + headroom.control_lines(listed) + ".endc\n.end\n"
-    margins, capacitance = headroom.read(spice.run(folder, "headroom", text), listed)
+    output = spice.run(folder, "headroom", text)
+    margins, capacitance = headroom.read(output, listed)
 
+    for name, value in headroom.cell_figures(output).items():
+        print(f"t7_{name} = {value:.3f}")
     label, value = headroom.worst(margins)
     print(f"margin_mv = {value * 1e3:.2f}")
     print(f"least margin: {label}", file=sys.stderr)

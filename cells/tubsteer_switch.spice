@@ -21,8 +21,8 @@
 xbl com vbl line vss sky130_fd_pr__nfet_01v8 w={wcas} l=0.15 nf=1 ad={wcas*0.29} as={wcas*0.29} pd={2*(wcas+0.29)} ps={2*(wcas+0.29)} $ output cascode's density, so com follows x in every cell; 118 mv past vdsat at ss, 121 mv at ff (headroom bench)
 
 * switches, those of the unary cell in every cell, so each latch sees one load
-xswp xp dp com vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ triode drop 17 mv at ss, 14 mv at ff in a unary cell (headroom bench)
-xswn xn dn com vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ triode drop 17 mv at ss, 14 mv at ff in a unary cell (headroom bench)
+xswp xp dp com vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ triode drop 16 mv at ss, 13 mv at ff in a unary cell (headroom bench, t7_switch_drop_mv)
+xswn xn dn com vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ triode drop 16 mv at ss, 13 mv at ff in a unary cell (headroom bench, t7_switch_drop_mv)
 
 * output cascodes
 xcasp outp vbc xp vss sky130_fd_pr__nfet_01v8 w={wcas} l=0.15 nf=1 ad={wcas*0.29} as={wcas*0.29} pd={2*(wcas+0.29)} ps={2*(wcas+0.29)} $ 2.4 ua/um, near weak inversion, vdsat 44 mv at ss, 64 mv at ff (headroom bench)

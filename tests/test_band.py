@@ -177,20 +177,37 @@ def test_summary_without_the_model_reads_not_run(tmp_path):
 
 def test_summary_sets_the_model_beside_the_transistors(tmp_path):
     tones, compare = fake_results(tmp_path)
-    model = write_model(tmp_path)
+    model = write_model(tmp_path, corners=band.CORNERS)
     plot_path = tmp_path / "plots" / "band.png"
     plot_path.parent.mkdir()
     text = band.report(tones, compare, model, RUN, plot_path, "plots/band.png")
     assert "| 7 | 5.47 | 69.4 | 65.00 | 66.10 | +1.10 | 65.00 | 65.10 | +0.10 |" in text
     assert "| 7 | -70.0 (bin 21) | -71.2 | -68.5 (bin 21) | -70.0 | +1.5 | +1.2 |" in text
-    assert "| 7 | 66.10 | not run | not run | -71.2 | not run | not run |" in text
+    assert "| 7 | 66.10 | 66.10 | 66.10 | -71.2 | -71.2 | -71.2 |" in text
     assert "| tt | 77.1 | 71.10 | 70.10 | -76.2 (bin 379) | -75.0 (bin 379) | +1.2 | +0.1 to +1.1 |" in text
-    assert "| ss | not run | not run | not run | not run | not run | not run | not measured |" in text
-    assert "within 3 dB of the transistors' at every band tone" in text
+    assert "| ss | 77.1 | 71.10 | 70.10 | -76.2 (bin 379) | -75.0 (bin 379) | +1.2 | +1.1 to +2.1 |" in text
+    for corner in band.CORNERS:
+        assert f"At {corner} the model's SFDR lies within 3 dB of the transistors' at every band tone" in text
+    assert "stand for the DAC" in text
     assert "## 1024-clock record\n" in text
     assert "model's only" not in text
     assert plot_path.is_file()
     assert "(plots/band.png)" in text
+
+
+def assert_long_records_are_the_models_only(text):
+    assert "SFDR of the yield notes are therefore the model's only" in text
+    assert "## 1024-clock record, the model's only" in text
+
+
+def test_summary_takes_a_corner_without_the_model_as_no_agreement(tmp_path):
+    # tones at tt, ss and ff, the model at tt alone: agreement at tt does not speak for ss and ff
+    tones, compare = fake_results(tmp_path)
+    text = band.report(tones, compare, write_model(tmp_path), RUN)
+    assert "At tt the model's SFDR lies within 3 dB of the transistors' at every band tone" in text
+    assert "The model did not run at ss" in text
+    assert "The model did not run at ff" in text
+    assert_long_records_are_the_models_only(text)
 
 
 def test_summary_marks_the_long_records_as_the_models_only_on_disagreement(tmp_path):
@@ -202,8 +219,7 @@ def test_summary_marks_the_long_records_as_the_models_only_on_disagreement(tmp_p
     assert "differs from the transistors' by +0.1 to +3.5 dB" in text
     assert "largest +3.50 dB, bin 31" in text
     assert "more than 3 dB at 1 of the 16 tones" in text
-    assert "SFDR of the yield notes are therefore the model's only" in text
-    assert "## 1024-clock record, the model's only" in text
+    assert_long_records_are_the_models_only(text)
     assert "| tt | 77.1 | 71.10 | 70.10 | -76.2 (bin 379) | -75.0 (bin 379) | +1.2 | +0.1 to +3.5 |" in text
     assert "| ss | 77.1 | 71.10 | 70.10 | -76.2 (bin 379) | -75.0 (bin 379) | +1.2 | +1.1 to +4.5 |" in text
     assert "| ff | not run |" in text

@@ -122,7 +122,8 @@ def test_run_without_figures_fails(tmp_path):
 def test_committed_band_notes_are_read():
     band = datasheet.read_band(DOC / "band.md")
     assert band["tones"][31]["sfdr"]["tt"] == pytest.approx(69.89)
-    assert "ss" not in band["tones"][31]["sfdr"]
+    assert band["tones"][31]["sfdr"]["ss"] == pytest.approx(69.80)
+    assert band["tones"][31]["sfdr"]["ff"] == pytest.approx(69.94)
     assert band["tones"][7]["ideal"] == pytest.approx(70.2)
 
 

@@ -145,3 +145,12 @@ def test_spread_over_the_unary_cells_and_over_every_weight():
 def test_one_source_of_each_weight_heaviest_first():
     assert headroom.by_weight() == ["t0", "b5", "b4", "b3", "b2", "b1", "b0"]
     assert headroom.unary() == [f"t{k}" for k in range(15)]
+
+
+def test_cell_figures_need_every_figure_of_t7():
+    output = "\n".join(f"cell {name} 1.5" for name, _ in headroom.CELL_FIGURES)
+    assert headroom.cell_figures(output)["switch_drop_mv"] == 1.5
+    with pytest.raises(MeasurementError, match="cascode_vdsat_mv"):
+        headroom.cell_figures(output.replace("cell cascode_vdsat_mv 1.5", ""))
+    with pytest.raises(MeasurementError, match="unreadable cell line"):
+        headroom.cell_figures(output + "\ncell switch_drop_mv")

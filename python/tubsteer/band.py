@@ -380,22 +380,39 @@ def range_text(differences):
     return f"{min(values):+.1f} to {max(values):+.1f}"
 
 
-def agreement_text(band, columns):
-    differences = disagreement(band["tt"], columns, "tt")
-    if differences is None:
-        return (f"The model did not run at tt, so its agreement with the transistors over the band is not shown, and "
-                "its 1024-clock records and the SFDR of the yield notes are the model's only.")
-    worst, worst_bin, worst_crr = max(differences, key=lambda entry: abs(entry[0]))
-    outside = sum(abs(difference) > AGREEMENT_DB for difference, _, _ in differences)
-    where = f"bin {worst_bin}{'' if worst_crr else ' without CRR'}"
-    if agrees(differences):
-        return (f"At tt the model's SFDR lies within {AGREEMENT_DB} dB of the transistors' at every band tone, with and "
-                f"without CRR (largest difference {worst:+.2f} dB, {where}), so its 1024-clock records and the SFDR "
-                "of the yield notes stand for the DAC.")
-    return (f"At tt the model's SFDR differs from the transistors' by {range_text(differences)} dB over the band "
-            f"(largest {worst:+.2f} dB, {where}), more than {AGREEMENT_DB} dB at {outside} of the {len(differences)} "
-            "tones. The 1024-clock records below and the SFDR of the yield notes are therefore the model's only, "
-            "not the DAC's, and each is given with the disagreement measured at its corner.")
+def disagreements(band, columns):
+    """Model less transistors at every corner whose tones ran (None where the model did not)."""
+    return {corner: disagreement(band[corner], columns, corner) for corner in band}
+
+
+def agrees_everywhere(differences):
+    """The model stands for the DAC only where it agrees at every corner of the band."""
+    return bool(differences) and all(agrees(entries) for entries in differences.values())
+
+
+def agreement_text(differences):
+    sentences = []
+    for corner, entries in differences.items():
+        if entries is None:
+            sentences.append(f"The model did not run at {corner}, so its agreement with the transistors there is not shown.")
+            continue
+        worst, worst_bin, worst_crr = max(entries, key=lambda entry: abs(entry[0]))
+        outside = sum(abs(difference) > AGREEMENT_DB for difference, _, _ in entries)
+        where = f"bin {worst_bin}{'' if worst_crr else ' without CRR'}"
+        if agrees(entries):
+            sentences.append(f"At {corner} the model's SFDR lies within {AGREEMENT_DB} dB of the transistors' at every "
+                             f"band tone, with and without CRR (largest difference {worst:+.2f} dB, {where}).")
+        else:
+            sentences.append(f"At {corner} the model's SFDR differs from the transistors' by {range_text(entries)} dB "
+                             f"over the band (largest {worst:+.2f} dB, {where}), more than {AGREEMENT_DB} dB at {outside} "
+                             f"of the {len(entries)} tones.")
+    if agrees_everywhere(differences):
+        sentences.append("So the model agrees at every corner of the band, and its 1024-clock records below stand for "
+                         "the DAC, as would a yield run of the same model and sources.")
+    else:
+        sentences.append("The 1024-clock records below and the SFDR of the yield notes are therefore the model's only, "
+                         "not the DAC's, and each is given with the disagreement measured at its corner.")
+    return " ".join(sentences)
 
 
 def below_text(band, columns):
@@ -421,6 +438,12 @@ def below_text(band, columns):
                 "holds only for the 5.47 MHz tone, so these are no missed rows, but the DAC does not hold 60 dB across the band.")
     else:
         text = f"On the transistors SFDR stays at {SFDR_ROW_DB:g} dB or more at every tone of the band."
+    least = []
+    for corner in band:
+        figure, tone_bin = min((band[corner][tone_bin][True]["sfdr_db"], tone_bin) for tone_bin in BINS)
+        least.append(f"{figure:.2f} dB at {corner} ({tone_mhz(tone_bin):.2f} MHz)")
+    if least:
+        text += f" With the CRR capacitors the least SFDR over the band tones is {', '.join(least)}."
     if model_low:
         text += (f" The model alone falls below {SFDR_ROW_DB:g} dB at {'; '.join(model_low)}, which the transistors "
                  "do not show where they were run.")
@@ -513,7 +536,8 @@ def document(band, others, columns, run, model_folder):
     tones = " ".join(tone_benches())
     compared = " ".join(compare_benches())
     model_state = [corner for corner in CORNERS if columns[corner, True] is not None or columns[corner, False] is not None]
-    long_heading = "1024-clock record" + ("" if agrees(disagreement(band["tt"], columns, "tt")) else ", the model's only")
+    differences = disagreements(band, columns)
+    long_heading = "1024-clock record" + ("" if agrees_everywhere(differences) else ", the model's only")
     lines = [
         "<!-- generated by python/tubsteer/band.py (make band); rerun it rather than editing this file -->",
         "# SFDR over the band",
@@ -561,7 +585,7 @@ def document(band, others, columns, run, model_folder):
         "",
         "## Agreement of the model",
         "",
-        agreement_text(band, columns),
+        agreement_text(differences),
         "",
         "## Model at every corner",
         "",

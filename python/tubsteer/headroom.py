@@ -128,6 +128,10 @@ def control_lines(listed):
     for index, (label, path) in enumerate(listed):
         lines.append(f"let margin = {path}[vds] - {path}[vdsat]")
         lines.append(f'echo "margin {index} $&margin"')
+    # operating point of unary cell t7, whose figures stand beside the switch cell's devices
+    for name, expression in CELL_FIGURES:
+        lines.append(f"let cell = {expression}")
+        lines.append(f'echo "cell {name} $&cell"')
     # every cell at 1 GHz, and one cell of each weight at 100 MHz
     low_sources = by_weight()
     for source in COM_SOURCES:
@@ -140,6 +144,35 @@ def control_lines(listed):
             lines.append(f'echo "com {source} {tag} $&cap"')
         lines.append(f"alter iprobe_{source} acmag=0")
     return "\n".join(lines) + "\n"
+
+
+def _t7(device, value):
+    return f"{device_path(f'xswitch_t7.{device}', NFET)}[{value}]"
+
+
+# name, ngspice expression: the on side at full scale is p
+CELL_FIGURES = (
+    ("switch_drop_mv", f"1e3*{_t7('xswp', 'vds')}"),
+    ("cascode_vdsat_mv", f"1e3*{_t7('xcasp', 'vdsat')}"),
+    ("cascode_ua_per_um", f"{_t7('xcasp', 'id')}/{_t7('xcasp', 'w')}"),
+    ("decouple_vbc_pf", f"1e12*{_t7('xdecouple_vbc', 'cgg')}"),
+    ("decouple_vbl_pf", f"1e12*{_t7('xdecouple_vbl', 'cgg')}"),
+)
+
+
+def cell_figures(output):
+    """The operating figures of unary cell t7 echoed by control_lines, every one required."""
+    found = {}
+    for line in output.splitlines():
+        fields = line.split()
+        if fields[:1] == ["cell"]:
+            if len(fields) != 3 or fields[1] not in dict(CELL_FIGURES):
+                raise MeasurementError(f"unreadable cell line: {line!r}")
+            found[fields[1]] = finite_number(fields[2], line)
+    missing = [name for name, _ in CELL_FIGURES if name not in found]
+    if missing:
+        raise MeasurementError(f"no {', '.join(missing)} for unary cell t7")
+    return found
 
 
 def probes():

@@ -24,7 +24,7 @@ Every one of the 21 switch cells has the same switch pair and the same CRR inver
 
 ## Results
 
-Every figure in the table comes from one run: `.ci/run`, which calls `make check`, on a clean clone of commit 9b76230 with an empty HOME, on 8 cores. It exited 2 after 35 min 53 s and used 158.9 CPU minutes of user time and 1.8 of system time. signoff/array.toml ends SIGNOFF PASS. signoff/tubsteer.toml ended SIGNOFF FAIL on one item, the planted model fault t7_weight_slip, which the model did not catch; that fault now stands in `signoff/pending` with the open rows bit_skew and com_capacitance_spread, and every other row and goal passed. Commits after 9b76230 change only documents, comments and the pending list. The current-source array is the extracted layout, capacitance only, and every other block is the schematic with junction areas and estimated wire loads. signoff prints such rows as "met on the schematic" because part of each bench is schematic. The model rows are the real-number model, whose parameters the model bench measures on those same transistors at the corner. Each value is the worst at its corner: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) or ff (1.98 V, 125 C, low).
+Every figure in the table comes from one run: `.ci/run`, which calls `make check`, on a clean clone with an empty HOME of a commit that did not land (the cells, decks and planted faults of this one, commit acbbe96 with the fault t7_gates_swapped), on 8 cores. It exited 0 after 41 min 16 s and used 198.5 CPU minutes of user time and 2.2 of system time, 0.7 over the budget of 200 (run-time notes, `signoff/pending`). signoff/array.toml ends SIGNOFF PASS. signoff/tubsteer.toml ends SIGNOFF OPEN: every row and goal passed except the open rows bit_skew and com_capacitance_spread, and every planted fault was caught except the model fault t7_weight_slip, all three in `signoff/pending`. This commit adds to that run's sources documents, the pending list, a printer of the model notes' timing table, a device comment, and the headroom bench's print of unary cell t7's operating figures (no row reads them), each with its tests; no CI run of it has ended yet. The current-source array is the extracted layout, capacitance only, and every other block is the schematic with junction areas and estimated wire loads. signoff prints such rows as "met on the schematic" because part of each bench is schematic. The model rows are the real-number model, whose parameters the model bench measures on those same transistors at the corner. Each value is the worst at its corner: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) or ff (1.98 V, 125 C, low).
 
 | Figure | Limit | tt | ss | ff | Row |
 |---|---|---|---|---|---|
@@ -69,13 +69,13 @@ The rows without a limit in the specification are the project's own, with their 
 
 SFDR meets the 66 dB stretch row at every corner, within 0.1 dB of the 70.2 dB of an ideal 10-bit record. With the CRR capacitors removed the tone reads 66.55 dB at tt, so the SFDR gain that the specification asks to be printed is +3.7 dB (goal crr_gain_db). DNL of the segmented array is at most 0.138 LSB over the eight seeds at ss, against 0.303 LSB for the binary design.
 
-Across the transmit band the transistors hold 66.65 dB or more at every band tone from 5.47 to 47.7 MHz at tt, and the CRR capacitors lower the error spur at 24.2 and 28.9 MHz by 5.5 and 7.0 dB (-72.3 and -72.2 dBc against -66.7 and -65.2 dBc without them). The model agrees with the transistors within -1.4 to +0.1 dB at all 16 band tones at tt (`make band` on the sources of commit 303b11e, band notes). Its comparison stage ended non-zero on the open row bit_skew, so its file completed was written after every figure had been checked and the model stage was run with the same command; `make band` now does both itself. The tones at ss and ff were not run for lack of machine time (`signoff/pending`). `make crr-sweep` on the same sources played the two tones with every CRR capacitor at 0, 0.5, 1 and 2 times its X-node size: the size taken, once the X-node size, gives the lowest error spur at both tones (CRR sweep notes).
+Across the transmit band the transistors hold 66.58 dB or more at every band tone from 5.47 to 47.7 MHz at tt, ss and ff (66.65, 66.58 and 66.61 dB, each at 47.7 MHz), and the CRR capacitors lower the error spur at 24.2 and 28.9 MHz by 4.7 to 7.5 dB (-72.3 and -72.2 dBc at tt against -66.7 and -65.2 dBc without them). The model agrees with the transistors within 3 dB at all 16 band tones at every corner (-1.4 to +0.1 dB at tt, -0.8 to +0.4 at ss, -1.7 to +0.3 at ff), so its 1024-clock records stand for the DAC (`make band` on the sources of commit acbbe96, whose cells are those of the CI run named above; band notes). `make crr-sweep` on the sources of commit 303b11e, the same cells, played the two tones with every CRR capacitor at 0, 0.5, 1 and 2 times its X-node size: the size taken, once the X-node size, gives the lowest error spur at both tones (CRR sweep notes).
 
-The row bit_skew is open. All 21 gates cross the switch threshold within 2 ps of each other, but the binary cells' currents follow the other switch's rising edge through the unary cell's switch pair, which is large against their current (11.2, 13.8 and 51.5 ps at tt, ss and ff, three attempts in the failure notes). The row com_capacitance_spread cannot hold under the one-geometry rule of the segmented core, since node com per unit current grows as the weight falls (2.87 to 3.10 over the cells of weight 8 and up). The error spur at the band edge misses the -74 dBc that the segmented core was expected to reach by about 2 dB.
+The row bit_skew is open. All 21 gates cross the switch threshold within 2 ps of each other, but the binary cells' currents follow the other switch's rising edge through the unary cell's switch pair, which is large against their current (11.2, 13.8 and 51.5 ps at tt, ss and ff, three attempts in the failure notes). The row com_capacitance_spread cannot hold under the one-geometry rule of the segmented core, since node com per unit current grows as the weight falls (2.87 to 3.10 over the cells of weight 8 and up); three attempts with smaller or shared switch diffusions reached 1.70 at best, with the headroom falling (failure notes). The error spur at 24.2 and 28.9 MHz misses the -74 dBc that the segmented core was expected to reach, -71.2 to -73.0 dBc over the corners; of three attempts, output cascodes 0.3 um long read -75.3 and -73.4 dBc at tt but left the CRR capacitor, the decoupling and the binary timing out of their rows, and were not kept (failure notes).
 
-At the two crossings added with the segmented core (slow and hot at low supply, fast and cold at high supply) every row that the sign-off meets is met, except that the static bench at fast and cold was stopped for time (crossing notes). The four crossings of the binary design, `make yield`, `make noise`, `make characterise` and `make datasheet` were not run again on the segmented core, so the yield, noise, characterisation notes and the datasheet still describe the binary design (`signoff/pending`).
+At the six crossings of the specification's ranges (the command of `make crossings` on the cells and decks of commit acbbe96, crossing notes) every row that the sign-off meets is met except two: the CRR replacement trails the turn-on by 2.2 ps in the worst cell at slow transistors, -40 C and 1.98 V, and the static bench at fast transistors, -40 C and 1.98 V gives no DNL or INL, its DC operating points unsettled, while the function bench there reads 0.034 LSB (crossing notes, `signoff/pending`). `make yield`, `make noise`, `make characterise` and `make datasheet` were not run again on the segmented core, so the yield, noise, characterisation notes and the datasheet still describe the binary design (`signoff/pending`).
 
-Planted faults: `tests/faults/t8_switch_on_t7_line.patch` wires unary source t8's switch cell to the bit line of t7 and fails function_tt; `tests/faults/array_unary_unit_narrow.patch` draws one unit of u14 1.0 um wide, which LVS accepts because it compares merged widths within 1 %, and fails the bit-weight row; `tests/faults/unary7_half_cell.patch` gives u7 of the schematic 32 units and fails LVS; all three were caught in the run above. `tests/faults/t7_weight_slip.patch` types the weight of t7's switch cell as 4 and is not caught by model_sfdr_tt (listed in `signoff/pending`). The decoder, and with it the logic fault, is not built yet.
+Planted faults: `tests/faults/t8_switch_on_t7_line.patch` wires unary source t8's switch cell to the bit line of t7 and fails function_tt; `tests/faults/array_unary_unit_narrow.patch` draws one unit of u14 1.0 um wide, which LVS accepts because it compares merged widths within 1 %, and fails the bit-weight row; `tests/faults/unary7_half_cell.patch` gives u7 of the schematic 32 units and fails LVS; `tests/faults/t7_gates_swapped.patch` swaps t7's latch outputs at its switch cell and fails model_sfdr_tt; all four were caught in the run above. `tests/faults/t7_weight_slip.patch` types the weight of t7's switch cell as 4 and is not caught by model_sfdr_tt (listed in `signoff/pending`). The decoder, and with it the logic fault, is not built yet.
 
 ## Use
 

@@ -3,9 +3,7 @@
 
 A powerline transmitter uses the band up to 30 MHz, where transition errors grow with the tone frequency. Each tone is a full-scale sine of the tone bench's record, 128 analysed clocks at 100 MS/s after 4 warm-up clocks, with the tone in the bin given. The ideal held record of the same codes sets the quantization floor and carries the sinc droop of the held output, so its SFDR is given beside each bin. The error spur is the largest line in the first Nyquist zone after the ideal held record, with its gain, offset and delay fitted, is subtracted from v_diff by the same exact integral. It is given in dBc of the tone with its bin. The CRR gain is the error spur without the CRR capacitors less the error spur with them, so a positive gain means that the CRR capacitors lower the largest error line.
 
-Every figure comes from one run of `make band` on the sources of commit 303b11e. It ran `signoff sim benches/band.toml tone_bin7 tone_bin7_nocrr tone_bin15 tone_bin15_nocrr tone_bin23 tone_bin23_nocrr tone_bin31 tone_bin31_nocrr tone_bin37 tone_bin37_nocrr tone_bin45 tone_bin45_nocrr tone_bin53 tone_bin53_nocrr tone_bin61 tone_bin61_nocrr --corner tt`, then `signoff sim benches/band.toml midscale midscale_nocrr switch_cell switch_cell_nocrr --corner tt,ss,ff`, then `signoff sim benches/band.toml model_band model_band_nocrr --corner tt,ss,ff` into build/signoff/band_model. The whole-DAC benches (the tones and midscale) simulate the schematic blocks with the extracted array, capacitance only. switch_cell simulates the schematic switch cells on stand-ins of the array. The columns marked model come from the real-number model, whose parameters model_band and model_band_nocrr measure on the transistors at the corner (schematic blocks with the extracted array), model_band_nocrr its timing on the DAC without the CRR capacitors. The model's run holds tt, ss, ff, and a corner that it does not hold reads "not run".
-
-The tones were not run at ss and ff in this recording, so the transistors' band there is not shown and the model's columns at that corner stand alone.
+Every figure comes from one run of `make band` on the sources of commit acbbe96. It ran `signoff sim benches/band.toml tone_bin7 tone_bin7_nocrr tone_bin15 tone_bin15_nocrr tone_bin23 tone_bin23_nocrr tone_bin31 tone_bin31_nocrr tone_bin37 tone_bin37_nocrr tone_bin45 tone_bin45_nocrr tone_bin53 tone_bin53_nocrr tone_bin61 tone_bin61_nocrr --corner tt,ss,ff`, then `signoff sim benches/band.toml midscale midscale_nocrr switch_cell switch_cell_nocrr --corner tt,ss,ff`, then `signoff sim benches/band.toml model_band model_band_nocrr --corner tt,ss,ff` into build/signoff/band_model. The whole-DAC benches (the tones and midscale) simulate the schematic blocks with the extracted array, capacitance only. switch_cell simulates the schematic switch cells on stand-ins of the array. The columns marked model come from the real-number model, whose parameters model_band and model_band_nocrr measure on the transistors at the corner (schematic blocks with the extracted array), model_band_nocrr its timing on the DAC without the CRR capacitors. The model's run holds tt, ss, ff, and a corner that it does not hold reads "not run".
 
 ## Tones at tt
 
@@ -31,11 +29,59 @@ The tones were not run at ss and ff in this recording, so the transistors' band 
 | 53 | -73.7 (bin 31) | -70.6 | -65.5 (bin 35) | -65.1 | +8.2 | +5.5 |
 | 61 | -73.2 (bin 37) | -69.1 | -64.1 (bin 37) | -63.6 | +9.1 | +5.5 |
 
-On the transistors SFDR stays at 60 dB or more at every tone of the band.
+## Tones at ss
+
+| Bin | Tone (MHz) | Ideal SFDR (dB) | SFDR (dB) | SFDR, model (dB) | Model less transistors (dB) | SFDR without CRR (dB) | SFDR without CRR, model (dB) | Model less transistors without CRR (dB) |
+|---|---|---|---|---|---|---|---|---|
+| 7 | 5.47 | 70.2 | 70.16 | 70.04 | -0.12 | 68.25 | 67.44 | -0.81 |
+| 15 | 11.72 | 70.6 | 70.32 | 70.45 | +0.13 | 70.88 | 71.10 | +0.22 |
+| 23 | 17.97 | 71.1 | 71.12 | 71.16 | +0.04 | 68.02 | 67.50 | -0.52 |
+| 31 | 24.22 | 69.7 | 69.80 | 70.00 | +0.20 | 68.50 | 68.45 | -0.05 |
+| 37 | 28.91 | 69.4 | 69.40 | 69.55 | +0.15 | 66.99 | 66.37 | -0.62 |
+| 45 | 35.16 | 68.5 | 68.12 | 68.55 | +0.43 | 68.78 | 68.76 | -0.02 |
+| 53 | 41.41 | 67.5 | 67.36 | 67.44 | +0.09 | 67.18 | 66.97 | -0.21 |
+| 61 | 47.66 | 66.5 | 66.58 | 66.50 | -0.08 | 65.90 | 65.47 | -0.44 |
+
+| Bin | Error spur (dBc) | Error spur, model (dBc) | Error spur without CRR (dBc) | Error spur without CRR, model (dBc) | CRR gain (dB) | CRR gain, model (dB) |
+|---|---|---|---|---|---|---|
+| 7 | -76.0 (bin 63) | -75.3 | -68.3 (bin 63) | -67.5 | +7.7 | +7.8 |
+| 15 | -80.0 (bin 43) | -75.5 | -73.2 (bin 37) | -71.6 | +6.7 | +3.9 |
+| 23 | -73.9 (bin 59) | -71.9 | -68.1 (bin 49) | -67.5 | +5.8 | +4.4 |
+| 31 | -73.0 (bin 35) | -70.9 | -68.4 (bin 35) | -68.4 | +4.7 | +2.5 |
+| 37 | -72.5 (bin 17) | -70.5 | -67.1 (bin 51) | -66.4 | +5.5 | +4.1 |
+| 45 | -72.0 (bin 57) | -71.2 | -71.2 (bin 21) | -71.2 | +0.8 | -0.1 |
+| 53 | -72.1 (bin 35) | -70.2 | -67.3 (bin 35) | -67.0 | +4.8 | +3.2 |
+| 61 | -72.4 (bin 37) | -68.7 | -66.0 (bin 37) | -65.5 | +6.4 | +3.1 |
+
+## Tones at ff
+
+| Bin | Tone (MHz) | Ideal SFDR (dB) | SFDR (dB) | SFDR, model (dB) | Model less transistors (dB) | SFDR without CRR (dB) | SFDR without CRR, model (dB) | Model less transistors without CRR (dB) |
+|---|---|---|---|---|---|---|---|---|
+| 7 | 5.47 | 70.2 | 70.33 | 70.01 | -0.32 | 65.06 | 64.03 | -1.03 |
+| 15 | 11.72 | 70.6 | 70.21 | 70.51 | +0.29 | 69.50 | 67.81 | -1.69 |
+| 23 | 17.97 | 71.1 | 71.14 | 71.13 | -0.01 | 64.76 | 64.05 | -0.70 |
+| 31 | 24.22 | 69.7 | 69.94 | 70.01 | +0.07 | 65.38 | 65.47 | +0.09 |
+| 37 | 28.91 | 69.4 | 69.72 | 69.59 | -0.12 | 63.70 | 62.96 | -0.74 |
+| 45 | 35.16 | 68.5 | 68.58 | 68.61 | +0.03 | 67.91 | 67.41 | -0.51 |
+| 53 | 41.41 | 67.5 | 67.68 | 67.43 | -0.25 | 64.03 | 63.58 | -0.45 |
+| 61 | 47.66 | 66.5 | 66.61 | 66.56 | -0.06 | 62.66 | 62.10 | -0.56 |
+
+| Bin | Error spur (dBc) | Error spur, model (dBc) | Error spur without CRR (dBc) | Error spur without CRR, model (dBc) | CRR gain (dB) | CRR gain, model (dB) |
+|---|---|---|---|---|---|---|
+| 7 | -75.4 (bin 63) | -75.1 | -65.1 (bin 63) | -64.1 | +10.3 | +11.1 |
+| 15 | -76.4 (bin 45) | -74.5 | -70.3 (bin 37) | -67.8 | +6.1 | +6.6 |
+| 23 | -72.5 (bin 59) | -71.3 | -64.8 (bin 49) | -64.1 | +7.7 | +7.2 |
+| 31 | -71.2 (bin 35) | -70.2 | -65.3 (bin 35) | -65.4 | +5.9 | +4.8 |
+| 37 | -71.3 (bin 17) | -70.0 | -63.7 (bin 51) | -63.0 | +7.5 | +7.0 |
+| 45 | -72.3 (bin 7) | -69.5 | -68.0 (bin 21) | -67.5 | +4.3 | +2.0 |
+| 53 | -73.3 (bin 35) | -68.3 | -64.1 (bin 35) | -63.6 | +9.3 | +4.6 |
+| 61 | -71.6 (bin 37) | -66.9 | -62.7 (bin 37) | -62.1 | +8.9 | +4.7 |
+
+On the transistors SFDR stays at 60 dB or more at every tone of the band. With the CRR capacitors the least SFDR over the band tones is 66.65 dB at tt (47.66 MHz), 66.58 dB at ss (47.66 MHz), 66.61 dB at ff (47.66 MHz).
 
 ## Agreement of the model
 
-At tt the model's SFDR lies within 3 dB of the transistors' at every band tone, with and without CRR (largest difference -1.37 dB, bin 15 without CRR), so its 1024-clock records and the SFDR of the yield notes stand for the DAC.
+At tt the model's SFDR lies within 3 dB of the transistors' at every band tone, with and without CRR (largest difference -1.37 dB, bin 15 without CRR). At ss the model's SFDR lies within 3 dB of the transistors' at every band tone, with and without CRR (largest difference -0.81 dB, bin 7 without CRR). At ff the model's SFDR lies within 3 dB of the transistors' at every band tone, with and without CRR (largest difference -1.69 dB, bin 15 without CRR). So the model agrees at every corner of the band, and its 1024-clock records below stand for the DAC, as would a yield run of the same model and sources.
 
 ## Model at every corner
 
@@ -72,8 +118,8 @@ A record of 1024 clocks with the tone in bin 297 (29.0 MHz) lowers the quantizat
 | Corner | Ideal SFDR (dB) | SFDR (dB) | SFDR without CRR (dB) | Error spur (dBc) | Error spur without CRR (dBc) | CRR gain (dB) | Model less transistors, band tones (dB) |
 |---|---|---|---|---|---|---|---|
 | tt | 77.1 | 70.27 | 68.95 | -70.7 (bin 133) | -69.3 (bin 133) | +1.5 | -1.4 to +0.1 |
-| ss | 77.1 | 70.14 | 69.82 | -70.6 (bin 133) | -70.2 (bin 133) | +0.4 | not measured |
-| ff | 77.1 | 69.61 | 67.63 | -70.0 (bin 133) | -67.9 (bin 133) | +2.1 | not measured |
+| ss | 77.1 | 70.14 | 69.82 | -70.6 (bin 133) | -70.2 (bin 133) | +0.4 | -0.8 to +0.4 |
+| ff | 77.1 | 69.61 | 67.63 | -70.0 (bin 133) | -67.9 (bin 133) | +2.1 | -1.7 to +0.3 |
 
 ## CRR capacitors and the other figures
 

@@ -15,39 +15,43 @@ The sign-off corners put slow transistors with low supply, cold and high resisto
 
 ## Segmented core
 
-The segmented core ran at the two crossings added with it, slow and hot at low supply and fast and cold at high supply, where vdsat and threshold move the other way from the sign-off's pairing. Every figure below comes from `signoff sim benches/crossings.toml` on the sources of commit 303b11e, in two runs: function, midscale and static first, then switch_cell, latch, loop, startup, headroom and fullscale. The array is the extracted layout, capacitance only, and every other block is the schematic.
+Every figure below comes from one run on the cells and decks of commit acbbe96, which are those of commit 303b11e and of the CI run of commit 9b76230 (the commit that the run was made on added only a planted model fault and notes to them, and it did not land): the command of `make crossings`, `signoff sim benches/crossings.toml switch_cell latch loop startup headroom static fullscale function midscale` at all six crossings, given `-j 3`. It took 133 min and used 317 CPU minutes while `make band` and the CI run shared the machine. The array is the extracted layout, capacitance only, and every other block is the schematic. Each value is the worst of its crossing: the largest where the row has a maximum, the smallest where it has a minimum, the range where it has both. static is the worst of mismatch samples 1 to 8, and fullscale spans -40, 27 and 125 C and 1.62, 1.8 and 1.98 V at each crossing's process and passives.
 
-The static bench at ff_cold_high_supply was stopped: its second mismatch sample had taken more than 11 CPU minutes in DC iterations when the run was ended for machine time, so DNL and INL there were not measured. At ss_hot_low_supply all eight samples ran. The four crossings of the binary design were not run again on the segmented core (`signoff/pending`).
+| Row | Limit | ss_cold_high_supply | ff_hot_low_supply | ss_passives_low | ff_passives_high | ss_hot_low_supply | ff_cold_high_supply |
+|---|---|---|---|---|---|---|---|
+| function (LSB) | 1.0 | 0.016 | 0.010 | 0.016 | 0.015 | 0.014 | 0.034 |
+| settling (ns) | 8 | 1.44 | 1.37 | 1.41 | 1.43 | 1.78 | 1.22 |
+| glitch (pV s) | 5 | 1.33 | 1.30 | 1.20 | 1.42 | 1.76 | 1.18 |
+| crr_replace_lead (ps) | 0 or more | -2.2 | 16.7 | 7.5 | 4.7 | 20.5 | 0.3 |
+| crr_lift_lag (ps) | 0 or more | 206.2 | 198.8 | 367.6 | 133.2 | 318.5 | 137.7 |
+| bit_skew (ps, open) | 5 | 3.4 | 179.2 | 14.9 | 50.3 | 43.4 | 8.6 |
+| vbc_dip (mV) | 1 | 0.414 | 0.377 | 0.382 | 0.434 | 0.385 | 0.434 |
+| vbl_dip (mV) | 1 | 0.052 | 0.043 | 0.049 | 0.050 | 0.037 | 0.055 |
+| dnl (LSB) | 0.8 | 0.140 | 0.091 | 0.139 | 0.088 | 0.088 | not measured |
+| inl (LSB) | 1.0 | 0.209 | 0.147 | 0.221 | 0.139 | 0.135 | not measured |
+| static_additivity (LSB) | 0.05 | 0.0146 | 0.0039 | 0.0033 | 0.0090 | 0.0016 | not measured |
+| fullscale (%) | -2 to 2 | -0.016 to 0.003 | -0.001 to 0.113 | -0.017 to 0.006 | -0.056 to 0.174 | -0.016 to 0.003 | -0.001 to 0.113 |
+| headroom (mV) | 50 or more | 87.2 | 85.2 | 79.3 | 80.6 | 82.3 | 85.0 |
+| com_capacitance_spread (open) | 0.3 | 2.76 | 3.21 | 3.02 | 2.90 | 3.52 | 2.51 |
+| crr_lift_match | 0.1 | 0.056 | 0.039 | 0.061 | 0.049 | 0.058 | 0.049 |
+| switch_off_current (LSB) | 0.25 | 0.0000 | 0.0130 | 0.0000 | 0.0016 | 0.0291 | 0.0000 |
+| switch_gate_crossing | 0 or more | 0.210 | 0.062 | 0.136 | 0.134 | 0.056 | 0.190 |
+| bias_phase_margin (deg) | 60 or more | 85.1 | 86.7 | 84.8 | 87.0 | 87.1 | 84.7 |
+| bias_unity_gain | 0.5 to 2 | 0.929 | 0.955 | 0.924 | 0.958 | 0.960 | 0.923 |
+| bias_startup (us) | 15 | 9.94 | 12.90 | 9.90 | 12.97 | 13.43 | 9.60 |
+| bias_recovery (us) | 12 | 7.49 | 10.63 | 7.47 | 10.62 | 10.99 | 7.22 |
+| bias_off_current_10us (uA) | 90 | 32.4 | 48.9 | 32.3 | 49.0 | 49.4 | 33.1 |
+| bias_off_current_100us (uA) | 4.5 | 2.30 | 3.48 | 2.29 | 3.48 | 3.53 | 2.34 |
 
-| Row | Limit | ss_hot_low_supply | ff_cold_high_supply |
-|---|---|---|---|
-| function (LSB) | 1.0 | 0.014 | 0.034 |
-| settling (ns) | 8 | 1.78 | 1.22 |
-| glitch (pV s) | 5 | 1.76 | 1.18 |
-| crr_replace_lead (ps) | 0 or more | 20.5 | 0.33 |
-| crr_lift_lag (ps) | 0 or more | 318.5 | 137.7 |
-| bit_skew (ps, open) | 5 | 43.4 | 8.6 |
-| vbc_dip (mV) | 1 | 0.385 | 0.434 |
-| vbl_dip (mV) | 1 | 0.037 | 0.055 |
-| dnl (LSB) | 0.8 | 0.088 | not measured |
-| inl (LSB) | 1.0 | 0.135 | not measured |
-| fullscale (%) | -2 to 2 | -0.016 to 0.003 | -0.001 to 0.113 |
-| headroom (mV) | 50 or more | 82.3 | 85.0 |
-| com_capacitance_spread (open) | 0.3 | 3.52 | 2.51 |
-| crr_lift_match | 0.1 | 0.058 | 0.049 |
-| switch_off_current (LSB) | 0.25 | 0.029 | 0.0000018 |
-| switch_gate_crossing | 0 or more | 0.056 | 0.190 |
-| bias_phase_margin (deg) | 60 or more | 87.1 | 84.7 |
-| bias_unity_gain | 0.5 to 2 | 0.960 | 0.923 |
-| bias_startup (us) | 15 | 13.43 | 9.60 |
-| bias_recovery (us) | 12 | 10.99 | 7.22 |
-| bias_off_current_10us (uA) | 90 | 49.4 | 33.1 |
-| bias_off_current_100us (uA) | 4.5 | 3.53 | 2.34 |
+Two rows are missed besides the open ones:
 
-Every row that the sign-off meets is met at both crossings. The two open rows of the sign-off (bit_skew and com_capacitance_spread) are missed there too. The replacement edge at ff_cold_high_supply leads the switch's turn-on by only 0.33 ps, the smallest margin of any corner, and the start-up at ss_hot_low_supply takes 13.4 us against 15.
+- crr_replace_lead reads -2.2 ps at ss_cold_high_supply: in the worst cell the CRR replacement edge trails its switch's turn-on by 2.2 ps. The sign-off's corners read 4.1 ps or more (CI run of commit 9b76230). Its cause was not examined.
+- At ff_cold_high_supply the static bench gave no DNL or INL. Six of its eight samples were refused by the bench's own checks (three with code 1023 below code 0, three with code 0 moving by 350 to 736 LSB between steps of the sweep), and the other two read 13.8 and 14.4 LSB against the superposition check, so their levels are not one consistent set of operating points either. A level of code 1023 below code 0 points to operating points in which latches took states other than those their nodesets ask for; this was not examined further. The function bench at the same crossing, a transient through the same codes, reads 0.034 LSB, and fullscale is met there.
+- bit_skew and com_capacitance_spread are missed at every crossing, as at the sign-off's corners; bit_skew reads 179 ps at ff_hot_low_supply, where the binary cells run furthest ahead of t7.
+
+Every other row is met at every crossing. These misses stand in `signoff/pending`.
 
 ## Binary design
-
 
 Every figure comes from `make crossings` on the sources of commit 4988c73, one run of `signoff sim benches/crossings.toml` with the nine benches switch_cell, latch, loop, startup, headroom, static, fullscale, function and midscale, except the fullscale row. The array is the extracted layout, capacitance only, and every other block is the schematic. Each value is the worst of its crossing: the largest where the row has a maximum, the smallest where it has a minimum, the range where it has both. static is the worst of mismatch samples 1 to 8, and fullscale spans -40, 27 and 125 C and 1.62, 1.8 and 1.98 V at each crossing's process and passives.
 

@@ -176,4 +176,38 @@ In the old step record every unary turn-on came in a climb of turn-ons alone. Th
 
 ## Segmented core: model fault no longer caught
 
-The planted model fault of the segmented core first typed the wire load on dp_t7 as 3.6 pF instead of 3.6 fF. With the first step record the model read 59.52 dB, only 0.48 dB under the row, and with the present record, in which each unary turn-on follows a turn-off, it read 60.12 dB (`signoff run signoff/tubsteer.toml --only faults` on the sources of commit 303b11e), so the row model_sfdr_tt no longer failed. A slip that swapped t7's outputs was tried next, but the model's metered netlist refuses a switch cell off outp and outn, so the model bench stopped without a figure instead of moving one. The fault now types the weight of t7's switch cell as 4 instead of 64, which the model does not catch either: the array still feeds the cell its 64 units, and the model bench reads 70.02 dB at tt (signoff sim model on the patched sources of commit 9b76230). The fault stays in and is listed in signoff/pending.
+The planted model fault of the segmented core first typed the wire load on dp_t7 as 3.6 pF instead of 3.6 fF. With the first step record the model read 59.52 dB, only 0.48 dB under the row, and with the present record, in which each unary turn-on follows a turn-off, it read 60.12 dB (`signoff run signoff/tubsteer.toml --only faults` on the sources of commit 303b11e), so the row model_sfdr_tt no longer failed. A slip that swapped t7's outputs was tried next, but the model's metered netlist refuses a switch cell off outp and outn, so the model bench stopped without a figure instead of moving one. The fault now types the weight of t7's switch cell as 4 instead of 64, which the model does not catch either: the array still feeds the cell its 64 units, and the model bench reads 70.02 dB at tt (signoff sim model on the patched sources of commit 9b76230). The fault stays in and is listed in signoff/pending. A fourth slip, planted beside it, swaps the latch outputs of t7 at its switch cell, so that t7 steers its current to the wrong side: the model reads 24.34 dB at tt (signoff sim model on the patched sources of commit acbbe96), and the row fails.
+
+## Segmented core: capacitance of com per unit current
+
+The row com_capacitance_spread holds the capacitance of node com per unit current at 1 GHz, over the cells of weight 8 and up, within 0.3 of each other. Under the one-geometry rule of the segmented core every cell carries the unary cell's switch pair and the fixed part of its CRR capacitor, so com holds a fixed capacitance F in every cell and a part s per unit that scales with the cascodes. The spread between b3 and a unary cell is (F/8 + s) / (F/64 + s) - 1, which stays under 0.3 only while F is below about 2.9 s. Three attempts kept the rule, each run as `signoff sim signoff/tubsteer.toml headroom --corner tt` on the sources of commit acbbe96 with the change (schematic bias and switch cells with the extracted array); none was kept.
+
+Attempt 1 drew the switch pair with one shared com diffusion, half the source area a switch and no source perimeter on the shared edge: 2.735 against 2.89 as built, headroom unchanged at 97.2 mV.
+
+Attempt 2 also halved the switch of every cell to 4 by 0.15 um: 2.364. The fixed part fell from about 33 to 20 fF and s from 1.56 to 0.63 fF a unit, because com sees the X node and its CRR capacitor through the on switch.
+
+Attempt 3 took the switches to 2 by 0.15 um with the CRR capacitor's fixed part refitted to 8 units: 1.705, with F about 10.8 fF against the 1.6 fF that the row needs, while the unary cell's triode drop took the headroom at tt from 97.2 to 80.3 mV. A switch small enough for the row (about 0.3 um) would leave the unary cell with a triode drop larger than the headroom margin.
+
+The row stays open with the figure as built, 2.89 at tt, 3.10 at ss and 2.87 at ff (CI run of commit 9b76230). The fifteen unary cells agree within 0.009.
+
+## Segmented core: error spur at the band edge
+
+The segmented core was expected to bring the error spur at 24.2 and 28.9 MHz to -74 dBc or lower at tt; make band on commit 303b11e read -72.3 dBc (bin 35) and -72.2 dBc (bin 17). Replaying the parameters of that run's model at tt one term at a time (the model's own play and error-spur functions, called from a script not kept in the project) gave -70.90 and -70.66 dBc as measured, -74.48 and -73.49 with the delay's imbalance slope set to zero, -72.79 and -71.76 with the binary cells' timing set to the unary cells', and no change above 0.1 dB for equal rise and fall or for no output conductance. The largest term is the delay that moves with the output level: a transition's timing depends on the voltage of the output that it steers into, which the output cascodes pass to X. Three attempts were run, each as `signoff sim benches/band.toml tone_bin31 tone_bin37 --corner tt` on the sources of commit acbbe96 with the change (schematic blocks with the extracted array); the replay is the model's.
+
+Attempt 1 is the CRR sweep (make crr-sweep on commit 303b11e, same circuit): half the CRR capacitor read -71.4 and -71.2 dBc, twice -71.7 and -72.0, against -72.3 and -72.2 at the size built.
+
+Attempt 2 tripled the vbc and vbl decoupling in every cell: -72.7 and -72.6 dBc, 0.4 dB better, so the bias kick is no longer the main term. Not kept, for the area.
+
+Attempt 3 took the output cascodes of every cell and of the bias replica to 0.3 um long and twice as wide: -75.3 and -73.4 dBc, with settling 1.13 ns and glitch 0.82 pV s (midscale at tt). But the larger X node left the CRR capacitor too small: switch_off_current read 0.54 LSB against 0.25, crr_lift_match 1.01 against 0.1, vbc_dip 1.016 mV against 1, and bit_skew 53.3 ps, with headroom 89.6 mV (midscale, switch_cell and headroom at tt). The model bench of this attempt ran past its time-out while the machine was loaded and gave no figure. Not kept: the CRR capacitor, the decoupling and the binary cells' timing would have to be refitted, and every corner and the band run again. It is the next step for this spur.
+
+## Segmented core: two misses at the crossings
+
+The six crossings of the specification's ranges ran on the segmented core in one run (crossing notes, the cells and decks of commit acbbe96; the commit that the run was made on added only a planted model fault and notes to them, and it did not land). Two rows that the sign-off's corners meet were missed there. The CRR replacement trailed its switch's turn-on by 2.2 ps in the worst cell at ss_cold_high_supply (slow transistors, -40 C, 1.98 V), against 4.1 ps or more ahead at tt, ss and ff. The static bench at ff_cold_high_supply gave no DNL or INL: six of its eight DC sweeps were refused by the bench's own checks and two failed the superposition check by 13.8 and 14.4 LSB, while the function bench's transient through the same kind of codes read 0.034 LSB there. At ss_cold_high_supply all fifteen unary cells read -2.17 ps and the binary cells +0.2 to +2.8 ps, against 10.6 ps at the sign-off's ss corner, which differs only in its 1.62 V supply (midscale of the crossing run and of the CI run of commit 9b76230, same cells). That fits a rising switch gate that crosses the switch's threshold sooner at the higher swing while the CRR inverter trips at a share of the supply; no run has tested it, and a stronger replacement edge is the fix to try.
+
+Attempt 1 widened the NMOS of both CRR inverters in every cell from 4 to 6 um (`signoff sim benches/crossings.toml midscale --corner ss_cold_high_supply,ss,tt` on the cells and decks of commit acbbe96 with the change, schematic blocks with the extracted array). The replacement then came 2.13 ps ahead of the turn-on at ss_cold_high_supply, 19.3 ps at ss and 10.0 ps at tt, so the row was met there, but the stronger replacement cost the midscale transition: settling 1.46 and 1.73 ns at tt and ss against 1.37 and 1.64, glitch 1.41 and 1.64 pV s against 1.23 and 1.48, and bit_skew 15.0 and 18.4 ps against 11.2 and 13.8. It was not kept, since every corner, the band and the crossings would have to run again on it, and the loss at the sign-off's corners outweighs 4.3 ps of margin won at one crossing.
+
+The static bench's cause was not examined. Neither miss has a fix yet; both stand in signoff/pending.
+
+## Switch comment that its bench did not print
+
+The comment beside the switch pair gave a triode drop of 17 mV at ss and 14 mV at ff in a unary cell and named the headroom bench, which printed no such figure. The headroom bench now prints the operating figures of unary cell t7 (t7_switch_drop_mv, t7_cascode_vdsat_mv, t7_cascode_ua_per_um and the two decoupling capacitances), and with the cells of commit acbbe96 (`signoff sim signoff/tubsteer.toml headroom --corner ss,ff,tt` on the headroom bench that prints them, schematic blocks with the extracted array) the drop reads 15.9 mV at ss and 13.2 mV at ff, so the comment now says 16 and 13 mV. The cascode's 44 and 64 mV vdsat, its 2.4 uA/um and the 0.99, 0.97, 0.98 and 0.96 pF of decoupling in the other comments agree with the same run.

@@ -85,25 +85,53 @@ No constant of the circuit is typed into the model's parameters. The supply is t
 | `python3 benches/model.py units` | model_units | the DC run alone, for the unit currents of a mismatch sample (`make yield`) |
 | `python3 benches/model.py band`, `band_nocrr` | model_band, model_band_nocrr | the band tones and a 1024-clock record at 29.0 MHz, with the timing of the core with or without its CRR capacitors (`make band`) |
 
-The planted fault `tests/faults/t7_weight_slip.patch` types the weight of unary source t7's switch cell as 4 instead of 64. The model bench measures t7's current and timing on that cell, but the row model_sfdr_tt does not fail (70.02 dB at tt), so the fault stands in signoff/pending. A wire load on dp_t7 typed as 3.6 pF instead of 3.6 fF, the first form of this fault, read 60.12 dB with the present step record and was no longer caught (failure notes).
+The planted fault `tests/faults/t7_weight_slip.patch` types the weight of unary source t7's switch cell as 4 instead of 64. The model bench measures t7's current and timing on that cell, but the row model_sfdr_tt does not fail (70.02 dB at tt), so the fault stands in signoff/pending. A wire load on dp_t7 typed as 3.6 pF instead of 3.6 fF, the first form of this fault, read 60.12 dB with the present step record and was no longer caught (failure notes). The fault `tests/faults/t7_gates_swapped.patch`, planted beside it, swaps t7's latch outputs at its switch cell, so that t7 steers to the wrong side: the model reads 24.34 dB at tt (signoff sim model on the patched sources of commit acbbe96) and the row fails.
 
 ## Agreement
 
-To be filled from the run named: the model bench at tt, ss and ff and the tone and tone_bin37 benches at tt on the same sources.
+Every figure below comes from the CI run (`.ci/run` on a clean clone, `make check`) of a commit that did not land, with the cells, decks and planted faults of this one: the model bench at tt, ss and ff and the tone and tone_bin37 benches at tt on the same sources. The transistor figures are the schematic blocks with the extracted array, capacitance only; the model's are the real-number model with the parameters that the model bench measured on those transistors at the corner. The error spurs of the transistors are measured at tt only (stretch rows of the tone and tone_bin37 benches).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Model SFDR, 5.47 MHz (dB) | to be filled | to be filled | to be filled |
-| Transistor SFDR, 5.47 MHz (dB), tone bench | to be filled | to be filled | to be filled |
-| Model error spur, bin 7 (dBc, bin) | to be filled | to be filled | to be filled |
-| Transistor error spur, bin 7 (dBc, bin), tone bench | to be filled | | |
-| Model error spur, bin 37 (dBc, bin) | to be filled | to be filled | to be filled |
-| Transistor error spur, bin 37 (dBc, bin), tone_bin37 bench | to be filled | | |
-| Model DNL and INL, no mismatch (LSB) | to be filled | to be filled | to be filled |
-| R (ohm) | to be filled | to be filled | to be filled |
-| C, whole node (pF) | to be filled | to be filled | to be filled |
+| Model SFDR, 5.47 MHz (dB) | 70.03 | 70.04 | 70.01 |
+| Transistor SFDR, 5.47 MHz (dB), tone bench | 70.28 | 70.16 | 70.33 |
+| Model error spur, bin 7 (dBc, bin) | -74.78 (63) | -75.27 (63) | -75.14 (63) |
+| Transistor error spur, bin 7 (dBc, bin), tone bench | -75.70 (63) | not run | not run |
+| Model error spur, bin 37 (dBc, bin) | -70.66 (17) | -70.54 (17) | -69.97 (17) |
+| Transistor error spur, bin 37 (dBc, bin), tone_bin37 bench | -72.19 (17) | not run | not run |
+| Model DNL and INL, no mismatch (LSB) | 0.011, 0.011 | 0.011, 0.009 | 0.012, 0.014 |
+| R (ohm) | 99.97 | 109.48 | 95.12 |
+| C, whole node (pF) | 2.456 | 2.722 | 2.206 |
 
-The timing of every cell at tt is to be filled from the same run (delay, imbalance term, both time constants and the three residuals of each of the 21 cells).
+At tt the model's SFDR lies 0.25 dB under the transistors' (goal model_sfdr_error_db), its error spur 0.92 dB above theirs at 5.47 MHz and 1.52 dB above at 28.9 MHz, each in the same bin (the four goal rows of design review R29). The band notes compare the model with the transistors at all 16 band tones at tt, ss and ff.
+
+The timing of every cell at tt, from the same run, is below (printed by `python3 -m tubsteer.model_notes` from the model bench's figures). The imbalance term is c times the full-scale imbalance; the residuals are the rms of the area fit, the rms charge residual and the rms waveform residual (% of the step).
+
+| Cell | Delay t0 (ps) | Imbalance term (ps) | tau rise (ps) | tau fall (ps) | Area residual (ps) | Charge residual (ps) | Waveform residual (%) |
+|---|---|---|---|---|---|---|---|
+| t0 | 355.9 | 6.85 | 78.9 | 84.5 | 3.41 | 3.47 | 1.75 |
+| t1 | 354.9 | 6.85 | 79.7 | 85.3 | 3.37 | 3.41 | 1.74 |
+| t2 | 354.9 | 6.85 | 79.6 | 85.2 | 3.38 | 3.41 | 1.74 |
+| t3 | 353.9 | 6.85 | 80.7 | 86.3 | 3.29 | 3.31 | 1.73 |
+| t4 | 353.9 | 6.85 | 80.6 | 86.2 | 3.27 | 3.27 | 1.72 |
+| t5 | 353.9 | 6.85 | 80.9 | 86.5 | 3.29 | 3.30 | 1.73 |
+| t6 | 352.9 | 6.85 | 81.9 | 87.5 | 3.17 | 3.18 | 1.72 |
+| t7 | 352.9 | 6.85 | 81.8 | 87.4 | 3.16 | 3.17 | 1.72 |
+| t8 | 351.9 | 6.85 | 83.0 | 88.5 | 3.18 | 3.20 | 1.72 |
+| t9 | 351.9 | 6.85 | 82.9 | 88.5 | 3.14 | 3.17 | 1.72 |
+| t10 | 351.9 | 6.85 | 83.0 | 88.6 | 3.07 | 3.11 | 1.73 |
+| t11 | 350.9 | 6.85 | 84.0 | 89.6 | 3.06 | 3.11 | 1.72 |
+| t12 | 350.9 | 6.85 | 84.0 | 89.6 | 2.98 | 3.07 | 1.73 |
+| t13 | 349.9 | 6.85 | 84.9 | 90.5 | 2.89 | 3.00 | 1.72 |
+| t14 | 349.9 | 6.85 | 85.0 | 90.6 | 3.03 | 3.16 | 1.74 |
+| b0 | 629.5 | 99.47 | 531.6 | 638.4 | 49.95 | 74.18 | 52.67 |
+| b1 | 542.7 | 57.73 | 295.2 | 348.4 | 29.57 | 36.04 | 30.00 |
+| b2 | 470.3 | 31.28 | 171.0 | 197.2 | 19.49 | 20.50 | 16.14 |
+| b3 | 387.2 | 18.19 | 138.4 | 149.8 | 8.91 | 10.17 | 9.91 |
+| b4 | 350.6 | 16.62 | 112.4 | 124.7 | 5.33 | 6.27 | 5.69 |
+| b5 | 345.6 | 11.58 | 94.3 | 101.4 | 3.53 | 4.05 | 3.08 |
+
+The unary sources fit their waveforms within 1.8 % of the step and their areas within 3.5 ps. The small binary bits fit much worse (52.7 % for b0, 30.0 % for b1 and 16.1 % for b2): their currents follow the other switch's rising edge as well as their own (the failure notes on the skew of the binary cells), which one delay and two time constants do not hold. Their weight is small, and the model's spurs agree with the transistors' within the goal rows, but their timing in the model is a fit and not a description of the waveform.
 
 ## What the model leaves out
 
