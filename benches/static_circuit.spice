@@ -40,6 +40,7 @@ xrloadn avdd outn sky130_fd_pr__res_generic_po w=4 l=8.18
 
 * device bypass skips the units whose terminals did not move, which halves the
 * sweep; DNL and INL of a sample agreed to seven digits with and without it.
+* Where op ends with the bias off, the decks that include this run without it.
 * gmin 1e-10 keeps the cold corner out of gmin stepping when a bit turns off;
 * it moved the levels of 128 codes at ss by at most 0.0015 LSB, as an offset
 .option bypass=1 gmin=1e-10

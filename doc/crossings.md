@@ -27,9 +27,9 @@ Every figure below comes from one run on the cells and decks of commit acbbe96, 
 | bit_skew (ps, open) | 5 | 3.4 | 179.2 | 14.9 | 50.3 | 43.4 | 8.6 |
 | vbc_dip (mV) | 1 | 0.414 | 0.377 | 0.382 | 0.434 | 0.385 | 0.434 |
 | vbl_dip (mV) | 1 | 0.052 | 0.043 | 0.049 | 0.050 | 0.037 | 0.055 |
-| dnl (LSB) | 0.8 | 0.140 | 0.091 | 0.139 | 0.088 | 0.088 | not measured |
-| inl (LSB) | 1.0 | 0.209 | 0.147 | 0.221 | 0.139 | 0.135 | not measured |
-| static_additivity (LSB) | 0.05 | 0.0146 | 0.0039 | 0.0033 | 0.0090 | 0.0016 | not measured |
+| dnl (LSB) | 0.8 | 0.140 | 0.091 | 0.139 | 0.088 | 0.088 | 0.153 * |
+| inl (LSB) | 1.0 | 0.209 | 0.147 | 0.221 | 0.139 | 0.135 | 0.226 * |
+| static_additivity (LSB) | 0.05 | 0.0146 | 0.0039 | 0.0033 | 0.0090 | 0.0016 | 0.0198 * |
 | fullscale (%) | -2 to 2 | -0.016 to 0.003 | -0.001 to 0.113 | -0.017 to 0.006 | -0.056 to 0.174 | -0.016 to 0.003 | -0.001 to 0.113 |
 | headroom (mV) | 50 or more | 87.2 | 85.2 | 79.3 | 80.6 | 82.3 | 85.0 |
 | com_capacitance_spread (open) | 0.3 | 2.76 | 3.21 | 3.02 | 2.90 | 3.52 | 2.51 |
@@ -43,10 +43,11 @@ Every figure below comes from one run on the cells and decks of commit acbbe96, 
 | bias_off_current_10us (uA) | 90 | 32.4 | 48.9 | 32.3 | 49.0 | 49.4 | 33.1 |
 | bias_off_current_100us (uA) | 4.5 | 2.30 | 3.48 | 2.29 | 3.48 | 3.53 | 2.34 |
 
-Two rows are missed besides the open ones:
+\* From a second run, `signoff sim benches/crossings.toml static --corner ff_cold_high_supply,tt` on the cells of the first run and the decks of commit 3585ad2 with the fallback described below added to the static decks as the commit after 3585ad2 commits it, in a run folder of its own. In the first run this column read no DNL or INL: six of its eight samples were refused by the bench's own checks (three with code 1023 below code 0, three with code 0 moving by 350 to 736 LSB between steps of the sweep), and the other two read 13.8 and 14.4 LSB against the superposition check. The cause was the deck, not the circuit: with device bypass on, ngspice's gmin stepping at that crossing ended in a state that is no solution of the circuit, vbn at 1.9 mV with the bias off and 73 mA drawn from avdd, while the same operating point without bypass finds vbn at 0.82 V (one sample, run by hand from the run folder's deck). The static decks now rerun op and the sweep without bypass when op leaves vbn below 0.4 V, which every sample at ff_cold_high_supply did, and print that they did; at tt, where op needs no fallback, the same run read DNL 0.111, INL 0.171 and 0.0050 LSB, as in the CI run. The other five crossings were not run again with the new deck.
 
-- crr_replace_lead reads -2.2 ps at ss_cold_high_supply: in the worst cell the CRR replacement edge trails its switch's turn-on by 2.2 ps. The sign-off's corners read 4.1 ps or more (CI run of commit 9b76230). Its cause was not examined.
-- At ff_cold_high_supply the static bench gave no DNL or INL. Six of its eight samples were refused by the bench's own checks (three with code 1023 below code 0, three with code 0 moving by 350 to 736 LSB between steps of the sweep), and the other two read 13.8 and 14.4 LSB against the superposition check, so their levels are not one consistent set of operating points either. A level of code 1023 below code 0 points to operating points in which latches took states other than those their nodesets ask for; this was not examined further. The function bench at the same crossing, a transient through the same codes, reads 0.034 LSB, and fullscale is met there.
+One row is missed besides the open ones:
+
+- crr_replace_lead reads -2.2 ps at ss_cold_high_supply: in the worst cell the CRR replacement edge trails its switch's turn-on by 2.2 ps. The sign-off's corners read 4.1 ps or more (CI run of commit 9b76230). Five attempts at the CRR inverters are recorded in the failure notes: the replacement edge follows the inverter's NMOS alone, and the NMOS that meets the row here (6 um, +1.90 ps) moves bit_skew from 11.2 and 13.8 ps to 16.6 and 19.2 ps at tt and ss; none was kept.
 - bit_skew and com_capacitance_spread are missed at every crossing, as at the sign-off's corners; bit_skew reads 179 ps at ff_hot_low_supply, where the binary cells run furthest ahead of t7.
 
 Every other row is met at every crossing. These misses stand in `signoff/pending`.

@@ -206,7 +206,19 @@ The six crossings of the specification's ranges ran on the segmented core in one
 
 Attempt 1 widened the NMOS of both CRR inverters in every cell from 4 to 6 um (`signoff sim benches/crossings.toml midscale --corner ss_cold_high_supply,ss,tt` on the cells and decks of commit acbbe96 with the change, schematic blocks with the extracted array). The replacement then came 2.13 ps ahead of the turn-on at ss_cold_high_supply, 19.3 ps at ss and 10.0 ps at tt, so the row was met there, but the stronger replacement cost the midscale transition: settling 1.46 and 1.73 ns at tt and ss against 1.37 and 1.64, glitch 1.41 and 1.64 pV s against 1.23 and 1.48, and bit_skew 15.0 and 18.4 ps against 11.2 and 13.8. It was not kept, since every corner, the band and the crossings would have to run again on it, and the loss at the sign-off's corners outweighs 4.3 ps of margin won at one crossing.
 
-The static bench's cause was not examined. Neither miss has a fix yet; both stand in signoff/pending.
+Four more attempts changed the CRR inverters of every cell, each run as `signoff sim benches/crossings.toml midscale --corner ss_cold_high_supply,ss,tt` on the cells and decks of commit 3585ad2 with the change (schematic blocks with the extracted array, one run folder each). The same command on the unchanged cells read 4.09 ps ahead, settling 1.37 ns, glitch 1.23 pV s and bit_skew 11.2 ps at tt, as in the CI run.
+
+| Attempt | CRR inverter NMOS / PMOS (um) | Replacement ahead of turn-on at ss_cold_high_supply, ss, tt (ps) | Glitch at tt, ss (pV s) | Settling at tt, ss (ns) | bit_skew at tt, ss (ps) |
+|---|---|---|---|---|---|
+| built | 4 / 0.42 x 0.225 | -2.2, 10.6, 4.1 | 1.23, 1.48 | 1.37, 1.64 | 11.2, 13.8 |
+| 2 | 4 / 0.42 x 0.35 | -2.31, 10.53, 3.91 | 1.47, 1.68 | 1.49, 1.75 | 11.1, 13.9 |
+| 3 | 5 / 0.42 x 0.3 | -0.002, 15.44, 7.02 | 1.52, 1.75 | 1.50, 1.77 | 13.1, 16.4 |
+| 4 | 4 / 0.84 x 0.225 | -2.54, 10.53, 3.75 | 0.99, 1.28 | 1.23, 1.53 | 12.0, 14.5 |
+| 5 | 6 / 0.84 x 0.225 | 1.90, 19.35, 9.87 | 1.13, 1.41 | 1.32, 1.61 | 16.6, 19.2 |
+
+The replacement edge follows the NMOS alone: a PMOS half as strong (attempt 2) or twice as strong (attempt 4) moves it by less than 0.4 ps, so the trip point is not what sets it; the NMOS discharging the CRR capacitor is. The PMOS sets the lift, and an earlier lift shortens the transition (attempt 4: glitch 20 % and settling 10 % lower at tt). Attempt 5 meets the row at the crossing and keeps the glitch below the built cells', but every NMOS step that wins margin at the crossing moves bit_skew, already open, further from its 5 ps limit (16.6 and 19.2 ps against 11.2 and 13.8 at tt and ss; ff was not run). None was kept: attempt 5 trades one missed project row for a larger miss of another, and it would need the band, the CRR sweep, the crossings and the sign-off run again, which were not run on it. The row stays in signoff/pending with the built cells' -2.2 ps.
+
+The static bench's miss was the deck's. Its operating point at ff_cold_high_supply, rerun by hand from the run folder's deck of sample 1 with signoff's spinit, went through gmin stepping with device bypass on and ended in a state that is no solution of the circuit: vbn at 1.9 mV, the mirror gate at 0.28 V and 73 mA drawn from avdd with nothing to carry it. With bypass off the same operating point gave vbn 0.82 V. Keeping bypass for the op alone did not help, since the sweep's first step solves the operating point again with bypass on and reached the same state; nodesets on the bias nodes did not keep op out of gmin stepping either (that run was stopped after ten minutes without an operating point); and bypass off throughout, which gave levels that its checks accepted at tt, ss, ff and ff_cold_high_supply, took 14.3 minutes for the eight samples at tt against 8.3 in the CI run, on a loaded machine. The static decks now rerun op and the sweep without bypass only when op leaves vbn below 0.4 V, and print that they did: at ff_cold_high_supply every sample took the fallback and read DNL 0.153 and INL 0.226 LSB with 0.0198 LSB against the superposition check, and at tt none did and the figures were those of the CI run (`signoff sim benches/crossings.toml static --corner ff_cold_high_supply,tt` on commit 3585ad2 with the static decks of the commit after it). The crr_replace_lead miss stands in signoff/pending.
 
 ## Switch comment that its bench did not print
 
