@@ -16,8 +16,8 @@ xcopy5 mirror vbn vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=18 nf=1 ad=0.638 as=0.
 xcopy6 mirror vbn vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=18 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ array unit
 xcopy7 mirror vbn vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=18 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ array unit
 xmirror_in mirror mirror avdd avdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ wide, near weak inversion
-xmirror_line vbl mirror avdd avdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ vdsat 67 mv at ss, so saturated with 0.15 v across it
-xmirror_cascode vbc mirror avdd avdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ vdsat 67 mv at ss, so saturated with 0.15 v across it
+xmirror_line vbl mirror avdd avdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ saturated, 433 mv past vdsat at ss, 761 mv at ff (headroom bench)
+xmirror_cascode vbc mirror avdd avdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ saturated, 265 mv past vdsat at ss, 619 mv at ff (headroom bench)
 
 * vbl: a self-cascode whose diode has the bit-line cascodes' current density,
 * so the bit lines sit where xline does

@@ -408,7 +408,7 @@ def agreement_text(differences):
                              f"of the {len(entries)} tones.")
     if agrees_everywhere(differences):
         sentences.append("So the model agrees at every corner of the band, and its 1024-clock records below stand for "
-                         "the DAC, as would a yield run of the same model and sources.")
+                         "the DAC.")
     else:
         sentences.append("The 1024-clock records below and the SFDR of the yield notes are therefore the model's only, "
                          "not the DAC's, and each is given with the disagreement measured at its corner.")

@@ -73,7 +73,7 @@ Across the transmit band the transistors hold 66.58 dB or more at every band ton
 
 The row bit_skew is open. All 21 gates cross the switch threshold within 2 ps of each other, but the binary cells' currents follow the other switch's rising edge through the unary cell's switch pair, which is large against their current (11.2, 13.8 and 51.5 ps at tt, ss and ff, three attempts in the failure notes). The row com_capacitance_spread cannot hold under the one-geometry rule of the segmented core, since node com per unit current grows as the weight falls (2.87 to 3.10 over the cells of weight 8 and up); three attempts with smaller or shared switch diffusions reached 1.70 at best, with the headroom falling (failure notes). The error spur at 24.2 and 28.9 MHz misses the -74 dBc that the segmented core was expected to reach, -71.2 to -73.0 dBc over the corners; of three attempts, output cascodes 0.3 um long read -75.3 and -73.4 dBc at tt but left the CRR capacitor, the decoupling and the binary timing out of their rows, and were not kept (failure notes).
 
-At the six crossings of the specification's ranges (the command of `make crossings` on the cells and decks of commit acbbe96, crossing notes) every row that the sign-off meets is met except one: the CRR replacement trails the turn-on by 2.2 ps in the worst cell at slow transistors, -40 C and 1.98 V (five attempts in the failure notes, `signoff/pending`). At fast transistors, -40 C and 1.98 V the static bench's operating point with device bypass was no solution of the circuit; its decks now rerun without bypass when op leaves the bias off, and a second run there reads DNL 0.153 and INL 0.226 LSB (crossing notes). `make yield`, `make noise`, `make characterise` and `make datasheet` were not run again on the segmented core, so the yield, noise, characterisation notes and the datasheet still describe the binary design (`signoff/pending`).
+At the six crossings of the specification's ranges (the command of `make crossings` on the cells and decks of commit acbbe96, schematic blocks with the extracted array, crossing notes) every row that the sign-off meets is met except one: the CRR replacement trails the turn-on by 2.2 ps in the worst cell at slow transistors, -40 C and 1.98 V (five attempts in the failure notes, `signoff/pending`). At fast transistors, -40 C and 1.98 V the static bench's operating point with device bypass was no solution of the circuit; its decks now rerun without bypass when op leaves the bias off, and a second run there reads DNL 0.153 and INL 0.226 LSB (crossing notes). `make yield`, `make noise`, `make characterise` and `make datasheet` were not run again on the segmented core, so the yield, noise, characterisation notes and the datasheet still describe the binary design (`signoff/pending`).
 
 Planted faults: `tests/faults/t8_switch_on_t7_line.patch` wires unary source t8's switch cell to the bit line of t7 and fails function_tt; `tests/faults/array_unary_unit_narrow.patch` draws one unit of u14 1.0 um wide, which LVS accepts because it compares merged widths within 1 %, and fails the bit-weight row; `tests/faults/unary7_half_cell.patch` gives u7 of the schematic 32 units and fails LVS; `tests/faults/t7_gates_swapped.patch` swaps t7's latch outputs at its switch cell and fails model_sfdr_tt; all four were caught in the run above. `tests/faults/t7_weight_slip.patch` types the weight of t7's switch cell as 4 and is not caught by model_sfdr_tt (listed in `signoff/pending`). The decoder, and with it the logic fault, is not built yet.
 

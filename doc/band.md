@@ -81,7 +81,7 @@ On the transistors SFDR stays at 60 dB or more at every tone of the band. With t
 
 ## Agreement of the model
 
-At tt the model's SFDR lies within 3 dB of the transistors' at every band tone, with and without CRR (largest difference -1.37 dB, bin 15 without CRR). At ss the model's SFDR lies within 3 dB of the transistors' at every band tone, with and without CRR (largest difference -0.81 dB, bin 7 without CRR). At ff the model's SFDR lies within 3 dB of the transistors' at every band tone, with and without CRR (largest difference -1.69 dB, bin 15 without CRR). So the model agrees at every corner of the band, and its 1024-clock records below stand for the DAC, as would a yield run of the same model and sources.
+At tt the model's SFDR lies within 3 dB of the transistors' at every band tone, with and without CRR (largest difference -1.37 dB, bin 15 without CRR). At ss the model's SFDR lies within 3 dB of the transistors' at every band tone, with and without CRR (largest difference -0.81 dB, bin 7 without CRR). At ff the model's SFDR lies within 3 dB of the transistors' at every band tone, with and without CRR (largest difference -1.69 dB, bin 15 without CRR). So the model agrees at every corner of the band, and its 1024-clock records below stand for the DAC.
 
 ## Model at every corner
 

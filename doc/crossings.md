@@ -43,7 +43,7 @@ Every figure below comes from one run on the cells and decks of commit acbbe96, 
 | bias_off_current_10us (uA) | 90 | 32.4 | 48.9 | 32.3 | 49.0 | 49.4 | 33.1 |
 | bias_off_current_100us (uA) | 4.5 | 2.30 | 3.48 | 2.29 | 3.48 | 3.53 | 2.34 |
 
-\* From a second run, `signoff sim benches/crossings.toml static --corner ff_cold_high_supply,tt` on the cells of the first run and the decks of commit 3585ad2 with the fallback described below added to the static decks as the commit after 3585ad2 commits it, in a run folder of its own. In the first run this column read no DNL or INL: six of its eight samples were refused by the bench's own checks (three with code 1023 below code 0, three with code 0 moving by 350 to 736 LSB between steps of the sweep), and the other two read 13.8 and 14.4 LSB against the superposition check. The cause was the deck, not the circuit: with device bypass on, ngspice's gmin stepping at that crossing ended in a state that is no solution of the circuit, vbn at 1.9 mV with the bias off and 73 mA drawn from avdd, while the same operating point without bypass finds vbn at 0.82 V (one sample, run by hand from the run folder's deck). The static decks now rerun op and the sweep without bypass when op leaves vbn below 0.4 V, which every sample at ff_cold_high_supply did, and print that they did; at tt, where op needs no fallback, the same run read DNL 0.111, INL 0.171 and 0.0050 LSB, as in the CI run. The other five crossings were not run again with the new deck.
+\* From a second run, `signoff sim benches/crossings.toml static --corner ff_cold_high_supply,tt` on the cells of the first run and the decks of commit 3585ad2 with the fallback described below added to the static decks as the commit after 3585ad2 commits it, in a run folder of its own: schematic blocks with the extracted array, capacitance only, mismatch samples 1 to 8. In the first run this column read no DNL or INL: six of its eight samples were refused by the bench's own checks (three with code 1023 below code 0, three with code 0 moving by 350 to 736 LSB between steps of the sweep), and the other two read 13.8 and 14.4 LSB against the superposition check. The cause was the deck, not the circuit: with device bypass on, ngspice's gmin stepping at that crossing ended in a state that is no solution of the circuit, vbn at 1.9 mV with the bias off and 73 mA drawn from avdd, while the same operating point without bypass finds vbn at 0.82 V (one sample, run by hand from the run folder's deck). The static decks now rerun op and the sweep without bypass when op leaves vbn below 0.4 V, which every sample at ff_cold_high_supply did, and print that they did; at tt, where op needs no fallback, the same run read DNL 0.111, INL 0.171 and 0.0050 LSB, as in the CI run. The other five crossings were not run again with the new deck.
 
 One row is missed besides the open ones:
 

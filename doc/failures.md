@@ -223,3 +223,7 @@ The static bench's miss was the deck's. Its operating point at ff_cold_high_supp
 ## Switch comment that its bench did not print
 
 The comment beside the switch pair gave a triode drop of 17 mV at ss and 14 mV at ff in a unary cell and named the headroom bench, which printed no such figure. The headroom bench now prints the operating figures of unary cell t7 (t7_switch_drop_mv, t7_cascode_vdsat_mv, t7_cascode_ua_per_um and the two decoupling capacitances), and with the cells of commit acbbe96 (`signoff sim signoff/tubsteer.toml headroom --corner ss,ff,tt` on the headroom bench that prints them, schematic blocks with the extracted array) the drop reads 15.9 mV at ss and 13.2 mV at ff, so the comment now says 16 and 13 mV. The cascode's 44 and 64 mV vdsat, its 2.4 uA/um and the 0.99, 0.97, 0.98 and 0.96 pF of decoupling in the other comments agree with the same run.
+
+## Segmented core: midscale glitch above the expected 0.5 pV s
+
+The segmented core was expected to bring the midscale glitch to 0.5 pV s or less; the CI run of commit d04c8a9 reads 1.23, 1.48 and 1.05 pV s at tt, ss and ff (schematic blocks with the extracted array), within the specification's 5 pV s. No attempt aimed at this figure was run. Two attempts at other rows lowered it: output cascodes 0.3 um long read 0.82 pV s at tt (the error spur's attempt 3) and a CRR inverter PMOS of 0.84 um read 0.99 and 1.28 pV s at tt and ss (the crossing's attempt 4), each not kept for the reasons given with it. Both act on how fast the off cascode stops conducting (a longer output cascode, an earlier lift of X), which suggests where to work; that was not tested. The figure stands in signoff/pending.
