@@ -24,7 +24,7 @@ Every one of the 21 switch cells has the same switch pair and the same CRR inver
 
 ## Results
 
-Every figure in the table comes from one run: `.ci/run`, which calls `make check`, on a clean clone of commit d04c8a9 with an empty HOME, on 8 cores, with nothing else running. It exited 0 after 35 min 3 s and used 164.6 CPU minutes of user time and 2.2 of system time, within the budget of 200 (run-time notes). signoff/array.toml ends SIGNOFF PASS. signoff/tubsteer.toml ends SIGNOFF OPEN: every row and goal passed except the open rows bit_skew and com_capacitance_spread, and every planted fault was caught except the model fault t7_weight_slip, all three in `signoff/pending`. The commit after d04c8a9 changes only documents and the pending list. The current-source array is the extracted layout, capacitance only, and every other block is the schematic with junction areas and estimated wire loads. signoff prints such rows as "met on the schematic" because part of each bench is schematic. The model rows are the real-number model, whose parameters the model bench measures on those same transistors at the corner. Each value is the worst at its corner: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) or ff (1.98 V, 125 C, low).
+Every figure in the table comes from one run: `.ci/run`, which calls `make check`, on a clean clone of commit 8bfcdb2 with an empty HOME, on 8 cores, with nothing else running. It exited 0 after 33 min 58 s and used 164.4 CPU minutes of user time and 2.4 of system time, within the budget of 200 (run-time notes); the CI run of commit d04c8a9, whose cells differ only in two device comments, gave the same figures to the last digit that signoff reports. signoff/array.toml ends SIGNOFF PASS. signoff/tubsteer.toml ends SIGNOFF OPEN: every row and goal passed except the open rows bit_skew and com_capacitance_spread, and every planted fault was caught except the model fault t7_weight_slip, all three in `signoff/pending`. The commit after 8bfcdb2 changes only documents. The current-source array is the extracted layout, capacitance only, and every other block is the schematic with junction areas and estimated wire loads. signoff prints such rows as "met on the schematic" because part of each bench is schematic. The model rows are the real-number model, whose parameters the model bench measures on those same transistors at the corner. Each value is the worst at its corner: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) or ff (1.98 V, 125 C, low).
 
 | Figure | Limit | tt | ss | ff | Row |
 |---|---|---|---|---|---|

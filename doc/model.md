@@ -89,7 +89,7 @@ The planted fault `tests/faults/t7_weight_slip.patch` types the weight of unary 
 
 ## Agreement
 
-Every figure below comes from the CI run of commit d04c8a9 (`.ci/run` on a clean clone, `make check`): the model bench at tt, ss and ff and the tone and tone_bin37 benches at tt on the same sources. The transistor figures are the schematic blocks with the extracted array, capacitance only; the model's are the real-number model with the parameters that the model bench measured on those transistors at the corner. The error spurs of the transistors are measured at tt only (stretch rows of the tone and tone_bin37 benches).
+Every figure below comes from the CI run of commit 8bfcdb2 (`.ci/run` on a clean clone, `make check`): the model bench at tt, ss and ff and the tone and tone_bin37 benches at tt on the same sources. The transistor figures are the schematic blocks with the extracted array, capacitance only; the model's are the real-number model with the parameters that the model bench measured on those transistors at the corner. The error spurs of the transistors are measured at tt only (stretch rows of the tone and tone_bin37 benches).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
