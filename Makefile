@@ -14,7 +14,7 @@ all: build
 build: $(NOCRR) $(SWITCH_NOCRR) stimulus-check layout
 	$(PYTHON) -m tubsteer.band decks
 
-$(NOCRR): cells/tubsteer_core.spice cells/tubsteer_switch.spice python/tubsteer/netlist.py
+$(NOCRR): cells/tubsteer.spice cells/tubsteer_core.spice cells/tubsteer_switch.spice python/tubsteer/netlist.py
 	$(PYTHON) -m tubsteer.netlist nocrr $@
 
 $(SWITCH_NOCRR): cells/tubsteer_switch.spice python/tubsteer/netlist.py

@@ -1,5 +1,6 @@
 Tubsteer model timing: each source alone turns on and off, switch outputs metered
 .include benches/harness.spice
+.include benches/latch_inputs.spice
 .include benches/stimulus/steps.sp
 xdut avdd dvdd 0 iref clk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5 outp outn tubsteer_metered
 

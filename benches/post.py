@@ -21,10 +21,23 @@ def timing(name):
 
 
 def function(folder, bench="function"):
-    table = read_table(folder / f"{bench}.txt", required=["time", "vdiff"])
+    columns = ["time", "vdiff"] + [f"current_{name}" for name in SUPPLIES] + [f"voltage_{name}" for name in SUPPLIES]
+    table = read_table(folder / f"{bench}.txt", required=columns)
     record, t0, period = timing(bench)
-    error = measure.function_error(table["time"], table["vdiff"], record["codes"], t0, period)
-    return {"max_error_lsb": error}
+    time = table["time"]
+    errors = measure.function_errors(time, table["vdiff"], record["codes"], t0, period)
+    figures = {"max_error_lsb": measure.worst_abs(errors[1:])}
+    if "reset" not in record:
+        raise MeasurementError(f"{bench}: the record holds no reset case")
+    edge, periods = record["reset"]
+    figures["reset_error_lsb"] = measure.worst_abs(errors[edge:edge + periods + 1])
+
+    # every source and the decoder's registers toggle in each clock of the window
+    start, stop = measure.full_swing_window(record["codes"], t0, period)
+    currents = {name: table[f"current_{name}"] for name in SUPPLIES}
+    volts = {name: supply_voltage(table[f"voltage_{name}"], name) for name in SUPPLIES}
+    figures["power_toggle_mw"] = measure.average_power(time, currents, volts, start, stop)
+    return figures
 
 
 def midscale(folder, bench="midscale", record_name="midscale"):

@@ -3,6 +3,7 @@ Tubsteer coherent tone with the CRR capacitors removed
 * the same DAC with its CRR capacitors removed, written by python/tubsteer/netlist.py
 .include build/nocrr/tubsteer_core_nocrr.spice
 .include benches/harness.spice
+.include benches/latch_inputs.spice
 .include benches/stimulus/tone.sp
 xdut avdd dvdd 0 iref clk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5 outp outn tubsteer_core_nocrr
 

@@ -23,7 +23,38 @@ def level_at(points, time_ns):
     return float(np.interp(time_ns, times, levels))
 
 
-@pytest.mark.parametrize("name", ["function", "function_duty45", "midscale", "midscale_duty45", "tone"])
+@pytest.mark.parametrize("name", ["function", "function_duty45", "midscale", "midscale_duty45"])
+def test_host_word_is_held_across_its_register_edge(name):
+    record = stimulus.records()[name]
+    host_codes = record["host_codes"]
+    for index, code in enumerate(host_codes[1:], start=1):
+        for time_ns in (stimulus.edge_time(index - 1) + 1.1, stimulus.edge_time(index), stimulus.edge_time(index) + 0.9):
+            word = 0
+            for bit in range(codes.BITS):
+                level = level_at(stimulus.host_points(host_codes, bit), time_ns)
+                assert level in (0.0, 1.0), (name, index, bit, time_ns)
+                word |= int(level) << bit
+            assert word == code, (name, index, time_ns)
+
+
+def test_reset_case_shows_code_512_while_the_register_holds_it():
+    record = stimulus.records()["function"]
+    edge, periods = record["reset"]
+    assert periods == 2
+    for index, (shown, host) in enumerate(zip(record["codes"], record["host_codes"])):
+        assert shown == (512 if edge <= index <= edge + periods else host)
+    points = stimulus.reset_points(record["reset"])
+    # low through the operating point, high at the first rising edge, low for two periods
+    assert level_at(points, 0.0) == 0
+    assert level_at(points, stimulus.edge_time(0)) == 1
+    low = [time for time in np.arange(0, 300, 0.01) if level_at(points, time) < 0.5 and time > stimulus.edge_time(0)]
+    assert min(low) == pytest.approx(stimulus.edge_time(edge) + 1.0, abs=0.02)
+    assert max(low) - min(low) == pytest.approx(periods * stimulus.PERIOD_NS, abs=0.05)
+    with pytest.raises(ValueError):
+        stimulus.host_record([0, 1023, 0], reset=(2, 2))
+
+
+@pytest.mark.parametrize("name", ["tone", "steps"])
 def test_stimulus_drives_each_code_at_its_launching_edge(name):
     record = stimulus.records()[name]
     code_list = record["codes"]
@@ -115,7 +146,8 @@ def test_switch_nocrr_is_the_switch_cell_of_the_nocrr_dac():
 def test_nocrr_refuses_a_switch_without_crr(tmp_path):
     cells = tmp_path / "cells"
     cells.mkdir()
-    (cells / "tubsteer_core.spice").write_text((ROOT / "cells" / "tubsteer_core.spice").read_text())
+    for name in ("tubsteer_core", "tubsteer"):
+        (cells / f"{name}.spice").write_text((ROOT / "cells" / f"{name}.spice").read_text())
     switch = (ROOT / "cells" / "tubsteer_switch.spice").read_text()
     kept = [line for line in switch.splitlines() if not line.lower().startswith(netlist.CRR_PREFIX)]
     (cells / "tubsteer_switch.spice").write_text("\n".join(kept) + "\n")
@@ -253,8 +285,9 @@ def test_post_refuses_an_unknown_bench(tmp_path):
 def test_slave_latches_start_at_the_first_code(name):
     first = stimulus.records()[name]["codes"][0]
     text = (ROOT / "benches" / "stimulus" / f"{name}.sp").read_text()
+    prefix = "xdut" if name == "tone" else "xdut.xcore"
     for source, level in zip(codes.SOURCES, codes.source_levels(first)):
         high, low = ("{vdd}", "0") if level else ("0", "{vdd}")
-        latch = f"xdut.xlatch_{source}"
+        latch = f"{prefix}.xlatch_{source}"
         assert (f".nodeset v({latch}.x)={high} v({latch}.m)={high} v({latch}.mb)={low} "
                 f"v({latch}.q)={high} v({latch}.qb)={low}") in text

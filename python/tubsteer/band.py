@@ -70,8 +70,8 @@ def tone_deck(tone_bin, crr):
 
 def midscale_nocrr_deck():
     return derived("benches/midscale.sp", "Tubsteer midscale transitions with the CRR capacitors removed", [
-        (".include cells/tubsteer_core.spice\n", ".include cells/tubsteer_core.spice\n.include build/nocrr/tubsteer_core_nocrr.spice\n", 1),
-        (" outp outn tubsteer_core\n", " outp outn tubsteer_core_nocrr\n", 1),
+        (".include cells/tubsteer.spice\n", ".include cells/tubsteer.spice\n.include build/nocrr/tubsteer_core_nocrr.spice\n", 1),
+        (" outp outn tubsteer\n", " outp outn tubsteer_nocrr\n", 1),
         ("wrdata midscale", "wrdata midscale_nocrr", 3),
     ])
 

@@ -142,13 +142,33 @@ def _ninety_percent_samples(time, vdiff, codes, t0, period):
     return samples
 
 
-def function_error(time, vdiff, codes, t0, period):
+def function_errors(time, vdiff, codes, t0, period):
+    """Error in LSB of each clock's 90 % sample from the endpoint line; clock 0 reads nan."""
     codes = _codes(codes)
     time, vdiff = trace(time, vdiff)
     samples = _ninety_percent_samples(time, vdiff, codes, t0, period)
     offset, lsb = _held_endpoints(samples, codes)
-    error = (samples[1:] - offset) / lsb - codes[1:]
-    return worst_abs(error)
+    return (samples - offset) / lsb - codes
+
+
+def function_error(time, vdiff, codes, t0, period):
+    return worst_abs(function_errors(time, vdiff, codes, t0, period)[1:])
+
+
+def full_swing_window(codes, t0, period):
+    """The longest run of clocks that each step between codes 0 and full scale, from half a
+    period before its first launch to half a period after its last, so that it holds the
+    register edges of the same words."""
+    codes = _codes(codes)
+    swings = [index for index in range(1, codes.size) if {int(codes[index - 1]), int(codes[index])} == {0, FULL_SCALE}]
+    if not swings:
+        raise MeasurementError(f"the code list never steps between 0 and {FULL_SCALE}")
+    best, run = [swings[0]], [swings[0]]
+    for index in swings[1:]:
+        run = run + [index] if index == run[-1] + 1 else [index]
+        if len(run) > len(best):
+            best = run
+    return t0 + (best[0] - 0.5) * period, t0 + (best[-1] + 0.5) * period
 
 
 # spectrum

@@ -8,6 +8,7 @@ from tubsteer import codes
 
 CELLS = Path(__file__).resolve().parent.parent.parent / "cells"
 CORE = "tubsteer_core"
+TOP = "tubsteer"
 CRR_PREFIX = "xcap"
 
 
@@ -48,8 +49,12 @@ def nocrr(cells=CELLS):
     if instances != len(codes.SOURCES):
         raise ValueError(f"expected {len(codes.SOURCES)} switch cells in {CORE}, found {instances}")
     top = renamed(re.sub(r"\btubsteer_switch\b", "tubsteer_switch_nocrr", top), CORE, f"{CORE}_nocrr")
-    header = f"* {CORE} with the CRR capacitors removed; written by python/tubsteer/netlist.py\n\n"
-    return header + without_crr(switch) + "\n" + top
+    whole = subcircuit((cells / f"{TOP}.spice").read_text(), TOP)
+    if len(re.findall(rf"\b{CORE}\b", whole)) != 1:
+        raise ValueError(f"expected one {CORE} in {TOP}")
+    whole = renamed(re.sub(rf"\b{CORE}\b", f"{CORE}_nocrr", whole), TOP, f"{TOP}_nocrr")
+    header = f"* {CORE} and {TOP} with the CRR capacitors removed; written by python/tubsteer/netlist.py\n\n"
+    return header + without_crr(switch) + "\n" + top + "\n" + whole
 
 
 SWITCH_LINE = re.compile(r"^(xswitch_(\w+)\s+.*?\s)outp\s+outn(\s+tubsteer_switch(?:_nocrr)?\b.*)$", re.I)

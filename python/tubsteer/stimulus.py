@@ -12,6 +12,9 @@ EDGE_NS = 0.15
 DATA_DELAY_NS = 1.0
 DUTY = 0.5
 SOURCES = codes.SOURCES
+HOST_BITS = [f"d{bit}" for bit in range(codes.BITS)]
+RESET_RELEASE_NS = 2.5
+RESET_CODE = 512
 
 
 def edge_time(index, period_ns=PERIOD_NS):
@@ -24,13 +27,35 @@ def launch_time(index, period_ns=PERIOD_NS, duty=DUTY):
     return edge_time(index, period_ns) + duty * period_ns
 
 
+def host_record(host_codes, reset=None, duty=DUTY):
+    """A record played on the d pins of the whole DAC, with its output codes.
+
+    reset = (edge, periods) pulls rst_n low 1 ns after rising edge `edge` for `periods`
+    clocks. The register holds code 512 from then until the first rising edge after rst_n
+    returns, so the launches from `edge` to `edge + periods` show 512.
+    """
+    output = list(host_codes)
+    if reset is not None:
+        edge, periods = reset
+        if edge < 1 or edge + periods + 1 >= len(host_codes):
+            raise ValueError("the reset must lie inside the record, with one clock after it")
+        for index in range(edge, edge + periods + 1):
+            output[index] = RESET_CODE
+    record = {"codes": output, "host_codes": list(host_codes), "first": 1, "count": None, "duty": duty}
+    if reset is not None:
+        record["reset"] = list(reset)
+    return record
+
+
 def records():
     tone = codes.tone_codes()
+    function = codes.function_codes() + [codes.FULL_SCALE] * 5
+    reset = (len(codes.function_codes()), 2)
     return {
-        "function": {"codes": codes.function_codes(), "first": 1, "count": None},
-        "function_duty45": {"codes": codes.function_codes(), "first": 1, "count": None, "duty": 0.45},
-        "midscale": {"codes": codes.midscale_codes(), "first": 1, "count": None},
-        "midscale_duty45": {"codes": codes.midscale_codes(), "first": 1, "count": None, "duty": 0.45},
+        "function": host_record(function, reset),
+        "function_duty45": host_record(function, reset, duty=0.45),
+        "midscale": host_record(codes.midscale_codes()),
+        "midscale_duty45": host_record(codes.midscale_codes(), duty=0.45),
         "tone": {"codes": tone, "first": len(tone) - 128, "count": 128},
         "steps": {"codes": codes.step_codes(), "first": 1, "count": None},
     }
@@ -54,6 +79,35 @@ def source_points(code_list, index, period_ns=PERIOD_NS):
         points.append((middle - EDGE_NS / 2, level))
         points.append((middle + EDGE_NS / 2, new))
         level = new
+    return points
+
+
+def host_points(host_codes, bit, period_ns=PERIOD_NS):
+    """PWL corner points of pin d<bit>: the word of clock i changes 1 ns after rising edge
+    i - 1, as the host's flip-flops give it, and is registered at rising edge i."""
+    levels = [(code >> bit) & 1 for code in host_codes]
+    level = levels[0]
+    points = [(0.0, level)]
+    for clock in range(1, len(host_codes)):
+        if levels[clock] == level:
+            continue
+        middle = edge_time(clock - 1, period_ns) + DATA_DELAY_NS
+        points.append((middle - EDGE_NS / 2, level))
+        points.append((middle + EDGE_NS / 2, levels[clock]))
+        level = levels[clock]
+    return points
+
+
+def reset_points(reset=None, period_ns=PERIOD_NS):
+    """PWL corner points of rst_n: low through the operating point, released before the
+    first rising edge, and low again for the record's reset case."""
+    points = [(0.0, 0), (RESET_RELEASE_NS - EDGE_NS / 2, 0), (RESET_RELEASE_NS + EDGE_NS / 2, 1)]
+    if reset is not None:
+        edge, periods = reset
+        for time_ns, level in ((edge_time(edge, period_ns), 0), (edge_time(edge + periods, period_ns), 1)):
+            middle = time_ns + DATA_DELAY_NS
+            points.append((middle - EDGE_NS / 2, 1 - level))
+            points.append((middle + EDGE_NS / 2, level))
     return points
 
 
@@ -90,16 +144,29 @@ def deck_text(name, record, period_ns=PERIOD_NS):
     high = duty * period_ns - EDGE_NS
     lines.append(f"vclk clk_src 0 pulse(0 {{vdd}} {delay:.4f}n {EDGE_NS}n {EDGE_NS}n {high:.4f}n {period_ns}n)")
     lines.append("")
-    lines.append("* thermometer and binary latch inputs, changing 1 ns after each rising edge")
-    for index, source in enumerate(SOURCES):
-        lines.append(pwl_line(f"v{source}", f"{source}_src", source_points(code_list, index, period_ns)))
+    host = "host_codes" in record
+    if host:
+        lines.append("* host word on d9 to d0, changing 1 ns after each rising edge and registered at the next")
+        for bit, name in enumerate(HOST_BITS):
+            lines.append(pwl_line(f"v{name}", f"{name}_src", host_points(record["host_codes"], bit, period_ns)))
+        lines.append("")
+        lines.append("* rst_n holds the decoder's registers through the operating point")
+        if "reset" in record:
+            edge, periods = record["reset"]
+            lines.append(f"* and again for {periods} clocks from 1 ns after rising edge {edge}, with clk running")
+        lines.append(pwl_line("vrst_n", "rst_n_src", reset_points(record.get("reset"), period_ns)))
+    else:
+        lines.append("* thermometer and binary latch inputs, changing 1 ns after each rising edge")
+        for index, source in enumerate(SOURCES):
+            lines.append(pwl_line(f"v{source}", f"{source}_src", source_points(code_list, index, period_ns)))
     lines.append("")
     lines.append("* the latches start holding the first code, because an arbitrary word at the operating")
     lines.append("* point would step the output at the first edge and kick vbn. clk starts low, when each")
     lines.append("* master holds and its slave follows it, so the master's nodes are set as well")
+    prefix = "xdut.xcore" if host else "xdut"
     for source, level in zip(SOURCES, codes.source_levels(code_list[0])):
         high_node, low_node = ("{vdd}", "0") if level else ("0", "{vdd}")
-        latch = f"xdut.xlatch_{source}"
+        latch = f"{prefix}.xlatch_{source}"
         lines.append(f".nodeset v({latch}.x)={high_node} v({latch}.m)={high_node} v({latch}.mb)={low_node} "
                      f"v({latch}.q)={high_node} v({latch}.qb)={low_node}")
     return "\n".join(lines) + "\n"
@@ -157,7 +224,7 @@ def description(record, period_ns=PERIOD_NS):
         "count": record["count"],
         "stop_ns": stop_time(code_list, period_ns, duty),
         "codes": code_list,
-    }
+    } | {key: record[key] for key in ("host_codes", "reset") if key in record}
 
 
 def write_all(folder):
