@@ -7,11 +7,11 @@ export PYTHONPATH := $(CURDIR)/python
 NOCRR := build/nocrr/tubsteer_core_nocrr.spice
 SWITCH_NOCRR := build/nocrr/tubsteer_switch_nocrr.spice
 
-.PHONY: all build stimulus stimulus-check test check typ sim static static-agreement noise yield datasheet characterise layout extract bit-lines layout-png vss-drop crossings band crr-sweep clean
+.PHONY: all build decoder stimulus stimulus-check test check typ sim static static-agreement noise yield datasheet characterise layout extract bit-lines layout-png vss-drop crossings band crr-sweep clean
 
 all: build
 
-build: $(NOCRR) $(SWITCH_NOCRR) stimulus-check layout
+build: $(NOCRR) $(SWITCH_NOCRR) stimulus-check layout decoder
 	$(PYTHON) -m tubsteer.band decks
 
 $(NOCRR): cells/tubsteer.spice cells/tubsteer_core.spice cells/tubsteer_switch.spice python/tubsteer/netlist.py
@@ -19,6 +19,15 @@ $(NOCRR): cells/tubsteer.spice cells/tubsteer_core.spice cells/tubsteer_switch.s
 
 $(SWITCH_NOCRR): cells/tubsteer_switch.spice python/tubsteer/netlist.py
 	$(PYTHON) -m tubsteer.netlist switch_nocrr $@
+
+# the decoder through the stock OpenROAD flow, then its routed gate netlist as SPICE
+DECODER := build/decoder
+DECODER_SOURCES := rtl/tubsteer_decoder.sv flow/decoder.py $(wildcard flow/decoder/*)
+decoder: $(DECODER)/tubsteer_decoder.spice
+
+$(DECODER)/tubsteer_decoder.spice: $(DECODER_SOURCES) python/tubsteer/decoder_netlist.py
+	$(PYTHON) flow/decoder.py $(DECODER)
+	$(PYTHON) -m tubsteer.decoder_netlist $(DECODER)/tubsteer_decoder.v $@
 
 # the committed stimulus must be exactly what the generator writes
 stimulus:
@@ -91,7 +100,7 @@ DATASHEET_RUN ?= build/signoff/tubsteer
 DATASHEET_LABEL ?= the sign-off run in $(DATASHEET_RUN)
 datasheet:
 	$(PYTHON) -m tubsteer.datasheet doc/datasheet.md doc/plots $(if $(DATASHEET_RUN),--run $(DATASHEET_RUN) --label "$(DATASHEET_LABEL)") \
-		--characterisation doc/characterisation.md --yields doc/yield.md --band doc/band.md --noise doc/noise.md
+		--band doc/band.md
 
 # setup and hold of d to clk at three clock duty cycles, power by supply and latency of a
 # toggling record at 50 and 100 MS/s, full scale against iref and the output compliance, at
@@ -112,8 +121,9 @@ noise: build
 layout:
 	$(PYTHON) layout/tubsteer_array.py build/gds/tubsteer_array.gds
 
-extract: layout
+extract: layout decoder
 	$(SIGNOFF) extract signoff/array.toml tubsteer_array
+	$(SIGNOFF) extract $(CONFIG) tubsteer_decoder
 
 bit-lines: extract
 	$(PYTHON) layout/bit_lines.py build/extracted/tubsteer_array.spice

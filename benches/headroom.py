@@ -1,4 +1,4 @@
-"""Headroom bench: saturation margins at full scale and the capacitance of node com."""
+"""Headroom bench: saturation margins at full scale and the capacitance of node com, or the margins alone at a trim code."""
 
 import sys
 from pathlib import Path
@@ -6,24 +6,27 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from tubsteer import codes, headroom, spice  # noqa: E402
+from tubsteer import codes, headroom, spice, trim  # noqa: E402
 from tubsteer.waveform import MeasurementError  # noqa: E402
 
 
-def main():
+def main(code):
     folder = Path(spice.environment("SIGNOFF_DIR"))
     header = spice.environment("SIGNOFF_HEADER")
     cells = spice.environment("SIGNOFF_NETLIST")
 
+    # the com capacitance does not move with the trim, so a trimmed run takes the margins alone
+    com = code == 0
     body = (ROOT / "benches" / "headroom.sp").read_text()
     title, rest = body.split("\n", 1)
-    rest = rest.replace(".include benches/static_circuit.spice\n",
-                        spice.without_cells((ROOT / "benches" / "static_circuit.spice").read_text()))
+    circuit = spice.without_cells((ROOT / "benches" / "static_circuit.spice").read_text())
+    rest = rest.replace(".include benches/static_circuit.spice\n", trim.with_trim(circuit, code))
     listed = headroom.devices(Path(cells).read_text())
-    rest = rest.replace(".control\n", headroom.probes() + ".control\n", 1)
-    text = spice.deck(f"{title}\n{rest}", header, cells) + headroom.control_lines(listed) + ".endc\n.end\n"
+    if com:
+        rest = rest.replace(".control\n", headroom.probes() + ".control\n", 1)
+    text = spice.deck(f"{title}\n{rest}", header, cells) + headroom.control_lines(listed, com) + ".endc\n.end\n"
     output = spice.run(folder, "headroom", text)
-    margins, capacitance = headroom.read(output, listed)
+    margins, capacitance = headroom.read(output, listed, com)
 
     for name, value in headroom.cell_figures(output).items():
         print(f"t7_{name} = {value:.3f}")
@@ -32,6 +35,8 @@ def main():
     print(f"least margin: {label}", file=sys.stderr)
     for group, group_value in sorted(headroom.group_worst(margins).items()):
         print(f"margin_mv_{group.replace(' ', '_')} = {group_value * 1e3:.2f}")
+    if not com:
+        return
 
     # com seen by a 150 ps transition (1 GHz), over the cell's weight; at 100 MHz the
     # bit line still shows through the bit-line cascode's output impedance
@@ -50,10 +55,10 @@ def main():
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 1:
-        sys.exit("usage: python3 benches/headroom.py")
+    if len(sys.argv) > 2:
+        sys.exit("usage: python3 benches/headroom.py [TRIM_CODE]")
     try:
-        main()
+        main(int(sys.argv[1]) if len(sys.argv) == 2 else 0)
     except (MeasurementError, OSError, ValueError) as error:
         print(f"headroom: {error}", file=sys.stderr)
         sys.exit(1)

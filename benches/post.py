@@ -5,11 +5,13 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from tubsteer import bias, characterise, codes, measure, noise, stimulus, switching  # noqa: E402
-from tubsteer.waveform import MeasurementError, read_row, read_table  # noqa: E402
+from tubsteer import bias, characterise, codes, measure, noise, stimulus, switching, trim  # noqa: E402
+from tubsteer.waveform import MeasurementError, read_row, read_table, window  # noqa: E402
 
 NS = 1e-9
 SUPPLIES = ("avdd", "dvdd", "reference")
@@ -80,6 +82,64 @@ def tone(folder, bench):
     figures, (time, vdiff, t0, period) = tone_record(folder, bench, record, 7)
     spur, spur_bin = measure.error_spur(time, vdiff, record["codes"], t0, period, record["first"], record["count"], 7)
     return figures | {"error_spur_dbc": spur, "error_spur_bin": spur_bin}
+
+
+def supply(folder, bench="supply"):
+    figures = tone(folder, bench)
+    record = stimulus.load(ROOT / "benches" / "stimulus" / "tone.json")
+    start = (record["t0_ns"] + record["first"] * record["period_ns"]) * NS
+    stop = start + record["count"] * record["period_ns"] * NS
+    table = read_table(folder / f"{bench}.txt", required=["time", "chip_avdd", "chip_dvdd", "chip_vss"])
+
+    # peak to peak at the chip's pins over the analysed clocks
+    for name in ("avdd", "dvdd", "vss"):
+        _, values = window(table["time"], table[f"chip_{name}"], start, stop, f"chip {name}")
+        figures[f"ripple_{name}_mv"] = float(values.max() - values.min()) * 1e3
+    return figures
+
+
+def small_signal(folder, bench, code):
+    operating = read_row(folder / f"{bench}_op.txt", required=[f"{kind}_{name}" for name in codes.SOURCES for kind in ("dp", "dn")])
+    supply = float(spice_vdd())
+    for name, level in zip(codes.SOURCES, codes.source_levels(code)):
+        gate = operating[f"dp_{name}"] - operating[f"dn_{name}"]
+        if gate * (1 if level else -1) < 0.5 * supply:
+            raise MeasurementError(f"the operating point holds {name} at dp - dn = {gate:.3f} V, not the state of code {code}")
+
+    parts = ["avdd", "dvdd", "clk", "t0", "b0", "outp", "outn", "load"]
+    table = read_table(folder / f"{bench}.txt", required=["frequency"] + [f"{name}_{part}" for name in parts for part in ("re", "im")])
+    frequency = table["frequency"]
+
+    def at(name, hertz):
+        if not frequency.min() <= hertz <= frequency.max():
+            raise MeasurementError(f"{bench}: {hertz:g} Hz lies outside the sweep")
+        log = np.log10(frequency)
+        return complex(
+            np.interp(np.log10(hertz), log, table[f"{name}_re"]), np.interp(np.log10(hertz), log, table[f"{name}_im"])
+        )
+
+    figures = {}
+    for name in ("avdd", "dvdd"):
+        for megahertz in (1, 10, 50):
+            figures[f"psrr_{name}_{megahertz}mhz_db"] = -20 * np.log10(abs(at(name, megahertz * 1e6)))
+        figures[f"psrr_{name}_db"] = min(figures[f"psrr_{name}_{megahertz}mhz_db"] for megahertz in (1, 10, 50))
+    for name in ("clk", "t0", "b0"):
+        for megahertz in (10, 100):
+            figures[f"cin_{name}_{megahertz}mhz_ff"] = at(name, megahertz * 1e6).imag / (2 * np.pi * megahertz * 1e6) * 1e15
+        figures[f"cin_{name}_ff"] = max(figures[f"cin_{name}_{megahertz}mhz_ff"] for megahertz in (10, 100))
+
+    # the loaded impedance less the admittance of a copy of the load
+    for name in ("outp", "outn"):
+        for megahertz in (1, 10, 50):
+            hertz = megahertz * 1e6
+            admittance = 1 / at(name, hertz) - 1 / at("load", hertz)
+            figures[f"zout_{name}_{megahertz}mhz_kohm"] = 1e-3 / abs(admittance)
+            if megahertz == 1:
+                figures[f"rout_{name}_mohm"] = 1e-6 / admittance.real
+            if megahertz == 50:
+                figures[f"cout_{name}_ff"] = admittance.imag / (2 * np.pi * hertz) * 1e15
+        figures[f"zout_{name}_kohm"] = figures[f"zout_{name}_1mhz_kohm"]
+    return figures
 
 
 def tone_record(folder, bench, record, tone_bin):
@@ -201,6 +261,17 @@ def startup(folder):
     }
 
 
+def trim_step(folder):
+    table = read_table(folder / "trim_step.txt", required=["time", "v(vbn)", "v(trim4)", "bottom", "top"])
+    rise, fall = trim.step_settling(table["time"], table["v(vbn)"], table["v(trim4)"], table["bottom"], table["top"])
+    return {
+        "settle_up_us": rise * 1e6,
+        "settle_down_us": fall * 1e6,
+        "settle_us": max(rise, fall) * 1e6,
+        "vbn_step_mv": (table["top"][0] - table["bottom"][0]) * 1e3,
+    }
+
+
 def noise_estimate(folder):
     return noise.figures(noise.analyse(folder))
 
@@ -222,9 +293,13 @@ def main(argv):
         "static_sweep": static_sweep,
         "loop": loop,
         "startup": startup,
+        "trim_step": trim_step,
         "noise": noise_estimate,
         "tone": lambda path: tone(path, "tone"),
         "tone_nocrr": lambda path: tone(path, "tone_nocrr"),
+        "supply": supply,
+        "ac_midscale": lambda path: small_signal(path, "ac_midscale", 512),
+        "ac_fullscale": lambda path: small_signal(path, "ac_fullscale", 1023),
         "midscale_nocrr": lambda path: midscale(path, "midscale_nocrr"),
         "function_duty45": lambda path: function(path, "function_duty45"),
         "midscale_duty45": lambda path: midscale(path, "midscale_duty45", "midscale_duty45"),

@@ -6,8 +6,10 @@ vdvdd dvdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vref_supply ref_top 0 dc {vdd} pwl(0 0 1u {vdd})
 iref ref_top iref dc 39.10u pwl(0 0 1u 39.10u 50u 39.10u 50.005u 0 151u 0 151.005u 39.10u)
 
-xbias avdd 0 iref vbn vbl vbc rep tubsteer_bias
-rtie iref vbn sky130_fd_pr__res_generic_m1 w=0.5 l=20
+* full-scale trim at code 0
+xtrim avdd 0 iref 0 0 0 0 0 iref_core tubsteer_trim
+xbias avdd 0 iref_core vbn vbl vbc rep tubsteer_bias
+rtie iref_core vbn sky130_fd_pr__res_generic_m1 w=0.5 l=20
 xarray 0 vbn line_t0 line_t1 line_t2 line_t3 line_t4 line_t5 line_t6 line_t7 line_t8 line_t9 line_t10 line_t11 line_t12 line_t13 line_t14 line_b0 line_b1 line_b2 line_b3 line_b4 line_b5 rep tubsteer_array
 
 * code 1023 from the rails, all current into outp

@@ -3,7 +3,8 @@ Tubsteer coherent tone, whole DAC at 100 MS/s
 .include benches/harness.spice
 .include benches/latch_inputs.spice
 .include benches/stimulus/tone.sp
-xdut avdd dvdd 0 iref clk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5 outp outn tubsteer_core
+xtrim avdd 0 iref 0 0 0 0 0 iref_core tubsteer_trim
+xdut avdd dvdd 0 iref_core clk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5 outp outn tubsteer_core
 
 * reltol 1e-3 here: dividing it by ten moves SFDR by less than 0.5 dB (run-time notes),
 * and tstep 1 ns lets the error control place the points between edges

@@ -6,6 +6,7 @@ xbias avdd vss iref vbn vbl vbc rep tubsteer_bias
 rtie iref vbn sky130_fd_pr__res_generic_m1 w=0.5 l=20 $ diode wire to the array gates, about 5 ohm
 xarray vss vbn line_t0 line_t1 line_t2 line_t3 line_t4 line_t5 line_t6 line_t7 line_t8 line_t9 line_t10 line_t11 line_t12 line_t13 line_t14 line_b0 line_b1 line_b2 line_b3 line_b4 line_b5 rep tubsteer_array
 xclock dvdd vss clk lclk lclkb tubsteer_clock_driver
+xdecoupling avdd dvdd vss tubsteer_decoupling
 
 * one slice a source: input buffer, latch, switch cell. lclk and lclkb are swapped at
 * the latch ports, so each master is transparent while clk is high and the switches

@@ -50,7 +50,7 @@ def test_band_tone_decks_differ_from_the_tone_benches_only_in_their_record():
 def test_nocrr_decks_name_the_nocrr_netlists():
     midscale = band.midscale_nocrr_deck()
     assert ".include build/nocrr/tubsteer_core_nocrr.spice" in midscale
-    assert midscale.count(" tubsteer_core_nocrr\n") == 1
+    assert midscale.count(" tubsteer_nocrr\n") == 1
     assert midscale.count("wrdata midscale_nocrr") == 3
     switch = band.switch_cell_nocrr_deck()
     assert ".include build/nocrr/tubsteer_switch_nocrr.spice" in switch

@@ -270,7 +270,7 @@ def test_static_sweep_drives_every_code_in_gray_order():
     assert [int(value) for value in pairs[1::2]] == [int(code >> 6 > 3) for code in order]
 
 
-@pytest.mark.parametrize("bench", ["function", "midscale", "midscale_nocrr", "static", "static_sweep", "bit_weights", "tone", "tone_nocrr", "loop", "startup"])
+@pytest.mark.parametrize("bench", ["function", "midscale", "midscale_nocrr", "static", "static_sweep", "bit_weights", "tone", "tone_nocrr", "loop", "startup", "supply", "ac_midscale", "ac_fullscale"])
 def test_post_fails_without_its_table(tmp_path, bench):
     result = run_post(bench, tmp_path)
     assert result.returncode != 0
@@ -291,3 +291,24 @@ def test_slave_latches_start_at_the_first_code(name):
         latch = f"{prefix}.xlatch_{source}"
         assert (f".nodeset v({latch}.x)={high} v({latch}.m)={high} v({latch}.mb)={low} "
                 f"v({latch}.q)={high} v({latch}.qb)={low}") in text
+
+
+@pytest.mark.parametrize("name, code", [("ac_midscale", 512), ("ac_fullscale", 1023)])
+def test_small_signal_decks_hold_their_code(name, code):
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    for source, level in zip(codes.SOURCES, codes.source_levels(code)):
+        high = "{vdd}" if level else "0"
+        latch = f"xdut.xlatch_{source}"
+        assert f"v{source} {source}_src 0 dc {high} ac 0" in text
+        assert f".nodeset v({latch}.x)={high}\n" in text
+
+
+def test_post_small_signal_refuses_a_latch_in_the_wrong_state(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    names = ["vdiff_op"] + [f"{kind}_{source}" for source in codes.SOURCES for kind in ("dp", "dn")]
+    values = [0.125] + [value for level in codes.source_levels(1023) for value in ((1.8, 0.0) if level else (0.0, 1.8))]
+    values[names.index("dp_t3")], values[names.index("dn_t3")] = 0.0, 1.8
+    (tmp_path / "ac_fullscale_op.txt").write_text(" ".join(names) + "\n" + " ".join(str(value) for value in values) + "\n")
+    result = run_post("ac_fullscale", tmp_path)
+    assert result.returncode != 0
+    assert "t3" in result.stderr

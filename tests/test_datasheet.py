@@ -14,14 +14,15 @@ def write_values(folder, lines):
     (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
 
 
-def staircase(levels, period=10e-9, t0=0.0, points=8):
-    """A held record of levels in volts, one clock each, with steep steps."""
+def staircase(levels, period=10e-9, t0=0.0):
+    """A held record of levels in volts, one clock each, with 2 ps steps."""
     time, values = [], []
     for index, level in enumerate(levels):
         start = t0 + index * period
-        for fraction in np.linspace(0.0, 1.0, points, endpoint=False):
-            time.append(start + 1e-12 + fraction * period)
-            values.append(level)
+        time += [start + 1e-12, start + period - 1e-12]
+        values += [level, level]
+    time.append(t0 + len(levels) * period)
+    values.append(levels[-1])
     return np.array(time), np.array(values)
 
 
@@ -32,7 +33,7 @@ def write_tone(folder, corner, levels):
     time, vdiff = staircase(levels, period, t0)
     path = folder / "spec" / "tone" / corner
     path.mkdir(parents=True)
-    lines = ["time vdiff"] + [f"{moment:.6e} {value:.9e}" for moment, value in zip(time, vdiff)]
+    lines = ["time vdiff"] + [f"{moment:.12e} {value:.12e}" for moment, value in zip(time, vdiff)]
     (path / "tone.txt").write_text("\n".join(lines) + "\n")
     return record
 
@@ -103,9 +104,10 @@ def test_snr_of_an_ideal_record_is_its_quantization(tmp_path):
     run.folder = tmp_path
     snr, sinad = datasheet.tone_snr(run, "tt")
 
-    # the same from the codes alone: rounding error of the sine against the tone
+    # the same from the codes alone: rounding error of the sine against the tone, each line
+    # weighted by the held output's sinc
     analysed = np.array(record["codes"][record["first"]:record["first"] + record["count"]], dtype=float)
-    spectrum = np.abs(np.fft.rfft(analysed)) ** 2
+    spectrum = np.abs(np.fft.rfft(analysed)) ** 2 * np.sinc(np.arange(65) / 128) ** 2
     related = {7 * order % 128 for order in range(1, 10)}
     related |= {128 - index for index in related}
     noise = sum(spectrum[index] for index in range(1, 65) if index not in related)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tubsteer import codes, measure, stimulus
+from tubsteer import codes, measure, stimulus, trim
 from tubsteer.waveform import MeasurementError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -34,11 +34,13 @@ SOURCES_BY_BENCH = {
     "static": "transistors: bias, array extracted, switch cells, gates from the rails",
     "fullscale": "transistors: trim, bias, array extracted, switch cells",
     "trim": "transistors: trim, bias, array extracted, switch cells",
-    "trim_settling": "transistors: trim, bias, array extracted",
-    "headroom": "transistors: trim, bias, array extracted, switch cells (operating point)",
+    "trim_step": "transistors: trim, bias, array extracted",
+    "headroom": "transistors: bias, array extracted, switch cells (operating point)",
+    "headroom_top_trim": "transistors: trim at its top code, bias, array extracted, switch cells (operating point)",
     "loop": "transistors: bias and array extracted",
     "startup": "transistors: trim, bias and array extracted",
-    "ac": CORE_FROM_SOURCES + ", small signal",
+    "ac_midscale": CORE_FROM_SOURCES + ", small signal at code 512",
+    "ac_fullscale": CORE_FROM_SOURCES + ", small signal at code 1023",
     "switch_cell": "transistors: one switch cell, schematic",
     "latch": "transistors: one latch, schematic",
     "model": "model, with its parameters from transistor benches at the corner (array extracted)",
@@ -410,25 +412,30 @@ def status_section():
 
 def pins_section(run):
     def capacitance(name):
-        cells = run.cells(name, 3) if name in run.rows else [NOT_RUN] * 3
-        return f"{cells[1]} fF at tt, {cells[0]} to {cells[2]}" if cells[1] != NOT_RUN and cells[0] != NOT_RUN else NOT_RUN
+        cells = run.cells(name, 3)
+        return NOT_RUN if cells[1] in (NOT_RUN, "-") else f"{cells[1]} fF at tt, {cells[0]} to {cells[2]}"
 
+    not_measured = "not measured"
     pins = [
         ("avdd", "supply", "1.62 to 1.98 V", "-", "bias, trim and the output cascodes; the output loads return to it"),
         ("dvdd", "supply", "1.62 to 1.98 V, equal to avdd", "-", "decoder, input buffers, latches, clock driver and CRR inverters"),
         ("vss", "ground", "0 V", "-", "common ground"),
         ("iref", "input, current", "about 0.83 V at 39.1 uA (vbn)", "-", "reference current into the pin, 39.1 uA nominal"),
-        ("clk", "input", "CMOS, 0 to dvdd", capacitance("input_capacitance_clk"), "sample clock; the word is registered on its rising edge"),
-        ("d0 to d9", "input", "CMOS, 0 to dvdd", capacitance("input_capacitance_d"), "offset-binary data word, d9 the MSB"),
-        ("rst_n", "input", "CMOS, 0 to dvdd", capacitance("input_capacitance_rst_n"), "asynchronous reset, active low: the output goes to code 512 while clk runs"),
-        ("trim4 to trim0", "input, static", "CMOS, 0 to avdd", capacitance("input_capacitance_trim"), "full-scale trim, two's complement, trim4 the sign"),
+        ("clk", "input", "CMOS, 0 to dvdd", capacitance("cin_clk") + " (core's clock driver; the decoder's clock tree not included)",
+         "sample clock; the word is registered on its rising edge"),
+        ("d0 to d9", "input", "CMOS, 0 to dvdd", not_measured, "offset-binary data word, d9 the MSB"),
+        ("rst_n", "input", "CMOS, 0 to dvdd", not_measured, "asynchronous reset, active low: the output goes to code 512 while clk runs"),
+        ("trim4 to trim0", "input, static", "CMOS, 0 to avdd", not_measured, "full-scale trim, two's complement, trim4 the sign"),
         ("outp", "output, current", "avdd less the load drop", "-", "sinks the current of the sources that are on"),
         ("outn", "output, current", "avdd less the load drop", "-", "sinks the current of the sources that are off"),
     ]
     lines = ["## Pins", "", "| Pin | Direction | Level | Input capacitance | Function |", "|---|---|---|---|---|"]
     lines += [f"| {' | '.join(entry)} |" for entry in pins]
-    return lines + ["", "Input capacitance is the imaginary part of the pin's admittance at 10 MHz over 2 pi f, "
-                    "from the AC bench of the run named under Electrical characteristics.", ""]
+    return lines + ["", "Input capacitance is the imaginary part of the pin's admittance over 2 pi f, the larger of 10 and "
+                    "100 MHz, from the AC bench at code 512 of the run named under Electrical characteristics. The "
+                    "AC benches hold the core without the decoder and the trim, so the capacitance of d0 to d9, rst_n "
+                    "and the trim pins is not measured (the latch inputs of the core read "
+                    f"{run.cells('cin_t0', 3)[1]} and {run.cells('cin_b0', 3)[1]} fF at tt).", ""]
 
 
 def ratings_section():
@@ -484,9 +491,13 @@ def electrical_section(run):
         characteristic(run, "common_mode_excursion", "Common-mode excursion", "(outp + outn) / 2, midscale major transition"),
         characteristic(run, "power_corners", "Power, tone", "every supply and the reference, 5.47 MHz full-scale tone, 100 MS/s, decoder not included"),
         characteristic(run, "power_toggle", "Power, worst data", "every supply and the reference, every source and decoder register toggling each clock, 100 MS/s"),
-        characteristic(run, "psrr_avdd", "PSRR, avdd", "to v(outn) - v(outp), 1 MHz, code 512"),
-        characteristic(run, "psrr_dvdd", "PSRR, dvdd", "to v(outn) - v(outp), 1 MHz, code 512"),
-        characteristic(run, "output_resistance", "Output resistance", "outp, at code 1023, loads removed, 1 MHz"),
+        characteristic(run, "psrr_avdd_midscale", "PSRR, avdd", "to v(outn) - v(outp), worst of 1, 10 and 50 MHz, code 512"),
+        characteristic(run, "psrr_avdd_fullscale", "PSRR, avdd", "same, code 1023"),
+        characteristic(run, "psrr_dvdd_midscale", "PSRR, dvdd", "to v(outn) - v(outp), worst of 1, 10 and 50 MHz, code 512"),
+        characteristic(run, "psrr_dvdd_fullscale", "PSRR, dvdd", "same, code 1023"),
+        characteristic(run, "zout_outp_midscale", "Output impedance, outp", "1 MHz, code 512, the load taken out"),
+        characteristic(run, "zout_outp_fullscale", "Output impedance, outp", "1 MHz, code 1023"),
+        characteristic(run, "zout_outn_fullscale", "Output impedance, outn", "1 MHz, code 1023"),
         characteristic(run, "bias_startup", "Power-up time", "supplies and iref ramped from zero in 1 us, until vbn is within 0.2 mV"),
     ]
     snr = {}
@@ -567,14 +578,13 @@ def trim_section(run):
              "trim4 the sign. The trim scales the current into the bias replica, never the array, so matching and "
              "linearity do not move with it. It can correct the host's reference current or hold the output swing "
              "against the load resistor.", ""]
-    path = None if run.folder is None else run.folder / "spec" / "trim" / "tt" / "trim_codes.txt"
+    path = None if run.folder is None else run.folder / "spec" / "trim" / "tt" / "trim.txt"
     if path is not None and path.is_file():
-        table = read_table(path, required=["code", "full_scale_ma"])
-        nominal = float(table["full_scale_ma"][np.argmin(np.abs(table["code"]))])
+        sweeps = trim.read_sweeps(path)
+        nominal = sweeps["nominal"][trim.CODES.index(0)]
         lines += ["| Code | trim4 to trim0 | Full scale (mA) | Change from code 0 (%) |", "|---|---|---|---|"]
-        for code, full in zip(table["code"], table["full_scale_ma"]):
-            code = int(code)
-            lines.append(f"| {code:+d} | {code & 31:05b} | {full:.4f} | {100 * (full / nominal - 1):+.2f} |")
+        for code, full in zip(trim.CODES, sweeps["nominal"]):
+            lines.append(f"| {code:+d} | {code & 31:05b} | {full * 1e3:.4f} | {100 * (full / nominal - 1):+.2f} |")
         lines += ["", f"At tt, iref 39.1 uA, from {run.label} (trim bench, {SOURCES_BY_BENCH['trim']}).", ""]
     else:
         lines += ["The trim table was not in the run given.", ""]
@@ -583,7 +593,8 @@ def trim_section(run):
         ("trim_residual", "Residual after the trim search", "iref 10 % high and 10 % low, in steps"),
         ("trim_step_min", "Smallest step", "over the 31 steps"),
         ("trim_step_max", "Largest step", "over the 31 steps"),
-        ("trim_settling", "Bias settling after a trim change", "code -16 to +15 and back, vbn within 0.2 mV"),
+        ("trim_settle", "Bias settling after a trim change", "code -16 to +15 and back, vbn within 0.2 mV"),
+        ("headroom_top_trim", "Headroom at the top trim code", "code +15, smallest vds less vdsat, code 1023"),
     ):
         if name in run.rows:
             row = run.row(name)

@@ -22,6 +22,7 @@ BIAS_SATURATED = {
     "xstack_cascode": NFET,
 }
 SWITCH_SATURATED = ("xbl", "xcasp")
+TRIM_SATURATED = ("xmirror_out0",)
 
 COM_SOURCES = tuple(codes.SOURCES)
 
@@ -109,6 +110,19 @@ def device_path(instance, model):
     return f"@m.{instance}.m{model}"
 
 
+def trim_devices():
+    """(label, ngspice path) of the trim block's devices that must be saturated.
+
+    The sinks are diodes. The sources always conduct, into the mirror or into avdd, so the
+    top device of one stack of each source is listed at every code.
+    """
+    listed = [(f"trim {device}", device_path(f"xtrim.{device}", PFET)) for device in TRIM_SATURATED]
+    for index in range(4):
+        stack = f"xtrim.xsource{index}" + ".xa" * index + ".xupper"
+        listed.append((f"trim xsource{index} xupper", device_path(stack, NFET)))
+    return listed
+
+
 def devices(netlist_text):
     """(label, ngspice path) of every device whose margin is printed."""
     listed = [(f"array {drain} {name}", device_path(f"xarray.{name}", NFET)) for name, drain in array_devices(netlist_text)]
@@ -117,10 +131,10 @@ def devices(netlist_text):
             listed.append((f"switch {source} {device}", device_path(f"xswitch_{source}.{device}", NFET)))
     for device, model in BIAS_SATURATED.items():
         listed.append((f"bias {device}", device_path(f"xbias.{device}", model)))
-    return listed
+    return listed + trim_devices()
 
 
-def control_lines(listed):
+def control_lines(listed, com=True):
     # at ff, 1.98 V and -40 C dynamic and true gmin stepping ended on a false point
     # (outputs at 0.07 V, 73 mA from avdd); spice3 stepping and a 100 us transient
     # fallback, as in the fullscale bench, give the settled bias
@@ -132,6 +146,8 @@ def control_lines(listed):
     for name, expression in CELL_FIGURES:
         lines.append(f"let cell = {expression}")
         lines.append(f'echo "cell {name} $&cell"')
+    if not com:
+        return "\n".join(lines) + "\n"
     # every cell at 1 GHz, and one cell of each weight at 100 MHz
     low_sources = by_weight()
     for source in COM_SOURCES:
@@ -179,7 +195,7 @@ def probes():
     return "".join(f"iprobe_{source} 0 xswitch_{source}.com dc 0 ac 0\n" for source in COM_SOURCES)
 
 
-def read(output, listed):
+def read(output, listed, com=True):
     """Margins by device label, and com capacitance at 100 MHz and 1 GHz by source."""
     margins = {}
     capacitance = {}
@@ -196,6 +212,10 @@ def read(output, listed):
     missing = [label for label, _ in listed if label not in margins]
     if missing:
         raise MeasurementError(f"no margin for {len(missing)} devices, first {missing[0]}")
+    if not com:
+        if capacitance:
+            raise MeasurementError("com capacitance printed by a run that measures none")
+        return margins, {}
     wanted = {source: {"low", "high"} if source in by_weight() else {"high"} for source in COM_SOURCES}
     if {source: set(pair) for source, pair in capacitance.items()} != wanted:
         raise MeasurementError(f"com capacitance incomplete or extra for {', '.join(COM_SOURCES)}")

@@ -93,7 +93,8 @@ The project needs the `signoff` command, ngspice, Icarus Verilog (`iverilog`, `v
 | `make stimulus` | rewrites the committed clock and data sources in `benches/stimulus/`, the ngspice sources (NAME.sp) and the timing and codes that the post-processing reads back (NAME.json). The build fails when the committed files differ from what the generator writes |
 | `python3 benches/post.py BENCH FOLDER` | prints the figures of one bench from the tables of a finished run in FOLDER (`$SIGNOFF_DIR` when FOLDER is left out), as `name = value` lines, and exits non-zero when a record is missing, garbled or fails a check. The band tones (tone_binN, tone_binN_nocrr) read their records from `build/band` |
 | `make layout` | draws the unit array into `build/gds/tubsteer_array.gds` and prints each net's units, centroid and mean squared radius |
-| `make extract` | draws and extracts the array, capacitance only, into `build/extracted/tubsteer_array.spice` |
+| `make extract` | draws and extracts the array, capacitance only, into `build/extracted/tubsteer_array.spice`, and the decoder into `build/extracted/tubsteer_decoder.spice` |
+| `make decoder` | runs the decoder through the stock OpenROAD flow (`flow/decoder.py`, sky130hd, one thread) into `build/decoder`, prints its slack at the slow and fast Liberty corners and its routing violations, and writes the routed gate netlist as SPICE over the kit's cells (`build/decoder/tubsteer_decoder.spice`); part of the build |
 | `make bit-lines` | extracts the array and prints each bit line's capacitance and the coupling between neighbouring metal-3 trunks, and fails when a bit line reaches 1 pF |
 | `make layout-png` | redraws the site map `doc/array.png` |
 | `make vss-drop` | calculates the static drop on the array's vss mesh and each bit's error from it, with the buses fed at one end, at both ends and along their length |
@@ -126,15 +127,20 @@ Every bench is a plain ngspice deck in `benches/`, with post-processing in `benc
 | midscale_duty45 | the midscale bench with clk 45 % high, at ss | the same |
 | static | bias, array, switch cells and loads; switch gates from the rails | DNL and INL by superposition of all sources off and each source alone, additivity of codes 1023, 511 and 512 |
 | static_sweep | the same circuit, all 1024 codes in Gray order (`make static`, outside the sign-off) | DNL and INL |
-| fullscale | bias, array, switch cells and loads at code 1023 | full-scale error against 1.25 mA |
+| fullscale | trim block at code 0, bias, array, switch cells and loads at code 1023 | full-scale error against 1.25 mA |
+| trim | command bench (`benches/trim.py`): the fullscale circuit in one DC sweep of all 32 trim codes at 0.9, 1 and 1.1 times the reference | the code nearest 1.25 mA and its residual in steps with the reference 10 % high and 10 % low, the smallest and largest step, monotonicity |
+| trim_step | the startup circuit with the trim stepped from -16 to +15 and back | time for vbn to come within 0.2 mV of its operating point after each step |
 | switch_cell | bias and a switch cell of every weight on array stand-ins | off-side current 8 ns after turn-off, lift of node X as a share of the swing for each weight and its spread |
-| headroom | command bench (`benches/headroom.py`): bias, extracted array, switch cells and loads at code 1023, outputs at their full-scale low level | least vds less vdsat over every array unit, bit-line cascode, output cascode and saturated bias device; capacitance of node com per unit current from an AC run |
+| headroom | command bench (`benches/headroom.py`): trim block at code 0, bias, extracted array, switch cells and loads at code 1023, outputs at their full-scale low level | least vds less vdsat over every array unit, bit-line cascode, output cascode, saturated bias device and the trim block's output mirror and source stacks; capacitance of node com per unit current from an AC run |
+| headroom_top_trim | the headroom bench at trim code +15, margins only (`benches/headroom.py 15`) | least vds less vdsat, as in headroom |
 | latch | clock driver, input buffer and latch driving a unary switch cell | dp/dn crossing as a share of dvdd, its margin over (com + Vth(SW)) / dvdd + 0.05 from the operating point, clock to crossing |
 | loop | bias, array, switch cells and loads, Tian injection at the tie between iref and vbn | phase margin, unity-gain frequency against gm/(2 pi C) |
 | startup | the same at code 1023, supplies and reference ramped from zero, then the reference removed and restored | time to 0.2 mV on vbn, output current 10 us and 100 us after removal, recovery time |
 | bit_weights | the static deck in the array configuration | each source's current against its weight |
 | model | command bench (`benches/model.py`): DC of bias, array and switch cells with the outputs held, an operating point and an AC run of the load, and a transient of the whole DAC in which each source switches alone; then the real-number model in Icarus plays the tone and the band-edge tone | the model's SFDR with the tone bench's code, its error spurs at bins 7 and 37, DNL and INL, the load, and each cell's delay, imbalance term, time constants and fit residuals from the cascodes' channel currents |
 | model_units | the DC run of the model bench alone (`make yield`, outside the sign-off) | the current of every array unit of a mismatch sample |
+| decoder | command bench (`benches/decoder.py`): the decoder's RTL in Icarus in front of the real-number model with ideal parameters (each cell its weight times 1.25 mA / 1023, 100 ps delay, no delay slope), every code next to its complement and then the tone's codes; and the reset test, rst_n low for four clocks with clk running | mismatches of t and b against the sources of each code, of the settled level against R (2 code - 1023) I_lsb within 0.001 LSB, and of code 512 during reset; samples of t and b that hold x or z after rst_n falls |
+| decoder_flow | command bench (`flow/decoder.py`): the decoder through the stock OpenROAD flow into the run's folder | worst setup and hold slack (recovery and removal included) with a 5 % derate, from OpenSTA with one corner's Liberty loaded at a time, and the detailed router's violations |
 | noise | bias, array, switch cells with their gates held, loads (`make noise`, outside the sign-off) | .noise at codes 0, 511 and 1023, integrated over the first Nyquist zone |
 
 The static benches drive the switch gates from the rails, because a latch in DC is bistable and has no defined state. The latches, input buffers and clock driver are carried by the function, tone and midscale benches, which play real clock and data edges through the whole DAC. The static rows take each mismatch sample's 1024 levels by superposition of 45 DC steps (all sources off and each source alone in turn, then codes 1023, 511 and 512). The row static_additivity holds the three check codes within 0.05 LSB of the superposition, and `make static-agreement` compares the superposition with the full sweep (run-time notes).
@@ -147,9 +153,11 @@ The static benches drive the switch gates from the rails, because a latch in DC 
 | tubsteer_bias | avdd vss iref vbn vbl vbc rep | replica bit-line cascode, switch and cascode (drain on iref), vbl generator (self-cascode), vbc from a replica of the unary stack, copies of the unit built of unit instances, decoupling of both |
 | tubsteer_array | vss vbn u0 ... u14 b0 ... b5 rep | 960 unary and 63 binary units and 32 replica units, each a separate instance; drawn, with dummies |
 | tubsteer_switch | dvdd vss line dp dn vbl vbc outp outn (weight) | bit-line cascode, switch and cascode pairs, two skewed CRR inverters and PMOS capacitors, vbc and vbl decoupling; the switches and inverters are those of the unary cell in every cell |
+| tubsteer_trim | avdd vss iref trim0 ... trim4 iout | full-scale trim in front of the core's iref: the reference passed through, sink stacks beside the replica for negative codes, source stacks through an 8 to 7 PMOS mirror for positive codes (see doc/bias.md) |
 | tubsteer_latch | dvdd vss lclk lclkb d dp dn | master latch, rise/fall-time latch with NMOS positive feedback, feedthrough-cancelling inverters, switch-gate drivers |
 | tubsteer_input_buffer | dvdd vss din d | latch input buffer |
 | tubsteer_clock_driver | dvdd vss clk lclk lclkb | clock buffer for lclk and lclkb |
+| tubsteer_decoder | dvdd vss clk rst_n d0 ... d9 t0 ... t14 b0 ... b5 | `rtl/tubsteer_decoder.sv` as routed by the stock flow: the input word's thermometer (t_k high when d[9:6] > k) and d[5:0] registered on the rising edge of clk, reset to code 512 by rst_n low; simulated as its extraction, capacitance only |
 
 Latch input t_k or b_j high raises that cell's dp and steers its current into outp, so v(outn) - v(outp) rises with the code, from about -125 mV at code 0 to +125 mV at code 1023. The word is taken at the falling edge of clk and reaches the output about half a period after the rising edge at which the decoder will register it (the latency of the midscale bench). The interface needs reference current I_REF = 39.10 uA (32 LSB currents) into iref.
 

@@ -68,6 +68,47 @@ The start-up bench (benches/startup.sp) holds the same circuit at code 1023, wit
 
 0.2 mV is the vbn drift at which the tone run refuses its record. With the reference removed, vbn decays through the replica in subthreshold and the output current falls as about C n Vt / t, so it never reaches a final value and the off currents are defined only by the time at which they are read. A settling time is refused when vbn enters the band less than 5 us before its window ends. The transient has a maximum step of 0.1 us. At 0.5 us the settling time came out 0.1 us early, while 0.1 us and 0.02 us agreed within 0.01 us.
 
+## Full-scale trim
+
+tubsteer_trim stands between the host's iref pin and the core's iref, the replica drain that the core ties to vbn. Five static pins, trim4 to trim0, give a signed code s from -16 to +15 in two's complement with trim4 the sign. The trim acts on the current into the replica and never on the array, so the array's matching and the static rows do not move with it.
+
+The reference passes through the block on a metal wire (rpass, about 5 ohm), so at code 0 no trim device carries current into or out of that node and the iref pin stays at vbn. The fullscale bench reads -0.035 to +0.028 % over its 27 points at tt, ss and ff with the block in place at code 0. The trim is made of stacks, each three array units (2.2 / 18 um) in series with their gates on vbn. A stack carries about a third of a replica unit's current, 0.98 % of the reference at tt. Every unit is a separate instance, so each draws its own mismatch.
+
+| Code | Pins | Devices on | Replica current, ideal |
+|---|---|---|---|
+| -16 to -1 | trim4 high | one sink stack, and the sinks of the bits trim3 to trim0 that are low (8, 4, 2, 1 stacks) | I_REF / (1 + n k) for n = -s sinks |
+| 0 | all low | none | I_REF |
+| +1 to +15 | trim4 low | the sources of the bits that are high (8, 4, 2, 1 stacks) | I_REF / (1 - 7/8 s k) |
+
+Here k is the share of a stack against the replica, about 1/96. A sink stack is diode-connected on the iref node beside the replica, so it takes its share of the reference away from the replica. A source stack pulls its current from an 8-unit PMOS diode, and a 7-unit mirror (each unit pfet 4 / 4 um) returns 7/8 of it into the iref node, so a step up is about as large as a step down and the top code reads about +15 % instead of the +18.5 % of whole stacks. The sinks are switched at their feet, where the switch gates see the whole supply. An NMOS or PMOS switch at vbn (0.78 to 0.88 V) would barely turn on at ss and -40 C. The sources always conduct and are steered between the mirror and avdd. A first form switched them off at their feet, and the charge of their channels then drained through the mirror for tens of microseconds after a step down, and vbn took 14.2 us to come within 0.2 mV at ff (trim_step bench), against 4.8 us with steering.
+
+The form of a mirrored reference (an NMOS diode of N units, a switched mirror of 84 to 115 units, a PMOS mirror back into vbn) was set aside because of the PMOS. A pfet_01v8 diode of 64 / 1 um read 1.14 V of source-gate voltage at 45 uA at tt and 1.25 V at ss in a trial, so at ss and 1.62 V the NMOS mirror drain sits near 0.4 V and the PMOS diode and output differ by 0.4 to 0.5 V in drain voltage, with no room for a cascode. In a trial of that form alone, with a self-biased low-voltage cascode on the PMOS mirror and its output held at 0.85 V, the block delivered 34 % too little at ss and code 0. In that form the whole reference passes through two mirrors at every code, while here only the trimmed share does.
+
+The trim bench (benches/trim.py) runs the fullscale circuit with the pins driven from one swept source and takes full scale at all 32 codes in one DC sweep, with the reference at 0.9, 1 and 1.1 times 39.10 uA. At 1.1 and 0.9 times it takes the code nearest 1.25 mA and gives its residual in steps of the step towards 1.25 mA, so half a step or less means no other code lies closer. The steps are taken over all 31 steps at each of the three currents. The trim_step bench steps the pins from -16 to +15 at 2 us and back at 42 us on the start-up circuit and gives the time for vbn to come within 0.2 mV of its operating point at each code, judged against the start-up bound.
+
+| Figure | Row | Limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| Code found, reference 10 % high | | | -10 | -10 | -11 |
+| Residual (steps) | | | 0.286 | -0.006 | -0.260 |
+| Code found, reference 10 % low | | | +12 | +11 | +12 |
+| Residual (steps) | | | 0.337 | -0.444 | -0.050 |
+| Largest residual (steps) | trim_residual | 0.5 | 0.337 | 0.444 | 0.260 |
+| Smallest step (%) | trim_step_min | 0.7 | 0.842 | 0.865 | 0.810 |
+| Largest step (%) | trim_step_max | 1.3 | 0.995 | 1.008 | 0.961 |
+| Monotonic | trim_monotonic | 1 | 1 | 1 | 1 |
+| Full scale at -16 against code 0 (%) | | | -13.41 | -13.76 | -12.93 |
+| Full scale at +15 against code 0 (%) | | | +14.83 | +15.13 | +14.27 |
+| vbn settling after -16 to +15 (us) | | | 5.33 | 3.99 | 6.75 |
+| vbn settling after +15 to -16 (us) | | | 3.85 | 2.95 | 4.79 |
+| vbn settling, the later of the two (us) | trim_settle | 15 | 5.33 | 3.99 | 6.75 |
+| vbn step between -16 and +15 (mV) | | | 43.2 | 37.0 | 50.1 |
+| Headroom at code +15 (mV) | headroom_top_trim | 50 at ss | 110.2 | 92.8 | 88.1 |
+| Headroom at code 0 (mV) | headroom | 50 | 97.2 | 81.6 | 85.7 |
+
+The top code raises the array's current by about 15 %, but at ss the least margin rises from 81.6 to 92.8 mV: it stays on an array unit, and the bit lines, which the vbl generator sets from copies of the same current, rise with the overdrive. The vbc generator's PMOS cascode loses 64 mV at ss (265 to 202 mV past vdsat). The trim's own output mirror keeps 613 mV and the top device of each source stack 116 mV past vdsat at ss, against 730 and 567 mV at code 0, where the sources run into avdd. The figures come from `signoff sim signoff/tubsteer.toml trim headroom_top_trim trim_step headroom` at tt, ss and ff on the schematic blocks with the extracted array.
+
+The stacks' gates add to the capacitance of vbn, so start-up and the return of the reference take 0.3 to 0.5 us longer with the block in place at code 0. The startup bench reads 11.80, 10.39 and 13.43 us to 0.2 mV after power-up and 9.25, 7.80 and 11.00 us after the return at tt, ss and ff, against 11.30, 9.93, 12.90 and 8.89, 7.49, 10.60 us without the block (README results), and 41.7, 34.7 and 52.3 uA 10 us and 2.91, 2.41 and 3.70 uA 100 us after the removal. The loop bench injects at the core's tie and holds no trim block.
+
 ## Results
 
 Every figure below is from the schematic netlists, with the array not yet extracted, at commit 71f18cb, before the bit-line cascodes; the bounds of the rows were set from these runs. The loop and start-up figures of the present circuit, on the extracted array, are in the README's results (CI run of commit 6cc0281): phase margin 85.6 to 86.9 degrees, start-up 9.8 to 12.4 us, recovery 7.3 to 10.2 us, all within the same bounds. With the replica vbc generator, the unit copy and the decoupling in the switch cells (schematic array of the segmented core, sources of the helper branch), the loop reads a phase margin of 86.4, 85.1 and 87.1 degrees and a unity-gain frequency of 0.945, 0.923 and 0.956 times gm/(2 pi C) at tt, ss and ff, start-up takes 11.0, 9.6 and 12.6 us, recovery 8.7, 7.3 and 10.4 us, and the output current 100 us after the removal is 2.60, 2.18 and 3.31 uA, all within the bounds below. Each corner's column comes from two runs, `signoff sim signoff/tubsteer.toml loop --corner CORNER` and `signoff sim signoff/tubsteer.toml startup --corner CORNER`. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 125 C).
