@@ -544,10 +544,14 @@ def timing_section(run):
         "",
         "| Parameter | Conditions | Min | Typ | Max | Unit | Source |",
         "|---|---|---|---|---|---|---|",
-        f"| Setup, d and rst_n to rising clk | decoder's input delay 1.5 ns after the host edge, slow and fast Liberty, 5 % derate | | | {setup_text(run)} | ns | {SOURCES_BY_BENCH['decoder_flow']} |",
-        f"| Hold, d and rst_n after rising clk | same | | | {hold_text(run)} | ns | same |",
+        f"| d and rst_n change after rising clk | the window the routed decoder was timed for, 5 % derate | 0.5 | | 1.5 | ns | {SOURCES_BY_BENCH['decoder_flow']} |",
+        f"| Worst setup slack, all paths | slow and fast Liberty with that window | {slack_text(run, 'setup')} | | | ns | same |",
+        f"| Worst hold slack, all paths | same | {slack_text(run, 'hold')} | | | ns | same |",
         f"| Latency | host's rising edge to the midpoint of the 511 to 512 transition | {' | '.join(latency)} | ns | {WHOLE_DAC} |",
         "| Reset | rst_n low with clk running | | | 1 | clock periods | the output shows code 512 from the first falling edge after rst_n falls |",
+        "",
+        "The host's word was timed only inside that window, so it is the interface's requirement and not the "
+        "decoder's least setup and hold, which were not characterised.",
         "",
         "The rise/fall-time latches hold their power-up state until clk has run, so clk must run for at least one "
         "period while rst_n is low: the output is then at code 512. With clk stopped the output can sit at any "
@@ -556,20 +560,16 @@ def timing_section(run):
     ]
 
 
-def setup_text(run):
-    found = [run.typical(name) for name in ("decoder_setup_slack_slow", "decoder_setup_slack_fast") if name in run.rows]
-    found = [value for value in found if value is not None]
+def slack_text(run, kind):
+    found = []
+    for corner in ("slow", "fast"):
+        value = run.typical(f"decoder_{kind}_slack_{corner}")
+        if value is not None:
+            found.append((value, corner))
     if not found:
         return NOT_RUN
-    return f"{10.0 - 1.5 - min(found):.2f}"
-
-
-def hold_text(run):
-    found = [run.typical(name) for name in ("decoder_hold_slack_slow", "decoder_hold_slack_fast") if name in run.rows]
-    found = [value for value in found if value is not None]
-    if not found:
-        return NOT_RUN
-    return f"{0.5 - min(found):.2f}"
+    value, corner = min(found)
+    return f"{value:.3g} ({corner})"
 
 
 def trim_section(run):

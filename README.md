@@ -3,6 +3,7 @@
 Tubsteer is a 10-bit, 100 MS/s current-steering DAC in SKY130, the transmit DAC of an industrial powerline modem. It sinks 1.25 mA full scale from two outputs, each loaded by 100 ohm of res_generic_po to avdd and 2 pF, from one 1.8 V supply (1.62 V to 1.98 V) over -40 C to 125 C. The four MSBs drive fifteen unary sources of 64 units and the six LSBs stay binary, so at the midscale transition one unary source and the six binary bits switch instead of all ten bits. Every source is a cascoded-switch cell with charge-removal-replacement (CRR): when a switch turns off, an inverter lifts node X through a PMOS capacitor so that the cascode stops conducting without a slow subthreshold tail, and when it turns on the charge is returned. The technique is from "Design of a 1-V 10-bit 120-MS/s Current-Steering DAC with Transient-Improved Technique" (section IV), carried here to nfet_01v8 and pfet_01v8.
 
 ```
+ d0..d9, rst_n ─► decoder (registers, rising clk) ─► t0..t14, b0..b5
  clk ───► clock driver ──► lclk, lclkb ──────────────┐  (matched tree to 21 latches)
                                                      ▼
  t0..t14, b0..b5 ─► input buffer ─► master latch ─► rise/fall-time latch ─► dp, dn
@@ -15,10 +16,10 @@ Tubsteer is a 10-bit, 100 MS/s current-steering DAC in SKY130, the transmit DAC 
                                               │
                                        vbl ── CSB     bit-line cascode
                                               │
- iref ──► bias (replica, vbl, vbc) ─ vbn ─► array: 64 units on u0..u14, 2^j units on b0..b5
+ iref ──► trim (trim0..trim4) ──► bias (replica, vbl, vbc) ─ vbn ─► array: 64 units on u0..u14, 2^j units on b0..b5
 ```
 
-tubsteer_core is the analog DAC with 21 latch inputs: t0 to t14 drive the unary sources (t_k is on for codes of 64 (k + 1) and more) and b0 to b5 the binary bits. The thermometer decoder that will stand in front of it, with reset and the full-scale trim, is not built yet (`signoff/pending`), so every bench drives the 21 latch inputs from sources, as the decoder's flip-flops will: through 1 kohm with 150 ps edges, changing 1 ns after the rising edge of clk. The analog master latches are transparent while clk is high and take their inputs at the falling edge, which launches the switches.
+The top level `tubsteer` (ports avdd, dvdd, vss, iref, clk, rst_n, d0 to d9, trim0 to trim4, outp, outn) puts two blocks in front of tubsteer_core, the analog DAC with 21 latch inputs. The thermometer decoder `tubsteer_decoder` (`rtl/tubsteer_decoder.sv`) registers the host's word on the rising edge of clk and gives t0 to t14 (t_k is on for codes of 64 (k + 1) and more) and b0 to b5 from flip-flops; rst_n low sets them to code 512. It goes through the stock OpenROAD flow (sky130hd) and every bench that holds it simulates its routed layout extracted with its cells, capacitance only. The analog master latches are transparent while clk is high and take the decoder's outputs at the falling edge, which launches the switches. The full-scale trim `tubsteer_trim` sits between the iref pin and the bias replica and scales the current into the replica by about 1 % a step from -13 % to +15 % (trim4 to trim0, two's complement), never the array. The function and midscale benches run the whole top level. The tone benches, the packaged-supply tone and the model's step record drive the 21 latch inputs from sources through 1 kohm with 150 ps edges, changing 1 ns after the rising edge of clk, as the decoder's flip-flops do, because a tone with the decoder in it would take about twice the CPU time (design review R16).
 
 Every one of the 21 switch cells has the same switch pair and the same CRR inverter pair, those of the unary cell, so every latch sees one load and every switch moves at one instant by construction. Only the bit-line cascode and the output cascodes (current density) and the CRR capacitor (the X-node capacitance) scale with the cell's weight. Each bit line (the track from the array's drains to the switch cell) ends on a bit-line cascode, so node com is local to the switch cell. All blocks are hand-written SPICE in `cells/`, one block a file. The top level `cells/tubsteer_core.spice` adds estimated wire loads between blocks, each with the wire length it assumes. The current-source array is drawn (`layout/tubsteer_array.py`) and every sign-off bench that holds it simulates its extraction, capacitance only. The other blocks are simulated as schematics with junction areas.
 
@@ -79,11 +80,11 @@ Planted faults: `tests/faults/t8_switch_on_t7_line.patch` wires unary source t8'
 
 ## Use
 
-The project needs the `signoff` command, ngspice, Icarus Verilog (`iverilog`, `vvp`), the sky130A PDK under `PDK_ROOT`, and Python 3 with the packages of `requirements.txt` (numpy, pytest, the klayout module and matplotlib), installed with `python3 -m pip install -r requirements.txt`. `signoff` is the project's sign-off: the last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
+The project needs the `signoff` command (which runs Magic and netgen for the extractions), ngspice, Icarus Verilog (`iverilog`, `vvp`), Yosys and OpenROAD with the stock OpenROAD flow under `FLOW_HOME`, the sky130A PDK under `PDK_ROOT`, and Python 3 with the packages of `requirements.txt` (numpy, pytest, the klayout module and matplotlib), installed with `python3 -m pip install -r requirements.txt`. `signoff` is the project's sign-off: the last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make typ` | plays the coherent tone on the whole DAC at typical and prints SFDR and power, then the midscale run, which prints settling and glitch |
+| `make typ` | builds (the array drawn, the decoder through the flow), then plays the coherent tone on the core at typical and the midscale transitions on the whole top level at typical, through `signoff sim`, which extracts the array and the decoder with Magic and netgen first. Its figures are listed below |
 | `make check` | the test command: builds, draws and extracts the array, runs the tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make test` | builds, draws and extracts the array (about 11 s) and runs the tests, which fail when the extraction is missing or older than the drawing |
 | `make sim BENCH="tone midscale" CORNERS=tt,ss` | draws the array, then runs the named benches of `signoff/tubsteer.toml` at the named corners (tt if none is given) with `signoff sim`, and `SAMPLES=N` sets the mismatch samples. Results land in `build/signoff/tubsteer.sim.BENCH/` |
@@ -103,7 +104,24 @@ The project needs the `signoff` command, ngspice, Icarus Verilog (`iverilog`, `v
 | `make crr-sweep` | plays the tones at 24.2 and 28.9 MHz at tt with every CRR capacitor at 0, 0.5, 1 and 2 times its size and writes `doc/crr_sweep.md` |
 | `make noise` | estimates the output noise from .noise at codes 0, 511 and 1023 and writes `doc/noise.md` |
 | `make characterise` | moves the data edge against the clock edge on the latch bench at 40, 50 and 60 % clock duty, plays a whole-DAC record of codes 0 and 1023 in turn at 50 and 100 MS/s for power by supply and latency, and sweeps iref and the output level on the fullscale bench, at tt, ss and ff, outside the sign-off, and writes `doc/characterisation.md` |
-| `make datasheet` | writes `doc/datasheet.md` from a sign-off run (`DATASHEET_RUN`, named by `DATASHEET_LABEL`; left empty, its rows read not run) and the documents of make characterise, make yield, make band and make noise |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from one sign-off run (`DATASHEET_RUN`, the run's folder, named by `DATASHEET_LABEL`; left empty, its figures read not run) and the band notes of make band |
+
+`make typ` takes about TYP_MINUTES. It prints one line of figures a bench, then one line a row of `signoff/tubsteer.toml` that the figure meets or misses:
+
+| Figure | Bench | Unit | Meaning |
+|---|---|---|---|
+| vbn_op | both | V | gate voltage of the array units at the operating point |
+| sfdr_db | tone | dB | SFDR of the 5.47 MHz full-scale tone over the 128 analysed clocks, first Nyquist zone |
+| power_mw | tone | mW | mean power of avdd, dvdd and the reference over the analysed clocks |
+| vbn_drift_mv | tone | mV | move of vbn over the analysed clocks; the run is refused above 0.2 mV |
+| error_spur_dbc, error_spur_bin | tone | dBc, bin | largest line of the record less the fitted ideal held record, and its bin |
+| settle_ns | midscale | ns | from the launching (falling) edge to the last time the output is more than 1 LSB from its final value, 511 to 512 |
+| glitch_pvs | midscale | pV s | area of the output's distance from its final value over that clock |
+| common_mode_mv | midscale | mV | largest move of (outp + outn) / 2 in that clock |
+| vbc_dip_mv, vbl_dip_mv | midscale | mV | largest move of vbc and vbl in that clock |
+| latency_ns | midscale | ns | the host's rising edge to the midpoint of the 511 to 512 step |
+| replace_lead_ps, lift_lag_ps | midscale | ps | worst cell's CRR replacement ahead of its switch's turn-on, and lift after its turn-off; with a suffix _t0 to _b5, each cell's |
+| skew_ps | midscale | ps | worst code-independent skew of a cell against unary cell t7; with a suffix, each cell's |
 
 `signoff sim` extracts whatever drawing is in `build/gds`, so a bare `signoff sim` after a change to the layout script simulates the old array. Every make target that simulates draws the array first.
 

@@ -111,7 +111,7 @@ The stacks' gates add to the capacitance of vbn, so start-up and the return of t
 
 ## Results
 
-Every figure below is from the schematic netlists, with the array not yet extracted, at commit 71f18cb, before the bit-line cascodes; the bounds of the rows were set from these runs. The loop and start-up figures of the present circuit, on the extracted array, are in the README's results (CI run of commit 6cc0281): phase margin 85.6 to 86.9 degrees, start-up 9.8 to 12.4 us, recovery 7.3 to 10.2 us, all within the same bounds. With the replica vbc generator, the unit copy and the decoupling in the switch cells (schematic array of the segmented core, sources of the helper branch), the loop reads a phase margin of 86.4, 85.1 and 87.1 degrees and a unity-gain frequency of 0.945, 0.923 and 0.956 times gm/(2 pi C) at tt, ss and ff, start-up takes 11.0, 9.6 and 12.6 us, recovery 8.7, 7.3 and 10.4 us, and the output current 100 us after the removal is 2.60, 2.18 and 3.31 uA, all within the bounds below. Each corner's column comes from two runs, `signoff sim signoff/tubsteer.toml loop --corner CORNER` and `signoff sim signoff/tubsteer.toml startup --corner CORNER`. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 125 C).
+Every figure below is from the schematic netlists, with the array not yet extracted, at commit 71f18cb, before the bit-line cascodes; the bounds of the rows were set from these runs. The loop and start-up figures of the present circuit, on the extracted array, are in the README's results (CI run of commit 6cc0281): phase margin 85.6 to 86.9 degrees, start-up 9.8 to 12.4 us, recovery 7.3 to 10.2 us, all within the same bounds. With the replica vbc generator, the unit copy and the decoupling in the switch cells (schematic array of the segmented core, on sources that were not committed as they were run), the loop reads a phase margin of 86.4, 85.1 and 87.1 degrees and a unity-gain frequency of 0.945, 0.923 and 0.956 times gm/(2 pi C) at tt, ss and ff, start-up takes 11.0, 9.6 and 12.6 us, recovery 8.7, 7.3 and 10.4 us, and the output current 100 us after the removal is 2.60, 2.18 and 3.31 uA, all within the bounds below. Each corner's column comes from two runs, `signoff sim signoff/tubsteer.toml loop --corner CORNER` and `signoff sim signoff/tubsteer.toml startup --corner CORNER`. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 125 C).
 
 | Figure | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|---|

@@ -227,3 +227,9 @@ The comment beside the switch pair gave a triode drop of 17 mV at ss and 14 mV a
 ## Segmented core: midscale glitch above the expected 0.5 pV s
 
 The segmented core was expected to bring the midscale glitch to 0.5 pV s or less; the CI run of commit d04c8a9 reads 1.23, 1.48 and 1.05 pV s at tt, ss and ff (schematic blocks with the extracted array), within the specification's 5 pV s. No attempt aimed at this figure was run. Two attempts at other rows lowered it: output cascodes 0.3 um long read 0.82 pV s at tt (the error spur's attempt 3) and a CRR inverter PMOS of 0.84 um read 0.99 and 1.28 pV s at tt and ss (the crossing's attempt 4), each not kept for the reasons given with it. Both act on how fast the off cascode stops conducting (a longer output cascode, an earlier lift of X), which suggests where to work; that was not tested. The figure stands in signoff/pending.
+
+## Full-scale trim: two forms set aside
+
+The first form of the trim was a mirrored reference: iref into an NMOS diode, a switched NMOS mirror of 84 to 115 units and a PMOS mirror back into vbn. A pfet_01v8 diode of 64 / 1 um needed 1.14 V of source-gate voltage at 45 uA at tt and 1.25 V at ss, so at ss and 1.62 V the PMOS diode and its output differed by 0.4 to 0.5 V in drain voltage with no room for a cascode. With a low-voltage cascode on the PMOS mirror the block alone delivered 34 % too little at ss and code 0 (trial decks of the block, not kept). The built block passes the reference straight through and adds or removes only the trimmed share (bias notes, full-scale trim).
+
+The second form switched the source stacks off at their feet. After a step down the charge of their channels drained through the PMOS mirror for tens of microseconds, and vbn took 14.2 us to come within 0.2 mV at ff (trim_step bench at ff). The built block keeps the sources conducting and steers them between the mirror and avdd, which brings it to 4.8 us at ff.

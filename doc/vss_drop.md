@@ -47,7 +47,7 @@ Feeding from the right ends gives the same errors as from the left, because the 
 
 ## Results
 
-The figures are from `make vss-drop` on the sources of the helper branch. They are a hand calculation on the drawn geometry of the extracted layout's mesh, and no simulation made them. The source voltage of the units spans:
+The figures are from `make vss-drop` on sources that were not committed as they were run. They are a hand calculation on the drawn geometry of the extracted layout's mesh, and no simulation made them. The source voltage of the units spans:
 
 | Feed | Nominal | Maximum |
 |---|---|---|
