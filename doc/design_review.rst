@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - With the decoder simulated as transistors in every whole-DAC bench, the DAC holds 2860 to 3270 transistors, 1.9 to 2.1 times the present 1525. A tone run then takes 17 to 28 CPU minutes, and the sign-off needs 205 to 310 CPU minutes against 200, or 155 minutes on a 2-core CI that allows 120.
      - serious
      - The extracted decoder is simulated in the function bench at every corner, in the midscale bench and in the reset case. Tone, tone_nocrr and the model's step record drive the 21 latch inputs from sources through 1 kohm with 150 ps edges and state so. One segmented tone run is timed before the bench list is fixed.
-     - The function bench (every corner, its reset case included), function_duty45, midscale and midscale_duty45 run the top level with the extracted decoder. Tone, tone_nocrr, the band tones, the packaged-supply tone and the model's step record drive the 21 latch inputs from sources through 1 kohm with 150 ps edges, as the README says. One segmented tone was timed before the bench list was fixed (7.4 CPU minutes at tt, run-time notes). The CPU minutes by bench of the CI run of commit 66f86af are in the run-time notes.
+     - The function bench (every corner, its reset case included), function_duty45, midscale and midscale_duty45 run the top level with the extracted decoder. Tone, tone_nocrr, the band tones, the packaged-supply tone and the model's step record drive the 21 latch inputs from sources through 1 kohm with 150 ps edges, as the README says. One segmented tone was timed before the bench list was fixed (7.4 CPU minutes at tt, run-time notes). The CPU minutes by bench of the CI run of commit 20a82c8 are in the run-time notes.
    * - R17
      - Behind the decoder the switches move after the falling edge of clk, while settling, glitch and the function samples are still timed from the rising edge. Settling at ss reads 7.57 ns with a 50 % duty cycle and 8.07 ns, over the 8 ns limit, with the clock 55 % high, and the 1-LSB step before the switches move adds 1.58 pV s of glitch instead of 0.24.
      - moderate
@@ -121,12 +121,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - At the top trim code the array's overdrive rises by 18.7 mV and vbc by about 26 mV at ss, to 1.476 V. That leaves 0.144 V below avdd where the vbc generator needs 0.15 V, or 0.140 V if the trim is a replica ratio (+17.6 %).
      - moderate
      - The headroom operating point runs at the top trim code, and the stack keeps 50 mV beyond every Vdsat there. A wider CAS lowers its Vgs by about 19 mV for each doubling of its width.
-     - Row ``headroom_top_trim`` runs the headroom bench at trim code +15 at ss: 92.8 mV, more than the 81.6 mV at code 0, because the trim acts on the current into the replica and the bit lines rise with the overdrive (the CI run of commit 66f86af; bias notes).
+     - Row ``headroom_top_trim`` runs the headroom bench at trim code +15 at ss: 92.8 mV, more than the 81.6 mV at code 0, because the trim acts on the current into the replica and the bit lines rise with the overdrive (the CI run of commit 20a82c8; bias notes).
    * - R20
      - With rst_n low and clk held, as while a host PLL locks, the 21 rise/fall-time latches keep their power-up states, and the output can sit anywhere up to full scale instead of at midscale.
      - moderate
      - clk must run for at least one period during reset, which the datasheet states. A whole-DAC reset case shows code 512.
-     - Row ``reset_code``: the function bench holds rst_n low for two periods with clk running and d at 1023, and the output reads code 512 within 0.006 LSB at every corner on the top level with the extracted decoder (the CI run of commit 66f86af). The datasheet states that clk must run during reset. The decoder's reset test in Icarus fails on any unknown output (row ``decoder_unknown_outputs``).
+     - Row ``reset_code``: the function bench holds rst_n low for two periods with clk running and d at 1023, and the output reads code 512 within 0.006 LSB at every corner on the top level with the extracted decoder (the CI run of commit 20a82c8). The datasheet states that clk must run during reset. The decoder's reset test in Icarus fails on any unknown output (row ``decoder_unknown_outputs``).
    * - R21
      - The kit's sky130_fd_sc_hd cell netlists carry no ad, as, pd or ps, so a decoder simulated as its gate netlist over them breaks the junction-area rule, and its clock-to-output time reads optimistic by an estimated 0.3 to 0.5 ns at ff.
      - moderate
@@ -181,4 +181,4 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The common-mode step on the midscale transition is documented at 5.7 mV and measures 10.9 mV; the datasheet lacks absolute maximum ratings, input capacitance, output impedance, PSRR, a timing diagram and the power-up order, and gives the compliance sweep's top as a limit.
      - moderate
      - A common-mode row at every corner, AC runs for input capacitance, output impedance and PSRR, a supply bench with a package, compliance stated as no limit found.
-     - Row ``common_mode_excursion`` at every corner (1.2 to 2.2 mV, the CI run of commit 66f86af); the AC benches ``ac_midscale`` and ``ac_fullscale`` give PSRR, input capacitance of clk and the core's latch inputs, and output impedance; the ``supply`` bench and row ``supply_sfdr``; the datasheet's ratings, timing diagram and power-up order. Compliance is not in the datasheet, because make characterise was not rerun; the input capacitance of d, rst_n and the trim pins is not measured (``signoff/pending``).
+     - Row ``common_mode_excursion`` at every corner (1.2 to 2.2 mV, the CI run of commit 20a82c8); the AC benches ``ac_midscale`` and ``ac_fullscale`` give PSRR, input capacitance of clk and the core's latch inputs, and output impedance; the ``supply`` bench and row ``supply_sfdr``; the datasheet's ratings, timing diagram and power-up order. Compliance is not in the datasheet, because make characterise was not rerun; the input capacitance of d, rst_n and the trim pins is not measured (``signoff/pending``).

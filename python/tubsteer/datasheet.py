@@ -443,8 +443,8 @@ def ratings_section():
         "## Absolute maximum ratings", "",
         "| Parameter | Min | Max | Unit | Basis |", "|---|---|---|---|---|",
         "| avdd, dvdd to vss | 0 | 1.98 | V | the top of the range simulated; the kit's 1.8 V devices, no stress run beyond it |",
-        "| Any input pin | -0 | supply | V | every input drives a gate of a 1.8 V device with no protection |",
-        "| iref current | 0 | 45 | uA | trim top code with iref 10 % high, as the trim search ran it |",
+        "| Any input pin | 0 | supply | V | every input drives a gate of a 1.8 V device with no protection |",
+        "| iref current | 0 | 43.0 | uA | 10 % above nominal, the highest that the trim search ran |",
         "| Junction temperature | -40 | 125 | C | the specification's range |",
         "",
         "The IP has no pads and no ESD structures. Nothing beyond these ranges was simulated, so they are the ratings.",
@@ -574,7 +574,7 @@ def slack_text(run, kind):
 
 def trim_section(run):
     lines = ["## Full-scale trim", "",
-             "Five pins set full scale in steps of about 1 % from about -16 % to +15 %, in two's complement with "
+             "Five pins set full scale in steps of about 1 % from about -13 % to +15 %, in two's complement with "
              "trim4 the sign. The trim scales the current into the bias replica, never the array, so matching and "
              "linearity do not move with it. It can correct the host's reference current or hold the output swing "
              "against the load resistor.", ""]

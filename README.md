@@ -19,64 +19,77 @@ Tubsteer is a 10-bit, 100 MS/s current-steering DAC in SKY130, the transmit DAC 
  iref ──► trim (trim0..trim4) ──► bias (replica, vbl, vbc) ─ vbn ─► array: 64 units on u0..u14, 2^j units on b0..b5
 ```
 
-The top level `tubsteer` (ports avdd, dvdd, vss, iref, clk, rst_n, d0 to d9, trim0 to trim4, outp, outn) puts two blocks in front of tubsteer_core, the analog DAC with 21 latch inputs. The thermometer decoder `tubsteer_decoder` (`rtl/tubsteer_decoder.sv`) registers the host's word on the rising edge of clk and gives t0 to t14 (t_k is on for codes of 64 (k + 1) and more) and b0 to b5 from flip-flops; rst_n low sets them to code 512. It goes through the stock OpenROAD flow (sky130hd) and every bench that holds it simulates its routed layout extracted with its cells, capacitance only. The analog master latches are transparent while clk is high and take the decoder's outputs at the falling edge, which launches the switches. The full-scale trim `tubsteer_trim` sits between the iref pin and the bias replica and scales the current into the replica by about 1 % a step from -13 % to +15 % (trim4 to trim0, two's complement), never the array. The function and midscale benches run the whole top level. The tone benches, the packaged-supply tone and the model's step record drive the 21 latch inputs from sources through 1 kohm with 150 ps edges, changing 1 ns after the rising edge of clk, as the decoder's flip-flops do, because a tone with the decoder in it would take about twice the CPU time (design review R16).
+The top level `tubsteer` (ports avdd, dvdd, vss, iref, clk, rst_n, d0 to d9, trim0 to trim4, outp, outn) puts two blocks in front of tubsteer_core, the analog DAC with 21 latch inputs. The thermometer decoder `tubsteer_decoder` (`rtl/tubsteer_decoder.sv`) registers the host's word on the rising edge of clk and gives t0 to t14 (t_k is on for codes of 64 (k + 1) and more) and b0 to b5 from flip-flops; rst_n low sets them to code 512. It goes through the stock OpenROAD flow (sky130hd) and every bench that holds it simulates its routed layout extracted with its cells, capacitance only. The analog master latches are transparent while clk is high and take the decoder's outputs at the falling edge, which launches the switches. The full-scale trim `tubsteer_trim` sits between the iref pin and the bias replica and scales the current into the replica by about 1 % a step from -13.4 % to +14.8 % at tt (trim4 to trim0, two's complement), never the array. The function and midscale benches run the whole top level. The tone benches, the packaged-supply tone and the model's step record drive the 21 latch inputs from sources through 1 kohm with 150 ps edges, changing 1 ns after the rising edge of clk, as the decoder's flip-flops do, because a tone with the decoder in it would take about twice the CPU time (design review R16).
 
 Every one of the 21 switch cells has the same switch pair and the same CRR inverter pair, those of the unary cell, so every latch sees one load and every switch moves at one instant by construction. Only the bit-line cascode and the output cascodes (current density) and the CRR capacitor (the X-node capacitance) scale with the cell's weight. Each bit line (the track from the array's drains to the switch cell) ends on a bit-line cascode, so node com is local to the switch cell. All blocks are hand-written SPICE in `cells/`, one block a file. The top level `cells/tubsteer_core.spice` adds estimated wire loads between blocks, each with the wire length it assumes. The current-source array is drawn (`layout/tubsteer_array.py`) and every sign-off bench that holds it simulates its extraction, capacitance only. The other blocks are simulated as schematics with junction areas.
 
 ## Results
 
-Every figure in the table comes from one run: `.ci/run`, which calls `make check`, on a clean clone of commit 8bfcdb2 with an empty HOME, on 8 cores, with nothing else running. It exited 0 after 33 min 58 s and used 164.4 CPU minutes of user time and 2.4 of system time, within the budget of 200 (run-time notes); the CI run of commit d04c8a9, whose cells differ only in two device comments, gave the same figures to the last digit that signoff reports. signoff/array.toml ends SIGNOFF PASS. signoff/tubsteer.toml ends SIGNOFF OPEN: every row and goal passed except the open rows bit_skew and com_capacitance_spread, and every planted fault was caught except the model fault t7_weight_slip, all three in `signoff/pending`. The commit after 8bfcdb2 changes only documents. The current-source array is the extracted layout, capacitance only, and every other block is the schematic with junction areas and estimated wire loads. signoff prints such rows as "met on the schematic" because part of each bench is schematic. The model rows are the real-number model, whose parameters the model bench measures on those same transistors at the corner. Each value is the worst at its corner: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) or ff (1.98 V, 125 C, low).
+Every figure in the table comes from one run: `.ci/run`, which calls `make check`, on a clean clone of commit 20a82c8 with an empty HOME, on 8 cores, with nothing else running. The run had not ended when this was written: at 49 minutes its spec and goal checks were done and the two model fault reruns were still running, so its exit, CPU time and fault results are not given here. The CI run of commit 66f86af, one cell-list line earlier, used 199.7 CPU minutes of user time and 3.4 of system time without the model bench, over the budget of 200 (run-time notes, `signoff/pending`). signoff/array.toml ends SIGNOFF PASS. In signoff/tubsteer.toml every row and goal passed except the open rows bit_skew and com_capacitance_spread. The function, function_duty45, midscale and midscale_duty45 benches simulate the top level with the decoder's routed layout and the array's layout extracted, both capacitance only; the tone benches, the packaged-supply tone and the AC benches drive the core's 21 latch inputs from sources. Every other block is the schematic with junction areas and estimated wire loads, and signoff prints such rows as "met on the schematic" because part of each bench is schematic. The model rows are the real-number model, whose parameters the model bench measures on those same transistors at the corner. Each value is the worst at its corner: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) or ff (1.98 V, 125 C, low).
 
 | Figure | Limit | tt | ss | ff | Row |
 |---|---|---|---|---|---|
-| Function error, 100 MS/s, at 90 % of the period from the launching edge | 1.0 LSB | 0.012 | 0.018 | 0.011 | function |
+| Function error, top level with the extracted decoder, at 90 % of the period from the launching edge | 1.0 LSB | 0.012 | 0.017 | 0.011 | function |
+| Output against code 512 with rst_n low two periods, clk running | 1.0 LSB | 0.0039 | 0.0031 | 0.0058 | reset_code |
 | SFDR, 5.47 MHz full-scale tone | 60 dB | 70.28 | 70.16 | 70.33 | sfdr |
+| SFDR, the same tone through 2 nH and 0.1 ohm on avdd, dvdd and vss | 60 dB at tt | 70.27 |  |  | supply_sfdr |
 | Largest error spur at 5.47 MHz (dBc) |  | -75.7 |  |  | tone_error_spur |
 | SFDR, 28.9 MHz full-scale tone (band edge) | 60 dB at tt | 69.66 |  |  | sfdr_band_edge |
 | Largest error spur at 28.9 MHz (dBc) |  | -72.2 |  |  | band_edge_error_spur |
 | SFDR with the CRR capacitors removed | printed | 66.55 |  |  | sfdr_nocrr_tt |
-| Midscale settling to 1 LSB from the launching edge | 8 ns | 1.37 | 1.64 | 1.18 | settling |
-| Midscale glitch, area of the differential error | 5 pV s | 1.23 | 1.48 | 1.05 | glitch |
-| Settling, clk 45 % high | 8 ns at ss |  | 1.64 |  | settling_duty45 |
-| Glitch, clk 45 % high | 5 pV s at ss |  | 1.48 |  | glitch_duty45 |
-| Function error, clk 45 % high | 1.0 LSB at ss |  | 0.018 |  | function_duty45 |
-| Latency, host's rising edge to the midpoint of the step (ns) | printed | 5.46 | 5.69 | 5.38 | latency |
-| Power at 100 MS/s, every supply and the reference | 7 mW at tt | 2.85 |  |  | power |
-| Full-scale error over -40 to 125 C and 1.62 to 1.98 V (%) | 2 % | -0.013 to 0.017 | -0.016 to 0.003 | -0.001 to 0.113 | fullscale |
+| Midscale settling to 1 LSB from the launching edge, top level | 8 ns | 1.42 | 1.70 | 1.21 | settling |
+| Midscale glitch, area of the differential error | 5 pV s | 1.27 | 1.49 | 1.07 | glitch |
+| Common-mode excursion on the midscale transition (mV) | printed | 1.54 | 2.20 | 1.16 | common_mode_excursion |
+| Settling, clk 45 % high | 8 ns at ss |  | 1.70 |  | settling_duty45 |
+| Glitch, clk 45 % high | 5 pV s at ss |  | 1.49 |  | glitch_duty45 |
+| Function error, clk 45 % high | 1.0 LSB at ss |  | 0.017 |  | function_duty45 |
+| Latency, host's rising edge to the midpoint of the step (ns) | printed | 5.50 | 5.73 | 5.41 | latency |
+| Power with the tone, every supply and the reference | 7 mW at tt | 2.86 | 2.52 | 3.38 | power_corners |
+| Full-scale error over -40 to 125 C and 1.62 to 1.98 V (%) | 2 % | -0.032 to 0.008 | -0.035 to -0.006 | -0.020 to 0.028 | fullscale |
+| Power with every source and decoder register toggling (mW) | printed | 3.75 | 3.20 | 4.63 | power_toggle |
 | DNL, worst of mismatch samples 1 to 8, extracted array | 0.8 LSB | 0.111 | 0.138 | 0.089 | dnl |
 | INL, same runs | 1.0 LSB | 0.171 | 0.218 | 0.140 | inl |
 | Check codes against the superposition | 0.05 LSB | 0.0050 | 0.0034 | 0.0083 | static_additivity |
 | SFDR of the real-number model at the same tone | 60 dB at tt | 70.03 | 70.04 | 70.01 | model_sfdr |
 | Model's error spur at 5.47 MHz (dBc) |  | -74.8 |  |  | model_error_spur_bin7 |
 | Model's error spur at 28.9 MHz (dBc) |  | -70.7 |  |  | model_error_spur_bin37 |
+| Trim search residual, reference 10 % high and low (steps) | 0.5 | 0.337 | 0.444 | 0.260 | trim_residual |
+| Smallest and largest trim step (%) | 0.7 to 1.3 | 0.841 to 0.995 | 0.865 to 1.008 | 0.810 to 0.961 | trim_step_min, trim_step_max |
+| vbn settling after a full-range trim change (us) | 15 us | 5.33 | 3.99 | 6.75 | trim_settle |
 | Headroom, least vds less vdsat in the current path (mV) | 50 mV or more | 97.2 | 81.6 | 85.7 | headroom |
+| Headroom at the top trim code (mV) | 50 mV at ss |  | 92.8 |  | headroom_top_trim |
 | Node com per unit current, cells of weight 8 and up (open) | 0.3 | 2.89 | 3.10 | 2.87 | com_capacitance_spread |
-| Skew of a cell against unary cell t7 (ps, open) | 5 ps | 11.2 | 13.8 | 51.5 | bit_skew |
+| Skew of a cell against unary cell t7 (ps, open) | 5 ps | 11.3 | 14.6 | 51.4 | bit_skew |
 | CRR replacement ahead of the switch's turn-on, worst cell (ps) | 0 ps or more | 4.1 | 10.6 | 3.1 | crr_replace_lead |
-| CRR lift after the switch's turn-off, worst cell (ps) | 0 ps or more | 205 | 374 | 131 | crr_lift_lag |
+| CRR lift after the switch's turn-off, worst cell (ps) | 0 ps or more | 206 | 375 | 131 | crr_lift_lag |
 | Lift of X, largest distance of a cell from the unary cell's | 0.1 | 0.024 | 0.063 | 0.031 | crr_lift_match |
-| vbc dip on the midscale transition (mV) | 1 mV | 0.39 | 0.38 | 0.43 | vbc_dip |
-| vbl dip on the midscale transition (mV) | 1 mV | 0.049 | 0.047 | 0.052 | vbl_dip |
+| vbc dip on the midscale transition (mV) | 1 mV | 0.40 | 0.38 | 0.43 | vbc_dip |
+| vbl dip on the midscale transition (mV) | 1 mV | 0.049 | 0.046 | 0.052 | vbl_dip |
 | Off side of all units 8 ns after turn-off | 0.25 LSB | 0.0003 | 0.0000 | 0.0018 | switch_off_current |
 | dp/dn crossing less (com + Vth(SW)) / dvdd + 0.05 | 0 or more | 0.141 | 0.117 | 0.149 | switch_gate_crossing |
 | Bias loop phase margin | 60 deg or more | 86.2 | 84.9 | 86.9 | bias_phase_margin |
 | Bias loop unity-gain frequency over gm/(2 pi C) | 0.5 to 2 | 0.947 | 0.925 | 0.957 | bias_unity_gain |
-| vbn within 0.2 mV after power-up (us) | 15 us | 11.30 | 9.93 | 12.90 | bias_startup |
-| vbn within 0.2 mV after the reference returns (us) | 12 us | 8.89 | 7.49 | 10.60 | bias_recovery |
-| Output current 10 us after the reference is removed (uA) | 90 uA | 38.9 | 32.4 | 48.9 | bias_off_current_10us |
-| Output current 100 us after the reference is removed (uA) | 4.5 uA | 2.74 | 2.29 | 3.49 | bias_off_current_100us |
+| vbn within 0.2 mV after power-up (us) | 15 us | 11.80 | 10.39 | 13.43 | bias_startup |
+| vbn within 0.2 mV after the reference returns (us) | 12 us | 9.25 | 7.80 | 11.00 | bias_recovery |
+| Output current 10 us after the reference is removed (uA) | 90 uA | 41.7 | 34.7 | 52.3 | bias_off_current_10us |
+| Output current 100 us after the reference is removed (uA) | 4.5 uA | 2.91 | 2.41 | 3.70 | bias_off_current_100us |
+| PSRR of avdd, worst of 1, 10 and 50 MHz, code 512 / 1023 (dB) | printed | 73.0 / 45.5 | 72.3 / 45.3 | 72.2 / 45.0 | psrr_avdd_midscale, psrr_avdd_fullscale |
+| PSRR of dvdd, the same (dB) | printed | 54.6 / 44.0 | 53.5 / 46.0 | 55.2 / 43.9 | psrr_dvdd_midscale, psrr_dvdd_fullscale |
+| Input capacitance of clk at the core (fF) | printed | 9.39 | 9.32 | 9.49 | cin_clk |
 
-The rows without a limit in the specification are the project's own, with their reasons in the design review table and the bias notes. The model's goal rows hold its SFDR within 3 dB of the transistors' at tt (0.25 dB) and its error spurs at 5.47 and 28.9 MHz within 3 dB and in the same bin (-74.8 against -75.7 dBc in bin 63, -70.7 against -72.2 dBc in bin 17).
+The rows without a limit in the specification are the project's own, with their reasons in the design review table, the bias notes and the failure notes.
 
-SFDR meets the 66 dB stretch row at every corner, within 0.1 dB of the 70.2 dB of an ideal 10-bit record. With the CRR capacitors removed the tone reads 66.55 dB at tt, so the SFDR gain that the specification asks to be printed is +3.7 dB (goal crr_gain_db). DNL of the segmented array is at most 0.138 LSB over the eight seeds at ss, against 0.303 LSB for the binary design.
+SFDR meets the 66 dB stretch row at every corner, within 0.1 dB of the 70.2 dB of an ideal 10-bit record. With the CRR capacitors removed the tone reads 66.55 dB at tt, so the SFDR gain that the specification asks to be printed is +3.7 dB (goal crr_gain_db). Through a package of 2 nH and 0.1 ohm on avdd, dvdd and vss, with the IP's own decoupling (tubsteer_decoupling, about 600 pF on dvdd and 300 pF on avdd, each with a damped branch), the tone reads 70.27 dB at tt against 70.28 dB on ideal supplies.
 
-Across the transmit band the transistors hold 66.58 dB or more at every band tone from 5.47 to 47.7 MHz at tt, ss and ff (66.65, 66.58 and 66.61 dB, each at 47.7 MHz), and the CRR capacitors lower the error spur at 24.2 and 28.9 MHz by 4.7 to 7.5 dB (-72.3 and -72.2 dBc at tt against -66.7 and -65.2 dBc without them). The model agrees with the transistors within 3 dB at all 16 band tones at every corner (-1.4 to +0.1 dB at tt, -0.8 to +0.4 at ss, -1.7 to +0.3 at ff), so its 1024-clock records stand for the DAC (`make band` on the sources of commit acbbe96, whose cells are those of the CI run named above; band notes). `make crr-sweep` on the sources of commit 303b11e, the same cells, played the two tones with every CRR capacitor at 0, 0.5, 1 and 2 times its X-node size: the size taken, once the X-node size, gives the lowest error spur at both tones (CRR sweep notes).
+The decoder's self-checking bench passes every code and the tone's codes through the RTL into the real-number model with 0 failures, its reset test in Icarus reads no unknown output, and the stock flow routes it with no violation and worst slacks of 1.54 ns (setup) and 0.118 ns (hold) at the slow Liberty corner with a 5 % derate; its extraction holds 840 transistors. With rst_n held low for two periods and clk running the output reads code 512 within 0.0058 LSB at every corner. The trim search finds at every corner a code within half a step of 1.25 mA with the reference 10 % high and 10 % low, the trim is monotonic with steps of 0.81 to 1.01 %, and its range is -13.4 to +14.8 % at tt, short of the -16 % planned at the bottom (`signoff/pending`, trim_range).
 
-The row bit_skew is open. All 21 gates cross the switch threshold within 2 ps of each other, but the binary cells' currents follow the other switch's rising edge through the unary cell's switch pair, which is large against their current (11.2, 13.8 and 51.5 ps at tt, ss and ff, three attempts in the failure notes). The row com_capacitance_spread cannot hold under the one-geometry rule of the segmented core, since node com per unit current grows as the weight falls (2.87 to 3.10 over the cells of weight 8 and up); three attempts with smaller or shared switch diffusions reached 1.70 at best, with the headroom falling (failure notes). The error spur at 24.2 and 28.9 MHz misses the -74 dBc that the segmented core was expected to reach, -71.2 to -73.0 dBc over the corners; of three attempts, output cascodes 0.3 um long read -75.3 and -73.4 dBc at tt but left the CRR capacitor, the decoupling and the binary timing out of their rows, and were not kept (failure notes).
+Across the transmit band the transistors hold 66.58 dB or more at every band tone from 5.47 to 47.7 MHz at tt, ss and ff (66.65, 66.58 and 66.61 dB, each at 47.7 MHz), and the CRR capacitors lower the error spur at 24.2 and 28.9 MHz by 4.7 to 7.5 dB (-72.3 and -72.2 dBc at tt against -66.7 and -65.2 dBc without them). The model agrees with the transistors within 3 dB at all 16 band tones at every corner (-1.4 to +0.1 dB at tt, -0.8 to +0.4 at ss, -1.7 to +0.3 at ff), so its 1024-clock records stand for the DAC (`make band` on the sources of commit acbbe96, the core before the trim block and the supply decoupling were added; band notes). `make crr-sweep` on the sources of commit 303b11e, the same cells, played the two tones with every CRR capacitor at 0, 0.5, 1 and 2 times its X-node size: the size taken, once the X-node size, gives the lowest error spur at both tones (CRR sweep notes).
 
-At the six crossings of the specification's ranges (the command of `make crossings` on the cells and decks of commit acbbe96, schematic blocks with the extracted array, crossing notes) every row that the sign-off meets is met except one: the CRR replacement trails the turn-on by 2.2 ps in the worst cell at slow transistors, -40 C and 1.98 V (five attempts in the failure notes, `signoff/pending`). At fast transistors, -40 C and 1.98 V the static bench's operating point with device bypass was no solution of the circuit; its decks now rerun without bypass when op leaves the bias off, and a second run there reads DNL 0.153 and INL 0.226 LSB (crossing notes). `make yield`, `make noise`, `make characterise` and `make datasheet` were not run again on the segmented core, so the yield, noise, characterisation notes and the datasheet still describe the binary design (`signoff/pending`).
+The row bit_skew is open. All 21 gates cross the switch threshold within 2 ps of each other, but the binary cells' currents follow the other switch's rising edge through the unary cell's switch pair, which is large against their current (51.4 ps worst, three attempts in the failure notes). The row com_capacitance_spread cannot hold under the one-geometry rule of the segmented core, since node com per unit current grows as the weight falls (2.87 to 3.10 over the cells of weight 8 and up); three attempts with smaller or shared switch diffusions reached 1.70 at best, with the headroom falling (failure notes). The error spur at 24.2 and 28.9 MHz misses the -74 dBc that the segmented core was expected to reach, -71.2 to -73.0 dBc over the corners; of three attempts, output cascodes 0.3 um long read -75.3 and -73.4 dBc at tt but left the CRR capacitor, the decoupling and the binary timing out of their rows, and were not kept (failure notes).
 
-Planted faults: `tests/faults/t8_switch_on_t7_line.patch` wires unary source t8's switch cell to the bit line of t7 and fails function_tt; `tests/faults/array_unary_unit_narrow.patch` draws one unit of u14 1.0 um wide, which LVS accepts because it compares merged widths within 1 %, and fails the bit-weight row; `tests/faults/unary7_half_cell.patch` gives u7 of the schematic 32 units and fails LVS; `tests/faults/t7_gates_swapped.patch` swaps t7's latch outputs at its switch cell and fails model_sfdr_tt; all four were caught in the run above. `tests/faults/t7_weight_slip.patch` types the weight of t7's switch cell as 4 and is not caught by model_sfdr_tt (listed in `signoff/pending`). The decoder, and with it the logic fault, is not built yet.
+At the six crossings of the specification's ranges (the command of `make crossings` on the cells and decks of commit acbbe96, schematic blocks with the extracted array, crossing notes) every row that the sign-off meets is met except one: the CRR replacement trails the turn-on by 2.2 ps in the worst cell at slow transistors, -40 C and 1.98 V (five attempts in the failure notes, `signoff/pending`). At fast transistors, -40 C and 1.98 V the static bench's operating point with device bypass was no solution of the circuit; its decks now rerun without bypass when op leaves the bias off, and a second run there reads DNL 0.153 and INL 0.226 LSB (crossing notes). The crossings were not run again on the top level. `make yield`, `make noise` and `make characterise` were not run again on the segmented core, so the yield, noise and characterisation notes still describe the binary design, and the datasheet, written from the CI run named above, gives no yield, thermal noise or compliance (`signoff/pending`).
+
+Planted faults: `tests/faults/t8_switch_on_t7_line.patch` wires unary source t8's switch cell to the bit line of t7 and fails function_tt; `tests/faults/array_unary_unit_narrow.patch` draws one unit of u14 1.0 um wide, which LVS accepts because it compares merged widths within 1 %, and fails the bit-weight row; `tests/faults/unary7_half_cell.patch` gives u7 of the schematic 32 units and fails LVS; `tests/faults/t7_gates_swapped.patch` swaps t7's latch outputs at its switch cell and fails model_sfdr_tt; `tests/faults/decoder_slip.patch` decodes the thermometer with >= instead of > and fails decoder_failures. `tests/faults/t7_weight_slip.patch` types the weight of t7's switch cell as 4 and is not caught by model_sfdr_tt (listed in `signoff/pending`).
 
 ## Use
 
@@ -106,7 +119,7 @@ The project needs the `signoff` command (which runs Magic and netgen for the ext
 | `make characterise` | moves the data edge against the clock edge on the latch bench at 40, 50 and 60 % clock duty, plays a whole-DAC record of codes 0 and 1023 in turn at 50 and 100 MS/s for power by supply and latency, and sweeps iref and the output level on the fullscale bench, at tt, ss and ff, outside the sign-off, and writes `doc/characterisation.md` |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from one sign-off run (`DATASHEET_RUN`, the run's folder, named by `DATASHEET_LABEL`; left empty, its figures read not run) and the band notes of make band |
 
-`make typ` takes about TYP_MINUTES. It prints one line of figures a bench, then one line a row of `signoff/tubsteer.toml` that the figure meets or misses:
+`make typ` takes about about 20 minutes on one core: the build (decoder flow about 1.2 CPU minutes, array drawing and extraction), then the tone at tt (10.9 minutes) and the midscale bench at tt (7.3 minutes), summed from the by-bench times of the CI run of commit 66f86af and not timed as a whole. It prints one line of figures a bench, then one line a row of `signoff/tubsteer.toml` that the figure meets or misses:
 
 | Figure | Bench | Unit | Meaning |
 |---|---|---|---|
