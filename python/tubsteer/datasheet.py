@@ -263,10 +263,8 @@ def characteristic(run, name, parameter, conditions, digits=4):
 
 # the tone record's noise with quantization
 
-def tone_snr(run, corner):
-    """Signal over everything in the first Nyquist zone but the tone and its harmonics, from
-    the tone bench's record. Transient devices are silent in ngspice, so this holds
-    quantization and the circuit's own errors, not thermal noise."""
+def tone_spectrum(run, corner):
+    """Power of each line of the tone bench's analysed record, lines 1 to count / 2."""
     table = read_table(run.file("tone", corner, "tone.txt"), required=["time", "vdiff"])
     record = stimulus.load(ROOT / "benches" / "stimulus" / "tone.json")
     period = record["period_ns"] * 1e-9
@@ -275,6 +273,14 @@ def tone_snr(run, corner):
     time, vdiff = measure.window(table["time"], table["vdiff"], start, start + duration)
     harmonics = np.arange(1, record["count"] // 2 + 1)
     power = np.abs(measure._segment_fourier(time, vdiff, start, duration, harmonics)) ** 2
+    return record, harmonics, power, duration
+
+
+def tone_snr(run, corner):
+    """Signal over everything in the first Nyquist zone but the tone and its harmonics, from
+    the tone bench's record. Transient devices are silent in ngspice, so this holds
+    quantization and the circuit's own errors, not thermal noise."""
+    record, harmonics, power, _ = tone_spectrum(run, corner)
     tone_bin = 7
     related = {(tone_bin * order) % record["count"] for order in range(1, 10)}
     related |= {record["count"] - bin_ for bin_ in related}
@@ -314,14 +320,7 @@ def _finish(pyplot, figure, axes, labels, path, legend=True):
 
 
 def spectrum_plot(run, path):
-    table = read_table(run.file("tone", "tt", "tone.txt"), required=["time", "vdiff"])
-    record = stimulus.load(ROOT / "benches" / "stimulus" / "tone.json")
-    period = record["period_ns"] * 1e-9
-    start = record["t0_ns"] * 1e-9 + record["first"] * period
-    duration = record["count"] * period
-    time, vdiff = measure.window(table["time"], table["vdiff"], start, start + duration)
-    harmonics = np.arange(1, record["count"] // 2 + 1)
-    power = np.abs(measure._segment_fourier(time, vdiff, start, duration, harmonics)) ** 2
+    _, harmonics, power, duration = tone_spectrum(run, "tt")
     dbc = 10 * np.log10(power / power[6])
     pyplot, figure, axes = _figure()
     axes.stem(harmonics / duration / 1e6, dbc, bottom=-120, basefmt=" ")

@@ -4,6 +4,8 @@ Every simulation here is single-threaded ngspice 45, run through `signoff`, on t
 
 ## Sign-off by bench
 
+With the decoder, the trim and the supply bench the sign-off no longer fits the budget (`signoff/pending`, run_time_budget). The CI run of commit 66f86af on a clean clone used 199.7 CPU minutes of user time and 3.4 of system time with its model bench and the two model fault reruns failing at once on a missing cell, which take about 50 minutes more; its simulations by bench added up to 197.9 minutes, with the packaged-supply tone at 24.5, midscale at 6.5 to 7.3 a corner and function at 5.4 to 5.9. The CI run of commit 20a82c8, with the cell list mended, had not ended after 60 minutes, so its table is not given. The table below is the last complete one, from before the decoder.
+
 The table below is printed by `make check` (`python3 -m tubsteer.runtime`) from the run folders of the sign-off, here the CI run of `.ci/run` on a clean clone of commit 8bfcdb2 with an empty HOME on 8 cores, the segmented core, with nothing else running on the machine. Each simulation lasts from the first file that signoff writes in its folder to the last, so parsing and post-processing are included; a command bench (model, headroom) counts from its command line to its last file. The extracted array is in every bench that holds the array. "fault" rows are the reruns of the planted faults.
 
 The simulations add up to 163.3 minutes of wall time each, while the whole of `.ci/run` used 164.4 CPU minutes of user time and 2.4 of system time by the shell's `time` around it, and took 33 min 58 s, within the budget of 200. The CI run of commit d04c8a9, the commit before it, used 164.6 and 2.2 minutes (35 min 3 s). An earlier CI run of the same cells and of the same decks but for the static decks' fallback, whose commit did not land, used 198.5 and 2.2 minutes and took 41 min 16 s: its benches ran 4 to 22 % longer than in the CI run of commit 9b76230 (160.7 minutes with one model fault fewer), and in the two later runs they are back near those times (tone at tt 9.7 minutes, model at tt 9.6, static at ff 8.2 in the run of d04c8a9). The cause of that spread between runs on this machine was not examined, so a run can land 20 % above these figures; 166.8 minutes with 20 % on top is 200. The model bench's two fault reruns take about 19 minutes. On a 2-core machine the work should take about 85 to 90 minutes, within CI's 120; no 2-core run was made.
