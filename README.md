@@ -25,7 +25,7 @@ Every one of the 21 switch cells has the same switch pair and the same CRR inver
 
 ## Results
 
-Every figure in the table comes from one run: `.ci/run`, which calls `make check`, on a clean clone of commit 20a82c8 with an empty HOME, on 8 cores, with nothing else running. The run had not ended when this was written: at 49 minutes its spec and goal checks were done and the two model fault reruns were still running, so its exit, CPU time and fault results are not given here. The CI run of commit 66f86af, one cell-list line earlier, used 199.7 CPU minutes of user time and 3.4 of system time without the model bench, over the budget of 200 (run-time notes, `signoff/pending`). signoff/array.toml ends SIGNOFF PASS. In signoff/tubsteer.toml every row and goal passed except the open rows bit_skew and com_capacitance_spread. The function, function_duty45, midscale and midscale_duty45 benches simulate the top level with the decoder's routed layout and the array's layout extracted, both capacitance only; the tone benches, the packaged-supply tone and the AC benches drive the core's 21 latch inputs from sources. Every other block is the schematic with junction areas and estimated wire loads, and signoff prints such rows as "met on the schematic" because part of each bench is schematic. The model rows are the real-number model, whose parameters the model bench measures on those same transistors at the corner. Each value is the worst at its corner: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) or ff (1.98 V, 125 C, low).
+Every figure in the table comes from one run: `.ci/run`, which calls `make check`, on a clean clone of commit 20a82c8 with an empty HOME, on 8 cores, with nothing else running. It exited 0 after 65 min 31 s and used 294.5 CPU minutes of user time, far over the budget of 200 (run-time notes, `signoff/pending`). signoff/tubsteer.toml ends SIGNOFF OPEN. signoff/array.toml ends SIGNOFF PASS. In signoff/tubsteer.toml every row and goal passed except the open rows bit_skew and com_capacitance_spread. The function, function_duty45, midscale and midscale_duty45 benches simulate the top level with the decoder's routed layout and the array's layout extracted, both capacitance only; the tone benches, the packaged-supply tone and the AC benches drive the core's 21 latch inputs from sources. Every other block is the schematic with junction areas and estimated wire loads, and signoff prints such rows as "met on the schematic" because part of each bench is schematic. The model rows are the real-number model, whose parameters the model bench measures on those same transistors at the corner. Each value is the worst at its corner: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) or ff (1.98 V, 125 C, low).
 
 | Figure | Limit | tt | ss | ff | Row |
 |---|---|---|---|---|---|

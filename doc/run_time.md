@@ -4,7 +4,7 @@ Every simulation here is single-threaded ngspice 45, run through `signoff`, on t
 
 ## Sign-off by bench
 
-With the decoder, the trim and the supply bench the sign-off no longer fits the budget (`signoff/pending`, run_time_budget). The CI run of commit 66f86af on a clean clone used 199.7 CPU minutes of user time and 3.4 of system time with its model bench and the two model fault reruns failing at once on a missing cell, which take about 50 minutes more; its simulations by bench added up to 197.9 minutes, with the packaged-supply tone at 24.5, midscale at 6.5 to 7.3 a corner and function at 5.4 to 5.9. The CI run of commit 20a82c8, with the cell list mended, had not ended after 60 minutes, so its table is not given. The table below is the last complete one, from before the decoder.
+With the decoder, the trim and the supply bench the sign-off no longer fits the budget (`signoff/pending`, run_time_budget). The CI run of commit 66f86af on a clean clone used 199.7 CPU minutes of user time and 3.4 of system time with its model bench and the two model fault reruns failing at once on a missing cell, which take about 50 minutes more; its simulations by bench added up to 197.9 minutes, with the packaged-supply tone at 24.5, midscale at 6.5 to 7.3 a corner and function at 5.4 to 5.9. The CI run of commit 20a82c8, with the cell list mended, exited 0 after 65 min 31 s and used 294.5 CPU minutes of user time; its by-bench table was not copied here. The table below is the last complete one, from before the decoder.
 
 The table below is printed by `make check` (`python3 -m tubsteer.runtime`) from the run folders of the sign-off, here the CI run of `.ci/run` on a clean clone of commit 8bfcdb2 with an empty HOME on 8 cores, the segmented core, with nothing else running on the machine. Each simulation lasts from the first file that signoff writes in its folder to the last, so parsing and post-processing are included; a command bench (model, headroom) counts from its command line to its last file. The extracted array is in every bench that holds the array. "fault" rows are the reruns of the planted faults.
 
