@@ -181,4 +181,4 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The common-mode step on the midscale transition is documented at 5.7 mV and measures 10.9 mV; the datasheet lacks absolute maximum ratings, input capacitance, output impedance, PSRR, a timing diagram and the power-up order, and gives the compliance sweep's top as a limit.
      - moderate
      - A common-mode row at every corner, AC runs for input capacitance, output impedance and PSRR, a supply bench with a package, compliance stated as no limit found.
-     - Row ``common_mode_excursion`` at every corner (1.2 to 2.2 mV, the CI run of commit 20a82c8); the AC benches ``ac_midscale`` and ``ac_fullscale`` give PSRR, input capacitance of clk and the core's latch inputs, and output impedance; the ``supply`` bench and row ``supply_sfdr``; the datasheet's ratings, timing diagram and power-up order. Compliance is not in the datasheet, because make characterise was not rerun; the input capacitance of d, rst_n and the trim pins is not measured (``signoff/pending``).
+     - Row ``common_mode_excursion`` at every corner (1.2 to 2.2 mV, the CI run of commit 20a82c8), which the application notes quote; the AC benches ``ac_midscale`` and ``ac_fullscale`` give PSRR, input capacitance of clk and the core's latch inputs, and output impedance; the ``supply`` bench and row ``supply_sfdr``; the datasheet's ratings, timing diagram and power-up order. Compliance is not in the datasheet, because make characterise was not rerun; the input capacitance of d, rst_n and the trim pins is not measured (``signoff/pending``).

@@ -4,7 +4,7 @@ These notes belong with the datasheet. Each figure names the run that made it.
 
 ## Common-mode step at the midscale transition
 
-Each 511 to 512 transition also moves both outputs together. In the midscale bench at tt, with the extracted array, (outp + outn) / 2 rises by 5.7 mV about 0.45 ns after the clock edge and stays above half of that for about 0.1 ns, at every one of the three major transitions of the record (`signoff sim signoff/tubsteer.toml midscale --corner tt`, commit 094b6e6, figure common_mode_mv). The same run on the schematic array read 6.9 mV (commit 8046ce5). Both loads carry less current together for that moment, about 57 uA at 100 ohm; which part of the switching charge causes it has not been analysed. A differential receiver rejects the step. A single-ended receiver, or a transformer with poor common-mode rejection, sees it as a train of short pulses at the clock rate whenever the code crosses midscale.
+Each 511 to 512 transition also moves both outputs together, by 1.54 mV at tt and by 1.16 to 2.20 mV over tt, ss and ff (datasheet, row common-mode excursion of the midscale bench, from the CI run of commit 66f86af; the CI run of commit 20a82c8 gives the same figures in the README), about 15 uA in both loads of 100 ohm at tt. Which part of the switching charge causes it has not been analysed. A differential receiver rejects the step. A single-ended receiver, or a transformer with poor common-mode rejection, sees it as a train of short pulses at the clock rate whenever the code crosses midscale.
 
 The midscale bench prints this figure at every corner of the sign-off, but no row of the specification bounds it.
 
