@@ -141,7 +141,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The gate-load dummies equal bit 9's gate charge, not its switching instant: a dummy inverts near 0.7 V and a switch near 1.36 V, so at ss the gates of bits 0 to 6 cross the switch threshold 5 to 19 ps after bit 9's when rising and 3 to 9 ps before it when falling.
      - serious
      - One switch pair and CRR inverter pair, the unary cell's, in all 21 cells of the segmented core; only the cascodes, the CRR capacitor and the decoupling scale with weight; no dummies and no per-weight table.
-     - Row ``bit_skew`` on every cell against unary cell t7, from the whole-DAC midscale bench at every corner. It is missed (``signoff/pending``): the gates cross within 2 ps of each other, but the binary cells' currents do not follow them (failure notes, three attempts).
+     - Row ``bit_skew`` on every cell against unary cell t7, from the whole-DAC midscale bench at every corner. It is missed (``signoff/pending``): the gates cross within 2 ps of each other, but the binary cells' charge arrives up to 621 ps after t7's (failure notes, three attempts judged at the half-crossing).
    * - R24
      - The CRR lift is 0.69 V in bit 0, 0.33 V in bit 3 and 0.44 V in bits 5 to 9 at ss, and vbc dips 4.2 to 4.6 mV on every major transition, a plausible cause of the CRR capacitors' cost of 1 to 6 dB in the band's error spur.
      - serious

@@ -80,6 +80,25 @@ def test_cell_edges_read_the_lead_lag_and_skew():
     assert figures["skew_ps_t7"] == 0
 
 
+def test_skew_is_the_charge_instant_not_the_first_half_crossing():
+    # b2's current jumps past its half level and back in a doublet of no net charge
+    # 0.6 ns after the edge, while its step arrives 300 ps later than every other cell's
+    time, cells, currents, thresholds, code_list = cells_record(skews={"b2": 300e-12})
+    index = codes.SOURCES.index("b2")
+    levels = [codes.source_levels(code)[index] for code in code_list]
+    for clock in range(1, len(levels)):
+        if levels[clock] == levels[clock - 1]:
+            continue
+        begin = T0 + clock * PERIOD + 0.6e-9
+        sign = 1 if levels[clock] > levels[clock - 1] else -1
+        doublet = np.interp(time, [begin, begin + 10e-12, begin + 30e-12, begin + 50e-12, begin + 70e-12, begin + 80e-12],
+                            [0, 0.8e-6, 0.8e-6, -0.8e-6, -0.8e-6, 0])
+        currents["b2"] = currents["b2"] + sign * doublet
+    figures = switching.figures(time, cells, currents, thresholds, code_list, T0, PERIOD, SUPPLY)
+    assert figures["skew_ps_b2"] == pytest.approx(300, abs=1)
+    assert figures["skew_ps"] == pytest.approx(300, abs=1)
+
+
 def test_a_late_replacement_reads_negative():
     time, cells, currents, thresholds, code_list = cells_record(lead=-15e-12)
     figures = switching.figures(time, cells, currents, thresholds, code_list, T0, PERIOD, SUPPLY)

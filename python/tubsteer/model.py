@@ -327,7 +327,7 @@ def lone_transitions(step_codes):
     return found
 
 
-def _transition(time, values, start, period, what):
+def transition(time, values, start, period, what):
     """Normalised change of a cell's channel current over the clock after an edge.
 
     Returns the uniform time grid from the edge, the ratio r on it, the area of 1 - r
@@ -406,7 +406,7 @@ def timing_parameters(table, current, conductance, load, step_codes, launch, per
         measured[index] = []
         for edge, on in edges:
             start = launch + edge * period
-            grid, ratio, area, change = _transition(time, table[f"channel_{name}"], start, period,
+            grid, ratio, area, change = transition(time, table[f"channel_{name}"], start, period,
                                                     f"source {name} turning {'on' if on else 'off'} at edge {edge}")
             measured[index].append({"edge": edge, "on": on, "grid": grid, "ratio": ratio, "area": area, "change": change})
         signs = {np.sign(item["change"]) * (1 if item["on"] else -1) for item in measured[index]}

@@ -4,6 +4,7 @@ switch's turn-on and turn-off, and each cell's code-independent skew against a u
 import numpy as np
 
 from .codes import SOURCES, source_levels
+from .model import transition
 from .timing import crossings
 from .waveform import MeasurementError, mean, trace, window
 
@@ -63,21 +64,21 @@ def crr_edges(time, cells, thresholds, codes, t0, period, supply, window_share=0
 
 
 def switching_instants(time, currents, codes, t0, period, clocks):
-    """Instant at which each cell's outp cascode current passes halfway between its settled levels."""
+    """Charge instant of each cell's outp cascode current at each clock, as the model times the cells.
+
+    The instant is the edge plus the area between the settled ratio and the current's
+    normalised change, so a small cell's near-zero-area doublet around the half level
+    does not read as an early switch while its charge arrives late.
+    """
     instants = {}
     for name in SOURCES:
         if name not in currents:
             raise MeasurementError(f"no channel current of cell {name}")
-        values = currents[name]
         found = []
         for clock in clocks:
             start = t0 + clock * period
-            before = mean(time, values, start - 0.05 * period, start, f"cell {name} before clock {clock}")
-            after = mean(time, values, start + 0.95 * period, start + period, f"cell {name} after clock {clock}")
-            if abs(after - before) <= 0:
-                raise MeasurementError(f"cell {name} does not switch at clock {clock}")
-            direction = 1 if after > before else -1
-            found.append(_first(time, values, (before + after) / 2, direction, start, start + period, f"cell {name} current"))
+            _, _, area, _ = transition(time, currents[name], start, period, f"cell {name} current at clock {clock}")
+            found.append(start + area)
         instants[name] = found
     return instants
 

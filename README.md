@@ -85,7 +85,7 @@ The decoder's self-checking bench passes every code and the tone's codes through
 
 Across the transmit band the transistors hold 66.58 dB or more at every band tone from 5.47 to 47.7 MHz at tt, ss and ff (66.65, 66.58 and 66.61 dB, each at 47.7 MHz), and the CRR capacitors lower the error spur at 24.2 and 28.9 MHz by 4.7 to 7.5 dB (-72.3 and -72.2 dBc at tt against -66.7 and -65.2 dBc without them). The model agrees with the transistors within 3 dB at all 16 band tones at every corner (-1.4 to +0.1 dB at tt, -0.8 to +0.4 at ss, -1.7 to +0.3 at ff), so its 1024-clock records stand for the DAC (`make band` on the sources of commit acbbe96, the core before the trim block and the supply decoupling were added; band notes). `make crr-sweep` on the sources of commit 303b11e, the same cells, played the two tones with every CRR capacitor at 0, 0.5, 1 and 2 times its X-node size: the size taken, once the X-node size, gives the lowest error spur at both tones (CRR sweep notes).
 
-The row bit_skew is open. All 21 gates cross the switch threshold within 2 ps of each other, but the binary cells' currents follow the other switch's rising edge through the unary cell's switch pair, which is large against their current (51.4 ps worst, three attempts in the failure notes). The row com_capacitance_spread cannot hold under the one-geometry rule of the segmented core, since node com per unit current grows as the weight falls (2.87 to 3.10 over the cells of weight 8 and up); three attempts with smaller or shared switch diffusions reached 1.70 at best, with the headroom falling (failure notes). The error spur at 24.2 and 28.9 MHz misses the -74 dBc that the segmented core was expected to reach, -71.2 to -73.0 dBc over the corners; of three attempts, output cascodes 0.3 um long read -75.3 and -73.4 dBc at tt but left the CRR capacitor, the decoupling and the binary timing out of their rows, and were not kept (failure notes).
+The row bit_skew is open. All 21 gates cross the switch threshold within 2 ps of each other, but the charge of the binary cells arrives late, b0 by 609 to 621 ps, since b0 to b2 each deliver 0.71 to 0.98 fC late, nearly the same charge, while their current scales with weight and all carry the unary cell's switch pair (three attempts in the failure notes, judged at the half-crossing of the current, which read 51.4 ps worst). The row com_capacitance_spread cannot hold under the one-geometry rule of the segmented core, since node com per unit current grows as the weight falls (2.87 to 3.10 over the cells of weight 8 and up); three attempts with smaller or shared switch diffusions reached 1.70 at best, with the headroom falling (failure notes). The error spur at 24.2 and 28.9 MHz misses the -74 dBc that the segmented core was expected to reach, -71.2 to -73.0 dBc over the corners; of three attempts, output cascodes 0.3 um long read -75.3 and -73.4 dBc at tt but left the CRR capacitor, the decoupling and the binary timing out of their rows, and were not kept (failure notes).
 
 At the six crossings of the specification's ranges (the command of `make crossings` on the cells and decks of commit acbbe96, schematic blocks with the extracted array, crossing notes) every row that the sign-off meets is met except one: the CRR replacement trails the turn-on by 2.2 ps in the worst cell at slow transistors, -40 C and 1.98 V (five attempts in the failure notes, `signoff/pending`). At fast transistors, -40 C and 1.98 V the static bench's operating point with device bypass was no solution of the circuit; its decks now rerun without bypass when op leaves the bias off, and a second run there reads DNL 0.153 and INL 0.226 LSB (crossing notes). The crossings were not run again on the top level. `make yield`, `make noise` and `make characterise` were not run again on the segmented core, so the yield, noise and characterisation notes still describe the binary design, and the datasheet, written from the CI run named above, gives no yield, thermal noise or compliance (`signoff/pending`).
 
@@ -134,7 +134,7 @@ The project needs the `signoff` command (which runs Magic and netgen for the ext
 | vbc_dip_mv, vbl_dip_mv | midscale | mV | largest move of vbc and vbl in that clock |
 | latency_ns | midscale | ns | the host's rising edge to the midpoint of the 511 to 512 step |
 | replace_lead_ps, lift_lag_ps | midscale | ps | worst cell's CRR replacement ahead of its switch's turn-on, and lift after its turn-off; with a suffix _t0 to _b5, each cell's |
-| skew_ps | midscale | ps | worst code-independent skew of a cell against unary cell t7; with a suffix, each cell's |
+| skew_ps | midscale | ps | worst code-independent skew of a cell against unary cell t7, from the charge instant of its outp cascode current; with a suffix, each cell's |
 
 `signoff sim` extracts whatever drawing is in `build/gds`, so a bare `signoff sim` after a change to the layout script simulates the old array. Every make target that simulates draws the array first.
 

@@ -24,7 +24,7 @@ Every figure below comes from one run on the cells and decks of commit acbbe96, 
 | glitch (pV s) | 5 | 1.33 | 1.30 | 1.20 | 1.42 | 1.76 | 1.18 |
 | crr_replace_lead (ps) | 0 or more | -2.2 | 16.7 | 7.5 | 4.7 | 20.5 | 0.3 |
 | crr_lift_lag (ps) | 0 or more | 206.2 | 198.8 | 367.6 | 133.2 | 318.5 | 137.7 |
-| bit_skew (ps, open) | 5 | 3.4 | 179.2 | 14.9 | 50.3 | 43.4 | 8.6 |
+| bit_skew (ps, open, at the half-crossing) | 5 | 3.4 | 179.2 | 14.9 | 50.3 | 43.4 | 8.6 |
 | vbc_dip (mV) | 1 | 0.414 | 0.377 | 0.382 | 0.434 | 0.385 | 0.434 |
 | vbl_dip (mV) | 1 | 0.052 | 0.043 | 0.049 | 0.050 | 0.037 | 0.055 |
 | dnl (LSB) | 0.8 | 0.140 | 0.091 | 0.139 | 0.088 | 0.088 | 0.153 * |
@@ -48,7 +48,7 @@ Every figure below comes from one run on the cells and decks of commit acbbe96, 
 One row is missed besides the open ones:
 
 - crr_replace_lead reads -2.2 ps at ss_cold_high_supply: in the worst cell the CRR replacement edge trails its switch's turn-on by 2.2 ps. The sign-off's corners read 4.1 ps or more (CI run of commit 9b76230). Five attempts at the CRR inverters are recorded in the failure notes: the replacement edge follows the inverter's NMOS alone, and the NMOS that meets the row here (6 um, +1.90 ps) moves bit_skew from 11.2 and 13.8 ps to 16.6 and 19.2 ps at tt and ss; none was kept.
-- bit_skew and com_capacitance_spread are missed at every crossing, as at the sign-off's corners; bit_skew reads 179 ps at ff_hot_low_supply, where the binary cells run furthest ahead of t7.
+- bit_skew and com_capacitance_spread are missed at every crossing, as at the sign-off's corners. bit_skew was then read where each cell's current first passed half its step, and reads 179 ps at ff_hot_low_supply. The row now takes the charge instant of the current (failure notes, skew read at the half-crossing), and the crossings were not run again with it.
 
 Every other row is met at every crossing. These misses stand in `signoff/pending`.
 

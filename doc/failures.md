@@ -166,6 +166,10 @@ Attempt 3 tried two changes that keep the one-geometry rule. A switch of two fin
 
 The waveforms of the design as built at ff show the mechanism. On the step from 1023 to 0 the current of b3 falls from 9.7 to 5.2 uA while its dn gate is still rising, before the n switch conducts: the rising gate couples through the off switch's overlap into com, lifts com and the p side's X node and cuts off the small cell's cascode. When dp then falls, X is pulled down through the p switch's gate-drain capacitance and the current spikes to 38 uA before the lift cuts it off. A cell of 1 to 32 units therefore crosses half its current at the other switch's rising edge, 100 to 160 ps before the unary cell on the turn-off, and 10 to 60 ps after it on the turn-on. The skew follows the gap between the rising and the falling switch gate at 0.9 V (88, 114 and 204 ps at ff, tt and ss), not the capacitance at X, and whether a cell's dip reaches half its current flips its turn-off by more than 100 ps. A further attempt would narrow that gap in the latch's drivers while keeping the crossing margin. The charge involved is small: the midscale glitch reads 1.06 to 1.48 pV s against 5.
 
+## Skew read at the half-crossing
+
+The row bit_skew took each cell's switching instant where its outp cascode current first passed halfway between its settled levels. In a binary cell that current dips and spikes around the other switch's rising edge (the section above), a doublet that carries almost no charge, so the half-crossing read the binary cells 11.3, 14.6 and 51.4 ps from t7 at tt, ss and ff, most of them early, while their charge arrived late. The instant is now the charge instant by which the model times the cells: the edge plus the area between the settled level and the current's normalised change over the clock. Read so on the midscale tables of the CI run of commit 394a59c (`benches/post.py midscale` on each corner's run folder), b0 trails t7 by 609, 613 and 621 ps at tt, ss and ff, and b0 to b3 by 613, 320, 146 and 50 ps at ss. Skew times current is 0.71 to 0.98 fC in b0 to b2, nearly the same charge in every small cell, so the fix lies in the binary cells' switch pair and CRR sizes against their current. The three attempts above were judged at the half-crossing, and none has been made on the charge instant.
+
 ## Segmented core: model's second harmonic at the band edge
 
 The first model of the segmented core read its error spur at 28.9 MHz at tt in bin 54 (-67.82 dBc), its second harmonic, where the transistors' largest error line is the third harmonic (bin 17, -72.27 dBc), and at 5.47 MHz 1.2 dB above the transistors (model and tone_bin37 at tt, extracted array, signoff sim on the sources of the merge of the segmented cells).
