@@ -25,7 +25,7 @@ Every one of the 21 switch cells has the same switch pair and the same CRR inver
 
 ## Results
 
-Every figure in the table comes from one run: `.ci/run`, which calls `make check`, on a clean clone of commit 20a82c8 with an empty HOME, on 8 cores, with nothing else running. It exited 0 after 65 min 31 s and used 294.5 CPU minutes of user time, far over the budget of 200 (run-time notes, `signoff/pending`). signoff/tubsteer.toml ends SIGNOFF OPEN. signoff/array.toml ends SIGNOFF PASS. In signoff/tubsteer.toml every row and goal passed except the open rows bit_skew and com_capacitance_spread. The function, function_duty45, midscale and midscale_duty45 benches simulate the top level with the decoder's routed layout and the array's layout extracted, both capacitance only; the tone benches, the packaged-supply tone and the AC benches drive the core's 21 latch inputs from sources. Every other block is the schematic with junction areas and estimated wire loads, and signoff prints such rows as "met on the schematic" because part of each bench is schematic. The model rows are the real-number model, whose parameters the model bench measures on those same transistors at the corner. Each value is the worst at its corner: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) or ff (1.98 V, 125 C, low).
+Every figure in the table comes from one run: `.ci/run`, which calls `make check`, on a clean clone of commit 1a62891 with an empty HOME, on 8 cores, with nothing else running. It exited 0 after 68 min 31 s and used 315.7 CPU minutes of user time, far over the budget of 200 (run-time notes, `signoff/pending`). Every figure but bit_skew is the same as in the CI run of commit 20a82c8, the same circuits before the skew was taken at the charge instant. signoff/tubsteer.toml ends SIGNOFF OPEN. signoff/array.toml ends SIGNOFF PASS. In signoff/tubsteer.toml every row and goal passed except the open rows bit_skew and com_capacitance_spread. The function, function_duty45, midscale and midscale_duty45 benches simulate the top level with the decoder's routed layout and the array's layout extracted, both capacitance only; the tone benches, the packaged-supply tone and the AC benches drive the core's 21 latch inputs from sources. Every other block is the schematic with junction areas and estimated wire loads, and signoff prints such rows as "met on the schematic" because part of each bench is schematic. The model rows are the real-number model, whose parameters the model bench measures on those same transistors at the corner. Each value is the worst at its corner: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) or ff (1.98 V, 125 C, low).
 
 | Figure | Limit | tt | ss | ff | Row |
 |---|---|---|---|---|---|
@@ -59,7 +59,7 @@ Every figure in the table comes from one run: `.ci/run`, which calls `make check
 | Headroom, least vds less vdsat in the current path (mV) | 50 mV or more | 97.2 | 81.6 | 85.7 | headroom |
 | Headroom at the top trim code (mV) | 50 mV at ss |  | 92.8 |  | headroom_top_trim |
 | Node com per unit current, cells of weight 8 and up (open) | 0.3 | 2.89 | 3.10 | 2.87 | com_capacitance_spread |
-| Skew of a cell against unary cell t7 (ps, open) | 5 ps | 11.3 | 14.6 | 51.4 | bit_skew |
+| Skew of a cell against unary cell t7, charge instant (ps, open) | 5 ps | 609 | 613 | 621 | bit_skew |
 | CRR replacement ahead of the switch's turn-on, worst cell (ps) | 0 ps or more | 4.1 | 10.6 | 3.1 | crr_replace_lead |
 | CRR lift after the switch's turn-off, worst cell (ps) | 0 ps or more | 206 | 375 | 131 | crr_lift_lag |
 | Lift of X, largest distance of a cell from the unary cell's | 0.1 | 0.024 | 0.063 | 0.031 | crr_lift_match |

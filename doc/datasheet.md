@@ -71,7 +71,7 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors hi
 
 ## Electrical characteristics
 
-Every figure is from the CI run of commit 66f86af (clean clone, exit 2: its model bench failed on a missing cell, so the model rows read not run; the fix in commit 20a82c8 changes no other bench).
+Every figure is from the CI run of commit 1a62891 (clean clone, empty HOME, exit 0).
 Typ is the figure at tt, and min and max are the extremes over tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 125 C, low), with the corner in parentheses. A row with mismatch samples, or with temperature and supply points, gives all of them. The trim is at code 0 unless a row says otherwise.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
@@ -170,7 +170,7 @@ Five pins set full scale in steps of about 1 % from about -13 % to +15 %, in two
 | +14 | 01110 | 1.4211 | +13.70 |
 | +15 | 01111 | 1.4352 | +14.83 |
 
-At tt, iref 39.1 uA, from the CI run of commit 66f86af (clean clone, exit 2: its model bench failed on a missing cell, so the model rows read not run; the fix in commit 20a82c8 changes no other bench) (trim bench, transistors: trim, bias, array extracted, switch cells).
+At tt, iref 39.1 uA, from the CI run of commit 1a62891 (clean clone, empty HOME, exit 0) (trim bench, transistors: trim, bias, array extracted, switch cells).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
@@ -205,19 +205,19 @@ SFDR stays at 60 dB or more at every tone and corner above.
 
 ## Curves
 
-Output spectrum of the tone bench at tt (transistors: array extracted (capacitance only), other blocks schematic, latch inputs from sources), from the CI run of commit 66f86af (clean clone, exit 2: its model bench failed on a missing cell, so the model rows read not run; the fix in commit 20a82c8 changes no other bench) (SFDR 70.28 dB).
+Output spectrum of the tone bench at tt (transistors: array extracted (capacitance only), other blocks schematic, latch inputs from sources), from the CI run of commit 1a62891 (clean clone, empty HOME, exit 0) (SFDR 70.28 dB).
 
 ![spectrum](plots/spectrum.png)
 
-INL and DNL of mismatch sample 1 at tt, by superposition of the single sources (transistors: bias, array extracted, switch cells, gates from the rails), from the CI run of commit 66f86af (clean clone, exit 2: its model bench failed on a missing cell, so the model rows read not run; the fix in commit 20a82c8 changes no other bench) (\|INL\| 0.144 LSB, \|DNL\| 0.059 LSB).
+INL and DNL of mismatch sample 1 at tt, by superposition of the single sources (transistors: bias, array extracted, switch cells, gates from the rails), from the CI run of commit 1a62891 (clean clone, empty HOME, exit 0) (\|INL\| 0.144 LSB, \|DNL\| 0.059 LSB).
 
 ![INL and DNL](plots/inl_dnl.png)
 
-Midscale major transition at tt (transistors: decoder routed and extracted, array drawn and extracted (both capacitance only), other blocks schematic), from the CI run of commit 66f86af (clean clone, exit 2: its model bench failed on a missing cell, so the model rows read not run; the fix in commit 20a82c8 changes no other bench).
+Midscale major transition at tt (transistors: decoder routed and extracted, array drawn and extracted (both capacitance only), other blocks schematic), from the CI run of commit 1a62891 (clean clone, empty HOME, exit 0).
 
 ![midscale](plots/midscale.png)
 
-Reset with clk running at tt (transistors: decoder routed and extracted, array drawn and extracted (both capacitance only), other blocks schematic), from the CI run of commit 66f86af (clean clone, exit 2: its model bench failed on a missing cell, so the model rows read not run; the fix in commit 20a82c8 changes no other bench) (worst error against code 512 0.004 LSB).
+Reset with clk running at tt (transistors: decoder routed and extracted, array drawn and extracted (both capacitance only), other blocks schematic), from the CI run of commit 1a62891 (clean clone, empty HOME, exit 0) (worst error against code 512 0.004 LSB).
 
 ![reset](plots/reset.png)
 
@@ -227,7 +227,7 @@ Site map of the drawn array (`make layout-png`).
 
 ## Appendix A. Verification rows
 
-The sign-off rows that check the design rather than describe the interface, each the worst at its corner, from the CI run of commit 66f86af (clean clone, exit 2: its model bench failed on a missing cell, so the model rows read not run; the fix in commit 20a82c8 changes no other bench).
+The sign-off rows that check the design rather than describe the interface, each the worst at its corner, from the CI run of commit 1a62891 (clean clone, empty HOME, exit 0).
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -241,9 +241,9 @@ The sign-off rows that check the design rather than describe the interface, each
 | \|DNL\|, worst of eight fixed mismatch seeds, extracted array (dnl) | at most 0.8 LSB | 0.1114 | 0.1381 | 0.08857 | transistors: bias, array extracted, switch cells, gates from the rails | met |
 | \|INL\|, worst of eight fixed mismatch seeds, extracted array (inl) | at most 1 LSB | 0.1713 | 0.2184 | 0.1404 | transistors: bias, array extracted, switch cells, gates from the rails | met |
 | full-scale current against 1.25 mA at a fixed reference current, over temperature and supply (fullscale) | at least -2 and at most 2 % | -0.03202 | -0.03522 | 0.02798 | transistors: trim, bias, array extracted, switch cells | met |
-| SFDR of the real-number model at typical, parameters from block benches at the same corner (model_sfdr_tt) | at least 60 dB | not run | - | - | model, with its parameters from transistor benches at the corner (array extracted) | not run |
+| SFDR of the real-number model at typical, parameters from block benches at the same corner (model_sfdr_tt) | at least 60 dB | 70.03 | - | - | model, with its parameters from transistor benches at the corner (array extracted) | met |
 | SFDR stretch (sfdr_66) | at least 66 dB | 70.28 | 70.16 | 70.33 | transistors: array extracted (capacitance only), other blocks schematic, latch inputs from sources | stretch, met |
-| SFDR of the real-number model at every corner (model_sfdr) | at least 60 dB | not run | not run | not run | model, with its parameters from transistor benches at the corner (array extracted) | not run |
+| SFDR of the real-number model at every corner (model_sfdr) | at least 60 dB | 70.03 | 70.04 | 70.01 | model, with its parameters from transistor benches at the corner (array extracted) | stretch, met |
 | SFDR at typical of the same DAC with its CRR capacitors removed (sfdr_nocrr_tt) | printed | 66.55 | - | - | transistors: array extracted (capacitance only), other blocks schematic, latch inputs from sources | printed |
 | off side of all 1023 units, 8 ns after turn-off (design review R4) (switch_off_current) | at most 0.25 LSB | 0.000312 | 2.281e-05 | 0.0018 | transistors: one switch cell, schematic | met |
 | SFDR of the 5.47 MHz full-scale tone with 2 nH and 0.1 ohm between each board supply (avdd, dvdd, ground) and its pin, printed beside the ideal-supply tone (design review R31) (supply_sfdr) | at least 60 dB | 70.27 | - | - | transistors: array extracted (capacitance only), other blocks schematic, latch inputs from sources, packaged supplies | met |
@@ -278,7 +278,7 @@ The sign-off rows that check the design rather than describe the interface, each
 | largest relative full-scale step over the 31 steps of the trim, at each of the three reference currents (trim_step_max) | at most 1.3 % | 0.9947 | 1.008 | 0.9607 | transistors: trim, bias, array extracted, switch cells | met |
 | 1 when every step of the trim code raises full scale, at each of the three reference currents (trim_monotonic) | at least 1 | 1 | 1 | 1 | transistors: trim, bias, array extracted, switch cells | met |
 | vbn within 0.2 mV of its final value after the trim steps from -16 to +15 and back, the later of the two (trim_settle) | at most 15 us | 5.328 | 3.99 | 6.749 | transistors: trim, bias, array extracted | met |
-| largest code-independent skew of a cell against unary cell t7, from the outp cascodes' channel currents on the steps from code 0 to 1023 and back, whole DAC (design review R23) (bit_skew) | at most 5 ps | 11.29 | 14.57 | 51.37 | transistors: decoder routed and extracted, array drawn and extracted (both capacitance only), other blocks schematic | missed at tt, ss, ff |
+| largest code-independent skew of a cell against unary cell t7, from the charge instant (centroid of the change) of the outp cascodes' channel currents on the steps from code 0 to 1023 and back, whole DAC (design review R23) (bit_skew) | at most 5 ps | 609.5 | 613.1 | 620.8 | transistors: decoder routed and extracted, array drawn and extracted (both capacitance only), other blocks schematic | missed at tt, ss, ff |
 | capacitance of node com per unit current at 1 GHz, largest over smallest less one, cells of weight 8 and up (com_capacitance_spread) | at most 0.3 | 2.893 | 3.1 | 2.87 | transistors: bias, array extracted, switch cells (operating point) | missed at tt, ss, ff |
 | dp/dn crossing as a share of dvdd less (com + Vth(SW)) / dvdd + 0.05, com and the switch threshold from the operating point (design review R7, R18) (switch_gate_crossing) | at least 0 | 0.1414 | 0.1165 | 0.149 | transistors: one latch, schematic | met |
 | lift of node X as a share of the swing, largest relative distance of a cell of any weight from the unary cell's (crr_lift_match) | at most 0.1 | 0.02409 | 0.06272 | 0.03135 | transistors: one switch cell, schematic | met |
@@ -293,10 +293,10 @@ The sign-off rows that check the design rather than describe the interface, each
 | bin of that line (tone_error_spur_bin) | printed | 63 | - | - | transistors: array extracted (capacitance only), other blocks schematic, latch inputs from sources | printed |
 | largest error line of the 28.9 MHz tone (bin 37) (band_edge_error_spur) | printed | -72.15 | - | - | transistors: array extracted (capacitance only), other blocks schematic, latch inputs from sources | printed |
 | bin of that line (band_edge_error_spur_bin) | printed | 17 | - | - | transistors: array extracted (capacitance only), other blocks schematic, latch inputs from sources | printed |
-| the model's largest error line at 5.47 MHz (model_error_spur_bin7) | printed | not run | - | - | model, with its parameters from transistor benches at the corner (array extracted) | not run |
-| bin of that line (model_error_spur_bin_bin7) | printed | not run | - | - | model, with its parameters from transistor benches at the corner (array extracted) | not run |
-| the model's largest error line at 28.9 MHz (model_error_spur_bin37) | printed | not run | - | - | model, with its parameters from transistor benches at the corner (array extracted) | not run |
-| bin of that line (model_error_spur_bin_bin37) | printed | not run | - | - | model, with its parameters from transistor benches at the corner (array extracted) | not run |
+| the model's largest error line at 5.47 MHz (model_error_spur_bin7) | printed | -74.78 | - | - | model, with its parameters from transistor benches at the corner (array extracted) | printed |
+| bin of that line (model_error_spur_bin_bin7) | printed | 63 | - | - | model, with its parameters from transistor benches at the corner (array extracted) | printed |
+| the model's largest error line at 28.9 MHz (model_error_spur_bin37) | printed | -70.66 | - | - | model, with its parameters from transistor benches at the corner (array extracted) | printed |
+| bin of that line (model_error_spur_bin_bin37) | printed | 17 | - | - | model, with its parameters from transistor benches at the corner (array extracted) | printed |
 | mismatches of t and b against the expected outputs of every code and the tone, of the model's settled level against R (2 code - 1023) I_lsb, and of code 512 during reset (decoder_failures) | at most 0 | 0 | - | - | decoder RTL in Icarus, with the model | met |
 | samples of t and b holding x or z after rst_n first falls, with clk running (decoder_unknown_outputs) | at most 0 | 0 | - | - | decoder RTL in Icarus, with the model | met |
 | worst setup and recovery slack of the routed decoder, slow Liberty (ss, -40 C, 1.60 V), 5 % derate, outputs 1 ns ahead of the falling edge of clk (decoder_setup_slack_slow) | at least 0 ns | 1.54 | - | - | static timing of the routed decoder (OpenROAD, sky130hd Liberty) | met |
@@ -309,20 +309,21 @@ Goals of the specification, from the same run:
 
 | Goal | Value | Bound | Status |
 |---|---|---|---|
+| model_sfdr_error_db = abs(spec.model_sfdr_tt - spec.sfdr_tt) | 0.25 | at most 3 | met |
 | crr_gain_db = spec.sfdr_tt - spec.sfdr_nocrr_tt | 3.74 | printed | printed |
 
 ## Appendix B. Runs
 
 | Figures | Run | Command |
 |---|---|---|
-| Every table but the band's, and every curve | the CI run of commit 66f86af (clean clone, exit 2: its model bench failed on a missing cell, so the model rows read not run; the fix in commit 20a82c8 changes no other bench) | `signoff run signoff/tubsteer.toml` |
+| Every table but the band's, and every curve | the CI run of commit 1a62891 (clean clone, empty HOME, exit 0) | `signoff run signoff/tubsteer.toml` |
 | SFDR against frequency | the sources of commit acbbe96 | `make band` |
 
 ## Appendix C. Open items
 
 Rows and parts not met or not built, from the pending list:
 
-- `tubsteer:spec:bit_skew`: the gates of all 21 cells cross the switch threshold within 2 ps of each other, but the outp cascode currents of the binary cells b0 to b5 do not follow them: the worst cell reads 11.2, 13.8 and 51.5 ps against unary cell t7 at tt, ss and ff (CI run of commit 9b76230; at ff every binary cell is 42 to 51 ps early), because the rising switch gate couples through the off switch into com and X, which is large against a small cell's current. Three attempts are recorded in doc/failures.md; the midscale glitch reads 1.05 to 1.48 pV s against 5.
+- `tubsteer:spec:bit_skew`: the gates of all 21 cells cross the switch threshold within 2 ps of each other, but the charge of the binary cells arrives late: by the charge instant of the outp cascode current, b0 trails unary cell t7 by 609, 613 and 621 ps at tt, ss and ff, and b0 to b3 by 613, 320, 146 and 50 ps at ss (CI run of commit 1a62891), so b0 to b2 each deliver 0.71 to 0.98 fC late, nearly the same charge, while their current scales with weight. Three attempts are recorded in doc/failures.md, judged at the first half-crossing of the current, which read 11.3, 14.6 and 51.4 ps; the midscale glitch reads 1.07 to 1.49 pV s against 5.
 - `tubsteer:spec:com_capacitance_spread`: every cell carries the unary cell's switch pair, so node com per unit current grows as the weight falls: 1.32 fF in a unary cell, 1.90 in b5, 2.98 in b4 and 5.10 in b3 at 1 GHz, a spread of 2.89 over the cells of weight 8 and up, and 34.0 fF in b0 (headroom at tt, signoff sim on the sources of commit 303b11e). Under the one-geometry rule of the segmented core (design review R23) the row cannot hold 0.3; the fifteen unary cells agree within 0.009. The direction term that the row guarded is judged on every cell by bit_skew and on the unary cells by the model. Three attempts are recorded in doc/failures.md (a shared com diffusion 2.735, switches of 4 um 2.364, switches of 2 um 1.705 with the headroom down to 80.3 mV, headroom at tt); none was kept.
 - `pin_capacitance`: the input capacitance of d0 to d9, rst_n and trim4 to trim0 is not measured: the AC benches (ac_midscale, ac_fullscale) hold the core driven from sources, without the decoder and the trim, so they give clk and the core's latch inputs only
 - `datasheet_segmented`: doc/characterisation.md, doc/yield.md and doc/noise.md still describe the binary design: make characterise (setup and hold at the pins, compliance sweep), make yield and make noise were not run on the segmented core with the decoder, so the datasheet gives no compliance, no thermal-noise estimate and no yield, and its setup and hold come from the decoder's static timing alone
@@ -331,7 +332,8 @@ Rows and parts not met or not built, from the pending list:
 - `tubsteer:faults:t7_weight_slip`: the planted model fault types the weight of unary source t7's switch cell as 4 instead of 64, but the array still feeds the cell its 64 units and the model bench reads 70.02 dB at tt with it, so model_sfdr_tt does not fail (signoff sim model on the patched sources of commit 9b76230; the CI run of 9b76230 agrees). The earlier form, the dp_t7 wire load typed 3.6 pF, read 60.12 dB and was not caught either (failure notes); the fault t7_gates_swapped, planted beside it, swaps t7's latch outputs at its switch cell and reads 24.34 dB (signoff sim model on the patched sources of commit acbbe96), so the row model_sfdr_tt is shown to fail on a circuit slip.
 - `band_error_spur`: the error spur at 24.2 and 28.9 MHz reads -72.3 and -72.2 dBc at tt, -73.0 and -72.5 at ss and -71.2 and -71.3 at ff (make band on the sources of commit acbbe96), against -74 dBc or lower that the segmented core was expected to reach; SFDR is 66.58 dB or more at every band tone at every corner and the CRR gain at those two tones +4.7 to +7.5 dB. Three attempts are recorded in doc/failures.md: other CRR capacitor sizes (no gain), three times the vbc and vbl decoupling (-72.7 and -72.6 at tt), and output cascodes 0.3 um long (-75.3 and -73.4 at tt, but with the CRR capacitor, the decoupling and the binary timing then out of their rows); none was kept.
 - `midscale_glitch_expected`: the midscale glitch reads 1.27, 1.49 and 1.07 pV s at tt, ss and ff (CI run of commit 20a82c8, the top level with the extracted decoder and array, other blocks schematic), against 0.5 pV s or less that the segmented core was expected to reach; the specification's 5 pV s is met. No attempt aimed at it is recorded. Among the attempts at other rows, output cascodes 0.3 um long read 0.82 pV s at tt (error spur attempt 3) and a CRR inverter PMOS of 0.84 um read 0.99 at tt and 1.28 at ss (crossing attempt 4); neither was kept, for the reasons in doc/failures.md.
-- `run_time_budget`: the sign-off with the decoder is over the budget of 200 CPU minutes: the CI run of commit 66f86af used 199.7 minutes of user time with the model bench and its two fault reruns failing at once (a cell missing from its list), which take about 50 minutes more. The whole-DAC benches with the extracted decoder take 5.2 to 7.5 minutes a run against 3 to 5 before, and the packaged-supply tone 24.5 minutes against 10.9 for the tone on ideal supplies, because the package rings at every clock edge. The function deck runs at reltol 1e-3, which moved its errors by less than 0.001 LSB at tt; the same on the midscale deck moved the glitch by 7 % and the skew by 0.9 ps at tt, so it was not taken
+- `run_time_budget`: the sign-off with the decoder is over the budget of 200 CPU minutes: the CI runs of commits 394a59c and 1a62891, the same decks and circuits, used 217.8 and 315.7 minutes of user time (49 min 56 s and 68 min 31 s on 8 cores), most benches 10 to 100 % slower in the second for a cause not examined, and the CI run of commit 20a82c8 used 294.5 (run-time notes). The model bench at three corners with its two fault reruns takes 58 to 82 minutes, the packaged-supply tone 21 to 33, the static bench 24 to 36 over the three corners and each whole-DAC run with the extracted decoder 4 to 10. The function deck runs at reltol 1e-3, which moved its errors by less than 0.001 LSB at tt; the same on the midscale deck moved the glitch by 7 % and the skew by 0.9 ps at tt, so it was not taken. No cut of a bench has been made
 - `trim_range`: the lowest trim code (-16) reads -13.4, -13.8 and -12.9 % of full scale at tt, ss and ff against about -16 %, because each step down takes a share of the reference away from the replica, so the full scale falls as 1 / (1 + n k) and the steps shrink towards the bottom (bias notes, full-scale trim); the top code reads +14.3 to +15.1 %, and the trim search's rows for a reference 10 % high and low are met (CI run of commit 20a82c8). No attempt aimed at the range is recorded
+- `benches_one_circuit`: the DC decks (benches/static_circuit.spice under static, static_sweep, headroom and the model's source currents; fullscale, loop, startup, noise and trim_step) and the switch_cell bench each type their own row of the 21 switch cells beside the bias instead of instantiating the core's, switch_cell and latch build their array units as bench subcircuits of the unit device, and switch_cell feeds its fourteen idle unary cells from ideal current sources; so a slip in the core's switch row or in the array's unit reaches the function, midscale and tone rows but not the DNL, INL, full-scale, headroom, loop, start-up, model, switch_off_current, crr_lift_match or switch_gate_crossing rows. One cell holding the bias, the array and the switch row, instantiated by the core and by every such deck, is not built
 
 Rows missed in the sign-off run: bit_skew, com_capacitance_spread.

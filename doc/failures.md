@@ -168,7 +168,7 @@ The waveforms of the design as built at ff show the mechanism. On the step from 
 
 ## Skew read at the half-crossing
 
-The row bit_skew took each cell's switching instant where its outp cascode current first passed halfway between its settled levels. In a binary cell that current dips and spikes around the other switch's rising edge (the section above), a doublet that carries almost no charge, so the half-crossing read the binary cells 11.3, 14.6 and 51.4 ps from t7 at tt, ss and ff, most of them early, while their charge arrived late. The instant is now the charge instant by which the model times the cells: the edge plus the area between the settled level and the current's normalised change over the clock. Read so on the midscale tables of the CI run of commit 394a59c (`benches/post.py midscale` on each corner's run folder), b0 trails t7 by 609, 613 and 621 ps at tt, ss and ff, and b0 to b3 by 613, 320, 146 and 50 ps at ss. Skew times current is 0.71 to 0.98 fC in b0 to b2, nearly the same charge in every small cell, so the fix lies in the binary cells' switch pair and CRR sizes against their current. The three attempts above were judged at the half-crossing, and none has been made on the charge instant.
+The row bit_skew took each cell's switching instant where its outp cascode current first passed halfway between its settled levels. In a binary cell that current dips and spikes around the other switch's rising edge (the section above), a doublet that carries almost no charge, so the half-crossing read the binary cells 11.3, 14.6 and 51.4 ps from t7 at tt, ss and ff, most of them early, while their charge arrived late. The instant is now the charge instant by which the model times the cells: the edge plus the area between the settled level and the current's normalised change over the clock. Read so on the midscale tables of the CI run of commit 394a59c (`benches/post.py midscale` on each corner's run folder; the CI run of commit 1a62891 reads the same), b0 trails t7 by 609, 613 and 621 ps at tt, ss and ff, and b0 to b3 by 613, 320, 146 and 50 ps at ss. Skew times current is 0.71 to 0.98 fC in b0 to b2, nearly the same charge in every small cell, so the fix lies in the binary cells' switch pair and CRR sizes against their current. The three attempts above were judged at the half-crossing, and none has been made on the charge instant.
 
 ## Segmented core: model's second harmonic at the band edge
 

@@ -4,60 +4,75 @@ Every simulation here is single-threaded ngspice 45, run through `signoff`, on t
 
 ## Sign-off by bench
 
-With the decoder, the trim and the supply bench the sign-off no longer fits the budget (`signoff/pending`, run_time_budget). The CI run of commit 66f86af on a clean clone used 199.7 CPU minutes of user time and 3.4 of system time with its model bench and the two model fault reruns failing at once on a missing cell, which take about 50 minutes more; its simulations by bench added up to 197.9 minutes, with the packaged-supply tone at 24.5, midscale at 6.5 to 7.3 a corner and function at 5.4 to 5.9. The CI run of commit 20a82c8, with the cell list mended, exited 0 after 65 min 31 s and used 294.5 CPU minutes of user time; its by-bench table was not copied here. The table below is the last complete one, from before the decoder.
+With the decoder, the trim and the supply bench the sign-off no longer fits the budget (`signoff/pending`, run_time_budget). The table below is printed by `make check` (`python3 -m tubsteer.runtime`) from the run folders of the sign-off, here of two CI runs of `.ci/run` on clean clones with an empty HOME on 8 cores, with nothing else running: commit 394a59c and commit 1a62891. Their decks and circuits are the same; 1a62891 changes only how the midscale bench's post-processing times the cells and the documents. Each simulation lasts from the first file that signoff writes in its folder to the last, so parsing and post-processing are included, and a command bench (model, headroom, trim, decoder) counts from its command line to its last file. The extracted array is in every bench that holds the array, and the whole-DAC benches hold the extracted decoder. "fault" rows are the reruns of the planted faults.
 
-The table below is printed by `make check` (`python3 -m tubsteer.runtime`) from the run folders of the sign-off, here the CI run of `.ci/run` on a clean clone of commit 8bfcdb2 with an empty HOME on 8 cores, the segmented core, with nothing else running on the machine. Each simulation lasts from the first file that signoff writes in its folder to the last, so parsing and post-processing are included; a command bench (model, headroom) counts from its command line to its last file. The extracted array is in every bench that holds the array. "fault" rows are the reruns of the planted faults.
+The simulations add up to 216.3 and 314.6 minutes. By the shell's `time` around `.ci/run`, the run of 394a59c used 217.8 CPU minutes of user time and 3.4 of system time in 49 min 56 s, and the run of 1a62891 315.7 and 4.1 in 68 min 31 s. Most benches ran 10 to 100 % longer in the second run; the cause of that spread between runs on this machine was not examined. The CI run of commit 20a82c8, the same circuits, used 294.5 minutes of user time in 65 min 31 s. Both runs are over the budget of 200 on their own, and the largest parts are the model bench at three corners with its two fault reruns (57.9 and 81.9 minutes), the static bench (23.6 and 35.7), the packaged-supply tone (20.9 and 33.1) and the five tones on ideal supplies (42.7 and 64.3). No 2-core run was made.
 
-The simulations add up to 163.3 minutes of wall time each, while the whole of `.ci/run` used 164.4 CPU minutes of user time and 2.4 of system time by the shell's `time` around it, and took 33 min 58 s, within the budget of 200. The CI run of commit d04c8a9, the commit before it, used 164.6 and 2.2 minutes (35 min 3 s). An earlier CI run of the same cells and of the same decks but for the static decks' fallback, whose commit did not land, used 198.5 and 2.2 minutes and took 41 min 16 s: its benches ran 4 to 22 % longer than in the CI run of commit 9b76230 (160.7 minutes with one model fault fewer), and in the two later runs they are back near those times (tone at tt 9.7 minutes, model at tt 9.6, static at ff 8.2 in the run of d04c8a9). The cause of that spread between runs on this machine was not examined, so a run can land 20 % above these figures; 166.8 minutes with 20 % on top is 200. The model bench's two fault reruns take about 19 minutes. On a 2-core machine the work should take about 85 to 90 minutes, within CI's 120; no 2-core run was made.
-
-| Configuration | Run | Bench | Corner | Runs | Minutes |
-|---|---|---|---|---|---|
-| array | fault | bit_weights | ff | 1 | 0.6 |
-| array | fault | bit_weights | ss | 1 | 0.6 |
-| array | fault | bit_weights | tt | 1 | 1.3 |
-| array | sign-off | bit_weights | ff | 1 | 0.6 |
-| array | sign-off | bit_weights | ss | 1 | 0.6 |
-| array | sign-off | bit_weights | tt | 1 | 1.3 |
-| tubsteer | fault | function | tt | 1 | 3.0 |
-| tubsteer | fault | model | tt | 2 | 18.7 |
-| tubsteer | sign-off | fullscale | ff | 9 | 2.0 |
-| tubsteer | sign-off | fullscale | ss | 9 | 0.8 |
-| tubsteer | sign-off | fullscale | tt | 9 | 0.9 |
-| tubsteer | sign-off | function | ff | 1 | 4.4 |
-| tubsteer | sign-off | function | ss | 1 | 3.0 |
-| tubsteer | sign-off | function | tt | 1 | 4.9 |
-| tubsteer | sign-off | function_duty45 | ss | 1 | 3.0 |
-| tubsteer | sign-off | headroom | ff | 1 | 0.7 |
-| tubsteer | sign-off | headroom | ss | 1 | 0.7 |
-| tubsteer | sign-off | headroom | tt | 1 | 1.0 |
-| tubsteer | sign-off | latch | ff | 1 | 0.4 |
-| tubsteer | sign-off | latch | ss | 1 | 0.5 |
-| tubsteer | sign-off | latch | tt | 1 | 0.4 |
-| tubsteer | sign-off | loop | ff | 1 | 0.2 |
-| tubsteer | sign-off | loop | ss | 1 | 0.2 |
-| tubsteer | sign-off | loop | tt | 1 | 0.2 |
-| tubsteer | sign-off | midscale | ff | 1 | 3.6 |
-| tubsteer | sign-off | midscale | ss | 1 | 2.1 |
-| tubsteer | sign-off | midscale | tt | 1 | 3.9 |
-| tubsteer | sign-off | midscale_duty45 | ss | 1 | 2.3 |
-| tubsteer | sign-off | model | ff | 1 | 10.0 |
-| tubsteer | sign-off | model | ss | 1 | 10.0 |
-| tubsteer | sign-off | model | tt | 1 | 10.2 |
-| tubsteer | sign-off | startup | ff | 1 | 0.5 |
-| tubsteer | sign-off | startup | ss | 1 | 0.4 |
-| tubsteer | sign-off | startup | tt | 1 | 0.4 |
-| tubsteer | sign-off | static | ff | 8 | 9.6 |
-| tubsteer | sign-off | static | ss | 8 | 9.0 |
-| tubsteer | sign-off | static | tt | 8 | 6.6 |
-| tubsteer | sign-off | switch_cell | ff | 1 | 0.0 |
-| tubsteer | sign-off | switch_cell | ss | 1 | 0.0 |
-| tubsteer | sign-off | switch_cell | tt | 1 | 0.0 |
-| tubsteer | sign-off | tone | ff | 1 | 9.1 |
-| tubsteer | sign-off | tone | ss | 1 | 8.4 |
-| tubsteer | sign-off | tone | tt | 1 | 9.8 |
-| tubsteer | sign-off | tone_bin37 | tt | 1 | 9.2 |
-| tubsteer | sign-off | tone_nocrr | tt | 1 | 7.6 |
-| all | | | | 91 | 163.3 |
+| Configuration | Run | Bench | Corner | Runs | Minutes, 394a59c | Minutes, 1a62891 |
+|---|---|---|---|---|---|---|
+| array | fault | bit_weights | ff | 1 | 0.7 | 0.7 |
+| array | fault | bit_weights | ss | 1 | 0.7 | 0.9 |
+| array | fault | bit_weights | tt | 1 | 1.5 | 1.8 |
+| array | sign-off | bit_weights | ff | 1 | 0.6 | 0.7 |
+| array | sign-off | bit_weights | ss | 1 | 0.6 | 0.7 |
+| array | sign-off | bit_weights | tt | 1 | 1.3 | 1.6 |
+| tubsteer | fault | decoder | tt | 1 | 1.0 | 1.1 |
+| tubsteer | fault | function | tt | 1 | 4.3 | 4.6 |
+| tubsteer | fault | model | tt | 2 | 25.1 | 27.7 |
+| tubsteer | sign-off | ac_fullscale | ff | 1 | 0.4 | 0.7 |
+| tubsteer | sign-off | ac_fullscale | ss | 1 | 0.3 | 0.4 |
+| tubsteer | sign-off | ac_fullscale | tt | 1 | 1.2 | 2.0 |
+| tubsteer | sign-off | ac_midscale | ff | 1 | 0.5 | 0.6 |
+| tubsteer | sign-off | ac_midscale | ss | 1 | 0.3 | 0.5 |
+| tubsteer | sign-off | ac_midscale | tt | 1 | 1.3 | 2.3 |
+| tubsteer | sign-off | decoder | tt | 1 | 0.9 | 1.3 |
+| tubsteer | sign-off | decoder_flow | tt | 1 | 1.1 | 1.5 |
+| tubsteer | sign-off | fullscale | ff | 9 | 1.2 | 1.6 |
+| tubsteer | sign-off | fullscale | ss | 9 | 1.0 | 1.3 |
+| tubsteer | sign-off | fullscale | tt | 9 | 1.0 | 1.4 |
+| tubsteer | sign-off | function | ff | 1 | 4.0 | 5.1 |
+| tubsteer | sign-off | function | ss | 1 | 3.7 | 5.0 |
+| tubsteer | sign-off | function | tt | 1 | 4.2 | 4.8 |
+| tubsteer | sign-off | function_duty45 | ss | 1 | 4.2 | 7.4 |
+| tubsteer | sign-off | headroom | ff | 1 | 0.8 | 0.9 |
+| tubsteer | sign-off | headroom | ss | 1 | 0.7 | 1.0 |
+| tubsteer | sign-off | headroom | tt | 1 | 0.8 | 1.3 |
+| tubsteer | sign-off | headroom_top_trim | ss | 1 | 0.2 | 0.2 |
+| tubsteer | sign-off | latch | ff | 1 | 0.4 | 0.6 |
+| tubsteer | sign-off | latch | ss | 1 | 0.4 | 0.7 |
+| tubsteer | sign-off | latch | tt | 1 | 0.5 | 0.9 |
+| tubsteer | sign-off | loop | ff | 1 | 0.2 | 0.2 |
+| tubsteer | sign-off | loop | ss | 1 | 0.2 | 0.2 |
+| tubsteer | sign-off | loop | tt | 1 | 0.3 | 0.3 |
+| tubsteer | sign-off | midscale | ff | 1 | 5.4 | 8.1 |
+| tubsteer | sign-off | midscale | ss | 1 | 5.3 | 7.3 |
+| tubsteer | sign-off | midscale | tt | 1 | 5.4 | 6.7 |
+| tubsteer | sign-off | midscale_duty45 | ss | 1 | 5.8 | 10.0 |
+| tubsteer | sign-off | model | ff | 1 | 9.7 | 16.7 |
+| tubsteer | sign-off | model | ss | 1 | 10.7 | 16.9 |
+| tubsteer | sign-off | model | tt | 1 | 12.4 | 20.6 |
+| tubsteer | sign-off | startup | ff | 1 | 1.4 | 2.5 |
+| tubsteer | sign-off | startup | ss | 1 | 0.6 | 1.0 |
+| tubsteer | sign-off | startup | tt | 1 | 1.8 | 3.1 |
+| tubsteer | sign-off | static | ff | 8 | 8.8 | 13.5 |
+| tubsteer | sign-off | static | ss | 8 | 8.8 | 12.6 |
+| tubsteer | sign-off | static | tt | 8 | 6.0 | 9.6 |
+| tubsteer | sign-off | supply | tt | 1 | 20.9 | 33.1 |
+| tubsteer | sign-off | switch_cell | ff | 1 | 0.0 | 0.0 |
+| tubsteer | sign-off | switch_cell | ss | 1 | 0.0 | 0.0 |
+| tubsteer | sign-off | switch_cell | tt | 1 | 0.0 | 0.0 |
+| tubsteer | sign-off | tone | ff | 1 | 8.0 | 10.7 |
+| tubsteer | sign-off | tone | ss | 1 | 9.2 | 11.3 |
+| tubsteer | sign-off | tone | tt | 1 | 8.7 | 11.5 |
+| tubsteer | sign-off | tone_bin37 | tt | 1 | 8.6 | 17.4 |
+| tubsteer | sign-off | tone_nocrr | tt | 1 | 8.2 | 13.4 |
+| tubsteer | sign-off | trim | ff | 1 | 1.6 | 2.0 |
+| tubsteer | sign-off | trim | ss | 1 | 1.2 | 1.7 |
+| tubsteer | sign-off | trim | tt | 1 | 1.3 | 1.7 |
+| tubsteer | sign-off | trim_step | ff | 1 | 0.3 | 0.4 |
+| tubsteer | sign-off | trim_step | ss | 1 | 0.3 | 0.5 |
+| tubsteer | sign-off | trim_step | tt | 1 | 0.4 | 0.5 |
+| all |  |  |  | 108 | 216.3 | 314.6 |
 
 ## Timed tone run of the segmented core
 
